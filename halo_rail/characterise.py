@@ -155,6 +155,23 @@ def measure_point(context, cell, kind, state, rising, point, data, leakage):
     return result
 
 
+def leakage_record(context, described, vectors, results):
+    vdd = context["vdd"]
+    currents, powers = {}, {}
+    for vector in vectors:
+        data = results[vector["file"]]
+        for output, level in described["truth"][vector["key"]].items():
+            seen = float(data[f"v({output.lower()})"][0]) / vdd
+            if abs(seen - level) > 0.1:
+                raise CharacteriseError(f"{described['cell']}: {output} sits at {seen:.2f} of vdd for inputs {vector['key']}, "
+                                        f"where the switch-level table says {level}")
+        currents[vector["key"]] = -float(data["i(vdd)"][0])
+        # Gate leakage is fed by the input drivers, so their power counts too.
+        powers[vector["key"]] = vdd * currents[vector["key"]] - sum(
+            level * float(data[f"i(v{name.lower()})"][0]) for name, level in vector["levels"].items())
+    return currents, powers
+
+
 # STEP
 
 class Characteriser:
@@ -172,22 +189,13 @@ class Characteriser:
         self.slews = grid.slews(self.header["default_max_transition"])
 
     def leakage(self):
+        """Supply current of each input vector, and its power from every source."""
         jobs = self.runner.run([leakage_job(self.context, cell) for cell in self.cells])
-        found = {}
+        currents, powers = {}, {}
         for job in jobs:
             cell, vectors = job.tag
-            found[cell] = {}
-            for vector in vectors:
-                data = job.results[vector["file"]]
-                current = -float(data["i(vdd)"][0])
-                truth = self.described[cell]["truth"][vector["key"]]
-                for output, level in truth.items():
-                    seen = float(data[f"v({output.lower()})"][0]) / self.context["vdd"]
-                    if abs(seen - level) > 0.1:
-                        raise CharacteriseError(f"{cell}: {output} sits at {seen:.2f} of vdd for inputs {vector['key']}, "
-                                                f"where the switch-level table says {level}")
-                found[cell][vector["key"]] = current
-        return found
+            currents[cell], powers[cell] = leakage_record(self.context, self.described[cell], vectors, job.results)
+        return currents, powers
 
     def probe(self):
         """Output transition at the fastest slew, over loads doubled until every arc passes the limit."""
@@ -285,22 +293,21 @@ class Characteriser:
 
     def run(self):
         started = time.time()
-        leakage = self.leakage()
+        leakage, powers = self.leakage()
         print(f"  leakage: ngspice CPU {self.runner.cpu:.1f} s", flush=True)
         axes, probes = self.probe()
         print(f"  load axes: ngspice CPU {self.runner.cpu:.1f} s", flush=True)
         results = self.sweep(leakage, axes, probes)
         print(f"  sweep: ngspice CPU {self.runner.cpu:.1f} s", flush=True)
         for cell in self.cells:
-            self.write(cell, leakage[cell], axes[cell], results[cell])
+            self.write(cell, powers[cell], axes[cell], results[cell])
         return self.runner.cpu, time.time() - started
 
-    def write(self, cell, leakage, loads, tables):
+    def write(self, cell, powers, loads, tables):
         waves = self.out / "wave" / self.corner / cell
         waves.mkdir(parents=True, exist_ok=True)
         record = {"cell": cell, "corner": self.corner, "vdd": self.context["vdd"], "slews": self.slews, "loads": loads,
-                  "alpha": self.context["cells"][cell]["alpha"], "leakage": {key: current * self.context["vdd"]
-                                                                             for key, current in leakage.items()},
+                  "alpha": self.context["cells"][cell]["alpha"], "leakage": powers,
                   "edges": {}}
         for key, table in tables.items():
             shape = (len(table["slews"]), len(table["loads"]))
