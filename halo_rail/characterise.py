@@ -103,19 +103,18 @@ def leakage_job(context, cell):
     return spice.Job(f"leak_{cell}", deck, [vector["file"] for vector in vectors], tag=(cell, vectors))
 
 
-def point_list(context, cell, state, rising, slews, loads, probe, prefix, extensions=1):
-    points = []
-    stimulus = levels(context, state, rising)
-    for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads)):
-        ramp = ramp_of(slew, context["header"], rising)
-        window, extension, step = timing(ramp, estimate(probe, slew, load))
-        points.append({"i": i, "j": j, "slew": slew, "load": load, "ramp": f"{ramp:.6e}", "cl": load * 1e-12,
-                       "load_f": load * 1e-12, "tstep": f"{step:.4e}", "tstop": f"{window + extensions * extension:.6e}",
-                       "window": window, "extension": extension, "file": f"{prefix}_{i}_{j}.txt",
-                       "pin": state["pin"], "levels": stimulus})
-    for point in points:
-        point["load"] = f"{point['cl']:.6e}"
-    return points
+def make_point(context, state, rising, slew, load, expected, file, i=0, j=0):
+    """One transient: slew in ns, load in pF, expected output transition in seconds."""
+    ramp = ramp_of(slew, context["header"], rising)
+    window, extension, step = timing(ramp, expected)
+    return {"i": i, "j": j, "slew": slew, "cl": load * 1e-12, "load": f"{load * 1e-12:.6e}", "ramp": f"{ramp:.6e}",
+            "tstep": f"{step:.4e}", "tstop": f"{window + extension:.6e}", "window": window, "extension": extension,
+            "file": file, "pin": state["pin"], "levels": levels(context, state, rising)}
+
+
+def point_list(context, state, rising, slews, loads, probe, prefix):
+    return [make_point(context, state, rising, slew, load, estimate(probe, slew, load), f"{prefix}_{i}_{j}.txt", i, j)
+            for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads))]
 
 
 # MEASUREMENT
@@ -251,7 +250,7 @@ class Characteriser:
                 key = edge_key(state, rising)
                 loads = axes[cell] if kind == "arcs" else [grid.HIDDEN_LOAD]
                 probe = probes[cell].get(key) if kind == "arcs" else None
-                points = point_list(self.context, cell, state, rising, self.slews, loads, probe, f"{cell}_{key}")
+                points = point_list(self.context, state, rising, self.slews, loads, probe, f"{cell}_{key}")
                 deck = edge_deck(self.context, cell, points, f"{kind} {cell} {key}")
                 jobs.append(spice.Job(f"{cell}_{key}", deck, [point["file"] for point in points],
                                       tag=(cell, kind, state, rising, points, loads)))

@@ -1,0 +1,41 @@
+PYTHON_SYSTEM ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CORNERS ?= tt
+CELLS ?= sg13g2_nand3_1 sg13g2_a21oi_2
+JOBS ?= $(shell nproc)
+BUILD := build
+
+.PHONY: all lib test pytest signoff clean
+
+all: lib
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+# LIBRARY
+lib: $(VENV)/done
+	@for corner in $(CORNERS); do \
+	  set -e; \
+	  $(PYTHON) -m halo_rail.kit --corner $$corner --out $(BUILD)/kit; \
+	  $(PYTHON) -m halo_rail.arcs --corner $$corner --kit $(BUILD)/kit --out $(BUILD)/arcs; \
+	  $(PYTHON) -m halo_rail.characterise --corner $$corner --cells $(CELLS) --jobs $(JOBS) --kit $(BUILD)/kit --arcs $(BUILD)/arcs --out $(BUILD); \
+	  $(PYTHON) -m halo_rail.liberty --corner $$corner --cells $(CELLS) --kit $(BUILD)/kit --arcs $(BUILD)/arcs --char $(BUILD)/char --out $(BUILD)/lib; \
+	  $(PYTHON) -m halo_rail.liberty --corner $$corner --merge $(foreach cell,$(CELLS),$(BUILD)/lib/$$corner/cells/$(cell).lib) --output $(BUILD)/lib/$$corner/halo_rail_$$corner.lib; \
+	done
+
+# CHECKS
+pytest: $(VENV)/done
+	$(PYTHON) -m pytest -q tests
+
+signoff: lib
+	$(PYTHON) -m halo_rail.corners
+	signoff run signoff/halo-rail.toml
+
+test: pytest
+	$(MAKE) signoff
+
+clean:
+	rm -rf $(BUILD)

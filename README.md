@@ -1,0 +1,32 @@
+# halo-rail
+
+halo-rail tests one modelling claim on IHP SG13G2: the supply current of a timed path, and so its ground bounce through a package inductance, can be predicted by adding per-cell supply current waveforms (Ipower) that were characterised once in ngspice. The cells are characterised from the kit's own netlists and models into Liberty files that OpenSTA and Yosys read. Every number comes from our own ngspice runs. The method follows section 2.2 of "Simulation Methodology to Estimate Digital Substrate Noise Generation and Coupling to the Analog Section of Mixed Signal and RF Circuits".
+
+Today the library holds sg13g2_nand3_1 and sg13g2_a21oi_2 at the tt corner. The arcs of all eight cells of the plan are enumerated. What is not built yet is listed in `signoff/pending`, which CI prints.
+
+## Commands
+
+On a fresh machine, from the repository's root:
+
+| command | what it does |
+|---|---|
+| `make` | makes a virtual environment in `.venv`, then characterises the cells and writes `build/lib/tt/halo_rail_tt.lib` (one file per cell under `build/lib/tt/cells/`) |
+| `make test` | runs pytest, builds the library and runs `signoff run signoff/halo-rail.toml` once, whole |
+
+`make CORNERS="tt ss ff"` builds other corners, and `JOBS=N` sets the number of ngspice workers (default: the core count).
+
+## Tools
+
+The machine must provide ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`. The Python packages (numpy, Jinja2 and liberty-parser) come from PyPI into `.venv`, and no package named in the plan is missing there. SciPy and matplotlib are not installed yet because no step imports them.
+
+`signoff` is the project's sign-off. It reads the Liberty files with OpenSTA and Yosys, simulates the cells again and compares the tables, and runs our own energy bench over the corners. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `halo_rail/` | one module per step (`python -m halo_rail.STEP --help`) |
+| `decks/` | SPICE deck templates |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, with our own inputs in `tests/cases/` and files taken from the kit in `tests/fixtures/` |
+| `doc/` | method, results and design review notes |
