@@ -63,7 +63,7 @@ def read_tables(text, cell_name):
     for pin in cells[0].get_groups("pin"):
         name = str(pin.args[0]).strip('"')
         for group in pin.get_groups("internal_power"):
-            when = str(group["when"]).strip('"') if group["when"] is not None else None
+            when = str(group["when"]).strip('"') if group["when"] is not None else ""
             related = group["related_pin"]
             tables = {kind: _lut(group.get_groups(kind)[0]) for kind in ("rise_power", "fall_power") if group.get_groups(kind)}
             if related is None:
@@ -71,7 +71,7 @@ def read_tables(text, cell_name):
             else:
                 energy[(str(related).strip('"'), when)] = tables
         for group in pin.get_groups("timing"):
-            when = str(group["when"]).strip('"') if group["when"] is not None else None
+            when = str(group["when"]).strip('"') if group["when"] is not None else ""
             related = str(group["related_pin"]).strip('"')
             transition[(related, when)] = {kind: _lut(group.get_groups(kind)[0])
                                            for kind in ("rise_transition", "fall_transition") if group.get_groups(kind)}

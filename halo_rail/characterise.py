@@ -2,6 +2,7 @@ import argparse
 import itertools
 import json
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -231,14 +232,11 @@ class Characteriser:
             pending = {}
             for cell in self.cells:
                 last = max(next(iter(seen[cell].values())))
-                worst = min(values[last] for values in seen[cell].values())
-                if worst > limit:
-                    axes[cell] = [load for load in grid.LOADS] + sorted(load for load in next(iter(seen[cell].values()))
-                                                                       if load > grid.LOADS[-1])
-                elif last >= grid.LOADS[-1] * 2 ** grid.MAX_DOUBLINGS:
-                    raise CharacteriseError(f"{cell}: output transition under the limit at {last} pF")
+                following = grid.next_load(last, min(values[last] for values in seen[cell].values()), limit)
+                if following is None:
+                    axes[cell] = grid.LOADS + [load for load in sorted(next(iter(seen[cell].values()))) if load > grid.LOADS[-1]]
                 else:
-                    pending[cell] = [round(last * 2, 6)]
+                    pending[cell] = [following]
             if not pending:
                 return axes, seen
         raise CharacteriseError("load axis did not close")
@@ -345,7 +343,9 @@ def main(argv=None):
     except (kit.KitError, arcs_step.ArcError, spice.SpiceError, CharacteriseError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    print(f"characterise {args.corner}: {len(args.cells)} cells, ngspice CPU {cpu:.1f} s, wall {wall:.1f} s")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"characterise {args.corner}: {len(args.cells)} cells, CPU {cpu + own.ru_utime + own.ru_stime:.1f} s "
+          f"(ngspice {cpu:.1f} s), wall {wall:.1f} s on {args.jobs} workers")
     return 0
 
 

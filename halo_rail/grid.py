@@ -12,14 +12,13 @@ def slews(default_max_transition):
     return SLEWS + [default_max_transition]
 
 
-def extended_loads(transition_at, limit):
-    """Loads of the base axis, doubled until transition_at(load) passes the limit."""
-    loads = list(LOADS)
-    for _ in range(MAX_DOUBLINGS):
-        if transition_at(loads[-1]) > limit:
-            return loads
-        loads.append(round(loads[-1] * 2, 6))
-    raise ValueError(f"output transition still under {limit} ns at {loads[-1]} pF after {MAX_DOUBLINGS} doublings")
+def next_load(last, transition, limit):
+    """The load after the last one, or None once the output transition there passes the limit."""
+    if transition > limit:
+        return None
+    if last >= LOADS[-1] * 2 ** MAX_DOUBLINGS:
+        raise ValueError(f"output transition still under {limit} at {last} pF after {MAX_DOUBLINGS} doublings")
+    return round(last * 2, 6)
 
 
 def midpoint(low, high):

@@ -127,7 +127,7 @@ def cell_lines(cell, info, described, record, header):
         for state in described["hidden"]:
             if state["pin"] != pin:
                 continue
-            lines += ["      internal_power () {", f'        when : "{state["when"]}";', "        related_pg_pin : VDD;"]
+            lines += ["      internal_power () {", *when_lines(state, "        "), "        related_pg_pin : VDD;"]
             for name, rising in (("rise_power", True), ("fall_power", False)):
                 values = [row[0] / energy_unit for row in edge(state, rising)["energy"]]
                 lines += table(name, f"hidden_{cell}", values, slews)
@@ -152,7 +152,7 @@ def cell_lines(cell, info, described, record, header):
                 sense = senses.pop() if len(senses) == 1 else "non"
                 lines += timing_group(cell, pin, sense, group, edge, slews, loads, time_unit, None)
             for state in group:
-                lines += ["      internal_power () {", f'        related_pin : "{pin}";', f'        when : "{state["when"]}";',
+                lines += ["      internal_power () {", f'        related_pin : "{pin}";', *when_lines(state, "        "),
                           "        related_pg_pin : VDD;"]
                 for name, out_rising in (("rise_power", True), ("fall_power", False)):
                     rising = out_rising if state["sense"] == "positive" else not out_rising
@@ -164,11 +164,19 @@ def cell_lines(cell, info, described, record, header):
     return lines
 
 
+def when_lines(state, indent, sdf=False):
+    """A cell whose only input is the related pin has no side state to name."""
+    if not state["when"]:
+        return []
+    lines = [f'{indent}when : "{state["when"]}";']
+    return lines + [f'{indent}sdf_cond : "{state["sdf_cond"]}";'] if sdf else lines
+
+
 def timing_group(cell, pin, sense, group, edge, slews, loads, time_unit, state):
     lines = ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense}_unate;",
              "        timing_type : combinational;"]
     if state is not None:
-        lines += [f'        when : "{state["when"]}";', f'        sdf_cond : "{state["sdf_cond"]}";']
+        lines += when_lines(state, "        ", sdf=True)
     for out_rising, delay_name, transition_name in ((True, "cell_rise", "rise_transition"), (False, "cell_fall", "fall_transition")):
         delays, transitions = [], []
         for member in group:

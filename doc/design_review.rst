@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan went through a design review against the specification before design work started. Each row below is a case that breaks the plan as it was first written, with its severity, the fix that the plan now carries and the test or run that covers it.
+
+Rows DR-1 to DR-11 are the findings of that review. Their figures come from the short ngspice and OpenSTA runs made for it. Two of them had also shown up in our earlier probe decks (the sg13g2_xor2_1 side input of DR-2 and the missing set_load capacitor of DR-3), and the others have not been rerun in the project unless a test is named. Rows C-1 to C-4 come from a second reading of the plan, and nothing was simulated for them.
+
+Where a part is not built yet, the row names its open key in signoff/pending. A covering test that is marked as not written yet covers nothing today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - DR-1
+     - The geometric midpoint of the first load interval [0, 5 fF] is zero, which is a grid line. The unseen point at single fanout therefore never tested load interpolation.
+     - medium
+     - ``grid.midpoint`` takes the arithmetic midpoint in an interval that starts at zero (2.5 fF) and the geometric midpoint elsewhere. Built.
+     - tests/test_grid.py asserts that every unseen point lies more than 1 % from every grid line in both axes.
+   * - DR-2
+     - write_path_spice ties side inputs to the first cube of the Boolean difference and ties don't-cares low, whatever state OpenSTA timed. An sg13g2_xor2_1 A stage with B low switches the wrong way, and an sg13g2_a21oi_2 B1 stage runs its fastest state (121 ps where 171 ps was timed).
+     - high
+     - The deck rewrite sets side inputs to the ``when`` vector of the timed arc, or to the slowest state for a group without ``when``. The ideal run checks that each path pin makes OpenSTA's edge and fails the path with the pin named. Not built (``study:step:paths``).
+     - Path tests through sg13g2_xor2_1 (negative sense), sg13g2_a21oi_2 B1 and sg13g2_mux2_1 S. Not written yet (``study:step:paths``).
+   * - DR-3
+     - Without SPEF the written deck holds no capacitor for an SDC set_load. A stage timed at 257 ps into 43 fF ran in 55 ps, its path came out 51 % fast, and the macro model carried 31 fC that no transistor drew.
+     - high
+     - The rewrite adds each port load, split with the α of sg13g2_inv_1 and returned through vdd_i and vss_i. The macro model takes its loads from the rewritten deck. Not built (``study:step:paths``).
+     - Path test with a port load, in which the deck capacitance equals the SDC load and the stage delay is within bound. Not written yet (``study:step:paths``).
+   * - DR-4
+     - The deck ramp starts at zero while OpenSTA's arrivals include the input delay, so with an input delay of 0.3 ns every macro source sat 192 ps late. The return edge of the cycle had no arrivals at all.
+     - medium
+     - Each source is placed at the deck input's 50 % crossing plus arrival(pin) − arrival(start). Arrivals of the return edge come from a second OpenSTA query with the opposite start edge through the same pins. Not built (``study:step:paths``).
+     - Test with a non-zero input delay, and one source time compared with the value computed from the OpenSTA arrivals. Not written yet (``study:step:paths``).
+   * - DR-5
+     - The split load counts the charge of modelled input pins twice in the macro sum, because the load cell's own Ipower already returns its gate charge. sg13g2_inv_1 into four sg13g2_inv_1 inputs gave 24.3 fC against 12.9 fC on the falling edge, and a load cell's rail element repeated its input capacitance.
+     - high
+     - For the part of a driver's load that is modelled input pins, the driver's current is taken as if that part were tied to VSS (Ipower + α·C_pins·dv_out/dt, from the output waveform kept with each entry). Port loads keep the split, and the rail element of a load cell is not counted again. Not built (``study:step:macro``).
+     - sg13g2_inv_1 into four sg13g2_inv_1 inputs, with the charge of each edge within 5 % of transistor level. Not written yet (``study:step:macro``).
+   * - DR-6
+     - The bounce bound failed on the plan's own probe. The AC-fitted series R and C gave 3.8 mV against 11.5 mV at transistor level, 1.5 times the 5 mV allowance, and no part of that allowance was assigned to any source of error.
+     - high
+     - The 5 mV allowance is split as 2 mV for the rail element, 2 mV for interpolation and PWL, and 1 mV of margin. The rail element is checked in the time domain against each cell's own transistor response at 2 nH, on both probes, before the path study is gated. The AC fit stays the first candidate because a second probe with all four stages switching put it within 0.3 mV and 1.0 mV of 32.6 mV and 55.1 mV. Not built (``study:step:macro``, ``study:step:rerun``).
+     - Both probes rerun as test cases, with their figures in the results document. Not written yet (``study:step:macro``, ``study:step:rerun``).
+   * - DR-7
+     - The worst bounce over a whole cycle hides the α swap. On sg13g2_buf_8 at 150 fF the swap moves charge between the rising and falling edges, while the worst dI/dt of the cycle moves by only 6 %.
+     - medium
+     - Peak bounce is bounded on each edge of the cycle on its own. Not built (``study:step:rerun``).
+     - The bounce bench prints rising and falling edges apart. Not written yet (``study:step:rerun``).
+   * - DR-8
+     - The slew axis began at 20 ps, but sg13g2_inv_1 into one input gives 13.4 ps falling at tt and 11.1 ps at ff. Macro waveforms on the fastest stages of gated paths were therefore extrapolated.
+     - high
+     - The slew axis starts at 5 ps (``grid.SLEWS``). A path with an instance outside the grid in either axis does not qualify and is listed with the reason. The qualification rule is not built (``study:step:paths``).
+     - A test that the slew axis covers the fastest stage of the design, and a qualification test with an out-of-grid case. Both wait for the path study (``study:step:paths``).
+   * - DR-9
+     - On hidden edges the supply current does not settle within 0.1 % of its peak. sg13g2_nor4_2 D rising with A=1 at ss peaks at 166 nA and ends at −0.73 nA (0.44 %), because the stack leakage differs between the two input vectors.
+     - high
+     - The Ipower baseline is the DC supply current of each input vector from the operating points of the leakage deck, that of the old vector before the edge and that of the new one after it (``measure.ipower``). The step between the two is booked as leakage. The window ends when one more extension adds under 0.1 % of the edge's charge or under 0.01 fC, with at most three extensions of 1 % of the window each (``measure.settled``). Built.
+     - tests/test_characterise.py runs sg13g2_nor4_2 D rising with A=1 and B=C=0 at ss. tests/test_measure.py covers the baseline and the settling rule.
+   * - DR-10
+     - CI would take 70 to 80 min on 2 cores, with the path rows at three corners, the α and µH faults rerunning the paths, the sg13g2_nor4_2 fault at three corners, 12 loads for sg13g2_buf_8 and signoff run twice.
+     - high
+     - Package and macro path rows at tt only with the reason in the row (C-4 keeps the path delay row at three corners on the ideal-supply decks), faults moved off the path rows (DR-11), transistor path runs cached by deck text, the sg13g2_nor4_2 fault at tt, and one signoff run. The path parts are not built (``study:step:paths``, ``study:step:rerun``).
+     - The characterise step prints its ngspice CPU time, which CI shows. A timed run of the whole CI on 2 cores goes into the results document and is not recorded yet.
+   * - DR-11
+     - The µH patch changes the transistor and macro runs alike, so comparing them cannot catch it, and both bounce faults leaned on a row that fails on a clean build. The Ipower row did not bound dI/dt, although the falling dI/dt of sg13g2_buf_8 interpolated 17.5 % low at 0.141 ns (about 7.5 mV at 2 nH).
+     - high
+     - The µH fault is caught by a package-network row (L·dI/dt of a triangular current of known slope). The α swap and the sg13g2_a21oi_2 rise and fall swap are caught by the Ipower row at unseen points, whose direct runs take α from widths kept in tests/cases and which bounds charge, peak current and the largest rising and falling dI/dt. The sg13g2_nor4_2 length fault is caught by signoff arcs. Not built (``study:fault:alpha_swap``, ``study:fault:package_microhenry``, ``study:fault:a21oi_rise_fall_swap``, ``study:fault:nor4_length``, ``study:spec:ipower_unseen``, ``study:spec:package_network``).
+     - The four ``[[fault]]`` entries, the package-network row and the Ipower row with its dI/dt figures. Not written yet (same keys).
+   * - C-1
+     - The rail element has no load axis. Fitted per cell and state with one split load, it cannot hold over load, since the split capacitance across the rails scales with it (sg13g2_buf_8 output low: Cp is 9 fF at 15 fF and 90 fF at 150 fF). Refitting at each path load would break the acceptance rule that qualifying paths saw no fitting at their loads.
+     - high
+     - The element is fitted at the grid loads of each state and interpolated to the path load. No fit is made at a path load, and the element's fit points count in the qualifying rule. Not built (``study:step:macro``).
+     - None yet. The macro model and its tests are open (``study:step:macro``).
+   * - C-2
+     - With unseen points only on the grid diagonal, a slow input into a light load and a fast input into a heavy load are not checked.
+     - medium
+     - ``grid.unseen_points`` adds two off-diagonal points (the last slew interval with the first load interval, and the first slew interval with the last load interval), and the energy bench uses all five. Built for internal energy. The Ipower row and unseen points in the grid cells that timed paths use are not built (``study:spec:ipower_unseen``, ``study:step:paths``).
+     - The energy bench (halo_rail/bench_energy.py) under the signoff spec row internal_energy, at tt.
+   * - C-3
+     - Hidden power was never compared with a direct run at an unseen point, so an error between slew points on a hidden edge would pass.
+     - medium
+     - The energy bench runs every hidden state and edge at the three unseen slews and judges each edge on its own. Built for internal energy. The Ipower part is not built (``study:spec:ipower_unseen``).
+     - The energy bench under the signoff spec row internal_energy, at tt.
+   * - C-4
+     - The timed-path delay gate ran at tt only, so the path bound of the specification was not judged at ss and ff.
+     - medium
+     - The path delay row runs at tt, ss and ff on the ideal-supply decks. The package and macro rows keep tt, with the reason in each row. Not built (``study:step:paths``).
+     - The path delay spec row at three corners. Not written yet (``study:step:paths``).

@@ -1,0 +1,249 @@
+Characterisation method
+=======================
+
+halo-rail characterises IHP SG13G2 standard cells in ngspice with the kit's own netlists and models. Every arc, when state and hidden state of a cell is run over a grid of input slews and output loads. The runs give the Liberty tables, and they keep the supply current of each edge (Ipower) for the PWL library of the ground-bounce macro model. The method follows the macro-model characterisation in section 2.2 of "Simulation Methodology to Estimate Digital Substrate Noise Generation and Coupling to the Analog Section of Mixed Signal and RF Circuits", referred to below as the report.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cornerMOSlv section
+     - VDD (V)
+     - temperature (°C)
+     - shipped Liberty whose header is read
+   * - tt
+     - mos_tt
+     - 1.20
+     - 25
+     - sg13g2_stdcell_typ_1p20V_25C
+   * - ss
+     - mos_ss
+     - 1.08
+     - 125
+     - sg13g2_stdcell_slow_1p08V_125C
+   * - ff
+     - mos_ff
+     - 1.32
+     - −40
+     - sg13g2_stdcell_fast_1p32V_m40C
+
+The kit step stops when the header's nom_voltage or nom_temperature differs from the corner.
+
+What is read from the kit
+-------------------------
+
+Besides the cornerMOSlv device models and the .spiceinit, we read three things from the kit:
+
+- the netlist of each cell, cut from the kit's standard-cell SPICE and included in every deck
+- the area of each cell, from the SIZE of its MACRO in the kit LEF
+- the header of the shipped Liberty of the corner (units, thresholds, nom_* values, operating_conditions and default_max_transition)
+
+The shipped Liberty is cut at its first cell group before it is parsed, so no table of a shipped cell is read by our code. Inputs and outputs of a cell are told apart by whether the port touches a transistor channel.
+
+Load split and α
+----------------
+
+α is derived for each cell from its own netlist as the PMOS share of the total gate width, α = ΣWp / (ΣWp + ΣWn). Widths are taken as written, because w already holds every finger, and are multiplied by m.
+
+The output load C is split as in equation (2) in section 2.2 of the report. Cp = α·C is placed from the output to VDD and Cn = (1 − α)·C from the output to VSS. The charge that an edge draws from VDD then returns through VSS, so one current source between the rails describes the cell with its load.
+
+Arcs and states
+---------------
+
+The function of each output comes from a switch-level evaluation of the netlist for every input vector. A node driven from both rails, a node that never settles or an output that floats stops the step. The function string is the shorter of a cover of the ones and the inverted cover of the zeros.
+
+For each input and each vector of the other inputs, the output either follows the input or stays still. A vector under which it follows is a when state of that arc, with positive or negative sense. A vector under which it stays still is a hidden state, and both input edges of it are characterised for hidden power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - function
+     - arc edges
+     - hidden edges
+   * - sg13g2_nand3_1
+     - Y = !(A*B*C)
+     - 6
+     - 18
+   * - sg13g2_a21oi_2
+     - Y = !(A1*A2+B1)
+     - 10
+     - 14
+   * - sg13g2_xor2_1
+     - X = !A*B+A*!B
+     - 8
+     - 0
+   * - sg13g2_mux2_1
+     - X = A0*!S+A1*S
+     - 12
+     - 12
+   * - sg13g2_nor4_2
+     - Y = !(A+B+C+D)
+     - 8
+     - 56
+   * - sg13g2_buf_8
+     - X = A
+     - 2
+     - 0
+   * - sg13g2_inv_1
+     - Y = !A
+     - 2
+     - 0
+   * - sg13g2_nand2_1
+     - Y = !A+!B
+     - 4
+     - 4
+
+Each state gets its own timing group with ``when`` and ``sdf_cond``, and its own internal_power group with ``when``. An arc with more than one state also gets a timing group without ``when``. At each table entry that group holds the delay of the slowest state and the transition of that same state, so a tool that ignores ``when`` sees the worst case. Its timing_sense is non_unate when the states differ in sense. Internal power is written per state only.
+
+Grid
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - points
+     - unit
+   * - input slew, 20 to 80 %
+     - 0.005 0.01 0.02 0.05 0.1 0.2 0.4 0.7 1.2 2.0, then default_max_transition of the header
+     - ns
+   * - output load
+     - 0 0.005 0.015 0.035 0.07 0.15 0.3 0.6, then doubled
+     - pF
+
+The load axis of a cell is extended by a probe at the fastest slew. Every arc edge runs at 15 fF and 0.6 pF, then at twice the largest load, until the output transition of every arc passes default_max_transition. More than eight doublings stop the step. Hidden edges run at every slew into one 5 fF load, because the output does not move.
+
+The grid holds the eight cases of Table 1 in section 3 of the report (loads of 15 fF and 150 fF, input edges of 0.1 ns and 2 ns). The slew axis starts at 5 ps to cover the fastest stages, such as sg13g2_inv_1 into one input (DR-8 of the design review). The load axis starts at zero because the load cells of a path deck have floating outputs.
+
+The unseen points of an arc are taken from three intervals of each axis: the first, the middle one (index (n − 2)/2, rounded down) and the last. The three diagonal cells are used, together with the last slew interval at the first load interval and the first slew interval at the last load interval. Each point is the geometric midpoint of its interval, or the arithmetic midpoint where the interval starts at zero. Hidden edges are checked at the three unseen slews into 5 fF. No table entry is made from an unseen point.
+
+Runs
+----
+
+Two deck templates are rendered with Jinja2:
+
+- decks/edge.sp.j2 holds the cell, its split load and one PWL source per input. The input edge is a straight ramp whose 20 to 80 % time is the grid slew, and it starts 20 ps after the operating point.
+- decks/leakage.sp.j2 holds the cell alone and runs one operating point for each input vector.
+
+One ngspice process runs each arc edge (state and input direction) over all its slews and loads, with ``alterparam`` and ``reset`` between points, because loading the models costs about as much as a short transient. Hidden edges run the same way at their one load, and leakage runs as one process per cell. The decks load the corner with ``.lib cornerMOSlv.lib`` and its section, and set ``.temp``.
+
+ngspice runs in batch mode on one thread (OMP_NUM_THREADS=1 and num_threads=1). Each worker has its own run folder with a copy of the kit's .spiceinit, which loads the PSP OSDI models. PDK is set to ihp-sg13g2 for every run, because the .spiceinit builds its source path from it and the machine's environment names another kit. A run fails on a non-zero exit, on any error line in its log, and on a missing or garbled output file. None of these is ever replaced by a default value.
+
+The edge deck uses Gear integration, because trapezoidal integration rang on the supply current of slow edges.
+
+The time step is a tenth of the expected output transition. That transition is interpolated in load from the probe at the fastest slew, and is taken as at least 3 ps and at least 5 % of the input slew (10 ps for hidden edges, which have no probe). The step is passed as the step of ``tran``, which also limits the internal step of ngspice when no maximum step is given. Note that this holds only while nostepsizelimit is unset, as it is in the kit's .spiceinit.
+
+The window of a point is 20 ps, plus the input ramp, plus six expected output transitions, plus 50 ps. A point first runs one extension past its window. Its charge is settled when one more extension adds under 0.1 % of the edge's charge or under 0.01 fC. A point that has not settled reruns alone with three extensions, and fails the step if it still has not settled. Each extension is 1 % of the window counted from the start of the ramp, and at least 1 ps. The stack nodes of cells such as sg13g2_nor4_2 creep up in subthreshold with a current that falls roughly as 1/t, so the charge that an extension adds depends on its share of the window rather than on its length.
+
+Measurements
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - quantity
+     - definition
+   * - delay
+     - input to output at the header's 50 % thresholds
+   * - transition
+     - output between the header's 20 and 80 % thresholds, divided by slew_derate_from_library
+   * - Ipower(t)
+     - current delivered by the VDD source, less the DC current of the input vector in force (the old vector before the input's 50 % crossing, the new one after it), with t = 0 at that crossing
+   * - supply charge Q
+     - integral of Ipower over the settled window
+   * - internal energy
+     - VDD·(Q − load charge), with load charge Cn·VDD on a rising output and Cp·VDD on a falling one
+   * - hidden energy
+     - VDD·Q, for an edge that leaves the output still
+   * - leakage
+     - DC power of each input vector from every source, including the input sources that feed gate leakage
+   * - cell_leakage_power
+     - mean of the leakage over all input vectors
+   * - pin capacitance
+     - input charge over the swing at 0.1 ns and 5 fF, largest over the arc states of the pin, rising and falling apart (capacitance is the larger of the two)
+   * - max_capacitance
+     - least load at which any arc reaches default_max_transition at any slew, linear between grid loads
+
+The leakage deck also checks that each output sits within 10 % of the rail that the switch-level evaluation gives.
+
+Our per-edge split of the load charge differs from the ½·C·VDD² per toggle that OpenSTA assumes. Rise plus fall is the same in both, and that sum is what signoff compares.
+
+The Ipower and output voltage of each point are kept up to the end of its window, with time from the input's 50 % crossing, under build/wave for the PWL step.
+
+Liberty
+-------
+
+Each cell is written as a complete library with one cell, under build/lib/CORNER/cells, so that each file can be read alone. The merge mode of the liberty step joins them into one library per corner. It stops when the headers differ, keeps each template once, and places default_operating_conditions after the operating_conditions group, because OpenSTA cannot find it otherwise.
+
+The header carries the kit header's units, thresholds, nom_* values, default_max_transition and operating_conditions, with voltage_map entries for VDD and VSS. Each cell has its own templates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - template
+     - variable_1
+     - variable_2
+   * - delay_CELL
+     - input_net_transition
+     - total_output_net_capacitance
+   * - energy_CELL
+     - input_transition_time
+     - total_output_net_capacitance
+   * - hidden_CELL
+     - input_transition_time
+     -
+
+Each cell contains:
+
+- area, cell_leakage_power, and leakage_power per input vector with ``when`` and related_pg_pin
+- pg_pin groups for VDD (primary_power) and VSS (primary_ground)
+- related_power_pin and related_ground_pin on every signal pin
+- on input pins, capacitance, rise_capacitance, fall_capacitance and hidden internal_power per hidden state with ``when`` and related_pg_pin (rise_power on a rising input)
+- on output pins, the function string, max_capacitance, the timing groups described above (related_pin, timing_sense, timing_type combinational, ``when``, ``sdf_cond``), and internal_power per state with related_pin, ``when`` and related_pg_pin (rise_power on a rising output)
+
+Energies are written in the library's capacitance unit times its voltage unit squared (pF·V², so pJ).
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - check
+     - judged by
+     - what it covers
+   * - logic
+     - signoff
+     - outputs settle as the function string says, for every input vector and state
+   * - liberty
+     - signoff
+     - OpenSTA and Yosys read the library with no warning, and pins, area, voltage, temperature and senses agree with the cell
+   * - arcs
+     - signoff
+     - delay and transition tables against fresh ngspice runs at a grid point and between points, to the specification's bound, with the slowest side state for each ``when``, and a rough comparison of pin capacitance, three leakage states and rise plus fall energy
+   * - reference
+     - signoff
+     - median error of delays and transitions against the kit's shipped tables, to the specification's bound for plain netlists
+   * - internal_energy
+     - energy bench (halo_rail/bench_energy.py), signoff spec row
+     - Liberty energy (bilinear) against direct ngspice at the unseen points, for every arc edge and hidden edge, as the worst error over the larger of 5 % and 2 fJ, held at 1
+
+The internal_energy row runs at tt only (corners = ["tt"]) until ss and ff are characterised. Signoff does not judge max_capacitance, exact leakage or the energy of single edges. Single-edge energy is held by the energy bench, and max_capacitance and leakage have no bench of their own.
+
+Not built yet
+-------------
+
+The library is built at tt for sg13g2_nand3_1 and sg13g2_a21oi_2 only, and signoff judges only those. The other parts stand in signoff/pending:
+
+- ss and ff libraries (``halo-rail:liberty:ss/present``, ``halo-rail:liberty:ff/present``)
+- the other six cells (``study:cells:*``)
+- the PWL library and the Ipower row at unseen points (``study:step:compress``, ``study:spec:ipower_unseen``)
+- mapping, timed paths, reruns, the macro model and the report (``study:step:map``, ``study:step:paths``, ``study:step:rerun``, ``study:step:macro``, ``study:step:report``)
+- the package-network row (``study:spec:package_network``)
+- the four planted faults (``study:fault:*``)
