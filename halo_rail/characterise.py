@@ -52,18 +52,18 @@ def ramp_of(slew_ns, header, rising):
 # TIME STEP AND WINDOW
 
 def estimate(probe, slew_ns, load):
-    """Output transition expected at a point, from the probe at the fastest slew (seconds)."""
+    """Output transition expected at a point (seconds): from the probe at the fastest slew for an arc, and
+    from the input ramp alone for a hidden edge, whose internal nodes follow the input."""
     if probe is None:
-        guess = 10e-12
-    else:
-        loads, values = zip(*sorted(probe.items()))
-        guess = float(np.interp(load, loads, values))
-        if load < loads[0]:
-            slope = (values[1] - values[0]) / (loads[1] - loads[0])
-            guess = values[0] - slope * (loads[0] - load)
-        elif load > loads[-1]:
-            slope = (values[-1] - values[-2]) / (loads[-1] - loads[-2])
-            guess = values[-1] + slope * (load - loads[-1])
+        return max(10e-12, 0.25 * slew_ns * 1e-9)
+    loads, values = zip(*sorted(probe.items()))
+    guess = float(np.interp(load, loads, values))
+    if load < loads[0]:
+        slope = (values[1] - values[0]) / (loads[1] - loads[0])
+        guess = values[0] - slope * (loads[0] - load)
+    elif load > loads[-1]:
+        slope = (values[-1] - values[-2]) / (loads[-1] - loads[-2])
+        guess = values[-1] + slope * (load - loads[-1])
     return max(guess, 3e-12, 0.05 * slew_ns * 1e-9)
 
 

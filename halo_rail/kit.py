@@ -226,6 +226,12 @@ def read_header(text, vdd=None, temp=None):
             raise KitError(f"the Liberty header has no {key}")
         return value
 
+    def number(key, value):
+        try:
+            return float(value)
+        except (TypeError, ValueError):
+            raise KitError(f"the Liberty header's {key} is not a number: {value!r}") from None
+
     header = {"library": str(library.args[0]).strip('"')}
     for key, base in UNITS.items():
         text_value = str(attribute(key)).strip('"')
@@ -234,10 +240,11 @@ def read_header(text, vdd=None, temp=None):
     load = attribute("capacitive_load_unit")
     if not isinstance(load, list) or len(load) != 2 or str(load[1]).lower() not in ("pf", "ff"):
         raise KitError(f"can't read capacitive_load_unit {load!r}")
-    header["capacitive_load_unit"] = [float(load[0]), str(load[1]).lower()]
-    header["capacitive_load_unit_si"] = float(load[0]) * (1e-12 if str(load[1]).lower() == "pf" else 1e-15)
+    scale = number("capacitive_load_unit", load[0])
+    header["capacitive_load_unit"] = [scale, str(load[1]).lower()]
+    header["capacitive_load_unit_si"] = scale * (1e-12 if str(load[1]).lower() == "pf" else 1e-15)
     for key in THRESHOLDS + NOMINAL:
-        header[key] = float(attribute(key))
+        header[key] = number(key, attribute(key))
     conditions = library.get_groups("operating_conditions")
     if len(conditions) != 1:
         raise KitError(f"the Liberty header has {len(conditions)} operating_conditions groups, expected one")
@@ -246,7 +253,7 @@ def read_header(text, vdd=None, temp=None):
         value = conditions[0][key]
         if value is None:
             raise KitError(f"operating_conditions has no {key}")
-        header["operating_conditions"][key] = float(value)
+        header["operating_conditions"][key] = number(f"operating_conditions {key}", value)
     if vdd is not None and not math.isclose(header["nom_voltage"], vdd, abs_tol=1e-6):
         raise KitError(f"nom_voltage {header['nom_voltage']} is not the corner's {vdd} V")
     if temp is not None and not math.isclose(header["nom_temperature"], temp, abs_tol=1e-6):

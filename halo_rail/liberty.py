@@ -108,6 +108,8 @@ def cell_lines(cell, info, described, record, header):
             raise LibertyError(f"{cell}: no characterisation of {key}")
         return edges[key]
 
+    if REFERENCE[0] not in slews or REFERENCE[1] not in loads:
+        raise LibertyError(f"{cell}: the grid lacks the point {REFERENCE[0]} ns, {REFERENCE[1]} pF where pin capacitance is read")
     reference = (slews.index(REFERENCE[0]), loads.index(REFERENCE[1]))
 
     # INPUT PINS
@@ -227,6 +229,8 @@ def write_cell(corner, cell, prepared, described, record):
 
 def top_groups(text):
     """The library's attributes and its top-level groups, as text, from a file we wrote."""
+    if not re.match(r"\s*library\s*\([^)]*\)\s*\{", text):
+        raise LibertyError("the file does not open with a library group")
     start = text.index("{") + 1
     depth, position, attributes, groups = 0, start, [], []
     head = re.compile(r"\s*(\w+)\s*\(([^)]*)\)\s*\{")

@@ -101,7 +101,10 @@ class Runner:
                 raise SpiceError(f"ngspice failed on {job.name} (exit {code}): "
                                  f"{'; '.join(bad[:3]) or log.strip().splitlines()[-1:]}; see {folder / job.name}.out")
             for name in job.files:
-                job.results[name] = read_wrdata(folder / name)
+                try:
+                    job.results[name] = read_wrdata(folder / name)
+                except SpiceError as error:
+                    raise SpiceError(f"{job.name}: {error}; see {log_path}") from None
                 (folder / name).unlink()
             with self.lock:
                 self.cpu += job.cpu

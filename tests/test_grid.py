@@ -1,0 +1,153 @@
+import math
+
+import pytest
+
+from halo_rail import grid
+
+TT_MAX_TRANSITION = 2.5074   # ns, default_max_transition of the tt header
+
+
+def load_axis(points):
+    axis = [0.0, 0.005, 0.015, 0.035, 0.07, 0.15, 0.3, 0.6]
+    while len(axis) < points:
+        axis.append(axis[-1] * 2)
+    return axis
+
+
+def clear_of_every_line(value, axis):
+    """More than 1 % from every grid line; the zero line is judged against the next line."""
+    for line in axis:
+        scale = line if line > 0 else axis[1]
+        if abs(value - line) <= 0.01 * scale:
+            return False
+    return True
+
+
+# SLEW AXIS
+
+def test_slew_axis_ends_at_the_header_limit():
+    assert grid.slews(TT_MAX_TRANSITION) == [0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.2, 2.0, TT_MAX_TRANSITION]
+
+
+def test_slew_axis_holds_the_report_cases():
+    axis = grid.slews(TT_MAX_TRANSITION)
+    assert 0.1 in axis and 2.0 in axis
+
+
+def test_slew_axis_limit_just_above_the_last_point():
+    assert grid.slews(2.0001)[-1] == 2.0001
+
+
+def test_slew_axis_limit_on_the_last_point():
+    with pytest.raises(ValueError):
+        grid.slews(2.0)
+
+
+def test_load_axis_holds_the_report_cases():
+    assert 0.015 in grid.LOADS and 0.15 in grid.LOADS
+
+
+# LOAD DOUBLING
+
+def doubled_axis(transition_at, limit):
+    loads = list(grid.LOADS)
+    while True:
+        following = grid.next_load(loads[-1], transition_at(loads[-1]), limit)
+        if following is None:
+            return loads
+        loads.append(following)
+
+
+def test_next_load_doubles_under_the_limit():
+    assert grid.next_load(0.6, 1.0, TT_MAX_TRANSITION) == pytest.approx(1.2)
+
+
+def test_next_load_at_the_limit_keeps_doubling():
+    assert grid.next_load(0.6, TT_MAX_TRANSITION, TT_MAX_TRANSITION) == pytest.approx(1.2)
+
+
+def test_next_load_just_over_the_limit_closes_the_axis():
+    assert grid.next_load(0.6, TT_MAX_TRANSITION * (1 + 1e-9), TT_MAX_TRANSITION) is None
+
+
+def test_next_load_on_the_last_allowed_doubling():
+    last = 0.6 * 2 ** grid.MAX_DOUBLINGS
+    assert grid.next_load(last / 2, 1.0, TT_MAX_TRANSITION) == pytest.approx(last)
+    assert grid.next_load(last, 3.0, TT_MAX_TRANSITION) is None
+
+
+def test_next_load_one_doubling_too_many():
+    with pytest.raises(ValueError):
+        grid.next_load(0.6 * 2 ** grid.MAX_DOUBLINGS, 1.0, TT_MAX_TRANSITION)
+
+
+def test_load_axis_closes_one_point_past_the_crossing():
+    assert doubled_axis(lambda load: 3.0 * load, TT_MAX_TRANSITION) == load_axis(9)
+
+
+def test_buf_8_load_axis_reaches_twelve_points():
+    loads = doubled_axis(lambda load: 0.3 * load, TT_MAX_TRANSITION)
+    assert len(loads) == 12 and loads[-1] == pytest.approx(9.6)
+
+
+# MIDPOINTS
+
+def test_midpoint_of_the_first_load_interval_is_arithmetic():
+    assert grid.midpoint(0.0, 0.005) == pytest.approx(0.0025)
+
+
+def test_midpoint_elsewhere_is_geometric():
+    assert grid.midpoint(0.1, 0.2) == pytest.approx(math.sqrt(0.02))
+
+
+def test_midpoint_of_an_empty_interval():
+    with pytest.raises(ValueError):
+        grid.midpoint(0.1, 0.1)
+
+
+def test_midpoint_of_a_negative_interval():
+    with pytest.raises(ValueError):
+        grid.midpoint(-0.1, 0.2)
+
+
+def test_interval_midpoints_need_four_points():
+    with pytest.raises(ValueError):
+        grid.interval_midpoints([0.0, 0.005, 0.015])
+
+
+# UNSEEN POINTS
+
+@pytest.mark.parametrize("points", [8, 9, 10, 12])
+def test_unseen_points_clear_of_every_grid_line(points):
+    slews, loads = grid.slews(TT_MAX_TRANSITION), load_axis(points)
+    unseen = grid.unseen_points(slews, loads)
+    assert unseen
+    for slew, load in unseen:
+        assert clear_of_every_line(slew, slews), (slew, load)
+        assert clear_of_every_line(load, loads), (slew, load)
+        assert slews[0] < slew < slews[-1] and loads[0] < load < loads[-1]
+
+
+@pytest.mark.parametrize("points", [8, 9, 10, 12])
+def test_unseen_points_cover_first_middle_and_last_intervals(points):
+    slews, loads = grid.slews(TT_MAX_TRANSITION), load_axis(points)
+    unseen = grid.unseen_points(slews, loads)
+    assert (math.sqrt(0.005 * 0.01), 0.0025) == pytest.approx(unseen[0])
+    assert unseen[2] == pytest.approx((math.sqrt(2.0 * TT_MAX_TRANSITION), math.sqrt(loads[-2] * loads[-1])))
+
+
+def test_first_unseen_load_is_2p5_ff():
+    unseen = grid.unseen_points(grid.slews(TT_MAX_TRANSITION), load_axis(8))
+    assert unseen[0][1] == pytest.approx(0.0025)
+
+
+def test_distance_to_grid_just_past_one_percent():
+    axis = [0.0, 0.005, 0.015]
+    assert grid.distance_to_grid(0.015 * 1.0101, axis) > 0.01
+    assert grid.distance_to_grid(0.015 * 1.0099, axis) < 0.01
+
+
+def test_distance_to_the_zero_line_uses_the_next_line():
+    axis = [0.0, 0.005, 0.015]
+    assert grid.distance_to_grid(0.0000499, axis) < 0.01
+    assert grid.distance_to_grid(0.0000501, axis) > 0.01
