@@ -135,9 +135,11 @@ ngspice runs in batch mode on one thread (OMP_NUM_THREADS=1 and num_threads=1). 
 
 The edge deck uses Gear integration, because trapezoidal integration rang on the supply current of slow edges.
 
-The time step is a tenth of the expected output transition. That transition is interpolated in load from the probe at the fastest slew, and is taken as at least 3 ps and at least 5 % of the input slew (10 ps for hidden edges, which have no probe). The step is passed as the step of ``tran``, which also limits the internal step of ngspice when no maximum step is given. Note that this holds only while nostepsizelimit is unset, as it is in the kit's .spiceinit.
+The time step is a tenth of the expected output transition. That transition is interpolated in load from the probe at the fastest slew, and is taken as at least 3 ps and at least 5 % of the input slew. Hidden edges have no probe, and their internal nodes follow the input, so they take 10 ps or a quarter of the input slew, whichever is larger. The step is passed as the step of ``tran``, which also limits the internal step of ngspice when no maximum step is given. Note that this holds only while nostepsizelimit is unset, as it is in the kit's .spiceinit.
 
 The window of a point is 20 ps, plus the input ramp, plus six expected output transitions, plus 50 ps. A point first runs one extension past its window. Its charge is settled when one more extension adds under 0.1 % of the edge's charge or under 0.01 fC. A point that has not settled reruns alone with three extensions, and fails the step if it still has not settled. Each extension is 1 % of the window counted from the start of the ramp, and at least 1 ps. The stack nodes of cells such as sg13g2_nor4_2 creep up in subthreshold with a current that falls roughly as 1/t, so the charge that an extension adds depends on its share of the window rather than on its length.
+
+The short extension has a cost. A slow bleed at nA level ends the window early, because one 1 % extension adds almost nothing. At ss the falling D edge of sg13g2_nor4_2 with A=1 and B=C=0 bleeds for about 100 ns, and its charge over twice the window is 18 % above the settled charge (tests/test_characterise.py). The difference is under the 2 fJ allowance of internal energy, but it stands on the pending list as ``study:miss:dr9_nor4_d_fall_*`` until the rule holds there.
 
 Measurements
 ------------

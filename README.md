@@ -17,7 +17,7 @@ On a fresh machine, from the repository's root:
 
 ## Tools
 
-The machine must provide ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`. The Python packages (numpy, Jinja2 and liberty-parser) come from PyPI into `.venv`, and no package named in the plan is missing there. SciPy and matplotlib are not installed yet because no step imports them.
+The machine must provide ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`. The Python packages (numpy, Jinja2 and liberty-parser) come from PyPI into `.venv`. Every package that the plan names is served there, so none is replaced. SciPy and matplotlib are not installed yet, because no step imports them.
 
 `signoff` is the project's sign-off. It reads the Liberty files with OpenSTA and Yosys, simulates the cells again and compares the tables, and runs our own energy bench over the corners. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
