@@ -23,7 +23,7 @@ lib: $(VENV)/done
 	  $(PYTHON) -m halo_rail.arcs --corner $$corner --kit $(BUILD)/kit --out $(BUILD)/arcs; \
 	  $(PYTHON) -m halo_rail.characterise --corner $$corner --cells $(CELLS) --jobs $(JOBS) --kit $(BUILD)/kit --arcs $(BUILD)/arcs --out $(BUILD); \
 	  $(PYTHON) -m halo_rail.liberty --corner $$corner --cells $(CELLS) --kit $(BUILD)/kit --arcs $(BUILD)/arcs --char $(BUILD)/char --out $(BUILD)/lib; \
-	  $(PYTHON) -m halo_rail.liberty --corner $$corner --merge $(foreach cell,$(CELLS),$(BUILD)/lib/$$corner/cells/$(cell).lib) --output $(BUILD)/lib/$$corner/halo_rail_$$corner.lib; \
+	  $(PYTHON) -m halo_rail.liberty --corner $$corner --merge $(foreach cell,$(CELLS),$(BUILD)/lib/$$corner/$(cell).lib) --output $(BUILD)/lib/$$corner/halo_rail_$$corner.lib; \
 	done
 
 # CHECKS

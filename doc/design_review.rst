@@ -69,7 +69,7 @@ Where a part is not built yet, the row names its open key in signoff/pending. A 
    * - DR-11
      - The µH patch changes the transistor and macro runs alike, so comparing them cannot catch it, and both bounce faults leaned on a row that fails on a clean build. The Ipower row did not bound dI/dt, although the falling dI/dt of sg13g2_buf_8 interpolated 17.5 % low at 0.141 ns (about 7.5 mV at 2 nH).
      - high
-     - The µH fault is caught by a package-network row (L·dI/dt of a triangular current of known slope). The α swap and the sg13g2_a21oi_2 rise and fall swap are caught by the Ipower row at unseen points, whose direct runs take α from widths kept in tests/cases and which bounds charge, peak current and the largest rising and falling dI/dt. The sg13g2_nor4_2 length fault is caught by signoff arcs. Not built (``study:fault:alpha_swap``, ``study:fault:package_microhenry``, ``study:fault:a21oi_rise_fall_swap``, ``study:fault:nor4_length``, ``study:spec:ipower_unseen``, ``study:spec:package_network``).
+     - The µH fault is caught by a package-network row (L·dI/dt of a triangular current of known slope). The α swap and the sg13g2_a21oi_2 rise and fall swap are caught by the Ipower row at unseen points, whose direct runs take α from widths kept in tests/cases and which bounds charge, peak current and the largest rising and falling dI/dt. The sg13g2_nor4_2 length fault is caught by signoff arcs. Not built (``study:fault:alpha_swap``, ``study:fault:package_microhenry``, ``study:fault:a21oi_rise_fall_swap``, ``study:fault:nor4_length``, ``study:step:compress``, ``study:step:rerun``).
      - The four ``[[fault]]`` entries, the package-network row and the Ipower row with its dI/dt figures. Not written yet (same keys).
    * - C-1
      - The rail element has no load axis. Fitted per cell and state with one split load, it cannot hold over load, since the split capacitance across the rails scales with it (sg13g2_buf_8 output low: Cp is 9 fF at 15 fF and 90 fF at 150 fF). Refitting at each path load would break the acceptance rule that qualifying paths saw no fitting at their loads.
@@ -79,12 +79,12 @@ Where a part is not built yet, the row names its open key in signoff/pending. A 
    * - C-2
      - With unseen points only on the grid diagonal, a slow input into a light load and a fast input into a heavy load are not checked.
      - medium
-     - ``grid.unseen_points`` adds two off-diagonal points (the last slew interval with the first load interval, and the first slew interval with the last load interval), and the energy bench uses all five. Built for internal energy. The Ipower row and unseen points in the grid cells that timed paths use are not built (``study:spec:ipower_unseen``, ``study:step:paths``).
+     - ``grid.unseen_points`` adds two off-diagonal points (the last slew interval with the first load interval, and the first slew interval with the last load interval), and the energy bench uses all five. Built for internal energy. The Ipower row and unseen points in the grid cells that timed paths use are not built (``study:step:compress``, ``study:step:paths``).
      - The energy bench (halo_rail/bench_energy.py) under the signoff spec row internal_energy, at tt.
    * - C-3
      - Hidden power was never compared with a direct run at an unseen point, so an error between slew points on a hidden edge would pass.
      - medium
-     - The energy bench runs every hidden state and edge at the three unseen slews and judges each edge on its own. Built for internal energy. The Ipower part is not built (``study:spec:ipower_unseen``).
+     - The energy bench runs every hidden state and edge at the three unseen slews and judges each edge on its own. Built for internal energy. The Ipower part is not built (``study:step:compress``).
      - The energy bench under the signoff spec row internal_energy, at tt.
    * - C-4
      - The timed-path delay gate ran at tt only, so the path bound of the specification was not judged at ss and ff.

@@ -180,7 +180,7 @@ The Ipower and output voltage of each point are kept up to the end of its window
 Liberty
 -------
 
-Each cell is written as a complete library with one cell, under build/lib/CORNER/cells, so that each file can be read alone. The merge mode of the liberty step joins them into one library per corner. It stops when the headers differ, keeps each template once, and places default_operating_conditions after the operating_conditions group, because OpenSTA cannot find it otherwise.
+Each cell is written as a complete library with one cell, as build/lib/CORNER/CELL.lib, so that each file can be read alone. The merge mode of the liberty step joins them into one library per corner. It stops when the headers differ, keeps each template once, and places default_operating_conditions after the operating_conditions group, because OpenSTA cannot find it otherwise.
 
 The header carries the kit header's units, thresholds, nom_* values, default_max_transition and operating_conditions, with voltage_map entries for VDD and VSS. Each cell has its own templates:
 
@@ -245,7 +245,6 @@ The library is built at tt for sg13g2_nand3_1 and sg13g2_a21oi_2 only, and signo
 
 - ss and ff libraries (``halo-rail:liberty:ss/present``, ``halo-rail:liberty:ff/present``)
 - the other six cells (``study:cells:*``)
-- the PWL library and the Ipower row at unseen points (``study:step:compress``, ``study:spec:ipower_unseen``)
-- mapping, timed paths, reruns, the macro model and the report (``study:step:map``, ``study:step:paths``, ``study:step:rerun``, ``study:step:macro``, ``study:step:report``)
-- the package-network row (``study:spec:package_network``)
+- the PWL library and the Ipower row at unseen points (``study:step:compress``)
+- mapping, timed paths, reruns, the macro model and the report (``study:step:map``, ``study:step:paths``, ``study:step:rerun`` with the package-network row, ``study:step:macro``, ``study:step:report``)
 - the four planted faults (``study:fault:*``)

@@ -214,7 +214,7 @@ class Characteriser:
                     key = edge_key(state, rising)
                     for load in loads:
                         ramp = ramp_of(self.slews[0], self.header, rising)
-                        window = START + ramp + 60e-12 + load * 1e-12 * 3e4
+                        window = START + ramp + 60e-12 + load * 1e-12 * 1e5
                         points.append({"ramp": f"{ramp:.6e}", "load": f"{load * 1e-12:.6e}", "tstep": f"{window / 400:.4e}",
                                        "tstop": f"{window:.6e}", "file": f"probe_{cell}_{key}_{load:g}.txt", "value": load,
                                        "pin": state["pin"], "levels": levels(self.context, state, rising), "edge": (state, rising)})

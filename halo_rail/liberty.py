@@ -314,7 +314,7 @@ def main(argv=None):
         if not args.cells:
             raise LibertyError("--cells is required")
         prepared = kit.load(args.kit, args.corner)
-        folder = Path(args.out) / args.corner / "cells"
+        folder = Path(args.out) / args.corner
         folder.mkdir(parents=True, exist_ok=True)
         for cell in args.cells:
             path = Path(args.char) / args.corner / f"{cell}.json"

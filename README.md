@@ -10,7 +10,7 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | makes a virtual environment in `.venv`, then characterises the cells and writes `build/lib/tt/halo_rail_tt.lib` (one file per cell under `build/lib/tt/cells/`) |
+| `make` | makes a virtual environment in `.venv`, then characterises the cells and writes `build/lib/tt/halo_rail_tt.lib` (and one file per cell beside it) |
 | `make test` | runs pytest, builds the library and runs `signoff run signoff/halo-rail.toml` once, whole |
 
 `make CORNERS="tt ss ff"` builds other corners, and `JOBS=N` sets the number of ngspice workers (default: the core count).
