@@ -162,9 +162,6 @@ class Bench:
                 except measure.MeasureError as error:
                     raise BenchError(f"{cell} {characterise.edge_key(state, rising)} at {point['slew']:.4g} ns, "
                                      f"{point['cl'] * 1e12:.4g} pF: {error}") from None
-                if measured is None:
-                    raise BenchError(f"{cell} {characterise.edge_key(state, rising)} at {point['slew']:.4g} ns: "
-                                     f"charge not settled in the first extension")
                 rows.append({"cell": cell, "edge": characterise.edge_key(state, rising), "kind": kind,
                              "when": state["when"], "slew_ns": point["slew"], "load_pf": point["cl"] * 1e12,
                              "table_fj": table * 1e15, "ngspice_fj": measured["energy"] * 1e15,

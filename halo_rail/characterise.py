@@ -109,7 +109,8 @@ def make_point(context, state, rising, slew, load, expected, file, i=0, j=0):
     ramp = ramp_of(slew, context["header"], rising)
     window, extension, step = timing(ramp, expected)
     return {"i": i, "j": j, "slew": slew, "cl": load * 1e-12, "load": f"{load * 1e-12:.6e}", "ramp": f"{ramp:.6e}",
-            "tstep": f"{step:.4e}", "tstop": f"{window + extension:.6e}", "window": window, "extension": extension,
+            "tstep": f"{step:.4e}", "tstop": f"{window + measure.EXTENSIONS * extension:.6e}", "window": window,
+            "extension": extension,
             "file": file, "pin": state["pin"], "levels": levels(context, state, rising)}
 
 
@@ -140,7 +141,7 @@ def measure_point(context, cell, kind, state, rising, point, data, leakage):
                              leakage[vector_key(info["inputs"], after)])
     total, used = measure.settled(time_axis, current, point["window"], point["extension"])
     if total is None:
-        return None
+        raise measure.MeasureError(f"run ends after {used} extensions, before the charge settled")
     result["charge"] = total
     result["extensions"] = used
     if kind == "arcs":
@@ -253,32 +254,14 @@ class Characteriser:
                 jobs.append(spice.Job(f"{cell}_{key}", deck, [point["file"] for point in points],
                                       tag=(cell, kind, state, rising, points, loads)))
         self.runner.run(jobs)
-        results, retry = {}, []
+        results = {}
         for job in jobs:
             cell, kind, state, rising, points, loads = job.tag
             table = results.setdefault(cell, {}).setdefault(edge_key(state, rising), {
                 "kind": kind, "state": state, "rising": rising, "slews": self.slews, "loads": loads, "points": {}})
             for point in points:
                 measured = self._measure(cell, kind, state, rising, point, job.results[point["file"]], leakage[cell])
-                if measured is None:
-                    retry.append((cell, kind, state, rising, point))
-                else:
-                    table["points"][(point["i"], point["j"])] = measured
-        # Charge that has not settled by the first extension gets one rerun with three.
-        jobs = []
-        for cell, kind, state, rising, point in retry:
-            point = dict(point, tstop=f"{point['window'] + measure.EXTENSIONS * point['extension']:.6e}")
-            key = edge_key(state, rising)
-            deck = edge_deck(self.context, cell, [point], f"{kind} {cell} {key} long")
-            jobs.append(spice.Job(f"{cell}_{key}_long_{point['i']}_{point['j']}", deck, [point["file"]],
-                                  tag=(cell, kind, state, rising, point)))
-        self.runner.run(jobs)
-        for job in jobs:
-            cell, kind, state, rising, point = job.tag
-            measured = self._measure(cell, kind, state, rising, point, job.results[point["file"]], leakage[cell])
-            if measured is None:
-                raise CharacteriseError(f"{cell} {edge_key(state, rising)}: charge not settled after {measure.EXTENSIONS} extensions")
-            results[cell][edge_key(state, rising)]["points"][(point["i"], point["j"])] = measured
+                table["points"][(point["i"], point["j"])] = measured
         return results
 
     def _measure(self, cell, kind, state, rising, point, data, leakage):
