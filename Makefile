@@ -6,7 +6,7 @@ CELLS ?= sg13g2_nand3_1 sg13g2_a21oi_2
 JOBS ?= $(shell nproc)
 BUILD := build
 
-.PHONY: all lib test pytest signoff clean
+.PHONY: all lib characterise liberty test pytest signoff clean
 
 all: lib
 
@@ -16,12 +16,21 @@ $(VENV)/done: pyproject.toml
 	touch $@
 
 # LIBRARY
-lib: $(VENV)/done
+lib: characterise
+	$(MAKE) liberty
+
+characterise: $(VENV)/done
 	@for corner in $(CORNERS); do \
 	  set -e; \
 	  $(PYTHON) -m halo_rail.kit --corner $$corner --out $(BUILD)/kit; \
 	  $(PYTHON) -m halo_rail.arcs --corner $$corner --kit $(BUILD)/kit --out $(BUILD)/arcs; \
 	  $(PYTHON) -m halo_rail.characterise --corner $$corner --cells $(CELLS) --jobs $(JOBS) --kit $(BUILD)/kit --arcs $(BUILD)/arcs --out $(BUILD); \
+	done
+
+# Rewrites the Liberty files from the measurements in build/char, without ngspice.
+liberty: $(VENV)/done
+	@for corner in $(CORNERS); do \
+	  set -e; \
 	  $(PYTHON) -m halo_rail.liberty --corner $$corner --cells $(CELLS) --kit $(BUILD)/kit --arcs $(BUILD)/arcs --char $(BUILD)/char --out $(BUILD)/lib; \
 	  $(PYTHON) -m halo_rail.liberty --corner $$corner --merge $(foreach cell,$(CELLS),$(BUILD)/lib/$$corner/$(cell).lib) --output $(BUILD)/lib/$$corner/halo_rail_$$corner.lib; \
 	done

@@ -85,7 +85,7 @@ Where a part is not built yet, the row names its open key in signoff/pending. A 
      - Hidden power was never compared with a direct run at an unseen point, so an error between slew points on a hidden edge would pass.
      - medium
      - The energy bench runs every hidden state and edge at the three unseen slews and judges each edge on its own. Built for internal energy. The Ipower part is not built (``study:step:compress``).
-     - The energy bench under the signoff spec row internal_energy, at tt.
+     - The energy bench under the signoff spec row internal_energy, at tt. The fault hidden_rise_fall_swap makes the Liberty writer swap rise and fall hidden power, and the row must fail on it (signoff faults).
    * - C-4
      - The timed-path delay gate ran at tt only, so the path bound of the specification was not judged at ss and ff.
      - medium
