@@ -139,7 +139,7 @@ The time step is a tenth of the expected output transition. That transition is i
 
 The window of a point is 20 ps, plus the input ramp, plus six expected output transitions, plus 50 ps. A point first runs one extension past its window. Its charge is settled when one more extension adds under 0.1 % of the edge's charge or under 0.01 fC. A point that has not settled reruns alone with three extensions, and fails the step if it still has not settled. Each extension is 1 % of the window counted from the start of the ramp, and at least 1 ps. The stack nodes of cells such as sg13g2_nor4_2 creep up in subthreshold with a current that falls roughly as 1/t, so the charge that an extension adds depends on its share of the window rather than on its length.
 
-The short extension has a cost. A tail whose charge grows with the logarithm of time has no settled value, so the window cuts it where one 1 % extension adds under 0.01 fC. At ss the falling D edge of sg13g2_nor4_2 with A=1 and B=C=0 settles at 1.96 fC for a 5 ps slew, while twice the window gives 2.32 fC and a 300 ns run 3.46 fC (tests/test_characterise.py). The difference is under the 2 fJ allowance of internal energy, but the rule does not hold over a doubled window there, and the case stands on the pending list as ``study:miss:dr9_nor4_d_fall_*``.
+The short extension has a cost. A tail whose charge grows with the logarithm of time has no settled value, so the window cuts it where one 1 % extension adds under 0.01 fC. At ss the falling D edge of sg13g2_nor4_2 with A=1 and B=C=0 settles at 1.96 fC for a 5 ps slew, while twice the window gives 2.32 fC (tests/test_characterise.py, which prints both). The difference is under the 2 fJ allowance of internal energy, but the rule does not hold over a doubled window there, and the case stands on the pending list as ``study:miss:dr9_nor4_d_fall_*``.
 
 Measurements
 ------------
