@@ -96,26 +96,15 @@ def test_output_that_stops_short_of_the_upper_threshold():
         measure.delay_and_transition(TIME, vin, vout, VDD, True, True, HEADER)
 
 
-@pytest.mark.parametrize("final, fails", [(0.89, True), (0.91, False)])
-def test_rising_output_final_level_around_0p9(final, fails):
+@pytest.mark.parametrize("rising, final, fails", [(True, 0.89, True), (True, 0.91, False), (False, 0.11, True), (False, 0.09, False)])
+def test_output_final_level_around_its_rail(rising, final, fails):
     vin = ramp(0.1e-9, 0.2e-9, True)
-    vout = np.where(TIME < 1.0e-9, ramp(0.3e-9, 0.2e-9, True), final * VDD)
+    vout = np.where(TIME < 1.0e-9, ramp(0.3e-9, 0.2e-9, rising), final * VDD)
     if fails:
         with pytest.raises(MeasureError):
-            measure.delay_and_transition(TIME, vin, vout, VDD, True, True, HEADER)
+            measure.delay_and_transition(TIME, vin, vout, VDD, True, rising, HEADER)
     else:
-        measure.delay_and_transition(TIME, vin, vout, VDD, True, True, HEADER)
-
-
-@pytest.mark.parametrize("final, fails", [(0.11, True), (0.09, False)])
-def test_falling_output_final_level_around_0p1(final, fails):
-    vin = ramp(0.1e-9, 0.2e-9, True)
-    vout = np.where(TIME < 1.0e-9, ramp(0.3e-9, 0.2e-9, False), final * VDD)
-    if fails:
-        with pytest.raises(MeasureError):
-            measure.delay_and_transition(TIME, vin, vout, VDD, True, False, HEADER)
-    else:
-        measure.delay_and_transition(TIME, vin, vout, VDD, True, False, HEADER)
+        measure.delay_and_transition(TIME, vin, vout, VDD, True, rising, HEADER)
 
 
 def test_output_that_returns_to_the_rail_it_left():

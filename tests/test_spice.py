@@ -175,31 +175,13 @@ def test_read_wrdata_missing(tmp_path):
         spice.read_wrdata(tmp_path / "wave.txt")
 
 
-def test_read_wrdata_empty(tmp_path):
+@pytest.mark.parametrize("text, match", [("", "no data"), ("time v(a)\n", "no data"),
+                                         ("time v(a)\n0 0.0\n1e-12 0.6V?\n", "not numbers"),
+                                         ("time v(a)\n0 0.0\n1e-12\n", "not numbers")])
+def test_read_wrdata_empty_or_garbled(tmp_path, text, match):
     path = tmp_path / "wave.txt"
-    path.write_text("")
-    with pytest.raises(SpiceError, match="no data"):
-        spice.read_wrdata(path)
-
-
-def test_read_wrdata_names_only(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text("time v(a)\n")
-    with pytest.raises(SpiceError, match="no data"):
-        spice.read_wrdata(path)
-
-
-def test_read_wrdata_garbled_number(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text("time v(a)\n0 0.0\n1e-12 0.6V?\n")
-    with pytest.raises(SpiceError, match="not numbers"):
-        spice.read_wrdata(path)
-
-
-def test_read_wrdata_ragged_line(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text("time v(a)\n0 0.0\n1e-12\n")
-    with pytest.raises(SpiceError):
+    path.write_text(text)
+    with pytest.raises(SpiceError, match=match):
         spice.read_wrdata(path)
 
 
