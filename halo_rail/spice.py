@@ -122,10 +122,14 @@ def read_wrdata(path):
     if len(lines) < 2:
         raise SpiceError(f"{path.name} holds no data")
     names = lines[0].split()
-    try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise SpiceError(f"{path.name} holds a line that is not numbers") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise SpiceError(f"{path.name}: {data.shape} values under {len(names)} names")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise SpiceError(f"{path.name}: line {number} holds {len(words)} values under {len(names)} names")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise SpiceError(f"{path.name}: line {number} holds a word that is not a number") from None
+    data = np.array(rows)
     return {name.lower(): data[:, index] for index, name in enumerate(names)}

@@ -176,8 +176,8 @@ def test_read_wrdata_missing(tmp_path):
 
 
 @pytest.mark.parametrize("text, match", [("", "no data"), ("time v(a)\n", "no data"),
-                                         ("time v(a)\n0 0.0\n1e-12 0.6V?\n", "not numbers"),
-                                         ("time v(a)\n0 0.0\n1e-12\n", "not numbers")])
+                                         ("time v(a)\n0 0.0\n1e-12 0.6V?\n", "not a number"),
+                                         ("time v(a)\n0 0.0\n1e-12\n", "line 3 holds 1 values under 2 names")])
 def test_read_wrdata_empty_or_garbled(tmp_path, text, match):
     path = tmp_path / "wave.txt"
     path.write_text(text)
