@@ -20,7 +20,7 @@ Where a part is not built yet, the row names its open key in signoff/pending. A 
      - The geometric midpoint of the first load interval [0, 5 fF] is zero, which is a grid line. The unseen point at single fanout therefore never tested load interpolation.
      - medium
      - ``grid.midpoint`` takes the arithmetic midpoint in an interval that starts at zero (2.5 fF) and the geometric midpoint elsewhere. Built.
-     - tests/test_grid.py asserts that every unseen point lies more than 1 % from every grid line in both axes.
+     - tests/test_grid.py asserts that every unseen point lies more than 1 % from every grid line in both axes, and ``grid.interval_midpoints`` refuses an unseen point closer than that.
    * - DR-2
      - write_path_spice ties side inputs to the first cube of the Boolean difference and ties don't-cares low, whatever state OpenSTA timed. An sg13g2_xor2_1 A stage with B low switches the wrong way, and an sg13g2_a21oi_2 B1 stage runs its fastest state (121 ps where 171 ps was timed).
      - high

@@ -90,7 +90,6 @@ class Bench:
     def __init__(self, lib, header_file, netlist, cells, out, workers, corner):
         text = Path(lib).read_text()
         self.header = kit.read_header(text)
-        self.vdd = self.header["nom_voltage"]
         self.text = text
         self.cells = cells
         netlist_text = Path(netlist).read_text()
@@ -105,10 +104,9 @@ class Bench:
             models = f".include {Path(header_file).resolve()}\n.include {Path(netlist).resolve()}"
         else:
             models = f".lib cornerMOSlv.lib {kit.corner(corner).section}\n.include {Path(netlist).resolve()}"
-        self.context = {"vdd": self.vdd, "temp": self.header["nom_temperature"], "header": self.header, "cells": info,
+        self.context = {"vdd": self.header["nom_voltage"], "temp": self.header["nom_temperature"], "header": self.header, "cells": info,
                         "models": lambda cell: models}
         self.runner = spice.Runner(Path(out) / "run", workers)
-        self.out = Path(out)
 
     def jobs(self):
         energy_unit = self.header["capacitive_load_unit_si"] * self.header["voltage_unit_si"] ** 2

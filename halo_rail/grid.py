@@ -3,6 +3,7 @@ import math
 SLEWS = [0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.2, 2.0]     # ns, 20 to 80 %
 LOADS = [0.0, 0.005, 0.015, 0.035, 0.07, 0.15, 0.3, 0.6]            # pF
 HIDDEN_LOAD = 0.005                                                  # pF, one fanout
+CLEARANCE = 0.01                                                     # least distance of an unseen point from a grid line
 MAX_DOUBLINGS = 8
 
 
@@ -33,7 +34,11 @@ def interval_midpoints(axis):
     if len(axis) < 4:
         raise ValueError(f"axis {axis} is too short for three unseen intervals")
     middle = (len(axis) - 2) // 2
-    return [midpoint(axis[0], axis[1]), midpoint(axis[middle], axis[middle + 1]), midpoint(axis[-2], axis[-1])]
+    found = [midpoint(axis[0], axis[1]), midpoint(axis[middle], axis[middle + 1]), midpoint(axis[-2], axis[-1])]
+    for value in found:
+        if distance_to_grid(value, axis) <= CLEARANCE:
+            raise ValueError(f"unseen point {value:g} lies within {CLEARANCE:.0%} of a grid line of {axis}")
+    return found
 
 
 def unseen_points(slew_axis, load_axis):

@@ -213,10 +213,9 @@ def header_text(text):
 
 def read_header(text, vdd=None, temp=None):
     """Units, thresholds and operating conditions of a Liberty header; no cell is read."""
+    head = header_text(text)
     try:
-        library = parse_liberty(header_text(text))
-    except KitError:
-        raise
+        library = parse_liberty(head)
     except Exception as error:
         raise KitError(f"can't parse the Liberty header: {error}") from None
 

@@ -93,13 +93,13 @@ class Runner:
                                            stdin=subprocess.DEVNULL, stdout=log_file, stderr=subprocess.STDOUT)
                 # wait4 gives this child's own CPU time; os.times() would mix in the other workers'.
                 _, status, usage = os.wait4(process.pid, 0)
-            code = os.waitstatus_to_exitcode(status)
+            code = process.returncode = os.waitstatus_to_exitcode(status)
             job.cpu = usage.ru_utime + usage.ru_stime
             log = log_path.read_text()
             bad = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
             if code != 0 or bad:
                 raise SpiceError(f"ngspice failed on {job.name} (exit {code}): "
-                                 f"{'; '.join(bad[:3]) or log.strip().splitlines()[-1:]}; see {folder / job.name}.out")
+                                 f"{'; '.join(bad[:3]) or log.strip().splitlines()[-1:]}; see {log_path}")
             for name in job.files:
                 try:
                     job.results[name] = read_wrdata(folder / name)

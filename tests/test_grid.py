@@ -141,6 +141,13 @@ def test_first_unseen_load_is_2p5_ff():
     assert unseen[0][1] == pytest.approx(0.0025)
 
 
+def test_unseen_point_too_near_a_grid_line_fails():
+    # the midpoint sits 0.985 % below 0.102 and 1.034 % below 0.1021
+    with pytest.raises(ValueError, match="within 1%"):
+        grid.interval_midpoints([0.1, 0.102, 0.2, 0.4])
+    assert len(grid.interval_midpoints([0.1, 0.1021, 0.2, 0.4])) == 3
+
+
 def test_distance_to_grid_just_past_one_percent():
     axis = [0.0, 0.005, 0.015]
     assert grid.distance_to_grid(0.015 * 1.0101, axis) > 0.01
