@@ -2,11 +2,12 @@ PYTHON_SYSTEM ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CORNERS ?= tt
-CELLS ?= sg13g2_nand3_1 sg13g2_a21oi_2
+CELLS ?= sg13g2_nand3_1 sg13g2_a21oi_2 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_nor4_2 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1
+CHARACTERISE ?= $(CELLS)
 JOBS ?= $(shell nproc)
 BUILD := build
 
-.PHONY: all lib characterise liberty test pytest signoff clean
+.PHONY: all lib characterise liberty test pytest built signoff clean
 
 all: lib
 
@@ -24,7 +25,7 @@ characterise: $(VENV)/done
 	  set -e; \
 	  $(PYTHON) -m halo_rail.kit --corner $$corner --out $(BUILD)/kit; \
 	  $(PYTHON) -m halo_rail.arcs --corner $$corner --kit $(BUILD)/kit --out $(BUILD)/arcs; \
-	  $(PYTHON) -m halo_rail.characterise --corner $$corner --cells $(CELLS) --jobs $(JOBS) --kit $(BUILD)/kit --arcs $(BUILD)/arcs --out $(BUILD); \
+	  $(PYTHON) -m halo_rail.characterise --corner $$corner --cells $(CHARACTERISE) --jobs $(JOBS) --kit $(BUILD)/kit --arcs $(BUILD)/arcs --out $(BUILD); \
 	done
 
 # Rewrites the Liberty files from the measurements in build/char, without ngspice.
@@ -37,9 +38,13 @@ liberty: $(VENV)/done
 
 # CHECKS
 pytest: $(VENV)/done
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/built
 
-signoff: lib
+# Checks of the built library that signoff does not make.
+built: lib
+	HALO_RAIL_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/built
+
+signoff: built
 	$(PYTHON) -m halo_rail.corners
 	signoff run signoff/halo-rail.toml
 

@@ -1,38 +1,52 @@
 * halo-rail {{ title }}
 {{ models }}
 .temp {{ temp }}
-.option method=gear
-.param vdd={{ vdd }} alpha={{ alpha }} ramp=1e-10 cl=0
-.param {% for name in inputs %}from_{{ name }}=0 to_{{ name }}=0 {% endfor %}
+.option method=gear reltol=1e-4
 
 * SUPPLIES AND STIMULUS
-VDD vdd 0 {vdd}
+VDD vdd 0 {{ vdd }}
 VSS vss 0 0
 {% for name in inputs %}
-V{{ name }} {{ name }} 0 PWL(0 {from_{{ name }}} {{ start }} {from_{{ name }}} '{{ start }}+ramp' {to_{{ name }}})
+V{{ name }} {{ name }} 0 PWL(0 0 {{ start }} 0 {{ 2 * start }} 0)
 {% endfor %}
 
 * CELL AND SPLIT LOAD
 X0 {{ ports | join(' ') }} {{ cell }}
 {% for output in outputs %}
-CP{{ output }} {{ output }} vdd {alpha*cl}
-CN{{ output }} {{ output }} vss {(1-alpha)*cl}
+CP{{ output }} {{ output }} vdd 1e-18
+CN{{ output }} {{ output }} vss 1e-18
 {% endfor %}
+
+* TIME STEP
+* The tran step limit is lifted, so these idle sources set the step with their breakpoints: one every
+* dense seconds over the ramp and the output edge, one every fine seconds over a window that a rerun
+* places on a fast output edge, then a geometric series to the end of the run. Each point alters them
+* rather than reloading the deck, which would cost about 20 ms a point.
+VDENSE dense 0 PULSE(0 0 {{ start }} 1e-12 1e-12 1e-12 3e-12 1)
+RDENSE dense 0 1k
+VFINE fine 0 PULSE(0 0 {{ start }} 1e-12 1e-12 1e-12 3e-12 1)
+RFINE fine 0 1k
+VTAIL tail 0 PWL(0 0 {{ 2 * start }} 0)
+RTAIL tail 0 1k
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 {% for point in points %}
-alterparam ramp={{ point.ramp }}
-alterparam cl={{ point.load }}
-{% for name, (low, high) in point.levels.items() %}
-alterparam from_{{ name }}={{ low }}
-alterparam to_{{ name }}={{ high }}
+{% for output in outputs %}
+alter CP{{ output }} = {{ point.cp }}
+alter CN{{ output }} = {{ point.cn }}
 {% endfor %}
-reset
-tran {{ point.tstep }} {{ point.tstop }}
-wrdata {{ point.file }} v({{ point.pin }}) {% for output in outputs %}v({{ output }}) {% endfor %}i(VDD) i(V{{ point.pin }})
+{% for name, (low, high) in point.levels.items() %}
+alter @V{{ name }}[pwl] = [ 0 {{ low }} {{ start }} {{ low }} {{ point.ramp_end }} {{ high }} ]
+{% endfor %}
+alter @VDENSE[pulse] = [ 0 0 {{ start }} {{ point.dense }} {{ point.dense }} {{ point.dense }} {{ point.period }} {{ point.count }} ]
+alter @VFINE[pulse] = [ 0 0 {{ point.fine_start }} {{ point.fine }} {{ point.fine }} {{ point.fine }} {{ point.fine_period }} {{ point.fine_count }} ]
+alter @VTAIL[pwl] = [ 0 0{% for time in point.tail %} {{ time }} 0{% endfor %} ]
+tran {{ point.tstep }} {{ point.tstop }} 0 {{ point.tstop }}
+wrdata {{ point.file }} v({{ point.pin }}) {% for output in outputs %}v({{ output }}) {% endfor %}i(VDD) i(V{{ point.pin }}){% for node in nodes %} v({{ node }}){% endfor %}
+
 {% endfor %}
 quit
 .endc

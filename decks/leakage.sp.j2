@@ -21,7 +21,7 @@ set wr_vecnames
 alter V{{ name }} dc={{ value }}
 {% endfor %}
 op
-wrdata {{ vector.file }} i(VDD) {% for name in inputs %}i(V{{ name }}) {% endfor %}{% for output in outputs %}v({{ output }}) {% endfor %}
+wrdata {{ vector.file }} i(VDD) {% for name in inputs %}i(V{{ name }}) {% endfor %}{% for output in outputs %}v({{ output }}) {% endfor %}{% for node in nodes %}v({{ node }}) {% endfor %}
 
 {% endfor %}
 quit

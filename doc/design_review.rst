@@ -91,3 +91,83 @@ Where a part is not built yet, the row names its open key in signoff/pending. A 
      - medium
      - The path delay row runs at tt, ss and ff on the ideal-supply decks. The package and macro rows keep tt, with the reason in each row. Not built (``study:step:paths``).
      - The path delay spec row at three corners. Not written yet (``study:step:paths``).
+
+Review of the changes after the first landing
+---------------------------------------------
+
+The plan changed after the first two cells landed (five unseen points per arc edge, hidden edges at unseen slews, the slope bound moved to the current through the package, a load axis for the rail element, path delay at three corners, and a settling rule against a doubled window). One reviewer worked cases through the changed plan. Rows R-1 to R-5 are its findings. The fixes of R-1 and R-2 replace the load axis that C-1 brought in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - R-1
+     - Load cells have floating outputs and so zero load, a grid load. With the rail element fitted at grid loads and its fit points counted in the qualifying rule, every load cell sat on a fit point and no path of the design qualified.
+     - high
+     - The rail element is fitted on the cell alone with no load axis. The port-load part of an instance enters as its own split capacitance behind the resistance of the device that holds the output, and the qualifying rule covers the waveforms only. Not built (``study:step:macro``, ``study:step:paths``).
+     - Qualification test with a zero-load load cell at an off-grid slew. Not written yet (``study:step:paths``).
+   * - R-2
+     - Looking the element up at the full instance load counts modelled input pins twice. sg13g2_buf_8 into 150 fF of gate inputs holds 90 fF across the rails in its own element while each receiver's element holds its input capacitance again.
+     - high
+     - Only the port-load part enters the driver's element, and modelled pins are carried once, in the receivers' elements. Not built (``study:step:macro``).
+     - sg13g2_inv_1 into four sg13g2_inv_1, with the charge of each edge within 5 % and the peak bounce at 2 nH within the bound. Not written yet (``study:step:macro``).
+   * - R-3
+     - A window doubled at most three times cannot settle the D edge of sg13g2_nor4_2 at ss, whose creep falls about as 1/t, so each doubling adds about 0.36 fC against a 0.01 fC limit until near 100 ns.
+     - high
+     - Built as changed by S-1 to S-4 below: the window doubles, a node test holds it open, tails below the leakage current end it, and the step grows after the edge through breakpoints.
+     - tests/test_characterise.py runs the edge at ss, settles it as the sweep does and compares the charge with a run of twice the window. It misses by 0.07 fC and stands on the pending list (``study:miss:dr9_nor4_d_fall_*``). tests/test_measure.py covers the rule.
+   * - R-4
+     - A slope floor of 0.5 mA/ns a cell does not hold the 2 mV interpolation share when several alike load cells on one net carry the same error, and at the 10 % bound that share is 4 %, not 5 %.
+     - medium
+     - The slope row is bounded at 4 % or 2 mV / (2 nH × N), with N the most instances on one net of a gated path. Not built (``study:step:compress``, ``study:step:macro``).
+     - The slope row, with N computed from the design and printed. Not written yet.
+   * - R-5
+     - With 570 unseen points a corner, benches at three corners and fault builds that rerun them, CI reaches 63 to 66 min on 2 cores.
+     - medium
+     - The energy and Ipower rows share one set of direct runs, cached in build/ by the text of each deck and its includes. Not built (``study:step:compress``).
+     - CPU time of each step printed by the build. A timed 2-core run is recorded in the results document.
+
+Review of the settling rule as built
+------------------------------------
+
+The rule of R-3 was built and run on all eight cells at tt, and it failed in the ways below. Each row gives the case that we measured, and the plan now carries the fix. Rows S-6 onwards come from one reviewer who was given the specification, the plan and the change, and worked cases through the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - S-1
+     - A floating node never reaches its operating point within any window that the rule allows. The stack nodes of sg13g2_nor4_2 after D rises with A=1 and B=C=0 sat at 0.34 V after 400 ns at tt against 0.99 V in the operating point, and reached it near 400 µs (also at ff).
+     - high
+     - Floating nodes, found by the switch-level evaluation (``arcs.drive``), are not watched. Their drift is leakage.
+     - tests/test_arcs.py classifies the stack nodes of sg13g2_nor4_2 and sg13g2_mux2_1 and a case netlist. The full build at tt.
+   * - S-2
+     - A node held through a threshold drop creeps for microseconds, past ten doublings. net3 of sg13g2_mux2_1 after A0 falls with A1=1 and S=0 needed 15 doublings at tt, and the nor4_2 D edge of R-3 needed 12 (ss), 16 (tt) and 17 (ff). Where such a node's target is set by a floating neighbour it moves for longer: sg13g2_nor4_2 A rising with B=0, C=1, D=0 at tt was 6 mV from target after 19 doublings (62 µs), and the floating node of sg13g2_nand3_1 after B falls with A=1 and C=0 moved the charge by −0.02 to −0.15 fC a doubling between 14 and 110 µs.
+     - high
+     - Only nodes with a full-swing path to a rail are watched. The charge test also ends the window once the next doubling adds less than the new vector's DC supply current carries over it, and a window doubles at most 20 times inside 100 µs. The charge that the leakage allowance leaves out is measured on the R-3 edge.
+     - tests/test_measure.py (a tail just under and just over the leakage current, nodes just inside and outside 1 % of VDD, the slowest of two nodes in either order, the last doubling). The R-3 test above.
+   * - S-3
+     - A step bound by the tmax of ``tran`` makes long tails unaffordable: 91,000 time points for a 180 ns tail.
+     - medium
+     - The maximum step is lifted and breakpoint sources set the step: dense over the ramp and the output edge, geometric after it. On the mux2_1 tail of S-2, two, four and eight breakpoints to a doubling gave the same charge per doubling within 0.0001 fC, and 22 doublings took about 900 time points.
+     - tests/test_characterise.py checks the breakpoint values. The build prints its CPU time.
+   * - S-4
+     - With the expected transition held at 5 % of the slew or more, a fast output under a slow input is sampled too coarsely. sg13g2_mux2_1 S falling with A0=1 and A1=0 at 2.5 ns and 0 pF gave 22.6 ps against 19.9 ps converged, more than the 2 ps allowance of signoff arcs.
+     - high
+     - A point whose largest step over its output edge exceeds a fifth of the transition is run again with a fine window over that edge.
+     - tests/test_measure.py (``largest_step``) and tests/test_characterise.py (reruns with a fake runner). Signoff arcs.
+   * - S-5
+     - Input charge integrated over tails of microseconds adds gate leakage and the Miller charge of creeping nodes. The pin capacitance of sg13g2_xor2_1 A and B and of sg13g2_nor4_2 B and C came out 1.5 to 1.6 times the charge over swing of signoff arcs, which failed.
+     - high
+     - The input charge is taken over the first window, less the DC input current of each vector.
+     - Signoff arcs, capacitance items.

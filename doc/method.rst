@@ -115,7 +115,9 @@ Grid
      - 0 0.005 0.015 0.035 0.07 0.15 0.3 0.6, then doubled
      - pF
 
-The load axis of a cell is extended by a probe at the fastest slew. Every arc edge runs at 15 fF and 0.6 pF, then at twice the largest load, until the output transition of every arc passes default_max_transition. More than eight doublings stop the step. Hidden edges run at every slew into one 5 fF load, because the output does not move.
+The load axis of a cell is extended by a probe at the fastest slew. Every arc edge runs at 15 fF and 0.6 pF, then at twice the largest load, until the output transition of every arc passes default_max_transition. More than eight doublings stop the step. At tt the axis ends at 1.2 pF for the single-stage cells, at 2.4 pF for sg13g2_a21oi_2 and sg13g2_nor4_2, and at 9.6 pF for sg13g2_buf_8. Hidden edges run at every slew into one 5 fF load, because the output does not move.
+
+The probe run is long enough for the weakest driver (a 100 kΩ pull into the load), and its breakpoints follow a geometric series of eight to a doubling, so that the edges of 1 ns and more at the largest loads of sg13g2_buf_8 are sampled as finely as the short ones.
 
 The grid holds the eight cases of Table 1 in section 3 of the report (loads of 15 fF and 150 fF, input edges of 0.1 ns and 2 ns). The slew axis starts at 5 ps to cover the fastest stages, such as sg13g2_inv_1 into one input (DR-8 of the design review). The load axis starts at zero because the load cells of a path deck have floating outputs.
 
@@ -129,17 +131,38 @@ Two deck templates are rendered with Jinja2:
 - decks/edge.sp.j2 holds the cell, its split load and one PWL source per input. The input edge is a straight ramp whose 20 to 80 % time is the grid slew, and it starts 20 ps after the operating point.
 - decks/leakage.sp.j2 holds the cell alone and runs one operating point for each input vector.
 
-One ngspice process runs each arc edge (state and input direction) over all its slews and loads, with ``alterparam`` and ``reset`` between points, because loading the models costs about as much as a short transient. Hidden edges run the same way at their one load, and leakage runs as one process per cell. The decks load the corner with ``.lib cornerMOSlv.lib`` and its section, and set ``.temp``.
+One ngspice process runs each arc edge (state and input direction) over all its slews and loads. Between points the deck's elements are changed with ``alter`` (split load, input ramps, breakpoint sources), because ``alterparam`` with ``reset`` reloads the deck and cost about 20 ms a point. Hidden edges run the same way at their one load, and leakage runs as one process per cell. The decks load the corner with ``.lib cornerMOSlv.lib`` and its section, and set ``.temp``.
 
 ngspice runs in batch mode on one thread (OMP_NUM_THREADS=1 and num_threads=1). Each worker has its own run folder with a copy of the kit's .spiceinit, which loads the PSP OSDI models. PDK is set to ihp-sg13g2 for every run, because the .spiceinit builds its source path from it and the machine's environment names another kit. A run fails on a non-zero exit, on any error line in its log, and on a missing or garbled output file. None of these is ever replaced by a default value.
 
-The edge deck uses Gear integration, because trapezoidal integration rang on the supply current of slow edges.
+The edge deck uses Gear integration with reltol=1e-4. Trapezoidal integration rang on the supply current of slow edges, and the default reltol left the delay of slow sg13g2_xor2_1 edges up to 2 % short.
 
-The time step is a tenth of the expected output transition. That transition is interpolated in load from the probe at the fastest slew, and is taken as at least 3 ps and at least 5 % of the input slew. Hidden edges have no probe, and their internal nodes follow the input, so they take 10 ps or a quarter of the input slew, whichever is larger. The step is passed as the step of ``tran``, which also limits the internal step of ngspice when no maximum step is given. Note that this holds only while nostepsizelimit is unset, as it is in the kit's .spiceinit.
+Window
+~~~~~~
 
-The window of a point is 20 ps, plus the input ramp, plus six expected output transitions, plus 50 ps. A point first runs one extension past its window. Its charge is settled when one more extension adds under 0.1 % of the edge's charge or under 0.01 fC. A point that has not settled reruns alone with three extensions, and fails the step if it still has not settled. Each extension is 1 % of the window counted from the start of the ramp, and at least 1 ps. The stack nodes of cells such as sg13g2_nor4_2 creep up in subthreshold with a current that falls roughly as 1/t, so the charge that an extension adds depends on its share of the window rather than on its length.
+Each point has an expected output transition and delay. Arcs take both from the probe at the fastest slew, interpolated in load, with the transition at least 3 ps and at least 5 % of the input slew. Hidden edges take 10 ps or a quarter of the input slew, whichever is larger, and no delay. The first window ends 20 ps + ramp + delay + six transitions + 50 ps after time zero, and window k doubles its length from the start of the ramp (W_k = 20 ps + span·2^k).
 
-The short extension has a cost. A tail whose charge grows with the logarithm of time has no settled value, so the window cuts it where one 1 % extension adds under 0.01 fC. At ss the falling D edge of sg13g2_nor4_2 with A=1 and B=C=0 settles at 1.96 fC for a 5 ps slew, while twice the window gives 2.32 fC (tests/test_characterise.py, which prints both). The difference is under the 2 fJ allowance of internal energy, but the rule does not hold over a doubled window there, and the case stands on the pending list as ``study:miss:dr9_nor4_d_fall_*``.
+The window ends at the first W_k at which both hold:
+
+- every node that the new input vector holds through a full-swing path (a PMOS chain from VDD or an NMOS chain from VSS, by the switch-level evaluation) lies within 1 % of VDD of its value in that vector's operating point
+- the next doubling adds under 0.1 % of the charge, under 0.01 fC, or under the charge that the new vector's DC supply current carries over that doubling
+
+Nodes held only through a threshold drop, and floating nodes, are not watched. A floating node drifts on leakage alone: the stack nodes of sg13g2_nor4_2 after D rises with A=1 and B=C=0 sit at 0.34 V after 400 ns at tt, against 0.99 V in the operating point, which they reach near 400 µs. A node held through a threshold drop creeps in subthreshold towards a value that leakage sets: net3 of sg13g2_mux2_1 after A0 falls with A1=1 and S=0 needs 15 doublings of a 180 ps window at tt. The leakage allowance ends such tails once they draw less than the leakage current, and the charge that they add later is booked with leakage. A window may double 20 times while it stays under 100 µs, and a point that has not settled then fails the step.
+
+Time step
+~~~~~~~~~
+
+The maximum step of ``tran`` is lifted, and idle sources in the deck set the step with their breakpoints:
+
+- one every fifth of the expected transition from the start of the ramp until three expected transitions after ramp and delay
+- a geometric series from there, three to a doubling for four doublings and then one to a doubling, to the end of the run
+- on a rerun only, one every tenth of the measured transition over two transitions either side of the output's 50 % crossing
+
+A pulse has four corners to a period, so that no corner of one period rounds to a hair before the first of the next, which stopped a run with "timestep too small".
+
+A point runs first to two doublings of its window. An edge whose new vector holds a node through a threshold drop runs to its full tail at once, because its charge creeps for microseconds. A point whose charge has not settled at the end of its run is run again with the full tail. A point whose largest step over its output edge (50 % crossing ± one transition) exceeds a fifth of the transition is run again with the fine window, because the 5 % floor on the expected transition leaves fast outputs under slow inputs too coarse (sg13g2_mux2_1 S falling with A0=1, A1=0 at 2.5 ns and 0 pF gave 22.6 ps against 19.9 ps converged). Such a window may be made finer again while the measured transition shrinks, and a point that still asks for more after three reruns fails the step. The characterise step prints the CPU time of these reruns apart from the rest.
+
+At ss the falling D edge of sg13g2_nor4_2 with A=1 and B=C=0 settles at 3.31 fC after 9 doublings for a 5 ps slew, while a run of twice that window gives 3.38 fC (tests/test_characterise.py prints both). The leakage allowance cuts this tail where its current falls below the 1.8 nA of leakage, so the rule of 0.1 % or 0.01 fC alone does not hold over a doubled window there, and the case stands on the pending list as ``study:miss:dr9_nor4_d_fall_*``.
 
 Measurements
 ------------
@@ -167,9 +190,9 @@ Measurements
    * - cell_leakage_power
      - mean of the leakage over all input vectors
    * - pin capacitance
-     - input charge over the swing at 0.1 ns and 5 fF, largest over the arc states of the pin, rising and falling apart (capacitance is the larger of the two)
+     - input charge over the swing at 0.1 ns and 5 fF, largest over the arc states of the pin, rising and falling apart (capacitance is the larger of the two). The charge is taken over the first window, less the DC input current of each vector, because the tail of a creeping edge adds gate leakage and the Miller charge of slow nodes
    * - max_capacitance
-     - least load at which any arc reaches default_max_transition at any slew, linear between grid loads
+     - least load at which any arc reaches default_max_transition at any slew, linear between grid loads of the cell's own transition table
 
 The leakage deck also checks that each output sits within 10 % of the rail that the switch-level evaluation gives.
 
@@ -236,15 +259,30 @@ Checks
      - energy bench (halo_rail/bench_energy.py), signoff spec row
      - Liberty energy (bilinear) against direct ngspice at the unseen points, for every arc edge and hidden edge, as the worst error over the larger of 5 % and 2 fJ, held at 1
 
-The internal_energy row runs at tt only (corners = ["tt"]) until ss and ff are characterised. Signoff does not judge max_capacitance, exact leakage or the energy of single edges. Single-edge energy is held by the energy bench, and max_capacitance and leakage have no bench of their own.
+The internal_energy row runs at tt only (corners = ["tt"]) until ss and ff are characterised. Signoff does not judge max_capacitance, exact leakage or the energy of single edges. Single-edge energy is held by the energy bench. The tests in tests/built read the built library after ``make lib`` and check that the transition of sg13g2_buf_8 at its max_capacitance equals default_max_transition on the cell's own table. Leakage has no bench of its own.
+
+Two planted faults check that these checks can fail, each a patch that signoff applies to a copy of the project:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - fault
+     - patch
+     - must fail
+   * - hidden_rise_fall_swap
+     - the Liberty writer swaps rise and fall hidden power
+     - spec row internal_energy
+   * - nor4_length
+     - the kit step writes sg13g2_nor4_2 for characterisation with XP0 (input A, top of the pull-up stack) at twice its length, and only that cell is characterised again at tt
+     - signoff arcs, which simulates the kit's own netlist
 
 Not built yet
 -------------
 
-The library is built at tt for sg13g2_nand3_1 and sg13g2_a21oi_2 only, and signoff judges only those. The other parts stand in signoff/pending:
+The library holds all eight cells at tt, and signoff judges them there. The other parts stand in signoff/pending:
 
 - ss and ff libraries (``halo-rail:liberty:ss/present``, ``halo-rail:liberty:ff/present``)
-- the other six cells (``study:cells:*``)
 - the PWL library and the Ipower row at unseen points (``study:step:compress``)
 - mapping, timed paths, reruns, the macro model and the report (``study:step:map``, ``study:step:paths``, ``study:step:rerun`` with the package-network row, ``study:step:macro``, ``study:step:report``)
-- the four planted faults (``study:fault:*``)
+- three of the four planted faults of the specification (``study:fault:*``)

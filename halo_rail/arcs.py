@@ -8,6 +8,9 @@ from pathlib import Path
 from halo_rail import kit
 
 
+SUPPLY_NODES = ("VDD", "VSS")
+
+
 class ArcError(Exception):
     pass
 
@@ -51,6 +54,38 @@ def evaluate(cell, vector):
             return values
         values = new
     raise ArcError(f"{cell.name}: node values never settle for {vector}")
+
+
+def conducts(device, values):
+    gate = values.get(device.gate)
+    return (device.kind == "nmos" and gate == 1) or (device.kind == "pmos" and gate == 0)
+
+
+def drive(cell, vector):
+    """How each internal node and output is held for one input vector: 'strong' through a path of on
+    devices that passes the level whole (PMOS from VDD, NMOS from VSS), 'weak' only through a path with a
+    threshold drop, and 'floating' through no path at all."""
+    values = evaluate(cell, vector)
+    on = [device for device in cell.devices if conducts(device, values)]
+
+    def reach(rail, kinds):
+        found, frontier = {rail}, [rail]
+        while frontier:
+            node = frontier.pop()
+            for device in on:
+                if device.kind not in kinds or node not in (device.drain, device.source):
+                    continue
+                other = device.source if node == device.drain else device.drain
+                if other not in found and other not in SUPPLY_NODES:
+                    found.add(other)
+                    frontier.append(other)
+        return found
+
+    strong = reach("VDD", {"pmos"}) | reach("VSS", {"nmos"})
+    any_path = reach("VDD", {"pmos", "nmos"}) | reach("VSS", {"pmos", "nmos"})
+    nodes = sorted({node for device in cell.devices for node in (device.drain, device.source, device.gate)}
+                   - set(cell.inputs) - set(SUPPLY_NODES))
+    return {node: "strong" if node in strong else "weak" if node in any_path else "floating" for node in nodes}
 
 
 def truth_table(cell):
@@ -169,6 +204,7 @@ def describe(cell):
         "arc_edges": 2 * len(arcs),
         "hidden_edges": 2 * len(hidden),
         "truth": {"".join(map(str, bits)): outs for bits, outs in table.items()},
+        "drive": {"".join(map(str, bits)): drive(cell, dict(zip(cell.inputs, bits))) for bits in table},
     }
 
 

@@ -74,7 +74,8 @@ def read_tables(text, cell_name):
             when = str(group["when"]).strip('"') if group["when"] is not None else ""
             related = str(group["related_pin"]).strip('"')
             transition[(related, when)] = {kind: _lut(group.get_groups(kind)[0])
-                                           for kind in ("rise_transition", "fall_transition") if group.get_groups(kind)}
+                                           for kind in ("rise_transition", "fall_transition", "cell_rise", "cell_fall")
+                                           if group.get_groups(kind)}
     return energy, hidden, transition
 
 
@@ -104,8 +105,8 @@ class Bench:
             models = f".include {Path(header_file).resolve()}\n.include {Path(netlist).resolve()}"
         else:
             models = f".lib cornerMOSlv.lib {kit.corner(corner).section}\n.include {Path(netlist).resolve()}"
-        self.context = {"vdd": self.header["nom_voltage"], "temp": self.header["nom_temperature"], "header": self.header, "cells": info,
-                        "models": lambda cell: models}
+        self.context = {"vdd": self.header["nom_voltage"], "temp": self.header["nom_temperature"], "header": self.header,
+                        "cells": info, "described": self.described, "models": lambda cell: models}
         self.runner = spice.Runner(Path(out) / "run", workers)
 
     def jobs(self):
@@ -116,6 +117,7 @@ class Bench:
             energy, hidden, transition = read_tables(self.text, cell)
             for kind, state, rising in characterise.edges(self.described[cell]):
                 key = characterise.edge_key(state, rising)
+                doublings = None if characterise.creeps(self.described[cell], state, rising) else characterise.FIRST_DOUBLINGS
                 points, expected_values = [], []
                 if kind == "arcs":
                     out_rising = characterise.output_rising(state, rising)
@@ -123,24 +125,29 @@ class Bench:
                     slews, loads, values = lookup(energy, (state["pin"], state["when"]), f"{sense}_power", f"{cell} {key}")
                     t_slews, t_loads, t_values = lookup(transition, (state["pin"], state["when"]), f"{sense}_transition",
                                                         f"{cell} {key}")
+                    d_slews, d_loads, d_values = lookup(transition, (state["pin"], state["when"]), f"cell_{sense}",
+                                                        f"{cell} {key}")
                     for number, (slew, load) in enumerate(grid.unseen_points(slews, loads)):
                         expected = bilinear(t_slews, t_loads, t_values, slew, load) * time_unit
+                        delay = max(bilinear(d_slews, d_loads, d_values, slew, load) * time_unit, 0.0)
                         table = bilinear(slews, loads, values, slew, load) * energy_unit
-                        points.append(characterise.make_point(self.context, state, rising, slew, load, expected,
-                                                               f"energy_{cell}_{key}_{number}.txt", number))
+                        points.append(characterise.make_point(self.context, cell, state, rising, slew, load, expected,
+                                                               f"energy_{cell}_{key}_{number}.txt", number,
+                                                               doublings=doublings, delay=delay))
                         expected_values.append(table)
                 else:
                     sense = "rise" if rising else "fall"
                     slews, _, values = lookup(hidden, (state["pin"], state["when"]), f"{sense}_power", f"{cell} {key}")
                     for number, slew in enumerate(grid.unseen_slews(slews)):
                         table = linear(slews, values, slew) * energy_unit
-                        points.append(characterise.make_point(self.context, state, rising, slew, grid.HIDDEN_LOAD,
+                        points.append(characterise.make_point(self.context, cell, state, rising, slew, grid.HIDDEN_LOAD,
                                                                characterise.estimate(None, slew, grid.HIDDEN_LOAD),
-                                                               f"energy_{cell}_{key}_{number}.txt", number))
+                                                               f"energy_{cell}_{key}_{number}.txt", number,
+                                                               doublings=doublings))
                         expected_values.append(table)
                 deck = characterise.edge_deck(self.context, cell, points, f"energy bench {cell} {key}")
                 jobs.append(spice.Job(f"energy_{cell}_{key}", deck, [point["file"] for point in points],
-                                      tag=(cell, kind, state, rising, points, expected_values)))
+                                      tag=(cell, kind, state, rising, expected_values, points)))
         return jobs
 
     def run(self):
@@ -148,18 +155,29 @@ class Bench:
         baselines = {}
         for job in leak_jobs:
             cell, vectors = job.tag
-            baselines[cell], _ = characterise.leakage_record(self.context, self.described[cell], vectors, job.results)
-        jobs = self.runner.run(self.jobs())
+            currents, _, nodes = characterise.leakage_record(self.context, self.described[cell], vectors, job.results)
+            baselines[cell] = characterise.baseline_of(currents, nodes, self.described[cell])
+
+        def deck_of(job, points):
+            cell, kind, state, rising, _, _ = job.tag
+            return characterise.edge_deck(self.context, cell, points,
+                                          f"energy bench {cell} {characterise.edge_key(state, rising)} tail")
+
+        def measure_one(job, point, data):
+            cell, kind, state, rising, _, _ = job.tag
+            try:
+                return characterise.measure_point(self.context, cell, kind, state, rising, point, data, baselines[cell])
+            except measure.MeasureError as error:
+                raise BenchError(f"{cell} {characterise.edge_key(state, rising)} at {point['slew']:.4g} ns, "
+                                 f"{point['cl'] * 1e12:.4g} pF: {error}") from None
+
+        jobs = self.jobs()
+        found, self.creeping = characterise.settle(self.runner, jobs, deck_of, measure_one)
         rows = []
         for job in jobs:
-            cell, kind, state, rising, points, expected_values = job.tag
+            cell, kind, state, rising, expected_values, points = job.tag
             for point, table in zip(points, expected_values):
-                try:
-                    measured = characterise.measure_point(self.context, cell, kind, state, rising, point,
-                                                          job.results[point["file"]], baselines[cell])
-                except measure.MeasureError as error:
-                    raise BenchError(f"{cell} {characterise.edge_key(state, rising)} at {point['slew']:.4g} ns, "
-                                     f"{point['cl'] * 1e12:.4g} pF: {error}") from None
+                measured = found[(job.name, point["file"])]
                 rows.append({"cell": cell, "edge": characterise.edge_key(state, rising), "kind": kind,
                              "when": state["when"], "slew_ns": point["slew"], "load_pf": point["cl"] * 1e12,
                              "table_fj": table * 1e15, "ngspice_fj": measured["energy"] * 1e15,
@@ -182,7 +200,8 @@ def main(argv=None):
         bench = Bench(args.lib, args.header, args.netlist, args.cells, args.out, args.jobs, args.corner)
         rows = bench.run()
         top = worst(rows)
-    except (BenchError, TableError, kit.KitError, arcs_step.ArcError, spice.SpiceError, OSError) as error:
+    except (BenchError, TableError, kit.KitError, arcs_step.ArcError, spice.SpiceError, characterise.CharacteriseError,
+            OSError) as error:
         print(f"energy bench failed: {error}", file=sys.stderr)
         return 1
     Path(args.out).mkdir(parents=True, exist_ok=True)
@@ -193,7 +212,9 @@ def main(argv=None):
                   f"table {row['table_fj']:.4g} fJ, ngspice {row['ngspice_fj']:.4g} fJ, ratio {row['ratio']:.3f}")
     print(f"worst: {top['cell']} {top['edge']} at {top['slew_ns']:.4g} ns, {top['load_pf']:.4g} pF: "
           f"table {top['table_fj']:.4g} fJ, ngspice {top['ngspice_fj']:.4g} fJ")
-    print(f"points: {len(rows)} compared, ngspice CPU {bench.runner.cpu:.1f} s")
+    points, edge_count, creep_cpu = bench.creeping
+    print(f"points: {len(rows)} compared, ngspice CPU {bench.runner.cpu:.1f} s, of which {creep_cpu:.1f} s reran "
+          f"{points} points of {edge_count} edges for a longer tail or a finer output edge")
     print(f"energy_ratio = {top['ratio']:.4f}")
     return 0
 

@@ -1,6 +1,7 @@
 import argparse
 import itertools
 import json
+import math
 import os
 import resource
 import sys
@@ -15,6 +16,16 @@ from halo_rail import grid, kit, measure, spice
 START = 20e-12               # s, ramp start after the operating point
 PROBE_LOADS = [0.015, 0.6]   # pF
 REFERENCE = (0.1, 0.005)     # slew (ns) and load (pF) at which pin capacitance is read
+FIRST_DOUBLINGS = 2          # tail of a point's first run, unless a weak node makes it creep
+DENSE = 2                    # breakpoint spacing over the edge, in time steps
+EDGE_TRANSITIONS = 3         # expected output transitions after the ramp that the dense breakpoints cover
+NEAR_DOUBLINGS = 4           # tail right after the edge, with breakpoints PER_DOUBLING apart
+PER_DOUBLING = 3             # tail breakpoints per doubling near the edge, half as many further out
+PROBE_PER_DOUBLING = 8
+SPARE_DOUBLINGS = 4          # tail beyond the last window, counted from the end of the dense part
+RESOLUTION = 5               # least number of largest steps in one output transition
+RERUNS = 3
+STOP_MARGIN = 1.001          # the run ends a little past its last window, off any tail breakpoint
 
 
 class CharacteriseError(Exception):
@@ -51,27 +62,65 @@ def ramp_of(slew_ns, header, rising):
 
 # TIME STEP AND WINDOW
 
+def along_load(probe, load, index):
+    """Delay (index 0) or transition (index 1) of the probe, linear in load and extended from its end intervals."""
+    loads = sorted(probe)
+    values = [probe[value][index] for value in loads]
+    if load < loads[0]:
+        return values[0] - (values[1] - values[0]) / (loads[1] - loads[0]) * (loads[0] - load)
+    if load > loads[-1]:
+        return values[-1] + (values[-1] - values[-2]) / (loads[-1] - loads[-2]) * (load - loads[-1])
+    return float(np.interp(load, loads, values))
+
+
 def estimate(probe, slew_ns, load):
     """Output transition expected at a point (seconds): from the probe at the fastest slew for an arc, and
     from the input ramp alone for a hidden edge, whose internal nodes follow the input."""
     if probe is None:
         return max(10e-12, 0.25 * slew_ns * 1e-9)
-    loads, values = zip(*sorted(probe.items()))
-    guess = float(np.interp(load, loads, values))
-    if load < loads[0]:
-        slope = (values[1] - values[0]) / (loads[1] - loads[0])
-        guess = values[0] - slope * (loads[0] - load)
-    elif load > loads[-1]:
-        slope = (values[-1] - values[-2]) / (loads[-1] - loads[-2])
-        guess = values[-1] + slope * (load - loads[-1])
-    return max(guess, 3e-12, 0.05 * slew_ns * 1e-9)
+    return max(along_load(probe, load, 1), 3e-12, 0.05 * slew_ns * 1e-9)
 
 
-def timing(ramp, expected):
-    window = START + ramp + 6 * expected + 50e-12
-    # Stack nodes creep up in subthreshold for nanoseconds, so the extension is a short share of the window.
-    extension = max(0.01 * (window - START), 1e-12)
-    return window, extension, expected / 10
+def expected_delay(probe, load):
+    return 0.0 if probe is None else max(along_load(probe, load, 0), 0.0)
+
+
+def timing(ramp, expected, delay=0.0):
+    """Window end, time step, and the end of the output edge (seconds)."""
+    window = START + ramp + delay + 6 * expected + 50e-12
+    return window, expected / 10, START + ramp + delay + EDGE_TRANSITIONS * expected
+
+
+def breakpoints(span, edge, step, doublings, fine=None, per_doubling=PER_DOUBLING):
+    """Deck values that set the time step: dense breakpoints over the input ramp and the output edge, then a
+    geometric tail up to the given number of doublings of the window. fine = (start, spacing, count) adds a
+    finer window, and without it that window repeats the first dense breakpoints."""
+    dense = DENSE * step
+    fine_start, fine_spacing, fine_count = fine or (START, dense, 1)
+    stop = measure.window_end(START, span, doublings) * STOP_MARGIN
+    tail = [START + edge * float(share) for share in tail_shares(per_doubling, doublings)]
+    if tail[-1] < stop:
+        raise CharacteriseError(f"tail breakpoints end at {tail[-1]:g} s, before the run at {stop:g} s")
+    # A pulse has corners at 0, 1, 2 and 3 spacings of each period. The period is four spacings, because a
+    # last corner that rounds to a hair before the next period's first one stops the run with a tiny step.
+    return {"dense": f"{dense:.4e}", "period": f"{4 * dense:.4e}", "count": max(1, math.ceil(edge / (4 * dense))),
+            "fine_start": f"{fine_start:.6e}", "fine": f"{fine_spacing:.4e}", "fine_period": f"{4 * fine_spacing:.4e}",
+            "fine_count": fine_count, "tail": [f"{time:.6e}" for time in tail if time < stop * 1.5],
+            "tstep": f"{step:.4e}", "tstop": f"{stop:.9e}", "span_s": span, "edge_s": edge, "doublings": doublings,
+            "fine_s": fine, "per_doubling": per_doubling}
+
+
+def tail_shares(per_doubling, doublings):
+    """Breakpoint times past the dense part, as multiples of its length."""
+    near = [2 ** (k / per_doubling) for k in range(1, per_doubling * NEAR_DOUBLINGS + 1)]
+    coarse = max(1, per_doubling // 2)
+    far = [2 ** (NEAR_DOUBLINGS + k / coarse) for k in range(1, coarse * (doublings + SPARE_DOUBLINGS - NEAR_DOUBLINGS) + 1)]
+    return [f"{share:.9g}" for share in near + far]
+
+
+def split_load(alpha, load):
+    """Capacitance to VDD and to VSS, in farads, for a load in pF."""
+    return {"cl": load * 1e-12, "cp": f"{alpha * load * 1e-12:.6e}", "cn": f"{(1 - alpha) * load * 1e-12:.6e}"}
 
 
 # DECKS
@@ -83,12 +132,18 @@ def levels(context, state, rising):
     return found
 
 
+def internal_nodes(described):
+    """Nodes of the cell that are not ports, as ngspice names them inside instance X0."""
+    nodes = next(iter(described["drive"].values()))
+    return [f"x0.{node}".lower() for node in nodes if node not in described["outputs"]]
+
+
 def edge_deck(context, cell, points, title):
-    """One process for many points; each point carries its own pin, input levels, slew and load."""
+    """One process for many points; each point carries its own pin, input levels, slew, load and window."""
     info = context["cells"][cell]
     return spice.render("edge.sp.j2", title=title, models=context["models"](cell), temp=context["temp"],
-                        vdd=context["vdd"], alpha=info["alpha"], inputs=info["inputs"], start=START,
-                        ports=info["ports"], cell=cell, outputs=info["outputs"], points=points)
+                        vdd=context["vdd"], inputs=info["inputs"], start=START, ports=info["ports"], cell=cell,
+                        outputs=info["outputs"], points=points, nodes=internal_nodes(context["described"][cell]))
 
 
 def leakage_job(context, cell):
@@ -100,34 +155,59 @@ def leakage_job(context, cell):
                         "file": f"leak_{cell}_{vector_key(info['inputs'], values)}.txt", "key": vector_key(info["inputs"], values)})
     deck = spice.render("leakage.sp.j2", title=f"leakage {cell}", models=context["models"](cell), temp=context["temp"],
                         vdd=context["vdd"], inputs=info["inputs"], ports=info["ports"], cell=cell,
-                        outputs=info["outputs"], vectors=vectors)
+                        outputs=info["outputs"], vectors=vectors, nodes=internal_nodes(context["described"][cell]))
     return spice.Job(f"leak_{cell}", deck, [vector["file"] for vector in vectors], tag=(cell, vectors))
 
 
-def make_point(context, state, rising, slew, load, expected, file, i=0, j=0):
-    """One transient: slew in ns, load in pF, expected output transition in seconds."""
+def make_point(context, cell, state, rising, slew, load, expected, file, i=0, j=0, doublings=FIRST_DOUBLINGS,
+               delay=0.0):
+    """One transient: slew in ns, load in pF, expected output transition and delay in seconds; doublings None
+    runs the full tail."""
     ramp = ramp_of(slew, context["header"], rising)
-    window, extension, step = timing(ramp, expected)
-    return {"i": i, "j": j, "slew": slew, "cl": load * 1e-12, "load": f"{load * 1e-12:.6e}", "ramp": f"{ramp:.6e}",
-            "tstep": f"{step:.4e}", "tstop": f"{window + measure.EXTENSIONS * extension:.6e}", "window": window,
-            "extension": extension,
-            "file": file, "pin": state["pin"], "levels": levels(context, state, rising)}
+    window, step, edge_end = timing(ramp, expected, delay)
+    if doublings is None:
+        doublings = measure.doublings_within(START, window - START)
+    return {"i": i, "j": j, "slew": slew, "ramp_end": f"{START + ramp:.6e}", "window": window, "file": file,
+            "pin": state["pin"], "levels": levels(context, state, rising),
+            **split_load(context["cells"][cell]["alpha"], load),
+            **breakpoints(window - START, edge_end - START, step, doublings)}
 
 
-def point_list(context, state, rising, slews, loads, probe, prefix):
-    return [make_point(context, state, rising, slew, load, estimate(probe, slew, load), f"{prefix}_{i}_{j}.txt", i, j)
+def probe_point(context, cell, state, rising, slew, load, file):
+    """A run long enough for the weakest driver at this load, with the output edge resolved to a few
+    percent by the tail breakpoints."""
+    ramp = ramp_of(slew, context["header"], rising)
+    span = ramp + 60e-12
+    doublings = max(1, math.ceil(math.log2((span + load * 1e-12 * 1e5) / span)))
+    return {"ramp_end": f"{START + ramp:.6e}", "file": file, "value": load, "pin": state["pin"],
+            "levels": levels(context, state, rising), "arc": (state, rising),
+            **split_load(context["cells"][cell]["alpha"], load),
+            **breakpoints(span, span, span / 50, doublings, per_doubling=PROBE_PER_DOUBLING)}
+
+
+def point_list(context, cell, state, rising, slews, loads, probe, prefix, doublings=FIRST_DOUBLINGS):
+    return [make_point(context, cell, state, rising, slew, load, estimate(probe, slew, load), f"{prefix}_{i}_{j}.txt", i, j,
+                       doublings, expected_delay(probe, load))
             for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads))]
+
+
+def creeps(described, state, rising):
+    """A node held through a threshold drop after the edge creeps for microseconds, so such an edge
+    gets its full tail in the first run."""
+    after = "".join(str(int(dict(state["side"], **{state["pin"]: 1 if rising else 0})[name])) for name in described["inputs"])
+    return "weak" in described["drive"][after].values()
 
 
 # MEASUREMENT
 
-def measure_point(context, cell, kind, state, rising, point, data, leakage):
+def measure_point(context, cell, kind, state, rising, point, data, baseline):
+    """Delay, transition, charge and energy of one point, or None when its run ended before the charge settled."""
     info = context["cells"][cell]
     vdd, header = context["vdd"], context["header"]
     pin, output = state["pin"], state["output"]
     time_axis = data["time"]
-    before = dict(state["side"], **{pin: 0 if rising else 1})
-    after = dict(state["side"], **{pin: 1 if rising else 0})
+    before = vector_key(info["inputs"], dict(state["side"], **{pin: 0 if rising else 1}))
+    after = vector_key(info["inputs"], dict(state["side"], **{pin: 1 if rising else 0}))
     sense = "rise" if rising else "fall"
     t_in = measure.crossing(time_axis, data[f"v({pin.lower()})"], vdd * header[f"input_threshold_pct_{sense}"] / 100, rising)
     result = {"slew": point["slew"], "load": point["cl"]}
@@ -135,30 +215,50 @@ def measure_point(context, cell, kind, state, rising, point, data, leakage):
         out_rising = output_rising(state, rising)
         _, delay, transition = measure.delay_and_transition(time_axis, data[f"v({pin.lower()})"], data[f"v({output.lower()})"],
                                                             vdd, rising, out_rising, header)
+        if measure.largest_step(time_axis, t_in + delay - transition, t_in + delay + transition) > transition / RESOLUTION:
+            return {"refine": (t_in + delay, transition)}
         result.update(delay=delay, transition=transition)
     supply = -data["i(vdd)"]
-    current = measure.ipower(time_axis, supply, t_in, leakage[vector_key(info["inputs"], before)],
-                             leakage[vector_key(info["inputs"], after)])
-    total, used = measure.settled(time_axis, current, point["window"], point["extension"])
+    current = measure.ipower(time_axis, supply, t_in, baseline["current"][before], baseline["current"][after])
+
+    # Only nodes with a full-swing path to a rail are watched. Floating nodes drift on leakage for hundreds of
+    # microseconds, and nodes held through a threshold drop creep towards targets that leakage sets, so their
+    # tails end the window once they draw less than the leakage current.
+    watched = [node for node, how in baseline["drive"][after].items() if how == "strong"]
+    waves = {node: data[spice_node(node, info)] for node in watched}
+    targets = {node: baseline["nodes"][after][node] for node in watched}
+    total, used = measure.settled(time_axis, current, START, point["span_s"], waves, targets, vdd,
+                                  baseline["current"][after])
     if total is None:
-        raise measure.MeasureError(f"run ends after {used} extensions, before the charge settled")
+        return None
     result["charge"] = total
-    result["extensions"] = used
+    result["doublings"] = used
     if kind == "arcs":
         load_charge = point["cl"] * vdd * ((1 - info["alpha"]) if output_rising(state, rising) else info["alpha"])
         result["energy"] = vdd * (total - load_charge)
     else:
         result["energy"] = vdd * total
-    result["input_charge"] = float(-measure.charge(time_axis, data[f"i(v{pin.lower()})"]))
-    end = point["window"] + used * point["extension"]
+    # Pin charge over the first window only, less the gate leakage of each vector, because a long tail
+    # would add the leakage and the Miller charge of creeping nodes.
+    drawn = measure.ipower(time_axis, -data[f"i(v{pin.lower()})"], t_in, baseline["inputs"][before][pin],
+                           baseline["inputs"][after][pin])
+    result["input_charge"] = measure.charge(time_axis, drawn, point["window"])
+    end = measure.window_end(START, point["span_s"], used)
     keep = time_axis <= end
     result["wave"] = (time_axis[keep] - t_in, current[keep], data[f"v({output.lower()})"][keep])
     return result
 
 
+def spice_node(node, info):
+    return f"v({node.lower()})" if node in info["outputs"] else f"v(x0.{node.lower()})"
+
+
 def leakage_record(context, described, vectors, results):
+    """Supply current, power from every source, and node voltages with each input's current i(NAME), of
+    each input vector."""
     vdd = context["vdd"]
-    currents, powers = {}, {}
+    info = context["cells"][described["cell"]]
+    currents, powers, nodes = {}, {}, {}
     for vector in vectors:
         data = results[vector["file"]]
         for output, level in described["truth"][vector["key"]].items():
@@ -170,7 +270,78 @@ def leakage_record(context, described, vectors, results):
         # Gate leakage is fed by the input drivers, so their power counts too.
         powers[vector["key"]] = vdd * currents[vector["key"]] - sum(
             level * float(data[f"i(v{name.lower()})"][0]) for name, level in vector["levels"].items())
-    return currents, powers
+        missing = [spice_node(node, info) for node in described["drive"][vector["key"]] if spice_node(node, info) not in data]
+        if missing:
+            raise CharacteriseError(f"{described['cell']}: the leakage run for inputs {vector['key']} left no {' '.join(missing)}")
+        nodes[vector["key"]] = {node: float(data[spice_node(node, info)][0]) for node in described["drive"][vector["key"]]}
+        nodes[vector["key"]].update({f"i({name})": -float(data[f"i(v{name.lower()})"][0]) for name in vector["levels"]})
+    return currents, powers, nodes
+
+
+def baseline_of(currents, nodes, described):
+    """What the edges of a cell are measured against: per input vector the supply current, the node
+    voltages, each input's own DC current, and how every node is driven."""
+    inputs = {key: {name[2:-1]: value for name, value in found.items() if name.startswith("i(")} for key, found in nodes.items()}
+    voltages = {key: {name: value for name, value in found.items() if not name.startswith("i(")} for key, found in nodes.items()}
+    return {"current": currents, "nodes": voltages, "inputs": inputs, "drive": described["drive"]}
+
+
+def settle(runner, jobs, deck_of, measure_one):
+    """Runs every job, then reruns each point that asked for more: the full tail when its charge had not
+    settled, a fine window over its output edge when the steps there were too coarse.
+
+    jobs are spice.Job objects whose tag ends with their list of points; deck_of(job, points) renders the
+    job's deck for other points, and measure_one(job, point, data) gives a result, None for an unsettled
+    charge, or {"refine": (output 50 % time, transition)}.
+    Returns {(job name, point file): result} and the reruns as (points, edges, CPU seconds)."""
+    runner.run(jobs)
+    results, cpu, rerun_points = {}, runner.cpu, 0
+    origin = {job.name: job.name for job in jobs}
+    current = jobs
+    for attempt in range(RERUNS + 1):
+        again = []
+        for job in current:
+            late = []
+            for point in job.tag[-1]:
+                found = measure_one(job, point, job.results[point["file"]])
+                if found is not None and "refine" not in found:
+                    results[(origin[job.name], point["file"])] = found
+                    continue
+                if attempt == RERUNS:
+                    raise CharacteriseError(f"{origin[job.name]}: point {point['file']} still asks for "
+                                            f"{'a finer edge' if found else 'a longer tail'} after {RERUNS} reruns")
+                late.append(refined(point, *found["refine"]) if found else longer(point))
+            if late:
+                rerun_points += len(late)
+                name = f"{origin[job.name]}_again{attempt + 1}"
+                origin[name] = origin[job.name]
+                again.append(spice.Job(name, deck_of(job, late), [point["file"] for point in late], tag=job.tag[:-1] + (late,)))
+        if not again:
+            break
+        runner.run(again)
+        current = again
+    reran = {origin[name] for name in origin if name != origin[name]}
+    return results, (rerun_points, len(reran), runner.cpu - cpu)
+
+
+def longer(point):
+    full = measure.doublings_within(START, point["span_s"])
+    if point["doublings"] >= full:
+        raise CharacteriseError(f"point {point['file']} ended before its charge settled, with the full tail")
+    return dict(point, **breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]), full, point["fine_s"],
+                                     point["per_doubling"]))
+
+
+def refined(point, middle, transition):
+    """The same run with breakpoints 2 * RESOLUTION to a transition over the output edge, because ngspice
+    may take a whole interval in one step. A coarse run can overstate a fast transition, so a window may be
+    refined again while the measured transition shrinks."""
+    spacing = transition / (2 * RESOLUTION)
+    if point.get("fine_s") and spacing > 0.8 * point["fine_s"][1]:
+        raise CharacteriseError(f"point {point['file']} has a fine window and still too few steps over its output edge")
+    fine = (max(middle - 2 * transition, 0.0), spacing, math.ceil(4 * transition / (4 * spacing)))
+    return dict(point, **breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]), point["doublings"], fine,
+                                     point["per_doubling"]))
 
 
 # STEP
@@ -180,26 +351,29 @@ class Characteriser:
         prepared = kit.load(kit_dir, corner)
         self.corner = corner
         self.header = prepared["header"]
-        self.context = {"vdd": prepared["corner"]["vdd"], "temp": prepared["corner"]["temp"], "header": self.header,
-                        "cells": prepared["cells"],
-                        "models": lambda cell: spice.models(corner, prepared["cells"][cell]["netlist"])}
         self.cells = cells
         self.described = {cell: arcs_step.load(arcs_dir, cell) for cell in cells}
+        self.context = {"vdd": prepared["corner"]["vdd"], "temp": prepared["corner"]["temp"], "header": self.header,
+                        "cells": prepared["cells"], "described": self.described,
+                        "models": lambda cell: spice.models(corner, prepared["cells"][cell]["netlist"])}
         self.out = Path(out)
         self.runner = spice.Runner(self.out / "run" / corner, workers)
         self.slews = grid.slews(self.header["default_max_transition"])
+        self.creeping = (0, 0, 0.0)
 
     def leakage(self):
-        """Supply current of each input vector, and its power from every source."""
+        """Per cell, the baseline of each input vector (supply current, node voltages, how each node is
+        driven) and its leakage power from every source."""
         jobs = self.runner.run([leakage_job(self.context, cell) for cell in self.cells])
-        currents, powers = {}, {}
+        baselines, powers = {}, {}
         for job in jobs:
             cell, vectors = job.tag
-            currents[cell], powers[cell] = leakage_record(self.context, self.described[cell], vectors, job.results)
-        return currents, powers
+            currents, powers[cell], nodes = leakage_record(self.context, self.described[cell], vectors, job.results)
+            baselines[cell] = baseline_of(currents, nodes, self.described[cell])
+        return baselines, powers
 
     def probe(self):
-        """Output transition at the fastest slew, over loads doubled until every arc passes the limit."""
+        """Delay and output transition at the fastest slew, over loads doubled until every arc passes the limit."""
         limit = self.header["default_max_transition"] * 1e-9
         seen = {cell: {edge_key(state, rising): {} for kind, state, rising in edges(self.described[cell]) if kind == "arcs"}
                 for cell in self.cells}
@@ -214,26 +388,26 @@ class Characteriser:
                         continue
                     key = edge_key(state, rising)
                     for load in loads:
-                        ramp = ramp_of(self.slews[0], self.header, rising)
-                        window = START + ramp + 60e-12 + load * 1e-12 * 1e5
-                        points.append({"ramp": f"{ramp:.6e}", "load": f"{load * 1e-12:.6e}", "tstep": f"{window / 400:.4e}",
-                                       "tstop": f"{window:.6e}", "file": f"probe_{cell}_{key}_{load:g}.txt", "value": load,
-                                       "pin": state["pin"], "levels": levels(self.context, state, rising), "edge": (state, rising)})
+                        points.append(probe_point(self.context, cell, state, rising, self.slews[0], load,
+                                                  f"probe_{cell}_{key}_{load:g}.txt"))
                 deck = edge_deck(self.context, cell, points, f"probe {cell}")
                 jobs.append(spice.Job(f"probe_{cell}", deck, [point["file"] for point in points], tag=(cell, points)))
             for job in self.runner.run(jobs):
                 cell, points = job.tag
                 for point in points:
-                    state, rising = point["edge"]
+                    state, rising = point["arc"]
                     data = job.results[point["file"]]
-                    _, _, transition = measure.delay_and_transition(
-                        data["time"], data[f"v({state['pin'].lower()})"], data[f"v({state['output'].lower()})"],
-                        self.context["vdd"], rising, output_rising(state, rising), self.header)
-                    seen[cell][edge_key(state, rising)][point["value"]] = transition
+                    try:
+                        _, delay, transition = measure.delay_and_transition(
+                            data["time"], data[f"v({state['pin'].lower()})"], data[f"v({state['output'].lower()})"],
+                            self.context["vdd"], rising, output_rising(state, rising), self.header)
+                    except measure.MeasureError as error:
+                        raise CharacteriseError(f"{cell} probe {edge_key(state, rising)} at {point['value']:g} pF: {error}") from None
+                    seen[cell][edge_key(state, rising)][point["value"]] = (delay, transition)
             pending = {}
             for cell in self.cells:
                 last = max(next(iter(seen[cell].values())))
-                following = grid.next_load(last, min(values[last] for values in seen[cell].values()), limit)
+                following = grid.next_load(last, min(values[last][1] for values in seen[cell].values()), limit)
                 if following is None:
                     axes[cell] = grid.LOADS + [load for load in sorted(next(iter(seen[cell].values()))) if load > grid.LOADS[-1]]
                 else:
@@ -242,43 +416,54 @@ class Characteriser:
                 return axes, seen
         raise CharacteriseError("load axis did not close")
 
-    def sweep(self, leakage, axes, probes):
+    def sweep(self, baselines, axes, probes):
         jobs = []
         for cell in self.cells:
             for kind, state, rising in edges(self.described[cell]):
                 key = edge_key(state, rising)
                 loads = axes[cell] if kind == "arcs" else [grid.HIDDEN_LOAD]
                 probe = probes[cell].get(key) if kind == "arcs" else None
-                points = point_list(self.context, state, rising, self.slews, loads, probe, f"{cell}_{key}")
+                doublings = None if creeps(self.described[cell], state, rising) else FIRST_DOUBLINGS
+                points = point_list(self.context, cell, state, rising, self.slews, loads, probe, f"{cell}_{key}", doublings)
                 deck = edge_deck(self.context, cell, points, f"{kind} {cell} {key}")
                 jobs.append(spice.Job(f"{cell}_{key}", deck, [point["file"] for point in points],
-                                      tag=(cell, kind, state, rising, points, loads)))
-        self.runner.run(jobs)
+                                      tag=(cell, kind, state, rising, loads, points)))
+
+        def deck_of(job, points):
+            cell, kind, state, rising, _, _ = job.tag
+            return edge_deck(self.context, cell, points, f"{kind} {cell} {edge_key(state, rising)} tail")
+
+        def measure_one(job, point, data):
+            cell, kind, state, rising, _, _ = job.tag
+            return self._measure(cell, kind, state, rising, point, data, baselines[cell])
+
+        found, self.creeping = settle(self.runner, jobs, deck_of, measure_one)
         results = {}
         for job in jobs:
-            cell, kind, state, rising, points, loads = job.tag
+            cell, kind, state, rising, loads, points = job.tag
             table = results.setdefault(cell, {}).setdefault(edge_key(state, rising), {
                 "kind": kind, "state": state, "rising": rising, "slews": self.slews, "loads": loads, "points": {}})
             for point in points:
-                measured = self._measure(cell, kind, state, rising, point, job.results[point["file"]], leakage[cell])
-                table["points"][(point["i"], point["j"])] = measured
+                table["points"][(point["i"], point["j"])] = found[(job.name, point["file"])]
         return results
 
-    def _measure(self, cell, kind, state, rising, point, data, leakage):
+    def _measure(self, cell, kind, state, rising, point, data, baseline):
         try:
-            return measure_point(self.context, cell, kind, state, rising, point, data, leakage)
+            return measure_point(self.context, cell, kind, state, rising, point, data, baseline)
         except measure.MeasureError as error:
             raise CharacteriseError(f"{cell} {kind} {edge_key(state, rising)} at {point['slew']} ns, "
                                     f"{point['cl'] * 1e12:g} pF: {error}") from None
 
     def run(self):
         started = time.time()
-        leakage, powers = self.leakage()
+        baselines, powers = self.leakage()
         print(f"  leakage: ngspice CPU {self.runner.cpu:.1f} s", flush=True)
         axes, probes = self.probe()
         print(f"  load axes: ngspice CPU {self.runner.cpu:.1f} s", flush=True)
-        results = self.sweep(leakage, axes, probes)
-        print(f"  sweep: ngspice CPU {self.runner.cpu:.1f} s", flush=True)
+        results = self.sweep(baselines, axes, probes)
+        points, edge_count, creep_cpu = self.creeping
+        print(f"  sweep: ngspice CPU {self.runner.cpu:.1f} s, of which {creep_cpu:.1f} s reran {points} points "
+              f"of {edge_count} edges for a longer tail or a finer output edge", flush=True)
         for cell in self.cells:
             self.write(cell, powers[cell], axes[cell], results[cell])
         return self.runner.cpu, time.time() - started
@@ -292,7 +477,7 @@ class Characteriser:
         for key, table in tables.items():
             shape = (len(table["slews"]), len(table["loads"]))
             entry = {"kind": table["kind"], "state": table["state"], "rising": table["rising"], "loads": table["loads"]}
-            for name in ("delay", "transition", "charge", "energy", "input_charge"):
+            for name in ("delay", "transition", "charge", "energy", "input_charge", "doublings"):
                 if name in ("delay", "transition") and table["kind"] != "arcs":
                     continue
                 values = np.full(shape, np.nan)
@@ -305,7 +490,7 @@ class Characteriser:
             for (i, j), point in table["points"].items():
                 for label, values in zip(("t", "i", "v"), point["wave"]):
                     arrays[f"{label}_{i}_{j}"] = values
-            np.savez_compressed(waves / f"{key}.npz", **arrays)
+            np.savez(waves / f"{key}.npz", **arrays)
             record["edges"][key] = entry
         folder = self.out / "char" / self.corner
         folder.mkdir(parents=True, exist_ok=True)

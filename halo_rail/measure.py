@@ -1,8 +1,13 @@
+import math
+
 import numpy as np
 
 SETTLE_SHARE = 1e-3          # of the edge's charge
 SETTLE_FLOOR = 0.01e-15      # C
-EXTENSIONS = 3
+NODE_SHARE = 0.01            # of vdd
+LEAKAGE_SHARE = 1.0          # of the leakage current after the edge
+DOUBLINGS = 20
+HORIZON = 100e-6             # s, no window doubles past this
 
 
 class MeasureError(Exception):
@@ -52,6 +57,16 @@ def delay_and_transition(time, vin, vout, vdd, in_rising, out_rising, header):
     return t_in, t_mid - t_in, transition
 
 
+def largest_step(time, start, end):
+    """Largest spacing of the samples that lie in [start, end], counting the samples on either side."""
+    time = np.asarray(time, float)
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    last = min(int(np.searchsorted(time, end, side="left")), time.size - 1)
+    if last <= first:
+        raise MeasureError(f"no samples between {start:g} and {end:g} s")
+    return float(np.max(np.diff(time[first:last + 1])))
+
+
 def ipower(time, supply, t_edge, before, after):
     """Supply current less the DC current of the vector in force: before the edge, then after it."""
     time, supply = np.asarray(time, float), np.asarray(supply, float)
@@ -74,19 +89,42 @@ def charge(time, current, end=None):
     return float(np.trapezoid(current, time))
 
 
-def settled(time, current, window, extension):
-    """Charge over the first window whose next extension adds under 0.1 % of it or under 0.01 fC.
+def window_end(start, span, doubling):
+    return start + span * 2 ** doubling
 
-    Returns (charge, extensions used), or (None, extensions checked) when the run ends before the
-    rule is met; raises when three extensions do not settle it."""
-    if time[-1] < (window + extension) * (1 - 1e-5):
-        raise MeasureError(f"run ends at {time[-1]:g} s, before the first extension ({window + extension:g} s)")
-    for step in range(1, EXTENSIONS + 1):
-        end = window + step * extension
-        if time[-1] < end * (1 - 1e-5):
-            return None, step - 1
-        here = charge(time, current, end - extension)
-        there = charge(time, current, end)
-        if abs(there - here) < max(SETTLE_SHARE * abs(there), SETTLE_FLOOR):
-            return there, step
-    raise MeasureError(f"charge not settled after {EXTENSIONS} extensions of {extension:g} s")
+
+def doublings_within(start, span):
+    """How often a window may double: twenty times, or while it stays inside the horizon."""
+    return min(DOUBLINGS, max(1, int(math.floor(math.log2((HORIZON - start) / span)))))
+
+
+def settled(time, current, start, span, nodes=None, targets=None, vdd=None, leakage=0.0, doublings=None):
+    """Charge over the first window, start + span * 2**k, at whose end every watched node lies within 1 % of
+    vdd of its target and whose next doubling adds under 0.1 % of the charge, under 0.01 fC, or under what the
+    leakage current after the edge carries over that doubling.
+
+    Returns (charge, k), or (None, k) when the run ends before the rule is met at any window it reaches;
+    raises when the given number of doublings does not settle it."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    doublings = doublings_within(start, span) if doublings is None else doublings
+    nodes = nodes or {}
+    if set(nodes) != set(targets or {}):
+        raise MeasureError(f"watched nodes {sorted(nodes)} and their targets {sorted(targets or {})} differ")
+    if nodes and vdd is None:
+        raise MeasureError("node targets need vdd")
+    if time[-1] < window_end(start, span, 1) * (1 - 1e-5):
+        raise MeasureError(f"run ends at {time[-1]:g} s, before the first doubling ({window_end(start, span, 1):g} s)")
+    for doubling in range(doublings):
+        end, following = window_end(start, span, doubling), window_end(start, span, doubling + 1)
+        if time[-1] < following * (1 - 1e-5):
+            return None, doubling
+        here = charge(time, current, end)
+        there = charge(time, current, following)
+        if abs(there - here) >= max(SETTLE_SHARE * abs(there), SETTLE_FLOOR,
+                                    LEAKAGE_SHARE * abs(leakage) * (following - end)):
+            continue
+        if any(abs(np.interp(end, time, wave) - targets[node]) > NODE_SHARE * vdd for node, wave in nodes.items()):
+            continue
+        return here, doubling
+    raise MeasureError(f"charge not settled after {doublings} doublings of the window "
+                       f"({window_end(start, span, doublings):g} s)")

@@ -118,18 +118,18 @@ def read_wrdata(path):
     path = Path(path)
     if not path.exists():
         raise SpiceError(f"ngspice left no {path.name}")
-    lines = path.read_text().splitlines()
+    text = path.read_text()
+    lines = text.splitlines()
     if len(lines) < 2:
         raise SpiceError(f"{path.name} holds no data")
     names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(names):
-            raise SpiceError(f"{path.name}: line {number} holds {len(words)} values under {len(names)} names")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise SpiceError(f"{path.name}: line {number} holds a word that is not a number") from None
-    data = np.array(rows)
+    try:
+        values = np.array(text[len(lines[0]):].split(), dtype=float)
+    except ValueError:
+        raise SpiceError(f"{path.name}: a word below the names is not a number") from None
+    counts = {len(line.split()) for line in lines[1:]}
+    if counts != {len(names)}:
+        number = next(index for index, line in enumerate(lines[1:], start=2) if len(line.split()) != len(names))
+        raise SpiceError(f"{path.name}: line {number} holds {len(lines[number - 1].split())} values under {len(names)} names")
+    data = values.reshape(-1, len(names))
     return {name.lower(): data[:, index] for index, name in enumerate(names)}

@@ -120,6 +120,38 @@ def test_inv_1_arc_has_no_side_inputs(described):
     assert state["when"] == "" and state["key"] == "A.any" and state["sense"] == "negative"
 
 
+# DRIVE STRENGTH
+
+@pytest.mark.parametrize("vector, expected", [
+    ("0001", {"Y": "strong", "net1": "strong", "net2": "strong", "net3": "strong"}),
+    ("1000", {"Y": "strong", "net1": "weak", "net2": "weak", "net3": "weak"}),
+    ("1001", {"Y": "strong", "net1": "floating", "net2": "floating", "net3": "floating"}),
+    ("0101", {"Y": "strong", "net1": "floating", "net2": "floating", "net3": "strong"}),
+])
+def test_nor4_2_stack_nodes(described, vector, expected):
+    assert described["sg13g2_nor4_2"]["drive"][vector] == expected
+
+
+def test_mux2_1_node_passed_high_through_an_nmos_is_weak(described):
+    drive = described["sg13g2_mux2_1"]["drive"]["010"]
+    assert drive["net3"] == "weak" and drive["net5"] == "floating"
+    assert all(drive[node] == "strong" for node in ("X", "Sb", "net1", "net4", "net6"))
+
+
+def test_drive_covers_outputs_and_internal_nodes_only(described):
+    for name, cell in described.items():
+        for drive in cell["drive"].values():
+            assert set(cell["outputs"]) <= set(drive)
+            assert not set(drive) & set(cell["inputs"] + ["VDD", "VSS"])
+
+
+def test_weak_output_of_a_pass_nmos():
+    cell = case_cell("pass")
+    assert arcs.drive(cell, {"A": 0, "B": 1}) == {"Y": "weak", "net1": "strong"}
+    assert arcs.drive(cell, {"A": 1, "B": 1}) == {"Y": "strong", "net1": "strong"}
+    assert arcs.drive(cell, {"A": 1, "B": 0}) == {"Y": "floating", "net1": "strong"}
+
+
 # BROKEN NETLISTS
 
 def case_cell(name):

@@ -62,7 +62,7 @@ def test_inv_1_load_axis_closes_one_doubling_past_the_base(inverter):
     limit = inverter["runs"].header["default_max_transition"] * 1e-9
     probes = inverter["probes"][INV].values()
     assert inverter["axes"][INV] == grid.LOADS + [1.2]
-    assert min(probe[0.6] for probe in probes) <= limit < min(probe[1.2] for probe in probes)
+    assert min(probe[0.6][1] for probe in probes) <= limit < min(probe[1.2][1] for probe in probes)
 
 
 def test_inv_1_point_without_a_probe_fails_by_name(inverter):
@@ -78,49 +78,69 @@ def dr9_state(described):
 
 @pytest.fixture(scope="module")
 def stack(tmp_path_factory):
+    """The D edges settled as the sweep settles them, and a second run of each to twice its settled window."""
     runs = characteriser(tmp_path_factory.mktemp("nor"), "ss", NOR)
-    leakage, _ = runs.leakage()
+    baselines, _ = runs.leakage()
     state = dr9_state(runs.described[NOR])
     jobs = []
     for rising in (True, False):
-        points = characterise.point_list(runs.context, state, rising, DR9_SLEWS, [grid.HIDDEN_LOAD], None,
+        points = characterise.point_list(runs.context, NOR, state, rising, DR9_SLEWS, [grid.HIDDEN_LOAD], None,
                                          f"dr9_{'rise' if rising else 'fall'}")
-        for point in points:
-            # Room for every extension, and for twice the window to judge the settled charge.
-            stop = max(point["window"] + measure.EXTENSIONS * point["extension"], 2 * point["window"])
-            point["tstop"] = f"{stop:.6e}"
         deck = characterise.edge_deck(runs.context, NOR, points, f"hidden {NOR} DR-9")
         jobs.append(spice.Job(f"dr9_{rising}", deck, [point["file"] for point in points], tag=(rising, points)))
-    found = {}
-    for job in runs.runner.run(jobs):
+
+    def deck_of(job, points):
+        return characterise.edge_deck(runs.context, NOR, points, f"hidden {NOR} DR-9 tail")
+
+    def measure_one(job, point, data):
+        return characterise.measure_point(runs.context, NOR, "hidden", state, job.tag[0], point, data, baselines[NOR])
+
+    settled, creeping = characterise.settle(runs.runner, jobs, deck_of, measure_one)
+    doubled = []
+    for job in jobs:
         rising, points = job.tag
+        longer = []
         for point in points:
-            data = job.results[point["file"]]
-            result = characterise.measure_point(runs.context, NOR, "hidden", state, rising, point, data, leakage[NOR])
-            found[(rising, point["slew"])] = (point, data, result)
-    return leakage[NOR], found
+            end = measure.window_end(characterise.START, point["span_s"], settled[(job.name, point["file"])]["doublings"])
+            longer.append(dict(point, **characterise.breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]),
+                                                                 math.ceil(math.log2((2 * end - characterise.START) / point["span_s"]))),
+                               end=end))
+        deck = characterise.edge_deck(runs.context, NOR, longer, f"hidden {NOR} DR-9 doubled")
+        doubled.append(spice.Job(f"dr9_doubled_{rising}", deck, [point["file"] for point in longer], tag=(rising, longer)))
+    runs.runner.run(doubled)
+    found = {}
+    for job, again in zip(jobs, doubled):
+        rising, points = job.tag
+        for point, longer in zip(points, again.tag[1]):
+            found[(rising, point["slew"])] = (longer, again.results[point["file"]], settled[(job.name, point["file"])])
+    return baselines[NOR], found, creeping
 
 
-def ipower_of(data, leakage, rising):
+def ipower_of(data, baseline, rising):
     before, after = ("1000", "1001") if rising else ("1001", "1000")
     t_in = measure.crossing(data["time"], data["v(d)"], 0.5 * kit.corner("ss").vdd, rising)
-    supply = -data["i(vdd)"]
-    return t_in, supply, leakage[before], leakage[after]
+    return t_in, -data["i(vdd)"], baseline["current"][before], baseline["current"][after]
 
 
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
 @pytest.mark.parametrize("slew", DR9_SLEWS)
-def test_dr9_d_rise_settles_within_three_extensions(stack, slew):
-    _, _, result = stack[1][(True, slew)]
-    assert result is not None
-    assert 1 <= result["extensions"] <= measure.EXTENSIONS
+def test_dr9_d_edge_settles_within_the_doublings(stack, rising, slew):
+    _, _, result = stack[1][(rising, slew)]
+    assert 0 <= result["doublings"] < measure.DOUBLINGS
     assert math.isfinite(result["charge"]) and math.isfinite(result["energy"])
+
+
+def test_dr9_d_fall_creeps_past_the_first_run(stack):
+    slow = [stack[1][(False, slew)][2]["doublings"] for slew in DR9_SLEWS]
+    assert min(slow) >= characterise.FIRST_DOUBLINGS
+    print(f"nor4_2 D fall at ss settles after {slow} doublings; creeping reruns {stack[2]}")
 
 
 @pytest.mark.parametrize("slew", DR9_SLEWS)
 def test_dr9_d_rise_baseline_after_the_edge_is_the_after_vector(stack, slew):
-    leakage, found = stack
+    baseline, found = stack[0], stack[1]
     _, data, result = found[(True, slew)]
-    t_in, supply, before, after = ipower_of(data, leakage, True)
+    t_in, supply, before, after = ipower_of(data, baseline, True)
     assert abs(before - after) > 1e-9
     times, current, _ = result["wave"]
     expected = supply[:times.size] - np.where(data["time"][:times.size] < t_in, before, after)
@@ -130,38 +150,55 @@ def test_dr9_d_rise_baseline_after_the_edge_is_the_after_vector(stack, slew):
 @pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
 @pytest.mark.parametrize("slew", DR9_SLEWS)
 def test_dr9_d_charge_holds_over_a_doubled_window(stack, rising, slew, listed):
-    leakage, found = stack
-    point, data, result = found[(rising, slew)]
-    assert result is not None
-    t_in, supply, before, after = ipower_of(data, leakage, rising)
+    baseline, found = stack[0], stack[1]
+    longer, data, result = found[(rising, slew)]
+    t_in, supply, before, after = ipower_of(data, baseline, rising)
     current = measure.ipower(data["time"], supply, t_in, before, after)
-    longer = measure.charge(data["time"], current, 2 * point["window"])
-    listed(f"dr9_nor4_d_{'rise' if rising else 'fall'}_{slew}", abs(longer - result["charge"]) <= max(0.02 * abs(longer), 0.02e-15),
-           f"settled {result['charge'] * 1e15:.3f} fC, {longer * 1e15:.3f} fC over twice the window")
+    doubled = measure.charge(data["time"], current, 2 * longer["end"])
+    # The leakage allowance of the rule is left out here, so this holds the charge to 0.1 % or 0.01 fC alone.
+    ok = abs(doubled - result["charge"]) <= max(measure.SETTLE_SHARE * abs(doubled), measure.SETTLE_FLOOR)
+    listed(f"dr9_nor4_d_{'rise' if rising else 'fall'}_{slew}", ok,
+           f"settled {result['charge'] * 1e15:.4f} fC after {result['doublings']} doublings, "
+           f"{doubled * 1e15:.4f} fC over twice the window")
 
 
 # LEAKAGE RECORD
 
-def leakage_case(seen_y):
-    context = {"vdd": TT_VDD, "temp": 25, "models": lambda cell: "* models",
+def leakage_case(seen_y, drop_node=False):
+    """An inverter with one made-up internal node, so that the record must read a node inside X0."""
+    described = {"cell": INV, "inputs": ["A"], "outputs": ["Y"], "truth": {"0": {"Y": 1}, "1": {"Y": 0}},
+                 "drive": {"0": {"Y": "strong", "mid": "strong"}, "1": {"Y": "strong", "mid": "floating"}}}
+    context = {"vdd": TT_VDD, "temp": 25, "models": lambda cell: "* models", "described": {INV: described},
                "cells": {INV: {"inputs": ["A"], "outputs": ["Y"], "ports": ["Y", "A", "VDD", "VSS"]}}}
     job = characterise.leakage_job(context, INV)
+    assert "v(x0.mid)" in job.deck
     _, vectors = job.tag
     results = {}
     for vector in vectors:
         high = vector["key"] == "1"
         results[vector["file"]] = {"i(vdd)": np.array([-2e-11 if high else -3e-11]),
                                    "i(va)": np.array([-1e-12 if high else 0.0]),
-                                   "v(y)": np.array([seen_y[vector["key"]] * TT_VDD])}
-    described = {"cell": INV, "truth": {"0": {"Y": 1}, "1": {"Y": 0}}}
+                                   "v(y)": np.array([seen_y[vector["key"]] * TT_VDD]),
+                                   "v(x0.mid)": np.array([0.3 if high else 0.9])}
+        if drop_node:
+            del results[vector["file"]]["v(x0.mid)"]
     return characterise.leakage_record(context, described, vectors, results)
 
 
 def test_leakage_record_counts_every_source():
-    currents, powers = leakage_case({"0": 1.0, "1": 0.0})
+    currents, powers, nodes = leakage_case({"0": 1.0, "1": 0.0})
     assert currents == pytest.approx({"0": 3e-11, "1": 2e-11})
     assert powers["0"] == pytest.approx(TT_VDD * 3e-11)
     assert powers["1"] == pytest.approx(TT_VDD * 2e-11 + TT_VDD * 1e-12)
+    assert nodes == {"0": {"Y": pytest.approx(TT_VDD), "mid": 0.9, "i(A)": 0.0}, "1": {"Y": 0.0, "mid": 0.3, "i(A)": 1e-12}}
+    baseline = characterise.baseline_of(currents, nodes, {"drive": {"0": {}, "1": {}}})
+    assert baseline["inputs"] == {"0": {"A": 0.0}, "1": {"A": 1e-12}}
+    assert baseline["nodes"]["1"] == {"Y": 0.0, "mid": 0.3}
+
+
+def test_leakage_record_without_a_node_column():
+    with pytest.raises(CharacteriseError, match=r"v\(x0.mid\)"):
+        leakage_case({"0": 1.0, "1": 0.0}, drop_node=True)
 
 
 @pytest.mark.parametrize("seen", [{"0": 0.89, "1": 0.0}, {"0": 1.0, "1": 0.11}])
@@ -172,7 +209,7 @@ def test_leakage_record_output_just_off_its_level(seen):
 
 @pytest.mark.parametrize("seen", [{"0": 0.91, "1": 0.0}, {"0": 1.0, "1": 0.09}])
 def test_leakage_record_output_just_inside_its_level(seen):
-    currents, _ = leakage_case(seen)
+    currents, _, _ = leakage_case(seen)
     assert sorted(currents) == ["0", "1"]
 
 
@@ -185,16 +222,56 @@ def test_ramp_covers_the_slew_between_the_thresholds():
 
 
 def test_estimate_between_and_beyond_the_probe_loads():
-    probe = {0.015: 50e-12, 0.6: 1.8e-9}
+    probe = {0.015: (30e-12, 50e-12), 0.6: (1.1e-9, 1.8e-9)}
     slope = (1.8e-9 - 50e-12) / (0.6 - 0.015)
     assert characterise.estimate(probe, 0.005, 0.3) == pytest.approx(50e-12 + slope * 0.285)
     assert characterise.estimate(probe, 0.005, 1.2) == pytest.approx(1.8e-9 + slope * 0.6)
     assert characterise.estimate(probe, 0.005, 0.0) == pytest.approx(max(50e-12 - slope * 0.015, 3e-12))
 
 
-def test_window_extension_has_a_floor():
-    _, extension, _ = characterise.timing(0.0, 0.0)
-    assert extension == pytest.approx(1e-12)
+def test_expected_delay_from_the_probe_and_none_for_a_hidden_edge():
+    probe = {0.015: (30e-12, 50e-12), 0.6: (1.1e-9, 1.8e-9)}
+    slope = (1.1e-9 - 30e-12) / (0.6 - 0.015)
+    assert characterise.expected_delay(probe, 0.3) == pytest.approx(30e-12 + slope * 0.285)
+    assert characterise.expected_delay(probe, 0.0) == pytest.approx(30e-12 - slope * 0.015)
+    assert characterise.expected_delay({0.015: (-5e-12, 5e-12), 0.6: (1e-9, 1e-9)}, 0.0) == 0.0
+    assert characterise.expected_delay(None, 0.3) == 0.0
+
+
+def test_window_and_edge_follow_ramp_delay_and_transition():
+    window, step, edge = characterise.timing(100e-12, 30e-12, 200e-12)
+    assert window == pytest.approx(characterise.START + 100e-12 + 200e-12 + 6 * 30e-12 + 50e-12)
+    assert step == pytest.approx(3e-12)
+    assert edge == pytest.approx(characterise.START + 100e-12 + 200e-12 + characterise.EDGE_TRANSITIONS * 30e-12)
+
+
+def test_breakpoints_cover_the_edge_and_reach_the_last_doubling():
+    found = characterise.breakpoints(200e-12, 150e-12, 1e-12, 3)
+    assert float(found["dense"]) == pytest.approx(characterise.DENSE * 1e-12)
+    assert float(found["period"]) == pytest.approx(4 * float(found["dense"]))
+    assert float(found["period"]) * found["count"] >= 150e-12 > float(found["period"]) * (found["count"] - 1)
+    assert float(found["tstop"]) == pytest.approx((characterise.START + 200e-12 * 8) * characterise.STOP_MARGIN)
+    shares = [float(share) for share in characterise.tail_shares(characterise.PER_DOUBLING, measure.DOUBLINGS)]
+    assert all(later > earlier for earlier, later in zip(shares, shares[1:]))
+    assert characterise.START + 150e-12 * shares[-1] >= measure.window_end(characterise.START, 200e-12, measure.DOUBLINGS)
+
+
+def test_tail_is_finer_near_the_edge():
+    shares = [float(share) for share in characterise.tail_shares(4, 8)]
+    assert shares[0] == pytest.approx(2 ** 0.25)
+    assert shares[4 * characterise.NEAR_DOUBLINGS - 1] == pytest.approx(2 ** characterise.NEAR_DOUBLINGS)
+    assert shares[4 * characterise.NEAR_DOUBLINGS] == pytest.approx(2 ** (characterise.NEAR_DOUBLINGS + 0.5))
+
+
+@pytest.mark.parametrize("pin, side, rising, creeps", [
+    ("D", {"A": 1, "B": 0, "C": 0}, False, True),       # stack held low through PMOS
+    ("D", {"A": 1, "B": 0, "C": 0}, True, False),       # stack floats between two off PMOS
+    ("A", {"B": 0, "C": 0, "D": 0}, True, True),        # D, C and B pass the low output up the stack
+    ("A", {"B": 0, "C": 0, "D": 0}, False, False),      # every stack node tied to VDD
+])
+def test_creeping_edges_of_nor4_2(pin, side, rising, creeps):
+    described = arcs.describe(kit.read_netlists([NOR])[NOR])
+    assert characterise.creeps(described, {"pin": pin, "side": side}, rising) is creeps
 
 
 def test_side_inputs_held_while_the_pin_switches():
@@ -231,3 +308,88 @@ def test_write_refuses_a_table_with_holes(tmp_path):
                              "points": points}}
     with pytest.raises(CharacteriseError, match="holes"):
         runs.write(INV, {"0": 1e-11, "1": 1e-11}, [0.0], tables)
+
+
+# RERUNS
+
+class FakeRunner:
+    """Stands in for spice.Runner: every job leaves an empty result per point and costs one second."""
+
+    def __init__(self):
+        self.cpu = 0.0
+        self.ran = []
+
+    def run(self, jobs):
+        for job in jobs:
+            self.ran.append(job.name)
+            job.results = {name: {} for name in job.files}
+            self.cpu += 1.0
+        return jobs
+
+
+def fake_point(file, doublings=characterise.FIRST_DOUBLINGS):
+    return {"file": file, **characterise.breakpoints(100e-12, 80e-12, 1e-12, doublings)}
+
+
+def fake_jobs(*names):
+    return [spice.Job(name, "* deck", [f"{name}.txt"], tag=("cell", [fake_point(f"{name}.txt")])) for name in names]
+
+
+def run_settle(answers):
+    """answers maps a point file to the replies of measure_one on successive runs."""
+    calls = {}
+
+    def measure_one(job, point, data):
+        calls.setdefault(point["file"], []).append(point)
+        return answers[point["file"]][len(calls[point["file"]]) - 1]
+
+    runner = FakeRunner()
+    found, reruns = characterise.settle(runner, fake_jobs(*[name[:-4] for name in answers]), lambda job, points: "* deck",
+                                        measure_one)
+    return found, reruns, calls, runner
+
+
+def test_settle_keeps_a_point_that_settled_first_time():
+    found, reruns, calls, runner = run_settle({"a.txt": [{"charge": 1.0}]})
+    assert found == {("a", "a.txt"): {"charge": 1.0}}
+    assert reruns == (0, 0, 0.0) and runner.ran == ["a"]
+
+
+@pytest.mark.parametrize("order", [("a.txt", "b.txt"), ("b.txt", "a.txt")])
+def test_settle_reruns_only_the_point_that_did_not_settle(order):
+    answers = {"a.txt": [None, {"charge": 2.0}], "b.txt": [{"charge": 1.0}]}
+    found, reruns, calls, runner = run_settle({name: answers[name] for name in order})
+    assert found[("a", "a.txt")] == {"charge": 2.0} and found[("b", "b.txt")] == {"charge": 1.0}
+    assert reruns[:2] == (1, 1)
+    assert calls["a.txt"][1]["doublings"] == measure.doublings_within(characterise.START, 100e-12)
+    assert runner.ran[-1] == "a_again1"
+
+
+def test_settle_refines_a_fast_edge_then_keeps_its_tail():
+    found, _, calls, _ = run_settle({"a.txt": [{"refine": (300e-12, 20e-12)}, {"charge": 3.0}]})
+    again = calls["a.txt"][1]
+    assert again["fine_s"] == (pytest.approx(260e-12), pytest.approx(2e-12), 10)
+    assert again["doublings"] == characterise.FIRST_DOUBLINGS
+    assert found[("a", "a.txt")] == {"charge": 3.0}
+
+
+def test_settle_refines_again_while_the_transition_shrinks():
+    found, _, calls, _ = run_settle({"a.txt": [{"refine": (300e-12, 40e-12)}, {"refine": (300e-12, 20e-12)},
+                                               {"charge": 3.0}]})
+    assert [point["fine_s"][1] for point in calls["a.txt"][1:]] == [pytest.approx(4e-12), pytest.approx(2e-12)]
+
+
+def test_settle_fails_when_a_finer_window_does_not_help():
+    with pytest.raises(CharacteriseError, match="fine window"):
+        run_settle({"a.txt": [{"refine": (300e-12, 20e-12)}, {"refine": (300e-12, 19e-12)}]})
+
+
+def test_settle_fails_when_the_full_tail_does_not_settle():
+    with pytest.raises(CharacteriseError, match="full tail"):
+        run_settle({"a.txt": [None, None]})
+
+
+def test_settle_fails_after_the_last_rerun():
+    replies = [{"refine": (300e-12, 40e-12 / 2 ** n)} for n in range(characterise.RERUNS + 1)]
+    with pytest.raises(CharacteriseError, match="after 3 reruns"):
+        run_settle({"a.txt": replies})

@@ -135,10 +135,14 @@ def test_alpha_of_a21oi_2_from_summed_widths():
     assert kit.alpha(kit.parse_subckt(A21OI, "sg13g2_a21oi_2")) == pytest.approx(6.72 / (6.72 + 4.44), rel=1e-9)
 
 
-def test_alpha_of_inv_1_from_summed_widths():
-    sums = widths("sg13g2_inv_1")
+@pytest.mark.parametrize("name, pmos_sum, nmos_sum", [("sg13g2_inv_1", 1.12, 0.74), ("sg13g2_buf_8", 12.32, 8.14),
+                                                      ("sg13g2_mux2_1", 5.96, 4.25)])
+def test_alpha_from_summed_widths(name, pmos_sum, nmos_sum):
+    sums = widths(name)
     pmos, nmos = sum(sums["pmos"]), sum(sums["nmos"])
-    cell = kit.read_netlists(["sg13g2_inv_1"])["sg13g2_inv_1"]
+    assert (pmos, nmos) == (pytest.approx(pmos_sum), pytest.approx(nmos_sum))
+    cell = kit.read_netlists([name])[name]
+    assert len(sums["pmos"]) + len(sums["nmos"]) == len(cell.devices)
     assert kit.alpha(cell) == pytest.approx(pmos / (pmos + nmos), rel=1e-9)
 
 

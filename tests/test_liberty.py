@@ -224,6 +224,27 @@ def test_a21oi_2_b1_has_three_timing_groups_and_a_worst_one(prepared, described)
     assert len(groups) == 4
 
 
+@pytest.mark.parametrize("pin, other", [("A", "B"), ("B", "A")])
+def test_xor2_1_senses_split_by_the_other_input(prepared, described, pin, other):
+    text = write(prepared, described["sg13g2_xor2_1"])
+    groups = [group for group in pin_group(text, "X").get_groups("timing") if str(group["related_pin"]).strip('"') == pin]
+    senses = {str(group["when"]).strip('"') if group["when"] is not None else None: str(group["timing_sense"])
+              for group in groups}
+    assert senses == {"!" + other: "positive_unate", other: "negative_unate", None: "non_unate"}
+    assert len(groups) == 3
+
+
+def test_xor2_1_group_without_when_takes_the_slower_sense(prepared, described):
+    slow = [[value * 3 for value in row] for row in DELAY]
+    arc = next(state for state in described["sg13g2_xor2_1"]["arcs"] if state["pin"] == "A" and state["side"] == {"B": 1})
+    text = write(prepared, described["sg13g2_xor2_1"], {edge_key(arc, False): {"delay": slow}})
+    (worst,) = [group for group in pin_group(text, "X").get_groups("timing")
+                if str(group["related_pin"]).strip('"') == "A" and group["when"] is None]
+    rise = np.array([[float(value) for value in str(row).strip('"').split(",")]
+                     for row in worst.get_groups("cell_rise")[0]["values"]])
+    assert rise == pytest.approx(np.array(slow) / NS)
+
+
 # PIN CAPACITANCE
 
 def b1_charges(described, rise, fall):

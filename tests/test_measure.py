@@ -146,80 +146,163 @@ def test_charge_window_ends_before_the_run():
 
 # SETTLING
 
-WINDOW = 1e-9
-EXTENSION = 1e-10
+START = 20e-12
+SPAN = 100e-12                                  # s, the first window is START + SPAN
 
 
-def edge_with_tail(edge_charge, tail, stop=WINDOW + 3 * EXTENSION, tail_until=None):
-    """A 100 ps triangle of the given charge on top of a constant tail current."""
-    time = np.linspace(0.0, stop, int(round(stop / 1e-12)) + 1)
-    triangle = np.interp(time, [0.0, 50e-12, 100e-12], [0.0, edge_charge / 50e-12, 0.0])
-    steady = np.full(time.size, tail) if tail_until is None else np.where(time <= tail_until, tail, 0.0)
-    return time, triangle + steady
+def window(doubling):
+    return measure.window_end(START, SPAN, doubling)
 
 
-def tail_adding(share, edge_charge):
-    """Tail current whose extension adds the given share of the charge at the window's end."""
-    return share * edge_charge / (EXTENSION - share * (WINDOW + EXTENSION))
+def edge_with_tail(edge_charge, tail, doublings=2, tail_from=None, tail_until=None):
+    """A 50 ps triangle of the given charge, then a constant tail current between two times."""
+    stop = window(doublings)
+    time = np.unique(np.concatenate([np.linspace(0.0, 200e-12, 2001), np.geomspace(200e-12, stop, 4001)]))
+    triangle = np.interp(time, [START, START + 25e-12, START + 50e-12], [0.0, edge_charge / 25e-12, 0.0])
+    after = time >= (tail_from if tail_from is not None else START + 50e-12)
+    if tail_until is not None:
+        after &= time <= tail_until
+    return time, triangle + np.where(after, tail, 0.0)
+
+
+def tail_adding(share, edge_charge, doubling=0):
+    """Tail current from the edge on whose next doubling adds the given share of the charge at its end."""
+    here, there = window(doubling) - START - 50e-12, window(doubling + 1) - START - 50e-12
+    return share * edge_charge / ((there - here) - share * there)
+
+
+def test_window_doubles_from_the_ramp_start():
+    assert window(0) == pytest.approx(120e-12)
+    assert window(1) == pytest.approx(220e-12)
+    assert window(3) == pytest.approx(820e-12)
 
 
 def test_settled_just_under_the_share():
     edge = 100e-15
     time, current = edge_with_tail(edge, tail_adding(0.99e-3, edge))
-    total, used = measure.settled(time, current, WINDOW, EXTENSION)
-    assert used == 1
-    assert total == pytest.approx(measure.charge(time, current, WINDOW + EXTENSION))
+    total, used = measure.settled(time, current, START, SPAN)
+    assert used == 0
+    assert total == pytest.approx(measure.charge(time, current, window(0)))
 
 
-def test_settled_just_over_the_share_runs_out_of_extensions():
+def test_settled_just_over_the_share_waits_a_doubling():
     edge = 100e-15
-    time, current = edge_with_tail(edge, tail_adding(1.01e-3, edge))
-    with pytest.raises(MeasureError):
-        measure.settled(time, current, WINDOW, EXTENSION)
+    time, current = edge_with_tail(edge, tail_adding(1.01e-3, edge), doublings=3, tail_until=window(1))
+    assert measure.settled(time, current, START, SPAN)[1] == 1
 
 
 def test_settled_just_over_the_share_asks_for_a_longer_run():
     edge = 100e-15
-    time, current = edge_with_tail(edge, tail_adding(1.01e-3, edge), stop=WINDOW + EXTENSION)
-    assert measure.settled(time, current, WINDOW, EXTENSION) == (None, 1)
+    time, current = edge_with_tail(edge, tail_adding(1.01e-3, edge), doublings=1)
+    assert measure.settled(time, current, START, SPAN) == (None, 1)
 
 
 def test_settled_just_under_the_floor():
-    time, current = edge_with_tail(1e-15, 0.0099e-15 / EXTENSION)
-    total, used = measure.settled(time, current, WINDOW, EXTENSION)
-    assert used == 1 and total == pytest.approx(1e-15 + 0.0099e-15 * 11, rel=1e-3)
+    step = 0.0099e-15 / (window(1) - window(0))
+    time, current = edge_with_tail(1e-15, step, tail_from=window(0))
+    total, used = measure.settled(time, current, START, SPAN)
+    assert used == 0 and total == pytest.approx(1e-15, rel=1e-3)
 
 
 def test_settled_just_over_the_floor():
-    time, current = edge_with_tail(1e-15, 0.0101e-15 / EXTENSION)
-    with pytest.raises(MeasureError):
-        measure.settled(time, current, WINDOW, EXTENSION)
+    step = 0.0101e-15 / (window(1) - window(0))
+    time, current = edge_with_tail(1e-15, step, doublings=1, tail_from=window(0))
+    assert measure.settled(time, current, START, SPAN) == (None, 1)
 
 
 def test_settled_floor_holds_for_a_negative_tail():
-    time, current = edge_with_tail(1e-15, -0.0099e-15 / EXTENSION)
-    assert measure.settled(time, current, WINDOW, EXTENSION)[1] == 1
+    step = -0.0099e-15 / (window(1) - window(0))
+    time, current = edge_with_tail(1e-15, step, tail_from=window(0))
+    assert measure.settled(time, current, START, SPAN)[1] == 0
 
 
-def test_settled_on_the_second_extension():
-    time, current = edge_with_tail(100e-15, 10e-6, tail_until=WINDOW + EXTENSION)
-    total, used = measure.settled(time, current, WINDOW, EXTENSION)
+@pytest.mark.parametrize("share, settles", [(0.99, True), (1.01, False)])
+def test_settled_drift_around_the_leakage_current(share, settles):
+    leakage = 1e-6                              # 0.1 fC over the first doubling, ten times the floor
+    time, current = edge_with_tail(1e-15, share * leakage, doublings=1, tail_from=window(0))
+    found = measure.settled(time, current, START, SPAN, leakage=leakage)
+    assert (found[1] == 0) if settles else (found == (None, 1))
+
+
+def test_settled_drift_under_a_negative_leakage_current():
+    time, current = edge_with_tail(1e-15, 0.99e-6, doublings=1, tail_from=window(0))
+    assert measure.settled(time, current, START, SPAN, leakage=-1e-6)[1] == 0
+
+
+def node_wave(time, start_value, end_value, reached):
+    return np.where(time < reached, start_value, end_value)
+
+
+@pytest.mark.parametrize("offset, settles", [(0.0119, True), (0.0121, False), (-0.0121, False)])
+def test_settled_node_around_one_percent_of_vdd(offset, settles):
+    time, current = edge_with_tail(100e-15, 0.0, doublings=1)
+    nodes = {"net1": np.full(time.size, 0.5 + offset)}
+    found = measure.settled(time, current, START, SPAN, nodes, {"net1": 0.5}, 1.2)
+    assert (found[1] == 0) if settles else (found == (None, 1))
+
+
+def test_settled_waits_for_the_slowest_of_two_nodes():
+    time, current = edge_with_tail(100e-15, 0.0, doublings=4)
+    nodes = {"fast": node_wave(time, 0.0, 1.2, 0.95 * window(0)), "slow": node_wave(time, 0.0, 1.2, 0.95 * window(2))}
+    found = measure.settled(time, current, START, SPAN, nodes, {"fast": 1.2, "slow": 1.2}, 1.2)
+    assert found[1] == 2
+    swapped = {"fast": nodes["slow"], "slow": nodes["fast"]}
+    assert measure.settled(time, current, START, SPAN, swapped, {"fast": 1.2, "slow": 1.2}, 1.2)[1] == 2
+
+
+def test_settled_on_a_later_doubling():
+    time, current = edge_with_tail(100e-15, 10e-6, doublings=4, tail_until=window(2))
+    total, used = measure.settled(time, current, START, SPAN)
     assert used == 2
-    assert total == pytest.approx(100e-15 + 10e-6 * (WINDOW + EXTENSION), rel=1e-3)
+    assert total == pytest.approx(100e-15 + 10e-6 * (window(2) - START - 50e-12), rel=1e-3)
 
 
-def test_settled_on_the_third_extension():
-    time, current = edge_with_tail(100e-15, 10e-6, tail_until=WINDOW + 2 * EXTENSION)
-    assert measure.settled(time, current, WINDOW, EXTENSION)[1] == 3
+def test_settled_gives_up_after_the_last_doubling():
+    time, current = edge_with_tail(100e-15, 10e-6, doublings=3)
+    with pytest.raises(MeasureError, match="3 doublings"):
+        measure.settled(time, current, START, SPAN, doublings=3)
 
 
-def test_settled_needs_a_fourth_extension():
-    time, current = edge_with_tail(100e-15, 10e-6, tail_until=WINDOW + 3 * EXTENSION, stop=WINDOW + 4 * EXTENSION)
+def test_settled_run_shorter_than_the_first_doubling():
+    time, current = edge_with_tail(100e-15, 0.0, doublings=1)
+    keep = time <= 0.5 * (window(0) + window(1))
+    with pytest.raises(MeasureError, match="before the first doubling"):
+        measure.settled(time[keep], current[keep], START, SPAN)
+
+
+def test_settled_node_without_a_target():
+    time, current = edge_with_tail(100e-15, 0.0)
+    with pytest.raises(MeasureError, match="targets"):
+        measure.settled(time, current, START, SPAN, {"net1": np.zeros(time.size)}, {}, 1.2)
+
+
+def test_settled_node_without_vdd():
+    time, current = edge_with_tail(100e-15, 0.0)
+    with pytest.raises(MeasureError, match="vdd"):
+        measure.settled(time, current, START, SPAN, {"net1": np.zeros(time.size)}, {"net1": 0.0})
+
+
+def test_doublings_stop_at_twenty_or_at_the_horizon():
+    assert measure.doublings_within(START, 50e-12) == measure.DOUBLINGS
+    span = (measure.HORIZON - START) / 2 ** 12
+    assert measure.doublings_within(START, span * 0.999) == 12
+    assert measure.doublings_within(START, span * 1.001) == 11
+
+
+# STEP SIZE OVER AN EDGE
+
+def test_largest_step_counts_the_samples_either_side():
+    time = [0.0, 1.0, 2.0, 4.0, 4.5, 9.0]
+    assert measure.largest_step(time, 2.5, 4.2) == pytest.approx(2.0)
+    assert measure.largest_step(time, 4.1, 4.4) == pytest.approx(0.5)
+    assert measure.largest_step(time, 1.0, 4.5) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("time", [[0.0, 5.0, 5.5, 6.0], [0.0, 0.5, 1.0, 6.0]])
+def test_largest_step_finds_the_wide_one_on_either_side(time):
+    assert measure.largest_step(time, 0.6, 5.4) == pytest.approx(5.0)
+
+
+def test_largest_step_outside_the_run():
     with pytest.raises(MeasureError):
-        measure.settled(time, current, WINDOW, EXTENSION)
-
-
-def test_settled_run_shorter_than_the_first_extension():
-    time, current = edge_with_tail(100e-15, 0.0, stop=WINDOW + 0.5 * EXTENSION)
-    with pytest.raises(MeasureError):
-        measure.settled(time, current, WINDOW, EXTENSION)
+        measure.largest_step([0.0, 1.0], 2.0, 3.0)

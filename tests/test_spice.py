@@ -4,7 +4,7 @@ import jinja2
 import numpy as np
 import pytest
 
-from halo_rail import kit, spice
+from halo_rail import characterise, kit, spice
 from halo_rail.spice import SpiceError
 
 DIVIDER = """* halo-rail divider
@@ -199,9 +199,16 @@ def test_edge_template_needs_every_value():
         spice.render("edge.sp.j2", title="incomplete")
 
 
-def test_edge_template_splits_the_load(tmp_path):
-    deck = spice.render("edge.sp.j2", title="split", models="* models", temp=25, vdd=1.2, alpha=0.6, inputs=["A"],
-                        start=20e-12, ports=["Y", "A", "VDD", "VSS"], cell="sg13g2_inv_1", outputs=["Y"], points=[])
+def test_edge_template_splits_the_load():
+    context = {"vdd": 1.2, "temp": 25, "header": {"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+                                                   "slew_derate_from_library": 1.0},
+               "models": lambda cell: "* models",
+               "cells": {"sg13g2_inv_1": {"inputs": ["A"], "outputs": ["Y"], "ports": ["Y", "A", "VDD", "VSS"], "alpha": 0.6}},
+               "described": {"sg13g2_inv_1": {"outputs": ["Y"], "drive": {"0": {"Y": "strong"}}}}}
+    state = {"pin": "A", "side": {}}
+    point = characterise.make_point(context, "sg13g2_inv_1", state, True, 0.1, 0.01, 20e-12, "split.txt")
+    deck = characterise.edge_deck(context, "sg13g2_inv_1", [point], "split")
     assert deck.startswith("* halo-rail split\n")
-    assert "CPY Y vdd {alpha*cl}" in deck and "CNY Y vss {(1-alpha)*cl}" in deck
+    assert "alter CPY = 6.000000e-15" in deck and "alter CNY = 4.000000e-15" in deck
+    assert f"alter @VA[pwl] = [ 0 0 2e-11 0 {20e-12 + 0.1e-9 / 0.6:.6e} 1.2 ]" in deck
     assert "set num_threads=1" in deck

@@ -7,3 +7,11 @@ nmos = [1.48, 1.48, 1.48]   # XN0 XN1 XN2
 [sg13g2_inv_1]
 pmos = [1.12]               # XP0
 nmos = [0.74]               # XN0
+
+[sg13g2_buf_8]
+pmos = [8.96, 3.36]                            # XP1 XP0
+nmos = [2.22, 5.92]                            # XN0 XN1
+
+[sg13g2_mux2_1]
+pmos = [1.0, 1.12, 1.0, 0.84, 1.0, 1.0]        # XP1 XP5 XP4 XP0 XP3 XP2
+nmos = [0.74, 0.74, 0.74, 0.55, 0.74, 0.74]    # XN4 XN2 XN5 XN0 XN3 XN1

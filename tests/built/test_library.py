@@ -1,0 +1,58 @@
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+BUILD = Path(os.environ.get("HALO_RAIL_BUILD", Path(__file__).resolve().parents[2] / "build"))
+CORNER = "tt"
+
+
+@pytest.fixture(scope="module")
+def library():
+    path = BUILD / "lib" / CORNER / f"halo_rail_{CORNER}.lib"
+    assert path.exists(), f"{path} is missing: run make lib first"
+    return parse_liberty(path.read_text())
+
+
+def floats(text):
+    return [float(word) for word in str(text).strip('"').replace("\\", " ").replace(",", " ").split()]
+
+
+def table(group, kind):
+    (lut,) = group.get_groups(kind)
+    return floats(lut["index_1"][0]), floats(lut["index_2"][0]), np.array([floats(row) for row in lut["values"]])
+
+
+def cell(library, name):
+    (found,) = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == name]
+    return found
+
+
+def output_pin(library, name, pin):
+    (found,) = [group for group in cell(library, name).get_groups("pin") if str(group.args[0]).strip('"') == pin]
+    return found
+
+
+# MAX CAPACITANCE
+
+def test_buf_8_max_capacitance_is_where_its_table_reaches_the_limit(library):
+    limit = float(library["default_max_transition"])
+    pin = output_pin(library, "sg13g2_buf_8", "X")
+    max_capacitance = float(pin["max_capacitance"])
+    reached = []
+    for group in pin.get_groups("timing"):
+        for kind in ("rise_transition", "fall_transition"):
+            _, loads, values = table(group, kind)
+            assert loads[0] < max_capacitance < loads[-1]
+            reached += [float(np.interp(max_capacitance, loads, row)) for row in values]
+    assert max(reached) == pytest.approx(limit, rel=1e-6)
+
+
+def test_buf_8_load_axis_reaches_past_the_limit(library):
+    limit = float(library["default_max_transition"])
+    pin = output_pin(library, "sg13g2_buf_8", "X")
+    (group,) = pin.get_groups("timing")
+    _, loads, values = table(group, "rise_transition")
+    assert loads[-1] > 4.8 and values[0][-1] > limit

@@ -2,7 +2,7 @@
 
 halo-rail tests one modelling claim on IHP SG13G2: the supply current of a timed path, and so its ground bounce through a package inductance, can be predicted by adding per-cell supply current waveforms (Ipower) that were characterised once in ngspice. The cells are characterised from the kit's own netlists and models into Liberty files that OpenSTA and Yosys read. Every number comes from our own ngspice runs. The method follows section 2.2 of "Simulation Methodology to Estimate Digital Substrate Noise Generation and Coupling to the Analog Section of Mixed Signal and RF Circuits".
 
-Today the library holds sg13g2_nand3_1 and sg13g2_a21oi_2 at the tt corner. The arcs of all eight cells of the plan are enumerated. What is not built yet is listed in `signoff/pending`, which CI prints.
+Today the library holds the eight cells of the plan at the tt corner: sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_xor2_1, sg13g2_mux2_1, sg13g2_nor4_2 and sg13g2_buf_8, with sg13g2_inv_1 and sg13g2_nand2_1 for mapping. What is not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -11,9 +11,9 @@ On a fresh machine, from the repository's root:
 | command | what it does |
 |---|---|
 | `make` | makes a virtual environment in `.venv`, then characterises the cells and writes `build/lib/tt/halo_rail_tt.lib` (and one file per cell beside it) |
-| `make test` | runs pytest, builds the library and runs `signoff run signoff/halo-rail.toml` once, whole |
+| `make test` | runs pytest, builds the library, runs the tests in `tests/built` on it and runs `signoff run signoff/halo-rail.toml` once, whole |
 
-`make CORNERS="tt ss ff"` builds other corners, and `JOBS=N` sets the number of ngspice workers (default: the core count).
+`make CORNERS="tt ss ff"` builds other corners, `CHARACTERISE="CELL ..."` runs ngspice for some cells only and rewrites the library from the measurements of the others, and `JOBS=N` sets the number of ngspice workers (default: the core count).
 
 ## Tools
 
@@ -28,5 +28,5 @@ The machine must provide ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 PDK und
 | `halo_rail/` | one module per step (`python -m halo_rail.STEP --help`) |
 | `decks/` | SPICE deck templates |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, with our own inputs in `tests/cases/` and files taken from the kit in `tests/fixtures/` |
+| `tests/` | pytest tests, with our own inputs in `tests/cases/`, files taken from the kit in `tests/fixtures/`, planted faults in `tests/faults/` and the tests of the built library in `tests/built/` |
 | `doc/` | method, results and design review notes |
