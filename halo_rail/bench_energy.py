@@ -172,7 +172,7 @@ class Bench:
                                  f"{point['cl'] * 1e12:.4g} pF: {error}") from None
 
         jobs = self.jobs()
-        found, self.creeping = characterise.settle(self.runner, jobs, deck_of, measure_one)
+        found, self.reruns = characterise.settle(self.runner, jobs, deck_of, measure_one)
         rows = []
         for job in jobs:
             cell, kind, state, rising, expected_values, points = job.tag
@@ -212,8 +212,8 @@ def main(argv=None):
                   f"table {row['table_fj']:.4g} fJ, ngspice {row['ngspice_fj']:.4g} fJ, ratio {row['ratio']:.3f}")
     print(f"worst: {top['cell']} {top['edge']} at {top['slew_ns']:.4g} ns, {top['load_pf']:.4g} pF: "
           f"table {top['table_fj']:.4g} fJ, ngspice {top['ngspice_fj']:.4g} fJ")
-    points, edge_count, creep_cpu = bench.creeping
-    print(f"points: {len(rows)} compared, ngspice CPU {bench.runner.cpu:.1f} s, of which {creep_cpu:.1f} s reran "
+    points, edge_count, rerun_cpu = bench.reruns
+    print(f"points: {len(rows)} compared, ngspice CPU {bench.runner.cpu:.1f} s, of which {rerun_cpu:.1f} s reran "
           f"{points} points of {edge_count} edges for a longer tail or a finer output edge")
     print(f"energy_ratio = {top['ratio']:.4f}")
     return 0

@@ -359,7 +359,7 @@ class Characteriser:
         self.out = Path(out)
         self.runner = spice.Runner(self.out / "run" / corner, workers)
         self.slews = grid.slews(self.header["default_max_transition"])
-        self.creeping = (0, 0, 0.0)
+        self.reruns, self.creeping = (0, 0, 0.0), (0, 0.0)
 
     def leakage(self):
         """Per cell, the baseline of each input vector (supply current, node voltages, how each node is
@@ -437,7 +437,9 @@ class Characteriser:
             cell, kind, state, rising, _, _ = job.tag
             return self._measure(cell, kind, state, rising, point, data, baselines[cell])
 
-        found, self.creeping = settle(self.runner, jobs, deck_of, measure_one)
+        found, self.reruns = settle(self.runner, jobs, deck_of, measure_one)
+        full = [job for job in jobs if job.tag[-1][0]["doublings"] > FIRST_DOUBLINGS]
+        self.creeping = (len(full), sum(job.cpu for job in full))
         results = {}
         for job in jobs:
             cell, kind, state, rising, loads, points = job.tag
@@ -461,8 +463,10 @@ class Characteriser:
         axes, probes = self.probe()
         print(f"  load axes: ngspice CPU {self.runner.cpu:.1f} s", flush=True)
         results = self.sweep(baselines, axes, probes)
-        points, edge_count, creep_cpu = self.creeping
-        print(f"  sweep: ngspice CPU {self.runner.cpu:.1f} s, of which {creep_cpu:.1f} s reran {points} points "
+        points, edge_count, rerun_cpu = self.reruns
+        creeping, creep_cpu = self.creeping
+        print(f"  sweep: ngspice CPU {self.runner.cpu:.1f} s, of which {creep_cpu:.1f} s ran {creeping} creeping edges "
+              f"(a node held through a threshold drop) with their full tail, and {rerun_cpu:.1f} s reran {points} points "
               f"of {edge_count} edges for a longer tail or a finer output edge", flush=True)
         for cell in self.cells:
             self.write(cell, powers[cell], axes[cell], results[cell])

@@ -133,7 +133,7 @@ def test_dr9_d_edge_settles_within_the_doublings(stack, rising, slew):
 def test_dr9_d_fall_creeps_past_the_first_run(stack):
     slow = [stack[1][(False, slew)][2]["doublings"] for slew in DR9_SLEWS]
     assert min(slow) >= characterise.FIRST_DOUBLINGS
-    print(f"nor4_2 D fall at ss settles after {slow} doublings; creeping reruns {stack[2]}")
+    print(f"nor4_2 D fall at ss settles after {slow} doublings; reruns (points, edges, CPU s) {stack[2]}")
 
 
 @pytest.mark.parametrize("slew", DR9_SLEWS)
