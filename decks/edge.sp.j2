@@ -38,10 +38,10 @@ set wr_vecnames
 alter CP{{ output }} = {{ point.cp }}
 alter CN{{ output }} = {{ point.cn }}
 {% endfor %}
-{% for name, (low, high) in point.levels.items() %}
-alter @V{{ name }}[pwl] = [ 0 {{ low }} {{ start }} {{ low }} {{ point.ramp_end }} {{ high }} ]
+{% for name, values in point.pwl.items() %}
+alter @V{{ name }}[pwl] = [ {{ values }} ]
 {% endfor %}
-alter @VDENSE[pulse] = [ 0 0 {{ start }} {{ point.dense }} {{ point.dense }} {{ point.dense }} {{ point.period }} {{ point.count }} ]
+alter @VDENSE[pulse] = [ 0 0 {{ point.start }} {{ point.dense }} {{ point.dense }} {{ point.dense }} {{ point.period }} {{ point.count }} ]
 alter @VFINE[pulse] = [ 0 0 {{ point.fine_start }} {{ point.fine }} {{ point.fine }} {{ point.fine }} {{ point.fine_period }} {{ point.fine_count }} ]
 alter @VTAIL[pwl] = [ 0 0{% for time in point.tail %} {{ time }} 0{% endfor %} ]
 tran {{ point.tstep }} {{ point.tstop }} 0 {{ point.tstop }}

@@ -91,14 +91,15 @@ def timing(ramp, expected, delay=0.0):
     return window, expected / 10, START + ramp + delay + EDGE_TRANSITIONS * expected
 
 
-def breakpoints(span, edge, step, doublings, fine=None, per_doubling=PER_DOUBLING):
+def breakpoints(span, edge, step, doublings, fine=None, per_doubling=PER_DOUBLING, start=START):
     """Deck values that set the time step: dense breakpoints over the input ramp and the output edge, then a
-    geometric tail up to the given number of doublings of the window. fine = (start, spacing, count) adds a
-    finer window, and without it that window repeats the first dense breakpoints."""
+    geometric tail up to the given number of doublings of the window, all counted from the measured ramp's
+    start. fine = (start, spacing, count) adds a finer window, and without it that window repeats the first
+    dense breakpoints."""
     dense = DENSE * step
-    fine_start, fine_spacing, fine_count = fine or (START, dense, 1)
-    stop = measure.window_end(START, span, doublings) * STOP_MARGIN
-    tail = [START + edge * float(share) for share in tail_shares(per_doubling, doublings)]
+    fine_start, fine_spacing, fine_count = fine or (start, dense, 1)
+    stop = measure.window_end(start, span, doublings) * STOP_MARGIN
+    tail = [start + edge * float(share) for share in tail_shares(per_doubling, doublings)]
     if tail[-1] < stop:
         raise CharacteriseError(f"tail breakpoints end at {tail[-1]:g} s, before the run at {stop:g} s")
     # A pulse has corners at 0, 1, 2 and 3 spacings of each period. The period is four spacings, because a
@@ -107,7 +108,7 @@ def breakpoints(span, edge, step, doublings, fine=None, per_doubling=PER_DOUBLIN
             "fine_start": f"{fine_start:.6e}", "fine": f"{fine_spacing:.4e}", "fine_period": f"{4 * fine_spacing:.4e}",
             "fine_count": fine_count, "tail": [f"{time:.6e}" for time in tail if time < stop * 1.5],
             "tstep": f"{step:.4e}", "tstop": f"{stop:.9e}", "span_s": span, "edge_s": edge, "doublings": doublings,
-            "fine_s": fine, "per_doubling": per_doubling}
+            "fine_s": fine, "per_doubling": per_doubling, "start": f"{start:.6e}", "start_s": start}
 
 
 def tail_shares(per_doubling, doublings):
@@ -130,6 +131,30 @@ def levels(context, state, rising):
     found = {name: (vdd * value, vdd * value) for name, value in state["side"].items()}
     found[state["pin"]] = (0, vdd) if rising else (vdd, 0)
     return found
+
+
+def stimulus(context, state, rising, ramp, start):
+    """PWL values of every input. With start past START the pin first makes the opposite edge at START, so
+    that the measured edge finds the nodes as that edge leaves them."""
+    found = {}
+    for name, (low, high) in levels(context, state, rising).items():
+        if start > START:
+            points = [(0, high), (START, high), (START + ramp, low), (start, low), (start + ramp, high)]
+        else:
+            points = [(0, low), (START, low), (START + ramp, high)]
+        found[name] = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+    return found
+
+
+def preconditioned(described, state, rising):
+    """A node that floats before a hidden edge holds whatever the last edge left on it, where the operating
+    point would give it the leakage balance reached only after milliseconds. Arcs keep the operating point,
+    because the sign-off runs that judge their delays start from it, and the opposite edge first moved the
+    delay of sg13g2_xor2_1 B falling with A=1 by 10 %."""
+    if state["sense"] != "hidden":
+        return False
+    before = "".join(str(int(dict(state["side"], **{state["pin"]: 0 if rising else 1})[name])) for name in described["inputs"])
+    return "floating" in described["drive"][before].values()
 
 
 def internal_nodes(described):
@@ -165,12 +190,15 @@ def make_point(context, cell, state, rising, slew, load, expected, file, i=0, j=
     runs the full tail."""
     ramp = ramp_of(slew, context["header"], rising)
     window, step, edge_end = timing(ramp, expected, delay)
+    span = window - START
+
+    # The opposite edge runs one window ahead of the measured one where a node floats before it.
+    start = START + span if preconditioned(context["described"][cell], state, rising) else START
     if doublings is None:
-        doublings = measure.doublings_within(START, window - START)
-    return {"i": i, "j": j, "slew": slew, "ramp_end": f"{START + ramp:.6e}", "window": window, "file": file,
-            "pin": state["pin"], "levels": levels(context, state, rising),
-            **split_load(context["cells"][cell]["alpha"], load),
-            **breakpoints(window - START, edge_end - START, step, doublings)}
+        doublings = measure.doublings_within(start, span)
+    return {"i": i, "j": j, "slew": slew, "window": start + span, "file": file, "pin": state["pin"],
+            "pwl": stimulus(context, state, rising, ramp, start), **split_load(context["cells"][cell]["alpha"], load),
+            **breakpoints(span, edge_end - START, step, doublings, start=start)}
 
 
 def probe_point(context, cell, state, rising, slew, load, file):
@@ -179,8 +207,8 @@ def probe_point(context, cell, state, rising, slew, load, file):
     ramp = ramp_of(slew, context["header"], rising)
     span = ramp + 60e-12
     doublings = max(1, math.ceil(math.log2((span + load * 1e-12 * 1e5) / span)))
-    return {"ramp_end": f"{START + ramp:.6e}", "file": file, "value": load, "pin": state["pin"],
-            "levels": levels(context, state, rising), "arc": (state, rising),
+    return {"file": file, "value": load, "pin": state["pin"], "pwl": stimulus(context, state, rising, ramp, START),
+            "arc": (state, rising),
             **split_load(context["cells"][cell]["alpha"], load),
             **breakpoints(span, span, span / 50, doublings, per_doubling=PROBE_PER_DOUBLING)}
 
@@ -205,6 +233,7 @@ def measure_point(context, cell, kind, state, rising, point, data, baseline):
     info = context["cells"][cell]
     vdd, header = context["vdd"], context["header"]
     pin, output = state["pin"], state["output"]
+    data = from_time(data, point["start_s"])
     time_axis = data["time"]
     before = vector_key(info["inputs"], dict(state["side"], **{pin: 0 if rising else 1}))
     after = vector_key(info["inputs"], dict(state["side"], **{pin: 1 if rising else 0}))
@@ -227,7 +256,7 @@ def measure_point(context, cell, kind, state, rising, point, data, baseline):
     watched = [node for node, how in baseline["drive"][after].items() if how == "strong"]
     waves = {node: data[spice_node(node, info)] for node in watched}
     targets = {node: baseline["nodes"][after][node] for node in watched}
-    total, used = measure.settled(time_axis, current, START, point["span_s"], waves, targets, vdd,
+    total, used = measure.settled(time_axis, current, point["start_s"], point["span_s"], waves, targets, vdd,
                                   baseline["current"][after])
     if total is None:
         return None
@@ -243,10 +272,19 @@ def measure_point(context, cell, kind, state, rising, point, data, baseline):
     drawn = measure.ipower(time_axis, -data[f"i(v{pin.lower()})"], t_in, baseline["inputs"][before][pin],
                            baseline["inputs"][after][pin])
     result["input_charge"] = measure.charge(time_axis, drawn, point["window"])
-    end = measure.window_end(START, point["span_s"], used)
+    end = measure.window_end(point["start_s"], point["span_s"], used)
     keep = time_axis <= end
     result["wave"] = (time_axis[keep] - t_in, current[keep], data[f"v({output.lower()})"][keep])
     return result
+
+
+def from_time(data, start):
+    """The columns from start on, with a sample placed at start; the run before it only set the nodes up."""
+    time = data["time"]
+    if start <= time[0]:
+        return data
+    keep = time > start
+    return {name: np.concatenate([[np.interp(start, time, values)], values[keep]]) for name, values in data.items()}
 
 
 def spice_node(node, info):
@@ -325,11 +363,11 @@ def settle(runner, jobs, deck_of, measure_one):
 
 
 def longer(point):
-    full = measure.doublings_within(START, point["span_s"])
+    full = measure.doublings_within(point["start_s"], point["span_s"])
     if point["doublings"] >= full:
         raise CharacteriseError(f"point {point['file']} ended before its charge settled, with the full tail")
     return dict(point, **breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]), full, point["fine_s"],
-                                     point["per_doubling"]))
+                                     point["per_doubling"], point["start_s"]))
 
 
 def refined(point, middle, transition):
@@ -341,7 +379,7 @@ def refined(point, middle, transition):
         raise CharacteriseError(f"point {point['file']} has a fine window and still too few steps over its output edge")
     fine = (max(middle - 2 * transition, 0.0), spacing, math.ceil(4 * transition / (4 * spacing)))
     return dict(point, **breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]), point["doublings"], fine,
-                                     point["per_doubling"]))
+                                     point["per_doubling"], point["start_s"]))
 
 
 # STEP

@@ -101,10 +101,11 @@ def stack(tmp_path_factory):
         rising, points = job.tag
         longer = []
         for point in points:
-            end = measure.window_end(characterise.START, point["span_s"], settled[(job.name, point["file"])]["doublings"])
-            longer.append(dict(point, **characterise.breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]),
-                                                                 math.ceil(math.log2((2 * end - characterise.START) / point["span_s"]))),
-                               end=end))
+            start, span = point["start_s"], point["span_s"]
+            end = measure.window_end(start, span, settled[(job.name, point["file"])]["doublings"])
+            doublings = math.ceil(math.log2(2 * (end - start) / span))
+            longer.append(dict(point, **characterise.breakpoints(span, point["edge_s"], float(point["tstep"]), doublings,
+                                                                 start=start), end=end))
         deck = characterise.edge_deck(runs.context, NOR, longer, f"hidden {NOR} DR-9 doubled")
         doubled.append(spice.Job(f"dr9_doubled_{rising}", deck, [point["file"] for point in longer], tag=(rising, longer)))
     runs.runner.run(doubled)
@@ -122,6 +123,13 @@ def ipower_of(data, baseline, rising):
     return t_in, -data["i(vdd)"], baseline["current"][before], baseline["current"][after]
 
 
+def test_dr9_d_fall_starts_after_a_rise_and_the_rise_from_the_operating_point(stack):
+    longer, data, _ = stack[1][(False, DR9_SLEWS[0])]
+    assert longer["start_s"] > characterise.START
+    assert measure.crossing(data["time"], data["v(d)"], 0.54, True) < longer["start_s"]
+    assert stack[1][(True, DR9_SLEWS[0])][0]["start_s"] == characterise.START
+
+
 @pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
 @pytest.mark.parametrize("slew", DR9_SLEWS)
 def test_dr9_d_edge_settles_within_the_doublings(stack, rising, slew):
@@ -130,16 +138,70 @@ def test_dr9_d_edge_settles_within_the_doublings(stack, rising, slew):
     assert math.isfinite(result["charge"]) and math.isfinite(result["energy"])
 
 
-def test_dr9_d_fall_creeps_past_the_first_run(stack):
-    slow = [stack[1][(False, slew)][2]["doublings"] for slew in DR9_SLEWS]
-    assert min(slow) >= characterise.FIRST_DOUBLINGS
-    print(f"nor4_2 D fall at ss settles after {slow} doublings; reruns (points, edges, CPU s) {stack[2]}")
+def cycle_point(runs, state, period, slew):
+    """D toggled twice with the given period; idle breakpoint sources parked, so ngspice's own error
+    control sets the step, and the ramp corners are breakpoints."""
+    vdd = runs.context["vdd"]
+    ramp = characterise.ramp_of(slew, runs.header, True)
+    first = characterise.START
+    times = [0, first]
+    for number in range(4):
+        times += [first + number * period / 2, first + number * period / 2 + ramp]
+    levels = [0, 0] + [value for number in range(4) for value in ((0, vdd) if number % 2 == 0 else (vdd, 0))]
+    pwl = {name: f"0 {vdd * value:g}" for name, value in state["side"].items()}
+    pwl["D"] = " ".join(f"{time:.6e} {level:g}" for time, level in zip(times[1:], levels[1:]))
+    pwl["D"] = "0 0 " + pwl["D"]
+    stop = first + 2 * period + period / 4
+    return {"file": f"cycle_{period:g}.txt", "pin": "D", "pwl": pwl, "cp": "0", "cn": "0", "start": f"{first:.6e}",
+            "dense": "1e-12", "period": "4e-12", "count": 1, "fine_start": f"{first:.6e}", "fine": "1e-12",
+            "fine_period": "4e-12", "fine_count": 1, "tail": [f"{stop * 1.5:.6e}"], "tstep": "1e-12",
+            "tstop": f"{stop:.6e}", "begin": first + period * 0.75, "end": first + period * 1.75}
+
+
+@pytest.fixture(scope="module", params=["tt", "ss"])
+def cycle(request, tmp_path_factory):
+    """Rise plus fall hidden energy of the DR-9 state from the characterisation path, and the energy per
+    cycle, less leakage, of a direct run that toggles D at 10 ns and at 1 us."""
+    runs = characteriser(tmp_path_factory.mktemp(f"cycle_{request.param}"), request.param, NOR)
+    baselines, _ = runs.leakage()
+    state = dr9_state(runs.described[NOR])
+    jobs = []
+    for rising in (True, False):
+        points = characterise.point_list(runs.context, NOR, state, rising, [DR9_SLEWS[0]], [grid.HIDDEN_LOAD], None,
+                                         f"edge_{'rise' if rising else 'fall'}")
+        jobs.append(spice.Job(f"edge_{rising}", characterise.edge_deck(runs.context, NOR, points, "cycle edge"),
+                              [point["file"] for point in points], tag=(rising, points)))
+    found, _ = characterise.settle(
+        runs.runner, jobs, lambda job, points: characterise.edge_deck(runs.context, NOR, points, "cycle edge tail"),
+        lambda job, point, data: characterise.measure_point(runs.context, NOR, "hidden", state, job.tag[0], point, data,
+                                                            baselines[NOR]))
+    table = sum(result["energy"] for result in found.values())
+    points = [cycle_point(runs, state, period, DR9_SLEWS[0]) for period in (10e-9, 1e-6)]
+    job = spice.Job("cycle", characterise.edge_deck(runs.context, NOR, points, "cycle"), [point["file"] for point in points])
+    runs.runner.run([job])
+    vdd = runs.context["vdd"]
+    direct = {}
+    for period, point in zip((10e-9, 1e-6), points):
+        data = job.results[point["file"]]
+        leakage = np.where(data["v(d)"] > vdd / 2, baselines[NOR]["current"]["1001"], baselines[NOR]["current"]["1000"])
+        keep = (data["time"] >= point["begin"]) & (data["time"] <= point["end"])
+        direct[period] = vdd * float(np.trapezoid((-data["i(vdd)"] - leakage)[keep], data["time"][keep]))
+    return request.param, table, direct
+
+
+@pytest.mark.parametrize("period", [10e-9, 1e-6], ids=["10ns", "1us"])
+def test_dr9_rise_plus_fall_against_a_direct_cycle(cycle, period):
+    corner, table, direct = cycle
+    print(f"nor4_2 D toggled with A=1, B=C=0 at {corner}, period {period:g} s: table {table * 1e15:.3f} fJ, "
+          f"direct {direct[period] * 1e15:.3f} fJ per cycle")
+    assert abs(table - direct[period]) <= max(0.05 * abs(direct[period]), 2e-15)
 
 
 @pytest.mark.parametrize("slew", DR9_SLEWS)
 def test_dr9_d_rise_baseline_after_the_edge_is_the_after_vector(stack, slew):
     baseline, found = stack[0], stack[1]
-    _, data, result = found[(True, slew)]
+    longer, data, result = found[(True, slew)]
+    data = characterise.from_time(data, longer["start_s"])
     t_in, supply, before, after = ipower_of(data, baseline, True)
     assert abs(before - after) > 1e-9
     times, current, _ = result["wave"]
@@ -152,12 +214,57 @@ def test_dr9_d_rise_baseline_after_the_edge_is_the_after_vector(stack, slew):
 def test_dr9_d_charge_holds_over_a_doubled_window(stack, rising, slew, listed):
     baseline, found = stack[0], stack[1]
     longer, data, result = found[(rising, slew)]
+    data = characterise.from_time(data, longer["start_s"])
     t_in, supply, before, after = ipower_of(data, baseline, rising)
     current = measure.ipower(data["time"], supply, t_in, before, after)
-    doubled = measure.charge(data["time"], current, 2 * longer["end"])
+    doubled = measure.charge(data["time"], current, longer["start_s"] + 2 * (longer["end"] - longer["start_s"]))
     # The leakage allowance of the rule is left out here, so this holds the charge to 0.1 % or 0.01 fC alone.
     ok = abs(doubled - result["charge"]) <= max(measure.SETTLE_SHARE * abs(doubled), measure.SETTLE_FLOOR)
     listed(f"dr9_nor4_d_{'rise' if rising else 'fall'}_{slew}", ok,
+           f"settled {result['charge'] * 1e15:.4f} fC after {result['doublings']} doublings, "
+           f"{doubled * 1e15:.4f} fC over twice the window")
+
+
+# A TAIL BELOW THE LEAKAGE CURRENT
+
+MUX = "sg13g2_mux2_1"
+
+
+@pytest.fixture(scope="module")
+def weak(tmp_path_factory):
+    """net3 of sg13g2_mux2_1, passed high through an NMOS after A0 falls with A1=1 and S=0, creeps for
+    microseconds at tt. Each point is settled as the sweep settles it and run again to twice its window."""
+    runs = characteriser(tmp_path_factory.mktemp("mux"), "tt", MUX)
+    baselines, _ = runs.leakage()
+    state = next(state for state in runs.described[MUX]["arcs"] if state["key"] == "A0.A11.S0")
+    points = characterise.point_list(runs.context, MUX, state, False, DR9_SLEWS, [0.005], None, "weak", None)
+    job = spice.Job("weak", characterise.edge_deck(runs.context, MUX, points, "weak node"), [point["file"] for point in points],
+                    tag=(False, points))
+    settled, _ = characterise.settle(
+        runs.runner, [job], lambda job, points: characterise.edge_deck(runs.context, MUX, points, "weak node again"),
+        lambda job, point, data: characterise.measure_point(runs.context, MUX, "arcs", state, False, point, data, baselines[MUX]))
+    found = {}
+    for point in points:
+        result = settled[("weak", point["file"])]
+        end = measure.window_end(point["start_s"], point["span_s"], result["doublings"])
+        longer = dict(point, **characterise.breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]),
+                                                        result["doublings"] + 1, point["fine_s"], start=point["start_s"]))
+        again = spice.Job("weak_doubled", characterise.edge_deck(runs.context, MUX, [longer], "weak node doubled"),
+                          [longer["file"]])
+        runs.runner.run([again])
+        data = characterise.from_time(again.results[longer["file"]], longer["start_s"])
+        t_in = measure.crossing(data["time"], data["v(a0)"], 0.6, False)
+        current = measure.ipower(data["time"], -data["i(vdd)"], t_in, baselines[MUX]["current"]["110"],
+                                 baselines[MUX]["current"]["010"])
+        found[point["slew"]] = (result, measure.charge(data["time"], current, point["start_s"] + 2 * (end - point["start_s"])))
+    return found
+
+
+@pytest.mark.parametrize("slew", DR9_SLEWS)
+def test_weak_node_tail_over_a_doubled_window(weak, slew, listed):
+    result, doubled = weak[slew]
+    ok = abs(doubled - result["charge"]) <= max(measure.SETTLE_SHARE * abs(doubled), measure.SETTLE_FLOOR)
+    listed(f"weak_mux2_a0_fall_{slew}", ok,
            f"settled {result['charge'] * 1e15:.4f} fC after {result['doublings']} doublings, "
            f"{doubled * 1e15:.4f} fC over twice the window")
 
@@ -393,3 +500,34 @@ def test_settle_fails_after_the_last_rerun():
     replies = [{"refine": (300e-12, 40e-12 / 2 ** n)} for n in range(characterise.RERUNS + 1)]
     with pytest.raises(CharacteriseError, match="after 3 reruns"):
         run_settle({"a.txt": replies})
+
+
+# OPPOSITE EDGE FIRST
+
+@pytest.mark.parametrize("pin, side, rising, expected", [
+    ("D", {"A": 1, "B": 0, "C": 0}, False, True),       # stack floats between two off PMOS before D falls
+    ("D", {"A": 1, "B": 0, "C": 0}, True, False),       # held low through PMOS before D rises
+    ("A", {"B": 0, "C": 0, "D": 1}, True, False),       # stack tied to VDD before A rises
+])
+def test_hidden_edges_of_nor4_2_that_run_the_opposite_edge_first(pin, side, rising, expected):
+    described = arcs.describe(kit.read_netlists([NOR])[NOR])
+    state = {"pin": pin, "side": side, "sense": "hidden"}
+    assert characterise.preconditioned(described, state, rising) is expected
+
+
+def test_arcs_start_from_the_operating_point_even_over_a_floating_node():
+    described = arcs.describe(kit.read_netlists(["sg13g2_xor2_1"])["sg13g2_xor2_1"])
+    state = next(state for state in described["arcs"] if state["key"] == "B.A1")
+    assert "floating" in described["drive"]["11"].values()
+    assert characterise.preconditioned(described, state, False) is False
+
+
+def test_stimulus_runs_the_opposite_edge_one_window_ahead():
+    context = {"vdd": TT_VDD}
+    state = {"pin": "D", "side": {"A": 1}}
+    plain = characterise.stimulus(context, state, False, 10e-12, characterise.START)
+    assert plain["D"] == f"0.000000e+00 1.2 {characterise.START:.6e} 1.2 {characterise.START + 10e-12:.6e} 0"
+    first = characterise.stimulus(context, state, False, 10e-12, 200e-12)
+    assert first["D"].split() == ["0.000000e+00", "0", f"{characterise.START:.6e}", "0", f"{characterise.START + 10e-12:.6e}",
+                                  "1.2", "2.000000e-10", "1.2", "2.100000e-10", "0"]
+    assert first["A"].split()[1::2] == ["1.2"] * 5

@@ -204,11 +204,11 @@ def test_edge_template_splits_the_load():
                                                    "slew_derate_from_library": 1.0},
                "models": lambda cell: "* models",
                "cells": {"sg13g2_inv_1": {"inputs": ["A"], "outputs": ["Y"], "ports": ["Y", "A", "VDD", "VSS"], "alpha": 0.6}},
-               "described": {"sg13g2_inv_1": {"outputs": ["Y"], "drive": {"0": {"Y": "strong"}}}}}
+               "described": {"sg13g2_inv_1": {"inputs": ["A"], "outputs": ["Y"], "drive": {"0": {"Y": "strong"}, "1": {"Y": "strong"}}}}}
     state = {"pin": "A", "side": {}}
     point = characterise.make_point(context, "sg13g2_inv_1", state, True, 0.1, 0.01, 20e-12, "split.txt")
     deck = characterise.edge_deck(context, "sg13g2_inv_1", [point], "split")
     assert deck.startswith("* halo-rail split\n")
     assert "alter CPY = 6.000000e-15" in deck and "alter CNY = 4.000000e-15" in deck
-    assert f"alter @VA[pwl] = [ 0 0 2e-11 0 {20e-12 + 0.1e-9 / 0.6:.6e} 1.2 ]" in deck
+    assert f"alter @VA[pwl] = [ 0.000000e+00 0 2.000000e-11 0 {20e-12 + 0.1e-9 / 0.6:.6e} 1.2 ]" in deck
     assert "set num_threads=1" in deck
