@@ -205,7 +205,7 @@ def test_edge_template_splits_the_load():
                "models": lambda cell: "* models",
                "cells": {"sg13g2_inv_1": {"inputs": ["A"], "outputs": ["Y"], "ports": ["Y", "A", "VDD", "VSS"], "alpha": 0.6}},
                "described": {"sg13g2_inv_1": {"inputs": ["A"], "outputs": ["Y"], "drive": {"0": {"Y": "strong"}, "1": {"Y": "strong"}}}}}
-    state = {"pin": "A", "side": {}}
+    state = {"pin": "A", "side": {}, "sense": "negative"}
     point = characterise.make_point(context, "sg13g2_inv_1", state, True, 0.1, 0.01, 20e-12, "split.txt")
     deck = characterise.edge_deck(context, "sg13g2_inv_1", [point], "split")
     assert deck.startswith("* halo-rail split\n")
