@@ -120,7 +120,7 @@ The plan changed after the first two cells landed (five unseen points per arc ed
      - A window doubled at most three times cannot settle the D edge of sg13g2_nor4_2 at ss, whose creep falls about as 1/t, so each doubling adds about 0.36 fC against a 0.01 fC limit until near 100 ns.
      - high
      - Built as changed by S-1 to S-4 below: the window doubles, a node test holds it open, tails below the leakage current end it, and the step grows after the edge through breakpoints.
-     - tests/test_characterise.py runs the edge at ss, settles it as the sweep does and compares the charge with a run of twice the window. It misses by 0.07 fC and stands on the pending list (``study:miss:dr9_nor4_d_fall_*``). tests/test_measure.py covers the rule.
+     - tests/test_characterise.py runs the edge at ss, settles it as the sweep does and compares the charge with a run of twice the window, to 0.1 % or 0.01 fC. It holds since S-6. tests/test_measure.py covers the rule.
    * - R-4
      - A slope floor of 0.5 mA/ns a cell does not hold the 2 mV interpolation share when several alike load cells on one net carry the same error, and at the 10 % bound that share is 4 %, not 5 %.
      - medium
@@ -135,7 +135,7 @@ The plan changed after the first two cells landed (five unseen points per arc ed
 Review of the settling rule as built
 ------------------------------------
 
-The rule of R-3 was built and run on all eight cells at tt, and it failed in the ways below. Each row gives the case that we measured, and the plan now carries the fix. Rows S-6 onwards come from one reviewer who was given the specification, the plan and the change, and worked cases through the change.
+The rule of R-3 was built and run on all eight cells at tt, and it failed in the ways below. Each row gives the case that we measured, and the plan now carries the fix. Rows S-6 and S-7 come from one reviewer who was given the specification, the plan and the change, and worked cases through the change with ngspice runs of its own. It also found that no point failed to settle at ss and ff over every hidden edge at three slews and every arc at two slews and two loads, that the step scheme agreed with runs at a 0.1 ps step and reltol 1e-5 within 0.28 ps of delay and 0.37 ps of transition on ten arcs, and that the leakage allowance left out at most 0.63 fC where no node floats.
 
 .. list-table::
    :header-rows: 1
@@ -154,8 +154,8 @@ The rule of R-3 was built and run on all eight cells at tt, and it failed in the
    * - S-2
      - A node held through a threshold drop creeps for microseconds, past ten doublings. net3 of sg13g2_mux2_1 after A0 falls with A1=1 and S=0 needed 15 doublings at tt, and the nor4_2 D edge of R-3 needed 12 (ss), 16 (tt) and 17 (ff). Where such a node's target is set by a floating neighbour it moves for longer: sg13g2_nor4_2 A rising with B=0, C=1, D=0 at tt was 6 mV from target after 19 doublings (62 µs), and the floating node of sg13g2_nand3_1 after B falls with A=1 and C=0 moved the charge by −0.02 to −0.15 fC a doubling between 14 and 110 µs.
      - high
-     - Only nodes with a full-swing path to a rail are watched. The charge test also ends the window once the next doubling adds less than the new vector's DC supply current carries over it, and a window doubles at most 20 times inside 100 µs. The charge that the leakage allowance leaves out is measured on the R-3 edge.
-     - tests/test_measure.py (a tail just under and just over the leakage current, nodes just inside and outside 1 % of VDD, the slowest of two nodes in either order, the last doubling). The R-3 test above.
+     - Only nodes with a full-swing path to a rail are watched. The charge test also ends the window once the next doubling adds less than the new vector's DC supply current carries over it, and a window doubles at most 20 times inside 100 µs.
+     - tests/test_measure.py (a tail just under and just over the leakage current, nodes just inside and outside 1 % of VDD, the slowest of two nodes in either order, the last doubling). tests/test_characterise.py measures what the allowance leaves out on the mux2_1 tail above, 0.026 to 0.040 fC against a run of twice the window, which stands on the pending list (``study:miss:weak_mux2_a0_fall_*``).
    * - S-3
      - A step bound by the tmax of ``tran`` makes long tails unaffordable: 91,000 time points for a 180 ns tail.
      - medium
@@ -171,3 +171,13 @@ The rule of R-3 was built and run on all eight cells at tt, and it failed in the
      - high
      - The input charge is taken over the first window, less the DC input current of each vector.
      - Signoff arcs, capacitance items.
+   * - S-6
+     - With floating nodes unwatched, a hidden edge is measured from the operating point of its old vector, where such nodes sit at a leakage balance that no cycle reaches. On sg13g2_nor4_2 with A=1 and B=C=0 at tt, the library gave −0.745 fJ for D rising and 3.353 fJ for D falling, 2.61 fJ a cycle, while a direct transient toggling D drew −0.013 fC a cycle beyond leakage at 10 ns and −0.025 fC at 1 µs. The error of 2.62 to 2.64 fJ is past the 2 fJ bound. At ss the errors were 2.96, 2.86 and 1.85 fJ at 1 ns, 100 ns and 1 µs. The same mismatch showed on 29 hidden edges at ss and 33 at ff.
+     - high
+     - A hidden edge whose old vector leaves a node floating runs the opposite edge first in the same run, one window ahead, so that the pair describes a cycle. Arcs keep the operating point, because the sign-off runs start from it and the opposite edge first moved an xor2_1 delay by 10 %.
+     - tests/test_characterise.py holds rise plus fall of that state to a direct cycle at 10 ns and 1 µs, at tt and ss, within 5 % or 2 fJ. The table gives 0.002 fJ and the direct runs −0.015 to 0.533 fJ. The fault no_precondition must fail it (signoff faults).
+   * - S-7
+     - The energy bench cannot see S-6, because it builds and settles its direct runs with the same functions as the characterisation and so starts from the same operating point.
+     - medium
+     - The cycle test of S-6 is a reference that does not use the window rule, and the fault no_precondition shows that it catches the method. A cycle row in the energy bench over every such state is not built.
+     - As for S-6.

@@ -140,7 +140,7 @@ The edge deck uses Gear integration with reltol=1e-4. Trapezoidal integration ra
 Window
 ~~~~~~
 
-Each point has an expected output transition and delay. Arcs take both from the probe at the fastest slew, interpolated in load, with the transition at least 3 ps and at least 5 % of the input slew. Hidden edges take 10 ps or a quarter of the input slew, whichever is larger, and no delay. The first window ends 20 ps + ramp + delay + six transitions + 50 ps after time zero, and window k doubles its length from the start of the ramp (W_k = 20 ps + span·2^k).
+Each point has an expected output transition and delay. Arcs take both from the probe at the fastest slew, interpolated in load, with the transition at least 3 ps and at least 5 % of the input slew. Hidden edges take 10 ps or a quarter of the input slew, whichever is larger, and no delay. The first window ends ramp + delay + six transitions + 50 ps after the start of the measured ramp, which starts at 20 ps unless the opposite edge runs first (below), and window k doubles that length from the same start.
 
 The window ends at the first W_k at which both hold:
 
@@ -162,7 +162,16 @@ A pulse has four corners to a period, so that no corner of one period rounds to 
 
 A point runs first to two doublings of its window. An edge whose new vector holds a node through a threshold drop runs to its full tail at once, because its charge creeps for microseconds. A point whose charge has not settled at the end of its run is run again with the full tail. A point whose largest step over its output edge (50 % crossing ± one transition) exceeds a fifth of the transition is run again with the fine window, because the 5 % floor on the expected transition leaves fast outputs under slow inputs too coarse (sg13g2_mux2_1 S falling with A0=1, A1=0 at 2.5 ns and 0 pF gave 22.6 ps against 19.9 ps converged). Such a window may be made finer again while the measured transition shrinks, and a point that still asks for more after three reruns fails the step. The characterise step prints the CPU time of these reruns apart from the rest.
 
-At ss the falling D edge of sg13g2_nor4_2 with A=1 and B=C=0 settles at 3.31 fC after 9 doublings for a 5 ps slew, while a run of twice that window gives 3.38 fC (tests/test_characterise.py prints both). The leakage allowance cuts this tail where its current falls below the 1.8 nA of leakage, so the rule of 0.1 % or 0.01 fC alone does not hold over a doubled window there, and the case stands on the pending list as ``study:miss:dr9_nor4_d_fall_*``.
+The leakage allowance leaves out the part of a creep that draws less than the leakage current. On net3 of sg13g2_mux2_1 at tt (A0 falling with A1=1 and S=0) the settled charge is 13.85 fC at 5 ps, and a run of twice the window gives 13.89 fC (tests/test_characterise.py prints both at three slews). The rule of 0.1 % or 0.01 fC alone therefore does not hold over a doubled window there, and the case stands on the pending list as ``study:miss:weak_mux2_a0_fall_*``. The falling D edge of sg13g2_nor4_2 with A=1 and B=C=0 at ss, which first showed the creep, now holds over a doubled window, because it runs after the opposite edge (below).
+
+Opposite edge first
+~~~~~~~~~~~~~~~~~~~
+
+A node that floats before an edge holds whatever the previous edge left on it, while the operating point of the old vector gives it the balance of two leakage currents, reached only after milliseconds. Measured from that operating point, the two hidden edges of a state describe input vectors that no cycle passes through. On sg13g2_nor4_2 with A=1 and B=C=0 at tt, D rising and falling gave −0.745 fJ and 3.353 fJ, while a transient that toggles D every 5 ns draws −0.01 fJ a cycle beyond leakage.
+
+A hidden edge whose old vector leaves a node floating therefore starts one window after the opposite edge, in the same run: the pin makes the opposite edge at 20 ps, holds for one window, and then makes the measured edge. Everything is measured from the start of the second ramp, and the run before it only sets the nodes. Arcs keep the operating point, because the sign-off runs that judge their delays start from it, and the opposite edge first moved the fall delay of sg13g2_xor2_1 B (A=1) at 5 ps and 0 pF by 10 %.
+
+tests/test_characterise.py holds the rise plus fall hidden energy of that nor4_2 state to a direct run that toggles D at 10 ns and at 1 µs, at tt and ss, within 5 % or 2 fJ. This is the reference that the energy bench lacks, because the bench settles its own direct runs the same way as the characterisation. The fault no_precondition starts every edge from the operating point, and this test must fail on it.
 
 Measurements
 ------------
@@ -261,7 +270,7 @@ Checks
 
 The internal_energy row runs at tt only (corners = ["tt"]) until ss and ff are characterised. Signoff does not judge max_capacitance, exact leakage or the energy of single edges. Single-edge energy is held by the energy bench. The tests in tests/built read the built library after ``make lib`` and check that the transition of sg13g2_buf_8 at its max_capacitance equals default_max_transition on the cell's own table. Leakage has no bench of its own.
 
-Two planted faults check that these checks can fail, each a patch that signoff applies to a copy of the project:
+Three planted faults check that these checks can fail, each a patch that signoff applies to a copy of the project:
 
 .. list-table::
    :header-rows: 1
@@ -276,6 +285,9 @@ Two planted faults check that these checks can fail, each a patch that signoff a
    * - nor4_length
      - the kit step writes sg13g2_nor4_2 for characterisation with XP0 (input A, top of the pull-up stack) at twice its length, and only that cell is characterised again at tt
      - signoff arcs, which simulates the kit's own netlist
+   * - no_precondition
+     - no hidden edge runs the opposite edge first
+     - the cycle test on sg13g2_nor4_2 (an own test, run by signoff faults)
 
 Not built yet
 -------------

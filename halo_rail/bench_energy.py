@@ -155,8 +155,7 @@ class Bench:
         baselines = {}
         for job in leak_jobs:
             cell, vectors = job.tag
-            currents, _, nodes = characterise.leakage_record(self.context, self.described[cell], vectors, job.results)
-            baselines[cell] = characterise.baseline_of(currents, nodes, self.described[cell])
+            baselines[cell], _ = characterise.leakage_record(self.context, self.described[cell], vectors, job.results)
 
         def deck_of(job, points):
             cell, kind, state, rising, _, _ = job.tag

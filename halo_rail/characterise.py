@@ -292,36 +292,30 @@ def spice_node(node, info):
 
 
 def leakage_record(context, described, vectors, results):
-    """Supply current, power from every source, and node voltages with each input's current i(NAME), of
-    each input vector."""
+    """Power of each input vector from every source, and the baseline that its edges are measured against:
+    supply current, node voltages, each input's own DC current, and how every node is driven."""
     vdd = context["vdd"]
     info = context["cells"][described["cell"]]
-    currents, powers, nodes = {}, {}, {}
+    powers = {}
+    baseline = {"current": {}, "nodes": {}, "inputs": {}, "drive": described["drive"]}
     for vector in vectors:
-        data = results[vector["file"]]
-        for output, level in described["truth"][vector["key"]].items():
+        key, data = vector["key"], results[vector["file"]]
+        for output, level in described["truth"][key].items():
             seen = float(data[f"v({output.lower()})"][0]) / vdd
             if abs(seen - level) > 0.1:
-                raise CharacteriseError(f"{described['cell']}: {output} sits at {seen:.2f} of vdd for inputs {vector['key']}, "
+                raise CharacteriseError(f"{described['cell']}: {output} sits at {seen:.2f} of vdd for inputs {key}, "
                                         f"where the switch-level table says {level}")
-        currents[vector["key"]] = -float(data["i(vdd)"][0])
-        # Gate leakage is fed by the input drivers, so their power counts too.
-        powers[vector["key"]] = vdd * currents[vector["key"]] - sum(
-            level * float(data[f"i(v{name.lower()})"][0]) for name, level in vector["levels"].items())
-        missing = [spice_node(node, info) for node in described["drive"][vector["key"]] if spice_node(node, info) not in data]
+        missing = [spice_node(node, info) for node in described["drive"][key] if spice_node(node, info) not in data]
         if missing:
-            raise CharacteriseError(f"{described['cell']}: the leakage run for inputs {vector['key']} left no {' '.join(missing)}")
-        nodes[vector["key"]] = {node: float(data[spice_node(node, info)][0]) for node in described["drive"][vector["key"]]}
-        nodes[vector["key"]].update({f"i({name})": -float(data[f"i(v{name.lower()})"][0]) for name in vector["levels"]})
-    return currents, powers, nodes
+            raise CharacteriseError(f"{described['cell']}: the leakage run for inputs {key} left no {' '.join(missing)}")
+        baseline["current"][key] = -float(data["i(vdd)"][0])
+        baseline["nodes"][key] = {node: float(data[spice_node(node, info)][0]) for node in described["drive"][key]}
+        baseline["inputs"][key] = {name: -float(data[f"i(v{name.lower()})"][0]) for name in vector["levels"]}
 
-
-def baseline_of(currents, nodes, described):
-    """What the edges of a cell are measured against: per input vector the supply current, the node
-    voltages, each input's own DC current, and how every node is driven."""
-    inputs = {key: {name[2:-1]: value for name, value in found.items() if name.startswith("i(")} for key, found in nodes.items()}
-    voltages = {key: {name: value for name, value in found.items() if not name.startswith("i(")} for key, found in nodes.items()}
-    return {"current": currents, "nodes": voltages, "inputs": inputs, "drive": described["drive"]}
+        # Gate leakage is fed by the input drivers, so their power counts too.
+        powers[key] = vdd * baseline["current"][key] + sum(
+            level * baseline["inputs"][key][name] for name, level in vector["levels"].items())
+    return baseline, powers
 
 
 def settle(runner, jobs, deck_of, measure_one):
@@ -377,7 +371,7 @@ def refined(point, middle, transition):
     spacing = transition / (2 * RESOLUTION)
     if point.get("fine_s") and spacing > 0.8 * point["fine_s"][1]:
         raise CharacteriseError(f"point {point['file']} has a fine window and still too few steps over its output edge")
-    fine = (max(middle - 2 * transition, 0.0), spacing, math.ceil(4 * transition / (4 * spacing)))
+    fine = (max(middle - 2 * transition, 0.0), spacing, math.ceil(transition / spacing))   # four spacings a period
     return dict(point, **breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]), point["doublings"], fine,
                                      point["per_doubling"], point["start_s"]))
 
@@ -406,8 +400,7 @@ class Characteriser:
         baselines, powers = {}, {}
         for job in jobs:
             cell, vectors = job.tag
-            currents, powers[cell], nodes = leakage_record(self.context, self.described[cell], vectors, job.results)
-            baselines[cell] = baseline_of(currents, nodes, self.described[cell])
+            baselines[cell], powers[cell] = leakage_record(self.context, self.described[cell], vectors, job.results)
         return baselines, powers
 
     def probe(self):

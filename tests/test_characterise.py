@@ -293,14 +293,12 @@ def leakage_case(seen_y, drop_node=False):
 
 
 def test_leakage_record_counts_every_source():
-    currents, powers, nodes = leakage_case({"0": 1.0, "1": 0.0})
-    assert currents == pytest.approx({"0": 3e-11, "1": 2e-11})
+    baseline, powers = leakage_case({"0": 1.0, "1": 0.0})
+    assert baseline["current"] == pytest.approx({"0": 3e-11, "1": 2e-11})
     assert powers["0"] == pytest.approx(TT_VDD * 3e-11)
     assert powers["1"] == pytest.approx(TT_VDD * 2e-11 + TT_VDD * 1e-12)
-    assert nodes == {"0": {"Y": pytest.approx(TT_VDD), "mid": 0.9, "i(A)": 0.0}, "1": {"Y": 0.0, "mid": 0.3, "i(A)": 1e-12}}
-    baseline = characterise.baseline_of(currents, nodes, {"drive": {"0": {}, "1": {}}})
+    assert baseline["nodes"] == {"0": {"Y": pytest.approx(TT_VDD), "mid": 0.9}, "1": {"Y": 0.0, "mid": 0.3}}
     assert baseline["inputs"] == {"0": {"A": 0.0}, "1": {"A": 1e-12}}
-    assert baseline["nodes"]["1"] == {"Y": 0.0, "mid": 0.3}
 
 
 def test_leakage_record_without_a_node_column():
@@ -316,8 +314,8 @@ def test_leakage_record_output_just_off_its_level(seen):
 
 @pytest.mark.parametrize("seen", [{"0": 0.91, "1": 0.0}, {"0": 1.0, "1": 0.09}])
 def test_leakage_record_output_just_inside_its_level(seen):
-    currents, _, _ = leakage_case(seen)
-    assert sorted(currents) == ["0", "1"]
+    baseline, _ = leakage_case(seen)
+    assert sorted(baseline["current"]) == ["0", "1"]
 
 
 # STIMULUS AND WINDOW
