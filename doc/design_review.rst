@@ -59,13 +59,13 @@ Where a part is not built yet, the row names its open key in signoff/pending. A 
    * - DR-9
      - On hidden edges the supply current does not settle within 0.1 % of its peak. sg13g2_nor4_2 D rising with A=1 at ss peaks at 166 nA and ends at −0.73 nA (0.44 %), because the stack leakage differs between the two input vectors.
      - high
-     - The Ipower baseline is the DC supply current of each input vector from the operating points of the leakage deck, that of the old vector before the edge and that of the new one after it (``measure.ipower``). The step between the two is booked as leakage. The window ends when one more extension adds under 0.1 % of the edge's charge or under 0.01 fC, with at most three extensions of 1 % of the window each (``measure.settled``). Built.
-     - tests/test_characterise.py runs sg13g2_nor4_2 D rising with A=1 and B=C=0 at ss. tests/test_measure.py covers the baseline and the settling rule.
+     - The Ipower baseline is the DC supply current of each input vector from the operating points of the leakage deck, that of the old vector before the edge and that of the new one after it (``measure.ipower``). The step between the two is booked as leakage. The window ends by the rule of R-3 as changed by S-1 to S-6 (``measure.settled``). Built.
+     - tests/test_characterise.py runs sg13g2_nor4_2 D rising and falling with A=1 and B=C=0 at ss. tests/test_measure.py covers the baseline and the settling rule.
    * - DR-10
      - CI would take 70 to 80 min on 2 cores, with the path rows at three corners, the α and µH faults rerunning the paths, the sg13g2_nor4_2 fault at three corners, 12 loads for sg13g2_buf_8 and signoff run twice.
      - high
      - Package and macro path rows at tt only with the reason in the row (C-4 keeps the path delay row at three corners on the ideal-supply decks), faults moved off the path rows (DR-11), transistor path runs cached by deck text, the sg13g2_nor4_2 fault at tt, and one signoff run. The path parts are not built (``study:step:paths``, ``study:step:rerun``).
-     - The characterise step prints its ngspice CPU time, which CI shows. A timed run of the whole CI on 2 cores goes into the results document and is not recorded yet.
+     - The characterise step prints its ngspice CPU time, which CI shows. Timed runs of the whole CI on 8 and on 2 cores are recorded in the results document.
    * - DR-11
      - The µH patch changes the transistor and macro runs alike, so comparing them cannot catch it, and both bounce faults leaned on a row that fails on a clean build. The Ipower row did not bound dI/dt, although the falling dI/dt of sg13g2_buf_8 interpolated 17.5 % low at 0.141 ns (about 7.5 mV at 2 nH).
      - high
