@@ -174,7 +174,7 @@ The rule of R-3 was built and run on all eight cells at tt, and it failed in the
    * - S-6
      - With floating nodes unwatched, a hidden edge is measured from the operating point of its old vector, where such nodes sit at a leakage balance that no cycle reaches. On sg13g2_nor4_2 with A=1 and B=C=0 at tt, the library gave −0.745 fJ for D rising and 3.353 fJ for D falling, 2.61 fJ a cycle, while a direct transient toggling D drew −0.013 fC a cycle beyond leakage at 10 ns and −0.025 fC at 1 µs. The error of 2.62 to 2.64 fJ is past the 2 fJ bound. At ss the errors were 2.96, 2.86 and 1.85 fJ at 1 ns, 100 ns and 1 µs. The same mismatch showed on 29 hidden edges at ss and 33 at ff.
      - high
-     - A hidden edge whose old vector leaves a node floating runs the opposite edge first in the same run, one window ahead, so that the pair describes a cycle. Arcs keep the operating point, because the sign-off runs start from it and the opposite edge first moved an xor2_1 delay by 10 %.
+     - A hidden edge whose old vector leaves a node floating runs the opposite edge first in the same run, one window ahead, so that the pair describes a cycle. Arcs keep the operating point, because the sign-off runs start from it and the opposite edge first moved an xor2_1 delay by 9 %.
      - tests/test_characterise.py holds rise plus fall of that state to a direct cycle at 10 ns and 1 µs, at tt and ss, within 5 % or 2 fJ. The table gives 0.002 fJ and the direct runs −0.015 to 0.533 fJ. The fault no_precondition must fail it (signoff faults).
    * - S-7
      - The energy bench cannot see S-6, because it builds and settles its direct runs with the same functions as the characterisation and so starts from the same operating point.

@@ -135,7 +135,7 @@ One ngspice process runs each arc edge (state and input direction) over all its 
 
 ngspice runs in batch mode on one thread (OMP_NUM_THREADS=1 and num_threads=1). Each worker has its own run folder with a copy of the kit's .spiceinit, which loads the PSP OSDI models. PDK is set to ihp-sg13g2 for every run, because the .spiceinit builds its source path from it and the machine's environment names another kit. A run fails on a non-zero exit, on any error line in its log, and on a missing or garbled output file. None of these is ever replaced by a default value.
 
-The edge deck uses Gear integration with reltol=1e-4. Trapezoidal integration rang on the supply current of slow edges, and the default reltol left the delay of slow sg13g2_xor2_1 edges up to 2 % short.
+The edge deck uses Gear integration with reltol=1e-4. Trapezoidal integration rang on the supply current of slow edges, and the default reltol left the delay of slow sg13g2_xor2_1 edges about 2 % short.
 
 Window
 ~~~~~~
@@ -169,7 +169,7 @@ Opposite edge first
 
 A node that floats before an edge holds whatever the previous edge left on it, while the operating point of the old vector gives it the balance of two leakage currents, reached only after milliseconds. Measured from that operating point, the two hidden edges of a state describe input vectors that no cycle passes through. On sg13g2_nor4_2 with A=1 and B=C=0 at tt, D rising and falling gave −0.745 fJ and 3.353 fJ, while a transient that toggles D every 5 ns draws −0.01 fJ a cycle beyond leakage.
 
-A hidden edge whose old vector leaves a node floating therefore starts one window after the opposite edge, in the same run: the pin makes the opposite edge at 20 ps, holds for one window, and then makes the measured edge. Everything is measured from the start of the second ramp, and the run before it only sets the nodes. Arcs keep the operating point, because the sign-off runs that judge their delays start from it, and the opposite edge first moved the fall delay of sg13g2_xor2_1 B (A=1) at 5 ps and 0 pF by 10 %.
+A hidden edge whose old vector leaves a node floating therefore starts one window after the opposite edge, in the same run: the pin makes the opposite edge at 20 ps, holds for one window, and then makes the measured edge. Everything is measured from the start of the second ramp, and the run before it only sets the nodes. Arcs keep the operating point, because the sign-off runs that judge their delays start from it, and the opposite edge first moved the fall delay of sg13g2_xor2_1 B (A=1) at 5 ps and 0 pF by 9 %.
 
 tests/test_characterise.py holds the rise plus fall hidden energy of that nor4_2 state to a direct run that toggles D at 10 ns and at 1 µs, at tt and ss, within 5 % or 2 fJ. This is the reference that the energy bench lacks, because the bench settles its own direct runs the same way as the characterisation. The fault no_precondition starts every edge from the operating point, and this test must fail on it.
 

@@ -150,7 +150,7 @@ def preconditioned(described, state, rising):
     """A node that floats before a hidden edge holds whatever the last edge left on it, where the operating
     point would give it the leakage balance reached only after milliseconds. Arcs keep the operating point,
     because the sign-off runs that judge their delays start from it, and the opposite edge first moved the
-    delay of sg13g2_xor2_1 B falling with A=1 by 10 %."""
+    delay of sg13g2_xor2_1 B falling with A=1 by 9 %."""
     if state["sense"] != "hidden":
         return False
     before = "".join(str(int(dict(state["side"], **{state["pin"]: 0 if rising else 1})[name])) for name in described["inputs"])

@@ -245,6 +245,18 @@ def test_xor2_1_group_without_when_takes_the_slower_sense(prepared, described):
     assert rise == pytest.approx(np.array(slow) / NS)
 
 
+def test_mux2_1_select_carries_hidden_power_where_the_output_stays(prepared, described):
+    text = write(prepared, described["sg13g2_mux2_1"])
+    groups = pin_group(text, "S").get_groups("internal_power")
+    assert sorted(str(group["when"]).strip('"') for group in groups) == ["!A0&!A1", "A0&A1"]
+    for group in groups:
+        assert group["related_pin"] is None and str(group["related_pg_pin"]) == "VDD"
+        assert group.get_groups("rise_power") and group.get_groups("fall_power")
+    timing = [str(group["when"]).strip('"') for group in pin_group(text, "X").get_groups("timing")
+              if str(group["related_pin"]).strip('"') == "S" and group["when"] is not None]
+    assert sorted(timing) == ["!A0&A1", "A0&!A1"]
+
+
 # PIN CAPACITANCE
 
 def b1_charges(described, rise, fall):
