@@ -7,7 +7,7 @@ The library holds all eight cells at tt. Every figure below names the run that m
 - run B was held to 2 cores with ``taskset -c 0,1``, so the build ran 2 ngspice workers
 - run C was ``pytest -s`` of the cycle and doubled-window tests in the clone of run A, to print their figures
 
-Both runs ended with ``SIGNOFF PASS``, and every figure that the two runs share came out the same.
+Both runs ended with ``SIGNOFF PASS``, and every figure that the two runs share came out the same. After these runs the code changed only in one docstring (with the context of the no_precondition patch that quotes it) and by one added test of the mux2_1 select pin.
 
 Signoff
 -------
@@ -85,7 +85,7 @@ Characterisation
 Cost
 ----
 
-The characterise step prints the CPU time of its ngspice runs and of its own process, and the CPU time of the creeping edges apart. The budget for the eight cells at one corner is 12 CPU-minutes.
+The characterise step prints the CPU time of its ngspice runs and of its own process, and the CPU time of the creeping edges apart. The budget for the eight cells at one corner is 12 CPU-minutes (720 s), and both runs stayed under it.
 
 .. list-table::
    :header-rows: 1
@@ -95,25 +95,25 @@ The characterise step prints the CPU time of its ngspice runs and of its own pro
      - run B (2 cores)
    * - characterisation CPU, eight cells at tt
      - 711.0 s (ngspice 678.1 s)
-     - RUN_B_CPU
+     - 674.8 s (ngspice 647.5 s)
    * - of which creeping edges with their full tail
      - 348.4 s on 63 edges
-     - RUN_B_CREEP
+     - 332.5 s on 63 edges
    * - of which reruns
      - 13.4 s on 35 points
-     - RUN_B_RERUN
+     - 11.1 s on 35 points
    * - characterisation wall time
      - 113.3 s
-     - RUN_B_WALL
+     - 344.5 s
    * - energy bench, ngspice CPU
      - 118.6 s
-     - RUN_B_BENCH
+     - 91.6 s
    * - pytest (363 tests)
      - 15.4 s
-     - RUN_B_PYTEST
+     - 14.9 s
    * - whole ``.ci/run``
      - 414 s
-     - RUN_B_WHOLE
+     - 728 s
 
 Open
 ----
