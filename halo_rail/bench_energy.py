@@ -117,7 +117,6 @@ class Bench:
             energy, hidden, transition = read_tables(self.text, cell)
             for kind, state, rising in characterise.edges(self.described[cell]):
                 key = characterise.edge_key(state, rising)
-                doublings = None if characterise.creeps(self.described[cell], state, rising) else characterise.FIRST_DOUBLINGS
                 points, expected_values = [], []
                 if kind == "arcs":
                     out_rising = characterise.output_rising(state, rising)
@@ -133,7 +132,7 @@ class Bench:
                         table = bilinear(slews, loads, values, slew, load) * energy_unit
                         points.append(characterise.make_point(self.context, cell, state, rising, slew, load, expected,
                                                                f"energy_{cell}_{key}_{number}.txt", number,
-                                                               doublings=doublings, delay=delay))
+                                                               delay=delay))
                         expected_values.append(table)
                 else:
                     sense = "rise" if rising else "fall"
@@ -142,8 +141,7 @@ class Bench:
                         table = linear(slews, values, slew) * energy_unit
                         points.append(characterise.make_point(self.context, cell, state, rising, slew, grid.HIDDEN_LOAD,
                                                                characterise.estimate(None, slew, grid.HIDDEN_LOAD),
-                                                               f"energy_{cell}_{key}_{number}.txt", number,
-                                                               doublings=doublings))
+                                                               f"energy_{cell}_{key}_{number}.txt", number))
                         expected_values.append(table)
                 deck = characterise.edge_deck(self.context, cell, points, f"energy bench {cell} {key}")
                 jobs.append(spice.Job(f"energy_{cell}_{key}", deck, [point["file"] for point in points],

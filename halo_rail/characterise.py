@@ -184,18 +184,19 @@ def leakage_job(context, cell):
     return spice.Job(f"leak_{cell}", deck, [vector["file"] for vector in vectors], tag=(cell, vectors))
 
 
-def make_point(context, cell, state, rising, slew, load, expected, file, i=0, j=0, doublings=FIRST_DOUBLINGS,
-               delay=0.0):
-    """One transient: slew in ns, load in pF, expected output transition and delay in seconds; doublings None
-    runs the full tail."""
+def make_point(context, cell, state, rising, slew, load, expected, file, i=0, j=0, doublings=None, delay=0.0):
+    """One transient: slew in ns, load in pF, expected output transition and delay in seconds. Without
+    doublings the edge chooses: its full tail if it creeps, else FIRST_DOUBLINGS."""
     ramp = ramp_of(slew, context["header"], rising)
     window, step, edge_end = timing(ramp, expected, delay)
     span = window - START
 
     # The opposite edge runs one window ahead of the measured one where a node floats before it.
     start = START + span if preconditioned(context["described"][cell], state, rising) else START
+    full = measure.doublings_within(start, span)
     if doublings is None:
-        doublings = measure.doublings_within(start, span)
+        doublings = full if creeps(context["described"][cell], state, rising) else FIRST_DOUBLINGS
+    doublings = min(doublings, full)
     return {"i": i, "j": j, "slew": slew, "window": start + span, "file": file, "pin": state["pin"],
             "pwl": stimulus(context, state, rising, ramp, start), **split_load(context["cells"][cell]["alpha"], load),
             **breakpoints(span, edge_end - START, step, doublings, start=start)}
@@ -213,7 +214,7 @@ def probe_point(context, cell, state, rising, slew, load, file):
             **breakpoints(span, span, span / 50, doublings, per_doubling=PROBE_PER_DOUBLING)}
 
 
-def point_list(context, cell, state, rising, slews, loads, probe, prefix, doublings=FIRST_DOUBLINGS):
+def point_list(context, cell, state, rising, slews, loads, probe, prefix, doublings=None):
     return [make_point(context, cell, state, rising, slew, load, estimate(probe, slew, load), f"{prefix}_{i}_{j}.txt", i, j,
                        doublings, expected_delay(probe, load))
             for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads))]
@@ -454,8 +455,7 @@ class Characteriser:
                 key = edge_key(state, rising)
                 loads = axes[cell] if kind == "arcs" else [grid.HIDDEN_LOAD]
                 probe = probes[cell].get(key) if kind == "arcs" else None
-                doublings = None if creeps(self.described[cell], state, rising) else FIRST_DOUBLINGS
-                points = point_list(self.context, cell, state, rising, self.slews, loads, probe, f"{cell}_{key}", doublings)
+                points = point_list(self.context, cell, state, rising, self.slews, loads, probe, f"{cell}_{key}")
                 deck = edge_deck(self.context, cell, points, f"{kind} {cell} {key}")
                 jobs.append(spice.Job(f"{cell}_{key}", deck, [point["file"] for point in points],
                                       tag=(cell, kind, state, rising, loads, points)))

@@ -237,7 +237,7 @@ def weak(tmp_path_factory):
     runs = characteriser(tmp_path_factory.mktemp("mux"), "tt", MUX)
     baselines, _ = runs.leakage()
     state = next(state for state in runs.described[MUX]["arcs"] if state["key"] == "A0.A11.S0")
-    points = characterise.point_list(runs.context, MUX, state, False, DR9_SLEWS, [0.005], None, "weak", None)
+    points = characterise.point_list(runs.context, MUX, state, False, DR9_SLEWS, [0.005], None, "weak")
     job = spice.Job("weak", characterise.edge_deck(runs.context, MUX, points, "weak node"), [point["file"] for point in points],
                     tag=(False, points))
     settled, _ = characterise.settle(
@@ -529,3 +529,19 @@ def test_stimulus_runs_the_opposite_edge_one_window_ahead():
     assert first["D"].split() == ["0.000000e+00", "0", f"{characterise.START:.6e}", "0", f"{characterise.START + 10e-12:.6e}",
                                   "1.2", "2.000000e-10", "1.2", "2.100000e-10", "0"]
     assert first["A"].split()[1::2] == ["1.2"] * 5
+
+
+@pytest.mark.parametrize("side, rising, full", [({"A": 1, "B": 0, "C": 0}, False, True),   # stack held low through PMOS
+                                                ({"A": 1, "B": 0, "C": 0}, True, False)])  # stack floats
+def test_make_point_gives_a_creeping_edge_its_full_tail(side, rising, full):
+    described = arcs.describe(kit.read_netlists([NOR])[NOR])
+    context = {"vdd": TT_VDD, "described": {NOR: described}, "cells": {NOR: {"alpha": 0.6}},
+               "header": {"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+                          "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
+                          "slew_derate_from_library": 1.0}}
+    state = {"pin": "D", "side": side, "sense": "hidden"}
+    point = characterise.make_point(context, NOR, state, rising, 0.1, 0.005, 20e-12, "point.txt")
+    most = measure.doublings_within(point["start_s"], point["span_s"])
+    assert point["doublings"] == (most if full else characterise.FIRST_DOUBLINGS)
+    capped = characterise.make_point(context, NOR, state, rising, 0.1, 0.005, 20e-12, "point.txt", doublings=99)
+    assert capped["doublings"] == most

@@ -63,39 +63,19 @@ def test_parse_joins_continuation_lines():
     assert cell.devices[0].w == pytest.approx(1.48e-6)
 
 
-def test_parse_garbled_parameter():
-    text = A21OI.replace("XN2 net2 A2 VSS VSS sg13_lv_nmos w=1.48u", "XN2 net2 A2 VSS VSS sg13_lv_nmos w1.48u")
-    with pytest.raises(KitError, match="XN2"):
-        kit.parse_subckt(text, "sg13g2_a21oi_2")
-
-
-def test_parse_truncated_transistor_line():
-    text = A21OI.replace("XN1 Y A1 net2 VSS sg13_lv_nmos", "XN1 Y A1 net2")
-    with pytest.raises(KitError, match="XN1"):
-        kit.parse_subckt(text, "sg13g2_a21oi_2")
-
-
-def test_parse_missing_width():
-    text = A21OI.replace("XP1 net1 A2 VDD VDD sg13_lv_pmos w=2.24u ", "XP1 net1 A2 VDD VDD sg13_lv_pmos ")
-    with pytest.raises(KitError, match="no w"):
-        kit.parse_subckt(text, "sg13g2_a21oi_2")
-
-
-def test_parse_unreadable_width():
-    text = A21OI.replace("XP1 net1 A2 VDD VDD sg13_lv_pmos w=2.24u", "XP1 net1 A2 VDD VDD sg13_lv_pmos w=wide")
-    with pytest.raises(KitError):
-        kit.parse_subckt(text, "sg13g2_a21oi_2")
-
-
-def test_parse_model_neither_nmos_nor_pmos():
-    text = A21OI.replace("XN0 Y B1 VSS VSS sg13_lv_nmos", "XN0 Y B1 VSS VSS rppd")
-    with pytest.raises(KitError, match="neither"):
-        kit.parse_subckt(text, "sg13g2_a21oi_2")
-
-
-def test_parse_zero_multiplier():
-    text = A21OI.replace("pd=2.24e-06 ps=4.32e-06 m=1", "pd=2.24e-06 ps=4.32e-06 m=0", 1)
-    with pytest.raises(KitError):
+@pytest.mark.parametrize("old, new, match", [
+    ("XN2 net2 A2 VSS VSS sg13_lv_nmos w=1.48u", "XN2 net2 A2 VSS VSS sg13_lv_nmos w1.48u", "XN2"),
+    ("XN1 Y A1 net2 VSS sg13_lv_nmos", "XN1 Y A1 net2", "XN1"),
+    ("XP1 net1 A2 VDD VDD sg13_lv_pmos w=2.24u ", "XP1 net1 A2 VDD VDD sg13_lv_pmos ", "no w"),
+    ("XP1 net1 A2 VDD VDD sg13_lv_pmos w=2.24u", "XP1 net1 A2 VDD VDD sg13_lv_pmos w=wide", "wide"),
+    ("XN0 Y B1 VSS VSS sg13_lv_nmos", "XN0 Y B1 VSS VSS rppd", "neither"),
+    ("pd=2.24e-06 ps=4.32e-06 m=1", "pd=2.24e-06 ps=4.32e-06 m=0", "m=0"),
+], ids=["garbled parameter", "truncated line", "missing width", "unreadable width", "neither nmos nor pmos",
+        "zero multiplier"])
+def test_parse_broken_transistor_line(old, new, match):
+    text = A21OI.replace(old, new, 1)
+    assert text != A21OI
+    with pytest.raises(KitError, match=match):
         kit.parse_subckt(text, "sg13g2_a21oi_2")
 
 

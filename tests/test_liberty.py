@@ -102,40 +102,20 @@ def crossing_rows(loads_crossing):
     return rows
 
 
-def test_max_capacitance_at_the_crossing():
-    state = {"key": "A.any"}
+def one_arc_edges():
     table = [[1.0 * NS, 2.0 * NS, 3.0 * NS]]
-    edge = transition_edges({("A.any", True): table, ("A.any", False): table})
-    assert liberty.max_capacitance([state], edge, [0.0, 0.1, 0.2], 2.5, NS) == pytest.approx(0.15)
+    return transition_edges({("A.any", True): table, ("A.any", False): table})
 
 
-def test_max_capacitance_on_a_grid_load():
-    state = {"key": "A.any"}
-    table = [[1.0 * NS, 2.0 * NS, 3.0 * NS]]
-    edge = transition_edges({("A.any", True): table, ("A.any", False): table})
-    assert liberty.max_capacitance([state], edge, [0.0, 0.1, 0.2], 2.0, NS) == pytest.approx(0.1)
-
-
-def test_max_capacitance_reached_at_the_first_load():
-    state = {"key": "A.any"}
-    table = [[1.0 * NS, 2.0 * NS, 3.0 * NS]]
-    edge = transition_edges({("A.any", True): table, ("A.any", False): table})
-    assert liberty.max_capacitance([state], edge, [0.0, 0.1, 0.2], 0.5, NS) == pytest.approx(0.0)
-
-
-def test_max_capacitance_reached_at_the_largest_load():
-    state = {"key": "A.any"}
-    table = [[1.0 * NS, 2.0 * NS, 3.0 * NS]]
-    edge = transition_edges({("A.any", True): table, ("A.any", False): table})
-    assert liberty.max_capacitance([state], edge, [0.0, 0.1, 0.2], 3.0, NS) == pytest.approx(0.2)
+@pytest.mark.parametrize("limit, expected", [(2.5, 0.15), (2.0, 0.1), (0.5, 0.0), (3.0, 0.2)],
+                         ids=["at the crossing", "on a grid load", "at the first load", "at the largest load"])
+def test_max_capacitance_of_one_arc(limit, expected):
+    assert liberty.max_capacitance([{"key": "A.any"}], one_arc_edges(), [0.0, 0.1, 0.2], limit, NS) == pytest.approx(expected)
 
 
 def test_max_capacitance_just_past_the_largest_load():
-    state = {"key": "A.any"}
-    table = [[1.0 * NS, 2.0 * NS, 3.0 * NS]]
-    edge = transition_edges({("A.any", True): table, ("A.any", False): table})
     with pytest.raises(LibertyError):
-        liberty.max_capacitance([state], edge, [0.0, 0.1, 0.2], 3.0001, NS)
+        liberty.max_capacitance([{"key": "A.any"}], one_arc_edges(), [0.0, 0.1, 0.2], 3.0001, NS)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
