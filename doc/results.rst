@@ -7,7 +7,7 @@ The library holds all eight cells at tt. Every figure below names the run that m
 - run B was held to 2 cores with ``taskset -c 0,1``, so the build ran 2 ngspice workers
 - run C was ``pytest -s`` of the cycle and doubled-window tests in the clone of run A, to print their figures
 
-Both runs ended with ``SIGNOFF PASS``, and every figure that the two runs share came out the same. After these runs the code changed only in one docstring (with the context of the no_precondition patch that quotes it) and by one added test of the mux2_1 select pin.
+Both runs ended with ``SIGNOFF PASS``, and every figure that the two runs share came out the same. After these runs the code changed in one docstring (with the context of the no_precondition patch that quotes it), in where the first run's tail is chosen (make_point now chooses it for the sweep and the energy bench alike), and in tests (one added for the mux2_1 select pin, one for that choice, and alike cases folded into parametrized ones). A later ``.ci/run`` of those changes on 8 cores also ended with ``SIGNOFF PASS`` and the same signoff figures; its characterisation took 657.4 s of CPU and the whole run 384 s.
 
 Signoff
 -------
