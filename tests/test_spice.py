@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import jinja2
@@ -158,6 +159,145 @@ def test_runner_without_the_kit_spiceinit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "empty"))
     with pytest.raises(SpiceError, match="spiceinit"):
         spice.Runner(tmp_path / "run", 1)
+
+
+# CACHE
+
+CACHED = """* halo-rail cached divider
+.include {include}
+V1 a 0 1.2
+R1 a b {upper}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+wrdata cached.txt v(a) v(b)
+quit
+.endc
+.end
+"""
+
+
+def cached_deck(include, upper="1k"):
+    return CACHED.format(include=include, upper=upper)
+
+
+@pytest.fixture
+def parts(tmp_path):
+    """Lower leg of the divider in two files, the second included by the first."""
+    folder = tmp_path / "parts"
+    folder.mkdir()
+    (folder / "lower.inc").write_text("R2 b 0 3k\n.include nested.inc\n")
+    (folder / "nested.inc").write_text("R3 b 0 6k\n")
+    return folder
+
+
+@pytest.fixture
+def cached(tmp_path):
+    return spice.Runner(tmp_path / "run", 2, cache=tmp_path / "cache")
+
+
+def run_cached(runner, deck):
+    (job,) = runner.run([spice.Job("cached", deck, ["cached.txt"])])
+    return job
+
+
+def test_same_deck_comes_from_the_cache(cached, parts):
+    first = run_cached(cached, cached_deck(parts / "lower.inc"))
+    second = run_cached(cached, cached_deck(parts / "lower.inc"))
+    assert first.results["cached.txt"]["v(b)"][0] == pytest.approx(1.2 * 2 / 3)
+    assert not first.cached and first.cpu > 0
+    assert second.cached and second.cpu == 0
+    for name in ("v(a)", "v(b)"):
+        assert np.array_equal(second.results["cached.txt"][name], first.results["cached.txt"][name])
+    assert (cached.hits, cached.runs) == (1, 1)
+
+
+def test_copy_of_the_includes_elsewhere_hits(cached, parts, tmp_path):
+    run_cached(cached, cached_deck(parts / "lower.inc"))
+    shutil.copytree(parts, tmp_path / "copy" / "parts")
+    job = run_cached(cached, cached_deck(tmp_path / "copy" / "parts" / "lower.inc"))
+    assert job.cached and (cached.hits, cached.runs) == (1, 1)
+
+
+def test_another_ngspice_misses(parts, tmp_path, monkeypatch):
+    run_cached(spice.Runner(tmp_path / "run", 1, cache=tmp_path / "cache"), cached_deck(parts / "lower.inc"))
+    monkeypatch.setattr(spice, "ngspice_version", lambda: "ngspice-0 : nokit build")
+    other = spice.Runner(tmp_path / "run", 1, cache=tmp_path / "cache")
+    assert not run_cached(other, cached_deck(parts / "lower.inc")).cached
+
+
+# Each change also changes the file's size, because a rewrite within one clock tick keeps its mtime.
+@pytest.mark.parametrize("name, text, lower", [("lower.inc", "R2 b 0 2.0k\n.include nested.inc\n", 1.2 * 1.5 / 2.5),
+                                               ("nested.inc", "R3 b 0 1.5k\n", 1.2 * 1 / 2)])
+def test_changed_include_misses(cached, parts, name, text, lower):
+    run_cached(cached, cached_deck(parts / "lower.inc"))
+    (parts / name).write_text(text)
+    job = run_cached(cached, cached_deck(parts / "lower.inc"))
+    assert not job.cached and (cached.hits, cached.runs) == (0, 2)
+    assert job.results["cached.txt"]["v(b)"][0] == pytest.approx(lower)
+
+
+def test_changed_deck_line_misses(cached, parts):
+    run_cached(cached, cached_deck(parts / "lower.inc"))
+    job = run_cached(cached, cached_deck(parts / "lower.inc", upper="2k"))
+    assert not job.cached and (cached.hits, cached.runs) == (0, 2)
+    assert job.results["cached.txt"]["v(b)"][0] == pytest.approx(1.2 * 2 / 4)
+
+
+@pytest.mark.parametrize("name", ["lower.inc", "nested.inc"])
+def test_missing_include_fails_before_the_run(cached, parts, name):
+    (parts / name).unlink()
+    with pytest.raises(SpiceError, match=name):
+        run_cached(cached, cached_deck(parts / "lower.inc"))
+    assert (cached.hits, cached.runs) == (0, 0)
+
+
+def test_kit_corner_library_is_found_on_the_sourcepath(tmp_path):
+    path = spice.resolve("cornerMOSlv.lib", tmp_path, "a probe")
+    assert path.parent.name == "models"
+    assert len(spice.file_digest(path)) == 64
+
+
+def test_include_of_itself_fails(tmp_path):
+    (tmp_path / "loop.inc").write_text("R1 a 0 1k\n.include loop.inc\n")
+    with pytest.raises(SpiceError, match="includes itself"):
+        spice.file_digest(tmp_path / "loop.inc")
+
+
+@pytest.mark.parametrize("text", [b"not an npz file", b"PK\x03\x04 cut short"])
+def test_garbled_cache_file_fails(cached, parts, tmp_path, text):
+    run_cached(cached, cached_deck(parts / "lower.inc"))
+    (stored,) = (tmp_path / "cache").glob("*.npz")
+    stored.write_bytes(text)
+    with pytest.raises(SpiceError, match=rf"cache file .*{stored.name} can't be read"):
+        run_cached(cached, cached_deck(parts / "lower.inc"))
+
+
+def test_cache_file_of_other_outputs_fails(cached, parts, tmp_path):
+    job = run_cached(cached, cached_deck(parts / "lower.inc"))
+    (stored,) = (tmp_path / "cache").glob("*.npz")
+    job.files = ["other.txt"]
+    job.results = {"other.txt": job.results["cached.txt"]}
+    spice.store_results(stored, job)
+    with pytest.raises(SpiceError, match="other.txt"):
+        run_cached(cached, cached_deck(parts / "lower.inc"))
+
+
+def test_cache_without_an_osdi_file_of_the_spiceinit_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    with pytest.raises(SpiceError, match="psp103.osdi, which is missing"):
+        spice.Runner(tmp_path / "run", 1, cache=tmp_path / "cache")
+
+
+def test_runner_without_a_cache_runs_every_deck(runner, parts):
+    first = run_cached(runner, cached_deck(parts / "lower.inc"))
+    second = run_cached(runner, cached_deck(parts / "lower.inc"))
+    assert not second.cached and second.cpu > 0 and first.cpu > 0
+    assert (runner.hits, runner.runs) == (0, 2)
 
 
 # WRDATA FILES
