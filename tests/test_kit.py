@@ -115,8 +115,17 @@ def test_alpha_of_a21oi_2_from_summed_widths():
     assert kit.alpha(kit.parse_subckt(A21OI, "sg13g2_a21oi_2")) == pytest.approx(6.72 / (6.72 + 4.44), rel=1e-9)
 
 
-@pytest.mark.parametrize("name, pmos_sum, nmos_sum", [("sg13g2_inv_1", 1.12, 0.74), ("sg13g2_buf_8", 12.32, 8.14),
-                                                      ("sg13g2_mux2_1", 5.96, 4.25)])
+SUMMED_WIDTHS = [("sg13g2_nand3_1", 3.36, 2.22), ("sg13g2_a21oi_2", 6.72, 4.44), ("sg13g2_xor2_1", 5.36, 3.32),
+                 ("sg13g2_mux2_1", 5.96, 4.25), ("sg13g2_nor4_2", 8.96, 5.92), ("sg13g2_buf_8", 12.32, 8.14),
+                 ("sg13g2_inv_1", 1.12, 0.74), ("sg13g2_nand2_1", 2.24, 1.48)]      # um
+
+
+def test_summed_widths_cover_every_cell():
+    assert sorted(tomllib.loads((CASES / "alpha_widths.toml").read_text())) == sorted(kit.CELLS)
+    assert sorted(row[0] for row in SUMMED_WIDTHS) == sorted(kit.CELLS)
+
+
+@pytest.mark.parametrize("name, pmos_sum, nmos_sum", SUMMED_WIDTHS)
 def test_alpha_from_summed_widths(name, pmos_sum, nmos_sum):
     sums = widths(name)
     pmos, nmos = sum(sums["pmos"]), sum(sums["nmos"])
