@@ -7,7 +7,7 @@ CHARACTERISE ?= $(CELLS)
 JOBS ?= $(shell nproc)
 BUILD := build
 
-.PHONY: all lib characterise liberty test pytest built signoff clean
+.PHONY: all lib characterise liberty pwl test pytest built signoff clean
 
 all: lib
 
@@ -26,6 +26,7 @@ characterise: $(VENV)/done
 	  $(PYTHON) -m halo_rail.kit --corner $$corner --out $(BUILD)/kit; \
 	  $(PYTHON) -m halo_rail.arcs --corner $$corner --kit $(BUILD)/kit --out $(BUILD)/arcs; \
 	  $(PYTHON) -m halo_rail.characterise --corner $$corner --cells $(CHARACTERISE) --jobs $(JOBS) --kit $(BUILD)/kit --arcs $(BUILD)/arcs --out $(BUILD); \
+	  $(PYTHON) -m halo_rail.compress --corner $$corner --cells $(CHARACTERISE) --char $(BUILD)/char --wave $(BUILD)/wave --out $(BUILD)/pwl; \
 	done
 
 # Rewrites the Liberty files from the measurements in build/char, without ngspice.
@@ -34,6 +35,13 @@ liberty: $(VENV)/done
 	  set -e; \
 	  $(PYTHON) -m halo_rail.liberty --corner $$corner --cells $(CELLS) --kit $(BUILD)/kit --arcs $(BUILD)/arcs --char $(BUILD)/char --out $(BUILD)/lib; \
 	  $(PYTHON) -m halo_rail.liberty --corner $$corner --merge $(foreach cell,$(CELLS),$(BUILD)/lib/$$corner/$(cell).lib) --output $(BUILD)/lib/$$corner/halo_rail_$$corner.lib; \
+	done
+
+# Rewrites the PWL libraries from the waveforms in build/wave, without ngspice.
+pwl: $(VENV)/done
+	@for corner in $(CORNERS); do \
+	  set -e; \
+	  $(PYTHON) -m halo_rail.compress --corner $$corner --cells $(CELLS) --char $(BUILD)/char --wave $(BUILD)/wave --out $(BUILD)/pwl; \
 	done
 
 # CHECKS

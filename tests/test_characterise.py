@@ -205,8 +205,12 @@ def test_dr9_d_rise_baseline_after_the_edge_is_the_after_vector(stack, slew):
     t_in, supply, before, after = ipower_of(data, baseline, True)
     assert abs(before - after) > 1e-9
     times, current, _ = result["wave"]
-    expected = supply[:times.size] - np.where(data["time"][:times.size] < t_in, before, after)
-    assert current == pytest.approx(expected, abs=1e-15)
+
+    # The last sample is placed on the window end between two of the run's own
+    size = times.size - 1
+    expected = supply[:size] - np.where(data["time"][:size] < t_in, before, after)
+    assert current[:size] == pytest.approx(expected, abs=1e-15)
+    assert current[-1] == pytest.approx(np.interp(times[-1] + t_in, data["time"], supply) - after, abs=1e-15)
 
 
 @pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
@@ -545,3 +549,13 @@ def test_make_point_gives_a_creeping_edge_its_full_tail(side, rising, full):
     assert point["doublings"] == (most if full else characterise.FIRST_DOUBLINGS)
     capped = characterise.make_point(context, NOR, state, rising, 0.1, 0.005, 20e-12, "point.txt", doublings=99)
     assert capped["doublings"] == most
+
+
+def test_window_wave_ends_on_the_window_and_keeps_the_charge():
+    time = np.array([0.0, 1e-12, 3e-12, 6e-12])
+    current = np.array([0.0, 2e-3, 1e-3, 0.0])
+    voltage = np.array([1.2, 1.0, 0.4, 0.0])
+    wave = characterise.window_wave(time, current, voltage, 4.5e-12, 1e-12)
+    assert wave[0] == pytest.approx([-1e-12, 0.0, 2e-12, 3.5e-12])
+    assert wave[1][-1] == pytest.approx(0.5e-3) and wave[2][-1] == pytest.approx(0.2)
+    assert measure.charge(wave[0], wave[1]) == pytest.approx(measure.charge(time, current, 4.5e-12))
