@@ -109,17 +109,17 @@ Grid
      - points
      - unit
    * - input slew, 20 to 80 %
-     - 0.005 0.01 0.02 0.05 0.1 0.2 0.4 0.7 1.2 2.0, then default_max_transition of the header
+     - 0.005 0.007 0.01 0.02 0.05 0.1 0.2 0.4 0.7 1.2 2.0, then default_max_transition of the header
      - ns
    * - output load
-     - 0 0.005 0.015 0.035 0.07 0.15 0.3 0.6, then doubled
+     - 0 0.002 0.005 0.015 0.035 0.07 0.15 0.3 0.6, then doubled
      - pF
 
 The load axis of a cell is extended by a probe at the fastest slew. Every arc edge runs at 15 fF and 0.6 pF, then at twice the largest load, until the output transition of every arc passes default_max_transition. More than eight doublings stop the step. At tt the axis ends at 1.2 pF for the single-stage cells, at 2.4 pF for sg13g2_a21oi_2 and sg13g2_nor4_2, and at 9.6 pF for sg13g2_buf_8. Hidden edges run at every slew into one 5 fF load, because the output does not move.
 
 The probe run is long enough for the weakest driver (a 100 kΩ pull into the load), and its breakpoints follow a geometric series of eight to a doubling, so that the edges of 1 ns and more at the largest loads of sg13g2_buf_8 are sampled as finely as the short ones.
 
-The grid holds the eight cases of Table 1 in section 3 of the report (loads of 15 fF and 150 fF, input edges of 0.1 ns and 2 ns). The slew axis starts at 5 ps to cover the fastest stages, such as sg13g2_inv_1 into one input (DR-8 of the design review). The load axis starts at zero because the load cells of a path deck have floating outputs.
+The grid holds the eight cases of Table 1 in section 3 of the report (loads of 15 fF and 150 fF, input edges of 0.1 ns and 2 ns). The slew axis starts at 5 ps to cover the fastest stages, such as sg13g2_inv_1 into one input (DR-8 of the design review). The load axis starts at zero because the load cells of a path deck have floating outputs. The points at 7 ps and 2 fF were added for the Ipower row (see Waveform interpolation below), because every miss of that row on the first grid lay in the first slew interval or the first load interval.
 
 The unseen points of an arc are taken from three intervals of each axis: the first, the middle one (index (n − 2)/2, rounded down) and the last. The three diagonal cells are used, together with the last slew interval at the first load interval and the first slew interval at the last load interval. Each point is the geometric midpoint of its interval, or the arithmetic midpoint where the interval starts at zero. Hidden edges are checked at the three unseen slews into 5 fF. No table entry is made from an unseen point.
 

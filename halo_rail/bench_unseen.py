@@ -1,26 +1,32 @@
 import argparse
 import json
 import os
+import resource
 import sys
+import tomllib
 from pathlib import Path
 
+import numpy as np
 from liberty.parser import parse_liberty
 
 from halo_rail import arcs as arcs_step
-from halo_rail import characterise, grid, kit, measure, spice
+from halo_rail import characterise, compress, grid, kit, measure, spice, waveform
 from halo_rail.table import TableError, bilinear, linear
 
 RELATIVE = 0.05
-ABSOLUTE = 2e-15      # J
+ABSOLUTE = 2e-15          # J
+CHARGE_ABSOLUTE = 2e-15   # C
+PEAK_ABSOLUTE = 20e-6     # A
+BILINEAR = 0.005          # interpolated charge against the bilinear charge of the grid waveforms
 
 
 class BenchError(Exception):
     pass
 
 
-def ratio(table, direct):
-    """Error over the larger of 5 % and 2 fJ."""
-    return abs(table - direct) / max(RELATIVE * abs(direct), ABSOLUTE)
+def ratio(table, direct, relative=RELATIVE, absolute=ABSOLUTE):
+    """Error over the larger of the relative and the absolute allowance (5 % or 2 fJ by default)."""
+    return abs(table - direct) / max(relative * abs(direct), absolute)
 
 
 def worst(rows):
@@ -85,11 +91,95 @@ def lookup(tables, key, kind, what):
     return tables[key][kind]
 
 
+# ALPHA FROM SUMMED WIDTHS
+
+def summed_alpha(path, cell):
+    """PMOS share of the gate width of a cell, from the widths kept for it in a TOML file of tests/cases
+    rather than from the build's α step."""
+    path = Path(path)
+    try:
+        widths = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise BenchError(f"can't read the widths in {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path} is not TOML: {error}") from None
+    if cell not in widths:
+        raise BenchError(f"{path} holds no widths for {cell}")
+    entry = widths[cell]
+    if not isinstance(entry, dict) or sorted(entry) != ["nmos", "pmos"]:
+        raise BenchError(f"{path}: {cell} must hold exactly pmos and nmos, not {entry!r}")
+    sums = {}
+    for kind, values in entry.items():
+        if not isinstance(values, list) or not values or not all(
+                isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0 for value in values):
+            raise BenchError(f"{path}: {cell} {kind} must be a list of positive widths, not {values!r}")
+        sums[kind] = sum(values)
+    return sums["pmos"] / (sums["pmos"] + sums["nmos"])
+
+
+# IPOWER AT UNSEEN POINTS
+
+def rising_samples(time, *values):
+    """Drops samples that repeat the time before them, as ngspice writes at some breakpoints."""
+    time = np.asarray(time, dtype=float)
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    return (time[keep],) + tuple(np.asarray(value, dtype=float)[keep] for value in values)
+
+
+def bilinear_charge(edge, slew, load):
+    return sum(weight * edge["charge"][i][j] for (i, j), weight in waveform.surrounding(edge, slew, load))
+
+
+def compare_ipower(edge, slew, load, wave, alignment="peak"):
+    """The library waveform interpolated at (slew, load) against a direct run's Ipower: charge and peak as
+    ratios to their allowances, and both slopes with their relative errors (None where a side of the pulse
+    never falls to 20 % of the peak)."""
+    time, current, _ = waveform.interpolate(edge, slew, load, alignment)
+    direct_time, direct_current = rising_samples(wave[0], wave[1])
+    model_charge, direct_charge = waveform.charge(time, current), waveform.charge(direct_time, direct_current)
+    expected = bilinear_charge(edge, slew, load)
+    if abs(model_charge - expected) > BILINEAR * abs(expected):
+        raise BenchError(f"the interpolated charge {model_charge * 1e15:.4g} fC is more than {BILINEAR:.1%} from the "
+                         f"bilinear charge {expected * 1e15:.4g} fC of the grid waveforms at {slew:.4g} ns, {load:.4g} pF")
+    model_peak, direct_peak = waveform.peak(time, current)[0], waveform.peak(direct_time, direct_current)[0]
+    row = {"charge_fc": model_charge * 1e15, "ngspice_charge_fc": direct_charge * 1e15,
+           "charge_ratio": ratio(model_charge, direct_charge, RELATIVE, CHARGE_ABSOLUTE),
+           "peak_ua": model_peak * 1e6, "ngspice_peak_ua": direct_peak * 1e6,
+           "peak_ratio": ratio(model_peak, direct_peak, RELATIVE, PEAK_ABSOLUTE)}
+    try:
+        model_slopes = waveform.slopes(time, current)
+        direct_slopes = waveform.slopes(direct_time, direct_current)
+        row["rise_slope_error"], row["fall_slope_error"] = (model / direct - 1 for model, direct in zip(model_slopes, direct_slopes))
+    except waveform.WaveformError:
+        row["rise_slope_error"] = row["fall_slope_error"] = None
+    row["ratio"] = max(row["charge_ratio"], row["peak_ratio"])
+    return row
+
+
+def library_edge(libraries, cell, key):
+    if cell not in libraries:
+        raise BenchError(f"the PWL library holds no {cell}")
+    edges = libraries[cell]["edges"]
+    if key not in edges:
+        raise BenchError(f"the PWL library of {cell} has no edge {key}")
+    return edges[key]
+
+
 # BENCH
 
 class Bench:
-    def __init__(self, lib, header_file, netlist, cells, out, workers, corner):
+    def __init__(self, lib, header_file, netlist, cells, out, workers, corner, widths, cache, pwl=None,
+                 alignment="peak"):
         text = Path(lib).read_text()
+        self.alignment = alignment
+        self.libraries = None
+        if pwl is not None:
+            self.libraries = {}
+            for name in cells:
+                try:
+                    self.libraries[name] = compress.load(Path(pwl) / f"{name}.json")
+                except compress.CompressError as error:
+                    raise BenchError(str(error)) from None
         self.header = kit.read_header(text)
         self.text = text
         self.cells = cells
@@ -99,7 +189,7 @@ class Bench:
         for name in cells:
             subckt = kit.parse_subckt(netlist_text, name)
             info[name] = {"ports": subckt.ports, "inputs": subckt.inputs, "outputs": subckt.outputs,
-                          "alpha": kit.alpha(subckt)}
+                          "alpha": summed_alpha(widths, name)}
             self.described[name] = arcs_step.describe(subckt)
         if header_file:
             models = f".include {Path(header_file).resolve()}\n.include {Path(netlist).resolve()}"
@@ -107,7 +197,7 @@ class Bench:
             models = f".lib cornerMOSlv.lib {kit.corner(corner).section}\n.include {Path(netlist).resolve()}"
         self.context = {"vdd": self.header["nom_voltage"], "temp": self.header["nom_temperature"], "header": self.header,
                         "cells": info, "described": self.described, "models": lambda cell: models}
-        self.runner = spice.Runner(Path(out) / "run", workers)
+        self.runner = spice.Runner(Path(out) / "run", workers, cache=cache)
 
     def jobs(self):
         energy_unit = self.header["capacitive_load_unit_si"] * self.header["voltage_unit_si"] ** 2
@@ -170,49 +260,105 @@ class Bench:
 
         jobs = self.jobs()
         found, self.reruns = characterise.settle(self.runner, jobs, deck_of, measure_one)
-        rows = []
+        rows, ipower = [], []
         for job in jobs:
             cell, kind, state, rising, expected_values, points = job.tag
+            key = characterise.edge_key(state, rising)
             for point, table in zip(points, expected_values):
                 measured = found[(job.name, point["file"])]
-                rows.append({"cell": cell, "edge": characterise.edge_key(state, rising), "kind": kind,
-                             "when": state["when"], "slew_ns": point["slew"], "load_pf": point["cl"] * 1e12,
-                             "table_fj": table * 1e15, "ngspice_fj": measured["energy"] * 1e15,
-                             "ratio": ratio(table, measured["energy"])})
-        return rows
+                place = {"cell": cell, "edge": key, "kind": kind, "when": state["when"], "slew_ns": point["slew"],
+                         "load_pf": point["cl"] * 1e12}
+                rows.append(dict(place, table_fj=table * 1e15, ngspice_fj=measured["energy"] * 1e15,
+                                 ratio=ratio(table, measured["energy"])))
+                if self.libraries is not None:
+                    edge = library_edge(self.libraries, cell, key)
+                    try:
+                        ipower.append(dict(place, **compare_ipower(edge, point["slew"], point["cl"] * 1e12,
+                                                                   measured["wave"], self.alignment)))
+                    except waveform.WaveformError as error:
+                        raise BenchError(f"{cell} {key} at {point['slew']:.4g} ns, {point['cl'] * 1e12:.4g} pF: {error}") from None
+        return rows, ipower
+
+
+def place(row):
+    return f"{row['cell']} {row['edge']} when {row['when'] or '(none)'} at {row['slew_ns']:.4g} ns, {row['load_pf']:.4g} pF"
+
+
+def report_energy(rows):
+    top = worst(rows)
+    for row in sorted(rows, key=lambda row: -row["ratio"]):
+        if row["ratio"] > 1:
+            print(f"miss: energy {place(row)}: table {row['table_fj']:.4g} fJ, ngspice {row['ngspice_fj']:.4g} fJ, "
+                  f"ratio {row['ratio']:.3f}")
+    print(f"worst energy: {place(top)}: table {top['table_fj']:.4g} fJ, ngspice {top['ngspice_fj']:.4g} fJ")
+    return top["ratio"]
+
+
+def report_ipower(rows):
+    top = worst(rows)
+    for figure, unit, scale in (("charge", "fC", "charge_fc"), ("peak", "uA", "peak_ua")):
+        for row in sorted(rows, key=lambda row: -row[f"{figure}_ratio"]):
+            if row[f"{figure}_ratio"] > 1:
+                print(f"miss: ipower {figure} {place(row)}: library {row[scale]:.4g} {unit}, ngspice "
+                      f"{row['ngspice_' + scale]:.4g} {unit}, ratio {row[f'{figure}_ratio']:.3f}")
+        high = max(rows, key=lambda row: row[f"{figure}_ratio"])
+        print(f"worst ipower {figure}: {place(high)}: library {high[scale]:.4g} {unit}, ngspice "
+              f"{high['ngspice_' + scale]:.4g} {unit}, ratio {high[f'{figure}_ratio']:.3f}")
+
+    # Slopes carry no bound here; they are bounded on the current through the package later
+    for kind in ("arcs", "hidden"):
+        measured = [row for row in rows if row["kind"] == kind and row["rise_slope_error"] is not None]
+        for side in ("rise", "fall"):
+            if measured:
+                errors = sorted(abs(row[f"{side}_slope_error"]) for row in measured)
+                high = max(measured, key=lambda row: abs(row[f"{side}_slope_error"]))
+                print(f"slope {side} ({kind}, 20 to 80 % of the peak, no bound): median error {errors[len(errors) // 2]:.1%}, "
+                      f"{sum(error > RELATIVE for error in errors)} of {len(measured)} points past 5 %, worst "
+                      f"{high[f'{side}_slope_error']:+.3g} at {place(high)}")
+        unmeasured = sum(row["kind"] == kind and row["rise_slope_error"] is None for row in rows)
+        if unmeasured:
+            print(f"slope not measured at {unmeasured} {kind} points (null in ipower.json): a side of the pulse stays "
+                  f"above 20 % of the peak")
+    return top["ratio"]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m halo_rail.bench_energy",
-                                     description="Internal energy of the Liberty tables against direct ngspice runs at unseen points.")
+    parser = argparse.ArgumentParser(prog="python -m halo_rail.bench_unseen",
+                                     description="Internal energy of the Liberty tables and Ipower of the PWL library "
+                                                 "against direct ngspice runs at unseen points.")
     parser.add_argument("--lib", required=True)
+    parser.add_argument("--pwl", required=True, help="folder of the PWL library of the corner, one CELL.json each")
     parser.add_argument("--netlist", required=True, help="SPICE file holding the cells")
     parser.add_argument("--header", help="model and corner lines to include, as signoff writes them")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--cells", nargs="+", required=True)
-    parser.add_argument("--out", default="build/bench/energy")
+    parser.add_argument("--alpha", required=True, help="TOML file of gate widths per cell (tests/cases/alpha_widths.toml)")
+    parser.add_argument("--alignment", choices=waveform.ALIGNMENTS, default="peak")
+    parser.add_argument("--cache", default="build/cache/direct", help="folder of cached ngspice results")
+    parser.add_argument("--out", default="build/bench/unseen")
     parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1))
     args = parser.parse_args(argv)
     try:
-        bench = Bench(args.lib, args.header, args.netlist, args.cells, args.out, args.jobs, args.corner)
-        rows = bench.run()
-        top = worst(rows)
+        bench = Bench(args.lib, args.header, args.netlist, args.cells, args.out, args.jobs, args.corner, args.alpha,
+                      args.cache, args.pwl, args.alignment)
+        rows, ipower = bench.run()
+        energy_ratio = report_energy(rows)
+        ipower_ratio = report_ipower(ipower)
     except (BenchError, TableError, kit.KitError, arcs_step.ArcError, spice.SpiceError, characterise.CharacteriseError,
             OSError) as error:
-        print(f"energy bench failed: {error}", file=sys.stderr)
+        print(f"unseen-point bench failed: {error}", file=sys.stderr)
         return 1
     Path(args.out).mkdir(parents=True, exist_ok=True)
     (Path(args.out) / "energy.json").write_text(json.dumps(rows, indent=1) + "\n")
-    for row in sorted(rows, key=lambda row: -row["ratio"]):
-        if row["ratio"] > 1:
-            print(f"miss: {row['cell']} {row['edge']} when {row['when']} at {row['slew_ns']:.4g} ns, {row['load_pf']:.4g} pF: "
-                  f"table {row['table_fj']:.4g} fJ, ngspice {row['ngspice_fj']:.4g} fJ, ratio {row['ratio']:.3f}")
-    print(f"worst: {top['cell']} {top['edge']} at {top['slew_ns']:.4g} ns, {top['load_pf']:.4g} pF: "
-          f"table {top['table_fj']:.4g} fJ, ngspice {top['ngspice_fj']:.4g} fJ")
+    (Path(args.out) / "ipower.json").write_text(json.dumps(ipower, indent=1) + "\n")
     points, edge_count, rerun_cpu = bench.reruns
+    own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"points: {len(rows)} compared, ngspice CPU {bench.runner.cpu:.1f} s, of which {rerun_cpu:.1f} s reran "
-          f"{points} points of {edge_count} edges for a longer tail or a finer output edge")
-    print(f"energy_ratio = {top['ratio']:.4f}")
+          f"{points} points of {edge_count} edges for a longer tail or a finer output edge; bench process CPU "
+          f"{own.ru_utime + own.ru_stime:.1f} s")
+    print(f"decks: {bench.runner.hits} from the cache in {args.cache}, {bench.runner.runs} run by ngspice")
+    print(f"energy_ratio = {energy_ratio:.4f}")
+    print(f"ipower_ratio = {ipower_ratio:.4f}")
     return 0
 
 

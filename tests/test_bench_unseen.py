@@ -1,34 +1,172 @@
+from pathlib import Path
+
+import numpy as np
 import pytest
 
-from halo_rail import arcs, bench_energy, characterise, kit, liberty
-from halo_rail.bench_energy import BenchError
+from halo_rail import arcs, bench_unseen, characterise, kit, liberty
+from halo_rail.bench_unseen import BenchError
 
 FJ = 1e-15
+WIDTHS = Path(__file__).parent / "cases" / "alpha_widths.toml"
 
 
 # RATIO AND WORST
 
 def test_ratio_uses_five_percent_above_forty_femtojoule():
-    assert bench_energy.ratio(105 * FJ, 100 * FJ) == pytest.approx(1.0)
-    assert bench_energy.ratio(105.1 * FJ, 100 * FJ) > 1
-    assert bench_energy.ratio(94.9 * FJ, 100 * FJ) > 1
+    assert bench_unseen.ratio(105 * FJ, 100 * FJ) == pytest.approx(1.0)
+    assert bench_unseen.ratio(105.1 * FJ, 100 * FJ) > 1
+    assert bench_unseen.ratio(94.9 * FJ, 100 * FJ) > 1
 
 
 def test_ratio_uses_two_femtojoule_below_forty():
-    assert bench_energy.ratio(3 * FJ, 1 * FJ) == pytest.approx(1.0)
-    assert bench_energy.ratio(3.01 * FJ, 1 * FJ) > 1
-    assert bench_energy.ratio(-1.01 * FJ, 1 * FJ) > 1
+    assert bench_unseen.ratio(3 * FJ, 1 * FJ) == pytest.approx(1.0)
+    assert bench_unseen.ratio(3.01 * FJ, 1 * FJ) > 1
+    assert bench_unseen.ratio(-1.01 * FJ, 1 * FJ) > 1
 
 
 @pytest.mark.parametrize("order", [[0.4, 1.2], [1.2, 0.4]])
 def test_worst_takes_the_largest_ratio_in_either_order(order):
     rows = [{"edge": str(value), "ratio": value} for value in order]
-    assert bench_energy.worst(rows)["ratio"] == 1.2
+    assert bench_unseen.worst(rows)["ratio"] == 1.2
 
 
 def test_worst_of_nothing_fails():
     with pytest.raises(BenchError, match="no point"):
-        bench_energy.worst([])
+        bench_unseen.worst([])
+
+
+# IPOWER
+
+UA = 1e-6
+FC = 1e-15
+
+
+def test_charge_ratio_uses_two_femtocoulomb_below_forty():
+    assert bench_unseen.ratio(3 * FC, 1 * FC, 0.05, bench_unseen.CHARGE_ABSOLUTE) == pytest.approx(1.0)
+    assert bench_unseen.ratio(3.01 * FC, 1 * FC, 0.05, bench_unseen.CHARGE_ABSOLUTE) > 1
+    assert bench_unseen.ratio(105.1 * FC, 100 * FC, 0.05, bench_unseen.CHARGE_ABSOLUTE) > 1
+
+
+def test_peak_ratio_uses_twenty_microampere_below_four_hundred():
+    assert bench_unseen.ratio(120 * UA, 100 * UA, 0.05, bench_unseen.PEAK_ABSOLUTE) == pytest.approx(1.0)
+    assert bench_unseen.ratio(120.1 * UA, 100 * UA, 0.05, bench_unseen.PEAK_ABSOLUTE) > 1
+    assert bench_unseen.ratio(1051 * UA, 1000 * UA, 0.05, bench_unseen.PEAK_ABSOLUTE) > 1
+
+
+def pulse(top, height, end=100e-12):
+    time = np.linspace(-20e-12, end, 241)
+    return time, np.interp(time, [0.0, top, 2 * top], [0.0, height, 0.0])
+
+
+def library_edge(heights):
+    """A two by two grid of triangles of one shape and given heights, as the PWL library holds them."""
+    points = []
+    for row in heights:
+        points.append([])
+        for height in row:
+            time, current = pulse(10e-12, height)
+            points[-1].append({"t": list(time), "i": list(current), "v": list(np.zeros_like(time))})
+    charges = [[0.5 * height * 20e-12 for height in row] for row in heights]
+    return {"slews": [0.01, 0.02], "loads": [0.0, 0.01], "points": points, "charge": charges}
+
+
+def test_ipower_of_a_matching_direct_run_is_exact():
+    edge = library_edge([[1e-3, 1.2e-3], [0.8e-3, 1.0e-3]])
+    direct = pulse(10e-12, 1e-3)     # the bilinear height at the middle of the grid
+    row = bench_unseen.compare_ipower(edge, 0.015, 0.005, direct + (np.zeros_like(direct[0]),))
+    assert row["peak_ratio"] == pytest.approx(0.0, abs=1e-9)
+    assert row["charge_ratio"] == pytest.approx(0.0, abs=1e-9)
+    assert row["rise_slope_error"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ipower_peak_just_past_its_allowance_is_a_miss():
+    edge = library_edge([[1e-3, 1.2e-3], [0.8e-3, 1.0e-3]])
+    time, current = pulse(10e-12, 1e-3 / 1.051)
+    row = bench_unseen.compare_ipower(edge, 0.015, 0.005, (time, current, np.zeros_like(time)))
+    assert row["peak_ratio"] == pytest.approx(1.02, rel=1e-3) and row["ratio"] >= row["peak_ratio"]
+
+
+def test_ipower_slope_errors_keep_their_side():
+    # The library pulse rises and falls in 10 ps; the direct one rises in 5 ps and falls in 15 ps
+    edge = library_edge([[1e-3, 1.2e-3], [0.8e-3, 1.0e-3]])
+    time = np.linspace(-20e-12, 100e-12, 241)
+    current = np.interp(time, [0.0, 5e-12, 20e-12], [0.0, 1e-3, 0.0])
+    row = bench_unseen.compare_ipower(edge, 0.015, 0.005, (time, current, np.zeros_like(time)))
+    assert row["rise_slope_error"] == pytest.approx((1 / 10) / (1 / 5) - 1, rel=1e-6)
+    assert row["fall_slope_error"] == pytest.approx((1 / 10) / (1 / 15) - 1, rel=1e-6)
+
+
+def test_ipower_refuses_a_charge_table_that_is_not_the_waveforms():
+    edge = library_edge([[1e-3, 1.2e-3], [0.8e-3, 1.0e-3]])
+    edge["charge"][1][1] *= 1.05
+    with pytest.raises(BenchError, match="bilinear charge"):
+        bench_unseen.compare_ipower(edge, 0.015, 0.005, pulse(10e-12, 1e-3) + (np.zeros(241),))
+
+
+def test_ipower_drops_repeated_sample_times_of_a_direct_run():
+    time, current = pulse(10e-12, 1e-3)
+    time, current = np.insert(time, 50, time[50]), np.insert(current, 50, current[50])
+    kept_time, kept_current = bench_unseen.rising_samples(time, current)
+    assert kept_time.size == 241 and np.all(np.diff(kept_time) > 0)
+
+
+@pytest.mark.parametrize("cell, key, match", [("sg13g2_inv_1", "A.any.rise", "holds no sg13g2_inv_1"),
+                                              ("sg13g2_nand2_1", "A.B1.rise", "no edge A.B1.rise")])
+def test_missing_library_edge_fails(cell, key, match):
+    libraries = {"sg13g2_nand2_1": {"edges": {"A.B1.fall": {}}}}
+    with pytest.raises(BenchError, match=match):
+        bench_unseen.library_edge(libraries, cell, key)
+
+
+@pytest.mark.parametrize("order", [[0.4, 1.3], [1.3, 0.4]])
+def test_ipower_report_picks_the_worst_in_either_order(order, capsys):
+    rows = [{"cell": "sg13g2_inv_1", "edge": f"A.any.{index}", "kind": "arcs", "when": "", "slew_ns": 0.1, "load_pf": 0.01,
+             "charge_ratio": value / 2, "peak_ratio": value, "ratio": value, "charge_fc": 1.0, "ngspice_charge_fc": 1.0,
+             "peak_ua": 1.0, "ngspice_peak_ua": 1.0, "rise_slope_error": 0.0, "fall_slope_error": value}
+            for index, value in enumerate(order)]
+    assert bench_unseen.report_ipower(rows) == 1.3
+    printed = capsys.readouterr().out
+    assert printed.count("miss: ipower peak") == 1 and f"A.any.{order.index(1.3)}" in printed.split("miss:")[1]
+
+
+# ALPHA FROM SUMMED WIDTHS
+
+def test_summed_alpha_of_xor2_1_from_its_netlist_widths():
+    pmos = 1.0 + 1.0 + 1.12 + 1.12 + 1.12        # XP0 XP1 XP2 XP4 XP3
+    nmos = 0.55 + 0.74 + 0.74 + 0.74 + 0.55      # XN0 XN3 XN2 XN4 XN1
+    assert bench_unseen.summed_alpha(WIDTHS, "sg13g2_xor2_1") == pytest.approx(5.36 / 8.68, rel=1e-12)
+    assert 5.36 / 8.68 == pytest.approx(pmos / (pmos + nmos))
+
+
+def test_summed_alpha_of_a_missing_cell_fails():
+    with pytest.raises(BenchError, match="no widths for sg13g2_nor2_1"):
+        bench_unseen.summed_alpha(WIDTHS, "sg13g2_nor2_1")
+
+
+def test_summed_alpha_without_the_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="can't read the widths in .*nokit.toml"):
+        bench_unseen.summed_alpha(tmp_path / "nokit.toml", "sg13g2_inv_1")
+
+
+@pytest.mark.parametrize("entry, match", [("pmos = [1.12]\nnmos = 0.74\n", "nmos must be a list"),
+                                          ("pmos = [1.12, -0.5]\nnmos = [0.74]\n", "pmos must be a list"),
+                                          ("pmos = [1.12]\nnmos = []\n", "nmos must be a list"),
+                                          ('pmos = ["1.12u"]\nnmos = [0.74]\n', "pmos must be a list"),
+                                          ("pmos = [1.12]\n", "exactly pmos and nmos"),
+                                          ("pmos = [1.12]\nnmos = [0.74]\nm = 2\n", "exactly pmos and nmos"),
+                                          ("pmos = [1.12\nnmos = [0.74]\n", "not TOML")])
+def test_summed_alpha_of_a_garbled_entry_fails(tmp_path, entry, match):
+    path = tmp_path / "widths.toml"
+    path.write_text("[sg13g2_inv_1]\n" + entry)
+    with pytest.raises(BenchError, match=match):
+        bench_unseen.summed_alpha(path, "sg13g2_inv_1")
+
+
+def test_summed_alpha_of_a_cell_that_is_no_table_fails(tmp_path):
+    path = tmp_path / "widths.toml"
+    path.write_text("sg13g2_inv_1 = 0.6\n")
+    with pytest.raises(BenchError, match="exactly pmos and nmos"):
+        bench_unseen.summed_alpha(path, "sg13g2_inv_1")
 
 
 # LIBERTY AS READ
@@ -50,7 +188,7 @@ def small_library(when="B"):
 
 def test_read_tables_keys_by_pin_and_when():
     text, slews, loads, energy = small_library()
-    tables, hidden, _ = bench_energy.read_tables(text, "sg13g2_nand2_1")
+    tables, hidden, _ = bench_unseen.read_tables(text, "sg13g2_nand2_1")
     index_1, index_2, values = tables[("A", "B")]["fall_power"]
     assert index_1 == slews and index_2 == loads and values == energy
     index_1, index_2, values = hidden[("A", "!B")]["rise_power"]
@@ -59,30 +197,30 @@ def test_read_tables_keys_by_pin_and_when():
 
 def test_missing_state_names_the_pin_and_when():
     text, *_ = small_library()
-    tables, _, _ = bench_energy.read_tables(text, "sg13g2_nand2_1")
+    tables, _, _ = bench_unseen.read_tables(text, "sg13g2_nand2_1")
     with pytest.raises(BenchError, match="when !B"):
-        bench_energy.lookup(tables, ("A", "!B"), "fall_power", "sg13g2_nand2_1 A")
+        bench_unseen.lookup(tables, ("A", "!B"), "fall_power", "sg13g2_nand2_1 A")
     with pytest.raises(BenchError, match="rise_power"):
-        bench_energy.lookup(tables, ("A", "B"), "rise_power", "sg13g2_nand2_1 A")
+        bench_unseen.lookup(tables, ("A", "B"), "rise_power", "sg13g2_nand2_1 A")
 
 
 def test_missing_cell_fails():
     text, *_ = small_library()
     with pytest.raises(BenchError, match="0 cells named sg13g2_inv_1"):
-        bench_energy.read_tables(text, "sg13g2_inv_1")
+        bench_unseen.read_tables(text, "sg13g2_inv_1")
 
 
 def test_garbled_liberty_fails():
     text, *_ = small_library()
     with pytest.raises(BenchError, match="can't parse"):
-        bench_energy.read_tables(text.replace("  cell (sg13g2_nand2_1) {", "  cell (sg13g2_nand2_1) {{"), "sg13g2_nand2_1")
+        bench_unseen.read_tables(text.replace("  cell (sg13g2_nand2_1) {", "  cell (sg13g2_nand2_1) {{"), "sg13g2_nand2_1")
 
 
 def test_table_without_values_fails():
     text, *_ = small_library()
     broken = text.replace('          values ("0.001, 0.002, 0.003, 0.004");\n', "")
     with pytest.raises(BenchError, match="no index_1 or values"):
-        bench_energy.read_tables(broken, "sg13g2_nand2_1")
+        bench_unseen.read_tables(broken, "sg13g2_nand2_1")
 
 
 def test_written_library_reads_back_as_written(tmp_path):
@@ -99,7 +237,7 @@ def test_written_library_reads_back_as_written(tmp_path):
             "energy": [[(1 if rising else 2) * (i + j + 1) * 1e-15 for j in range(4)] for i in range(4)],
             "input_charge": [[1e-15] * 4 for _ in range(4)]}
     text = liberty.write_cell("tt", "sg13g2_inv_1", prepared, described, record)
-    tables, _, transitions = bench_energy.read_tables(text, "sg13g2_inv_1")
+    tables, _, transitions = bench_unseen.read_tables(text, "sg13g2_inv_1")
     _, _, fall = tables[("A", "")]["fall_power"]
     _, _, rise = tables[("A", "")]["rise_power"]
     assert fall[1][2] == pytest.approx(1e-3 * 4)       # input rising makes the output fall

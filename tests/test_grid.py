@@ -8,7 +8,7 @@ TT_MAX_TRANSITION = 2.5074   # ns, default_max_transition of the tt header
 
 
 def load_axis(points):
-    axis = [0.0, 0.005, 0.015, 0.035, 0.07, 0.15, 0.3, 0.6]
+    axis = [0.0, 0.002, 0.005, 0.015, 0.035, 0.07, 0.15, 0.3, 0.6]
     while len(axis) < points:
         axis.append(axis[-1] * 2)
     return axis
@@ -26,7 +26,8 @@ def clear_of_every_line(value, axis):
 # SLEW AXIS
 
 def test_slew_axis_ends_at_the_header_limit():
-    assert grid.slews(TT_MAX_TRANSITION) == [0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.2, 2.0, TT_MAX_TRANSITION]
+    assert grid.slews(TT_MAX_TRANSITION) == [0.005, 0.007, 0.01, 0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.2, 2.0,
+                                                 TT_MAX_TRANSITION]
 
 
 def test_slew_axis_holds_the_report_cases():
@@ -82,12 +83,12 @@ def test_next_load_one_doubling_too_many():
 
 
 def test_load_axis_closes_one_point_past_the_crossing():
-    assert doubled_axis(lambda load: 3.0 * load, TT_MAX_TRANSITION) == load_axis(9)
+    assert doubled_axis(lambda load: 3.0 * load, TT_MAX_TRANSITION) == load_axis(10)
 
 
-def test_buf_8_load_axis_reaches_twelve_points():
+def test_buf_8_load_axis_reaches_thirteen_points():
     loads = doubled_axis(lambda load: 0.3 * load, TT_MAX_TRANSITION)
-    assert len(loads) == 12 and loads[-1] == pytest.approx(9.6)
+    assert len(loads) == 13 and loads[-1] == pytest.approx(9.6)
 
 
 # MIDPOINTS
@@ -117,7 +118,7 @@ def test_interval_midpoints_need_four_points():
 
 # UNSEEN POINTS
 
-@pytest.mark.parametrize("points", [8, 9, 10, 12])
+@pytest.mark.parametrize("points", [9, 10, 11, 13])
 def test_unseen_points_clear_of_every_grid_line(points):
     slews, loads = grid.slews(TT_MAX_TRANSITION), load_axis(points)
     unseen = grid.unseen_points(slews, loads)
@@ -128,17 +129,17 @@ def test_unseen_points_clear_of_every_grid_line(points):
         assert slews[0] < slew < slews[-1] and loads[0] < load < loads[-1]
 
 
-@pytest.mark.parametrize("points", [8, 9, 10, 12])
+@pytest.mark.parametrize("points", [9, 10, 11, 13])
 def test_unseen_points_cover_first_middle_and_last_intervals(points):
     slews, loads = grid.slews(TT_MAX_TRANSITION), load_axis(points)
     unseen = grid.unseen_points(slews, loads)
-    assert (math.sqrt(0.005 * 0.01), 0.0025) == pytest.approx(unseen[0])
+    assert (math.sqrt(0.005 * 0.007), 0.001) == pytest.approx(unseen[0])
     assert unseen[2] == pytest.approx((math.sqrt(2.0 * TT_MAX_TRANSITION), math.sqrt(loads[-2] * loads[-1])))
 
 
-def test_first_unseen_load_is_2p5_ff():
-    unseen = grid.unseen_points(grid.slews(TT_MAX_TRANSITION), load_axis(8))
-    assert unseen[0][1] == pytest.approx(0.0025)
+def test_first_unseen_load_is_1_ff():
+    unseen = grid.unseen_points(grid.slews(TT_MAX_TRANSITION), load_axis(9))
+    assert unseen[0][1] == pytest.approx(0.001)
 
 
 def test_unseen_point_too_near_a_grid_line_fails():
