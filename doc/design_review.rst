@@ -69,8 +69,8 @@ Where a part is not built yet, the row names its open key in signoff/pending. A 
    * - DR-11
      - The µH patch changes the transistor and macro runs alike, so comparing them cannot catch it, and both bounce faults leaned on a row that fails on a clean build. The Ipower row did not bound dI/dt, although the falling dI/dt of sg13g2_buf_8 interpolated 17.5 % low at 0.141 ns (about 7.5 mV at 2 nH).
      - high
-     - The µH fault is caught by a package-network row (L·dI/dt of a triangular current of known slope). The α swap and the sg13g2_a21oi_2 rise and fall swap are caught by the Ipower row at unseen points, whose direct runs take α from widths kept in tests/cases and which bounds charge, peak current and the largest rising and falling dI/dt. The sg13g2_nor4_2 length fault is caught by signoff arcs. Not built (``study:fault:alpha_swap``, ``study:fault:package_microhenry``, ``study:fault:a21oi_rise_fall_swap``, ``study:fault:nor4_length``, ``study:step:compress``, ``study:step:rerun``).
-     - The four ``[[fault]]`` entries, the package-network row and the Ipower row with its dI/dt figures. Not written yet (same keys).
+     - The µH fault is caught by a package-network row (L·dI/dt of a triangular current of known slope). The α swap and the sg13g2_a21oi_2 rise and fall swap are caught by the Ipower row at unseen points, whose direct runs take α from widths kept in tests/cases and which bounds charge, peak current and the largest rising and falling dI/dt. The sg13g2_nor4_2 length fault is caught by signoff arcs. Built: the Ipower row (halo_rail/bench_unseen.py, spec row ipower at tt) with α from tests/cases/alpha_widths.toml, bounding charge and peak current. Its slopes are printed without a bound, because the bound moved to the current through the package (R-4), which comes with the macro model. The package-network row is not built (``study:fault:package_microhenry``, ``study:step:rerun``, ``study:step:macro``).
+     - The ``[[fault]]`` entries alpha_swap, a21oi_rise_fall_swap and nor4_length under signoff faults; tests/test_bench_unseen.py for the row's ratios, worst pick and missing edges; tests/test_ipower_case.py for the sg13g2_buf_8 case at 0.141 ns, whose falling side now interpolates 4.3 % low and its rising side 12.2 % low (listed miss ``study:miss:buf8_fall_rise_slope``). The package-network row is not written yet.
    * - C-1
      - The rail element has no load axis. Fitted per cell and state with one split load, it cannot hold over load, since the split capacitance across the rails scales with it (sg13g2_buf_8 output low: Cp is 9 fF at 15 fF and 90 fF at 150 fF). Refitting at each path load would break the acceptance rule that qualifying paths saw no fitting at their loads.
      - high
@@ -79,13 +79,13 @@ Where a part is not built yet, the row names its open key in signoff/pending. A 
    * - C-2
      - With unseen points only on the grid diagonal, a slow input into a light load and a fast input into a heavy load are not checked.
      - medium
-     - ``grid.unseen_points`` adds two off-diagonal points (the last slew interval with the first load interval, and the first slew interval with the last load interval), and the energy bench uses all five. Built for internal energy. The Ipower row and unseen points in the grid cells that timed paths use are not built (``study:step:compress``, ``study:step:paths``).
-     - The energy bench (halo_rail/bench_energy.py) under the signoff spec row internal_energy, at tt.
+     - ``grid.unseen_points`` adds two off-diagonal points (the last slew interval with the first load interval, and the first slew interval with the last load interval), and the unseen-point bench uses all five for internal energy and Ipower. Unseen points in the grid cells that timed paths use are not built (``study:step:paths``).
+     - The unseen-point bench (halo_rail/bench_unseen.py) under the signoff spec rows internal_energy and ipower, at tt.
    * - C-3
      - Hidden power was never compared with a direct run at an unseen point, so an error between slew points on a hidden edge would pass.
      - medium
-     - The energy bench runs every hidden state and edge at the three unseen slews and judges each edge on its own. Built for internal energy. The Ipower part is not built (``study:step:compress``).
-     - The energy bench under the signoff spec row internal_energy, at tt. The fault hidden_rise_fall_swap makes the Liberty writer swap rise and fall hidden power, and the row must fail on it (signoff faults).
+     - The unseen-point bench runs every hidden state and edge at the three unseen slews and judges each edge on its own, for internal energy and for Ipower. Built.
+     - The unseen-point bench under the signoff spec rows internal_energy and ipower, at tt. The fault hidden_rise_fall_swap makes the Liberty writer swap rise and fall hidden power, and the internal_energy row must fail on it (signoff faults).
    * - C-4
      - The timed-path delay gate ran at tt only, so the path bound of the specification was not judged at ss and ff.
      - medium
@@ -129,8 +129,8 @@ The plan changed after the first two cells landed (five unseen points per arc ed
    * - R-5
      - With 570 unseen points a corner, benches at three corners and fault builds that rerun them, CI reaches 63 to 66 min on 2 cores.
      - medium
-     - The energy and Ipower rows share one set of direct runs, cached in build/ by the text of each deck and its includes. Not built (``study:step:compress``).
-     - CPU time of each step printed by the build. A timed 2-core run is recorded in the results document.
+     - The energy and Ipower rows share one set of direct runs, cached in build/cache/direct by the text of each deck and its includes. Built.
+     - tests/test_spice.py (a changed include, also a nested one, misses the cache; a copy of the includes at another path hits). CPU time of each step printed by the build, and the timed runs in the results document.
 
 Review of the settling rule as built
 ------------------------------------
@@ -177,7 +177,7 @@ The rule of R-3 was built and run on all eight cells at tt, and it failed in the
      - A hidden edge whose old vector leaves a node floating runs the opposite edge first in the same run, one window ahead, so that the pair describes a cycle. Arcs keep the operating point, because the sign-off runs start from it and the opposite edge first moved an xor2_1 delay by 9 %.
      - tests/test_characterise.py holds rise plus fall of that state to a direct cycle at 10 ns and 1 µs, at tt and ss, within 5 % or 2 fJ. The table gives 0.002 fJ and the direct runs −0.015 to 0.533 fJ. The fault no_precondition must fail it (signoff faults).
    * - S-7
-     - The energy bench cannot see S-6, because it builds and settles its direct runs with the same functions as the characterisation and so starts from the same operating point.
+     - The unseen-point bench cannot see S-6, because it builds and settles its direct runs with the same functions as the characterisation and so starts from the same operating point.
      - medium
-     - The cycle test of S-6 is a reference that does not use the window rule, and the fault no_precondition shows that it catches the method. A cycle row in the energy bench over every such state is not built.
+     - The cycle test of S-6 is a reference that does not use the window rule, and the fault no_precondition shows that it catches the method. A cycle row in the unseen-point bench over every such state is not built.
      - As for S-6.

@@ -171,7 +171,7 @@ A node that floats before an edge holds whatever the previous edge left on it, w
 
 A hidden edge whose old vector leaves a node floating therefore starts one window after the opposite edge, in the same run: the pin makes the opposite edge at 20 ps, holds for one window, and then makes the measured edge. Everything is measured from the start of the second ramp, and the run before it only sets the nodes. Arcs keep the operating point, because the sign-off runs that judge their delays start from it, and the opposite edge first moved the fall delay of sg13g2_xor2_1 B (A=1) at 5 ps and 0 pF by 9 %.
 
-tests/test_characterise.py holds the rise plus fall hidden energy of that nor4_2 state to a direct run that toggles D at 10 ns and at 1 µs, at tt and ss, within 5 % or 2 fJ. This is the reference that the energy bench lacks, because the bench settles its own direct runs the same way as the characterisation. The fault no_precondition starts every edge from the operating point, and this test must fail on it.
+tests/test_characterise.py holds the rise plus fall hidden energy of that nor4_2 state to a direct run that toggles D at 10 ns and at 1 µs, at tt and ss, within 5 % or 2 fJ. This is the reference that the unseen-point bench lacks, because the bench settles its own direct runs the same way as the characterisation. The fault no_precondition starts every edge from the operating point, and this test must fail on it.
 
 Measurements
 ------------
@@ -207,7 +207,92 @@ The leakage deck also checks that each output sits within 10 % of the rail that 
 
 Our per-edge split of the load charge differs from the ½·C·VDD² per toggle that OpenSTA assumes. Rise plus fall is the same in both, and that sum is what signoff compares.
 
-The Ipower and output voltage of each point are kept up to the end of its window, with time from the input's 50 % crossing, under build/wave for the PWL step.
+The Ipower and output voltage of each point are kept up to the end of its window, with time from the input's 50 % crossing, under build/wave for the PWL step. A sample is placed on the window end, so the integral of the kept wave is the measured charge.
+
+PWL library
+-----------
+
+The compress step (``python -m halo_rail.compress``) turns the kept waves of each cell into build/pwl/CORNER/CELL.json, the {time, value} lists of the report's ipwlf sources (section 2.2 of the report). Every arc edge and hidden edge has a list at each grid point, with t = 0 at the input's 50 % crossing and the output voltage on the same times. The library also holds each edge's slew and load axes, its delay and transition tables, and the charge of each stored list. It is a build product and is never committed.
+
+Samples are dropped greedily while the stored list holds three bounds against every simulated sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+   * - current
+     - 1 % of the waveform's largest absolute current
+   * - charge
+     - 0.5 % of the waveform's charge
+   * - output voltage
+     - 0.5 % of VDD
+
+The greedy pass uses 98 % of each bound, so that values can be written to six significant digits. The charge error gathered along a segment is held to a share of the running integral of the absolute current, because a long tail kept within 1 % of the peak can drift by many times the charge of the edge. The file states the bounds, and the step reads back the text it writes and checks every point against its full waveform, the stated errors and the charge table. A breach fails the step with the cell, edge, slew and load. The step prints the points per waveform and the size of each cell's library.
+
+Waveform interpolation
+----------------------
+
+halo_rail/waveform.py gives the Ipower and output voltage of an edge at any slew and load inside the grid, from the four surrounding grid waveforms (two for a hidden edge) with the bilinear weights of the Liberty tables. Before the waveforms are blended, the time axis of each is warped through landmarks, linearly in between. The landmarks are the start and end of the waveforms, the input's 50 % crossing and the waveform's current peak, and the target landmark is the weighted mean of the four. The blend is the weighted sum of the warped currents. Warping changes a waveform's charge, so the blend then gets back the bilinear charge of the four by a correction in proportion to its own absolute current. A correction in proportion to the current itself would blow up on hidden edges whose charge nearly cancels. Where the peak lies ahead of the input crossing on one waveform and behind it on another, the blend falls back to the input crossing alone.
+
+We compared the alignments on the Ipower row below (every arc edge at five unseen points, every hidden edge at three unseen slews), as the worst ratio of error to allowance of charge and peak current, with the number of points past 1. The grid runs are from ``make lib`` and the direct runs from the unseen-point bench at tt on commit c22b114 (first grid), and the same after the grid gained 7 ps and 2 fF with the compressed library (second grid). The first grid was probed with uncompressed waveforms, and the variants marked probe were run by scripts outside the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - alignment
+     - grid
+     - arcs (260 points)
+     - hidden (312 points)
+   * - input's 50 % crossing
+     - first
+     - 2.08, 23 past
+     - 1.70, 13 past
+   * - current peak, each warp scaled to keep its charge
+     - first
+     - 1.66, 10 past
+     - 2.73, 20 past
+   * - equal fractions of the absolute charge
+     - first
+     - 5.58, 40 past
+     - 2.32, 40 past
+   * - output transition scaled about the input crossing (the plan's), probe
+     - first
+     - 3.09, 51 past
+     -
+   * - input ramp ends as landmarks, probe
+     - first
+     - 2.04, 35 past
+     - 2.02, 21 past
+   * - load current αC·dV/dt apart from the cell current, probe
+     - first
+     - 3.55, 18 past
+     -
+   * - slew weights linear in 1/slew with the current peak, probe
+     - first
+     - 1.66, 12 past
+     - 2.35, 25 past
+   * - input's 50 % crossing (``--alignment input``)
+     - second
+     - 3.27, 20 past
+     - 1.04, 1 past
+   * - current peak, each warp scaled to keep its charge, probe
+     - second
+     - 1.14, 2 past
+     - 1.18, 4 past
+   * - equal fractions of the absolute charge (``--alignment charge``)
+     - second
+     - 6.65, 44 past
+     - 1.09, 1 past
+   * - current peak, charge restored by magnitude (``--alignment peak``, kept)
+     - second
+     - 0.97, 0 past
+     - 0.26, 0 past
+
+On the first grid every miss of the peak alignment lay in the first slew interval (5 to 10 ps), and most of the others in the first load interval (0 to 5 fF). There the feed-through spike of the input scales about as the inverse of the slew, and the current drawn through the split load grows as C/(C0 + C) in load, so the peak is far from linear across the interval. The grid therefore gained a slew point at 7 ps and a load point at 2 fF. Every figure of the charge stayed within 0.15 of its allowance in every variant, and the interpolated charge equals the bilinear charge of the grid waveforms by construction. The worst peak on the kept variant is sg13g2_a21oi_2 B1 rising with A1=1, A2=0 at 0.141 ns and 49.5 fF, in the middle cell of the grid: 272.8 µA against 292.1 µA. The four grid peaks around it (287, 194, 316 and 295 µA) interpolate bilinearly to 272.9 µA, so no blend of those four waveforms does better there.
+
+The rising and falling slopes of the current, each taken between 20 and 80 % of the peak on its own side, are printed by the bench without a bound, because the plan bounds them on the current through the package with the macro model. On sg13g2_buf_8 with A falling at 150 fF between the 0.1 and 0.2 ns slews, where the input alignment gave a falling dI/dt 17.5 % low in the plan, the kept variant gives the falling side 4.3 % low and the rising side 12.2 % low (tests/test_ipower_case.py). The rising side stands on the pending list as ``study:miss:buf8_fall_rise_slope``.
 
 Liberty
 -------
@@ -265,12 +350,17 @@ Checks
      - signoff
      - median error of delays and transitions against the kit's shipped tables, to the specification's bound for plain netlists
    * - internal_energy
-     - energy bench (halo_rail/bench_energy.py), signoff spec row
+     - unseen-point bench (halo_rail/bench_unseen.py), signoff spec row
      - Liberty energy (bilinear) against direct ngspice at the unseen points, for every arc edge and hidden edge, as the worst error over the larger of 5 % and 2 fJ, held at 1
+   * - ipower
+     - unseen-point bench, signoff spec row
+     - the PWL library interpolated at the same points against the Ipower of the same direct runs, charge over the larger of 5 % and 2 fC and peak current over the larger of 5 % and 20 µA, worst of both held at 1
 
-The internal_energy row runs at tt only (corners = ["tt"]) until ss and ff are characterised. Signoff does not judge max_capacitance, exact leakage or the energy of single edges. Single-edge energy is held by the energy bench. The tests in tests/built read the built library after ``make lib`` and check that the transition of sg13g2_buf_8 at its max_capacitance equals default_max_transition on the cell's own table. Leakage has no bench of its own.
+Both rows come from one set of direct runs. The direct runs split their load with α from the gate widths kept in tests/cases/alpha_widths.toml, never from the α step, so that a wrong α in the build shows up in the Ipower row. They are cached in build/cache/direct under a digest of the deck text, of every file that it includes (through nested ``.include`` and ``.lib`` lines), of the .spiceinit with the OSDI files it loads, and of the ngspice version. A digest stands in for each path, so a fault copy of the project at another path reruns only the decks that its patch changes. The bench also stops when the interpolated charge differs from the bilinear charge of the grid waveforms by more than 0.5 %.
 
-Three planted faults check that these checks can fail, each a patch that signoff applies to a copy of the project:
+Both rows run at tt only (corners = ["tt"]) until ss and ff are characterised. Signoff does not judge max_capacitance, exact leakage or the energy of single edges. Single-edge energy is held by the unseen-point bench. The tests in tests/built read the built library after ``make lib`` and check that the transition of sg13g2_buf_8 at its max_capacitance equals default_max_transition on the cell's own table. Leakage has no bench of its own.
+
+Five planted faults check that these checks can fail, each a patch that signoff applies to a copy of the project:
 
 .. list-table::
    :header-rows: 1
@@ -288,6 +378,12 @@ Three planted faults check that these checks can fail, each a patch that signoff
    * - no_precondition
      - no hidden edge runs the opposite edge first
      - the cycle test on sg13g2_nor4_2 (an own test, run by signoff faults)
+   * - alpha_swap
+     - the α step gives sg13g2_buf_8 1 − α, and only that cell is characterised again at tt
+     - spec row ipower
+   * - a21oi_rise_fall_swap
+     - the compress step files the Ipower of sg13g2_a21oi_2 A1 rising (A2=1, B1=0) under A1 falling and the other way round
+     - spec row ipower
 
 Not built yet
 -------------
@@ -295,6 +391,5 @@ Not built yet
 The library holds all eight cells at tt, and signoff judges them there. The other parts stand in signoff/pending:
 
 - ss and ff libraries (``halo-rail:liberty:ss/present``, ``halo-rail:liberty:ff/present``)
-- the PWL library and the Ipower row at unseen points (``study:step:compress``)
 - mapping, timed paths, reruns, the macro model and the report (``study:step:map``, ``study:step:paths``, ``study:step:rerun`` with the package-network row, ``study:step:macro``, ``study:step:report``)
-- three of the four planted faults of the specification (``study:fault:*``)
+- the planted fault with the package inductance in µH (``study:fault:package_microhenry``)

@@ -10,16 +10,16 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | makes a virtual environment in `.venv`, then characterises the cells and writes `build/lib/tt/halo_rail_tt.lib` (and one file per cell beside it) |
+| `make` | makes a virtual environment in `.venv`, then characterises the cells and writes `build/lib/tt/halo_rail_tt.lib` (and one file per cell beside it) and the PWL library of Ipower waveforms in `build/pwl/tt/` |
 | `make test` | runs pytest, builds the library, runs the tests in `tests/built` on it and runs `signoff run signoff/halo-rail.toml` once, whole |
 
-`make CORNERS="tt ss ff"` builds other corners, `CHARACTERISE="CELL ..."` runs ngspice for some cells only and rewrites the library from the measurements of the others, and `JOBS=N` sets the number of ngspice workers (default: the core count).
+`make pwl` rewrites the PWL library from the kept waveforms without ngspice. `make CORNERS="tt ss ff"` builds other corners, `CHARACTERISE="CELL ..."` runs ngspice for some cells only and rewrites the library from the measurements of the others, and `JOBS=N` sets the number of ngspice workers (default: the core count).
 
 ## Tools
 
 The machine must provide ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`. The Python packages (numpy, Jinja2 and liberty-parser) come from PyPI into `.venv`. Every package that the plan names is served there, so none is replaced. SciPy and matplotlib are not installed yet, because no step imports them.
 
-`signoff` is the project's sign-off. It reads the Liberty files with OpenSTA and Yosys, simulates the cells again and compares the tables, and runs our own energy bench over the corners. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+`signoff` is the project's sign-off. It reads the Liberty files with OpenSTA and Yosys, simulates the cells again and compares the tables, and runs our own unseen-point bench (internal energy of the Liberty tables and Ipower of the PWL library against direct ngspice runs) over the corners. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 ## Layout
 
