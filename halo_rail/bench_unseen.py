@@ -119,23 +119,16 @@ def summed_alpha(path, cell):
 
 # IPOWER AT UNSEEN POINTS
 
-def rising_samples(time, *values):
-    """Drops samples that repeat the time before them, as ngspice writes at some breakpoints."""
-    time = np.asarray(time, dtype=float)
-    keep = np.concatenate([[True], np.diff(time) > 0])
-    return (time[keep],) + tuple(np.asarray(value, dtype=float)[keep] for value in values)
-
-
 def bilinear_charge(edge, slew, load):
     return sum(weight * edge["charge"][i][j] for (i, j), weight in waveform.surrounding(edge, slew, load))
 
 
 def compare_ipower(edge, slew, load, wave, alignment="peak"):
     """The library waveform interpolated at (slew, load) against a direct run's Ipower: charge and peak as
-    ratios to their allowances, and both slopes with their relative errors (None where a side of the pulse
-    never falls to 20 % of the peak)."""
+    ratios to their allowances, and both slopes with their relative errors (None where either current has no
+    positive peak or a side of its pulse never falls to 20 % of the peak)."""
     time, current, _ = waveform.interpolate(edge, slew, load, alignment)
-    direct_time, direct_current = rising_samples(wave[0], wave[1])
+    direct_time, direct_current = wave[0], wave[1]
     model_charge, direct_charge = waveform.charge(time, current), waveform.charge(direct_time, direct_current)
     expected = bilinear_charge(edge, slew, load)
     if abs(model_charge - expected) > BILINEAR * abs(expected):
@@ -317,8 +310,8 @@ def report_ipower(rows):
                       f"{high[f'{side}_slope_error']:+.3g} at {place(high)}")
         unmeasured = sum(row["kind"] == kind and row["rise_slope_error"] is None for row in rows)
         if unmeasured:
-            print(f"slope not measured at {unmeasured} {kind} points (null in ipower.json): a side of the pulse stays "
-                  f"above 20 % of the peak")
+            print(f"slope not measured at {unmeasured} {kind} points (null in ipower.json): the current has no positive "
+                  f"peak, or a side of its pulse stays above 20 % of the peak")
     return top["ratio"]
 
 

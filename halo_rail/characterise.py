@@ -273,17 +273,12 @@ def measure_point(context, cell, kind, state, rising, point, data, baseline):
     drawn = measure.ipower(time_axis, -data[f"i(v{pin.lower()})"], t_in, baseline["inputs"][before][pin],
                            baseline["inputs"][after][pin])
     result["input_charge"] = measure.charge(time_axis, drawn, point["window"])
+
+    # Kept up to the window end with a sample on it, so that the wave's own integral is the charge
     end = measure.window_end(point["start_s"], point["span_s"], used)
-    result["wave"] = window_wave(time_axis, current, data[f"v({output.lower()})"], end, t_in)
+    kept, kept_current, kept_voltage = measure.cut(time_axis, end, current, data[f"v({output.lower()})"])
+    result["wave"] = (kept - t_in, kept_current, kept_voltage)
     return result
-
-
-def window_wave(time, current, voltage, end, origin):
-    """Current and output voltage up to the window end, with a sample placed on it so that the wave's own
-    integral is the charge, and time from origin."""
-    keep = time < end
-    stop = np.interp(end, time, current), np.interp(end, time, voltage)
-    return (np.append(time[keep], end) - origin, np.append(current[keep], stop[0]), np.append(voltage[keep], stop[1]))
 
 
 def from_time(data, start):

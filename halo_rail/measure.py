@@ -73,19 +73,24 @@ def ipower(time, supply, t_edge, before, after):
     return supply - np.where(time < t_edge, before, after)
 
 
+def cut(time, end, *columns):
+    """Time and columns up to end, with a sample placed on end between two of the run's own."""
+    time = np.asarray(time, float)
+    columns = [np.asarray(column, float) for column in columns]
+    keep = time <= end
+    if not keep.any():
+        raise MeasureError(f"window end {end:g} s lies before the run")
+    stop = int(keep.sum())
+    if stop < time.size and time[stop - 1] < end:
+        return (np.append(time[:stop], end),
+                *(np.append(column[:stop], np.interp(end, time, column)) for column in columns))
+    return (time[:stop], *(column[:stop] for column in columns))
+
+
 def charge(time, current, end=None):
     time, current = np.asarray(time, float), np.asarray(current, float)
     if end is not None:
-        keep = time <= end
-        if not keep.any():
-            raise MeasureError(f"window end {end:g} s lies before the run")
-        stop = int(keep.sum())
-        if stop < time.size and time[stop - 1] < end:
-            value = current[stop - 1] + (current[stop] - current[stop - 1]) * (end - time[stop - 1]) / (time[stop] - time[stop - 1])
-            time = np.append(time[:stop], end)
-            current = np.append(current[:stop], value)
-        else:
-            time, current = time[:stop], current[:stop]
+        time, current = cut(time, end, current)
     return float(np.trapezoid(current, time))
 
 

@@ -27,8 +27,8 @@ def peak(time, current):
 def slopes(time, current):
     """Rising and falling slope of the main pulse, each between 20 and 80 % of the peak on its own side.
 
-    The crossings nearest the peak are taken, so a spike ahead of the pulse that stays under 20 % of it,
-    or one that dips below 20 % before the pulse, does not enter the rising slope."""
+    The crossings nearest the peak are taken, so a spike ahead of the pulse does not enter the rising slope
+    as long as the current drops below 20 % of the peak between them."""
     time, current = _checked(time, current)
     index = int(np.argmax(current))
     top = current[index]

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from halo_rail import arcs, bench_unseen, characterise, kit, liberty
+from halo_rail import arcs, bench_unseen, characterise, kit, liberty, waveform
 from halo_rail.bench_unseen import BenchError
 
 FJ = 1e-15
@@ -103,11 +103,12 @@ def test_ipower_refuses_a_charge_table_that_is_not_the_waveforms():
         bench_unseen.compare_ipower(edge, 0.015, 0.005, pulse(10e-12, 1e-3) + (np.zeros(241),))
 
 
-def test_ipower_drops_repeated_sample_times_of_a_direct_run():
+def test_ipower_of_a_direct_run_with_a_repeated_time_fails():
+    edge = library_edge([[1e-3, 1.2e-3], [0.8e-3, 1.0e-3]])
     time, current = pulse(10e-12, 1e-3)
     time, current = np.insert(time, 50, time[50]), np.insert(current, 50, current[50])
-    kept_time, kept_current = bench_unseen.rising_samples(time, current)
-    assert kept_time.size == 241 and np.all(np.diff(kept_time) > 0)
+    with pytest.raises(waveform.WaveformError, match="does not rise"):
+        bench_unseen.compare_ipower(edge, 0.015, 0.005, (time, current, np.zeros_like(time)))
 
 
 @pytest.mark.parametrize("cell, key, match", [("sg13g2_inv_1", "A.any.rise", "holds no sg13g2_inv_1"),

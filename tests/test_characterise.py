@@ -549,13 +549,3 @@ def test_make_point_gives_a_creeping_edge_its_full_tail(side, rising, full):
     assert point["doublings"] == (most if full else characterise.FIRST_DOUBLINGS)
     capped = characterise.make_point(context, NOR, state, rising, 0.1, 0.005, 20e-12, "point.txt", doublings=99)
     assert capped["doublings"] == most
-
-
-def test_window_wave_ends_on_the_window_and_keeps_the_charge():
-    time = np.array([0.0, 1e-12, 3e-12, 6e-12])
-    current = np.array([0.0, 2e-3, 1e-3, 0.0])
-    voltage = np.array([1.2, 1.0, 0.4, 0.0])
-    wave = characterise.window_wave(time, current, voltage, 4.5e-12, 1e-12)
-    assert wave[0] == pytest.approx([-1e-12, 0.0, 2e-12, 3.5e-12])
-    assert wave[1][-1] == pytest.approx(0.5e-3) and wave[2][-1] == pytest.approx(0.2)
-    assert measure.charge(wave[0], wave[1]) == pytest.approx(measure.charge(time, current, 4.5e-12))

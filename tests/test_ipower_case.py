@@ -37,7 +37,7 @@ def buffer(tmp_path_factory):
 def test_buf_8_falling_current_slopes_between_the_slews(buffer, side, listed):
     (time, current, _), direct = buffer["A.any.fall"]
     model = dict(zip(("rise", "fall"), waveform.slopes(time, current)))
-    found = dict(zip(("rise", "fall"), waveform.slopes(*characterise_rising(direct))))
+    found = dict(zip(("rise", "fall"), waveform.slopes(*direct[:2])))
     error = model[side] / found[side] - 1
     print(f"{BUF} A falling at {MIDDLE:.4f} ns, {LOAD} pF: {side} slope of Ipower {model[side] * 1e-6:.4g} mA/ns "
           f"interpolated, {found[side] * 1e-6:.4g} mA/ns in ngspice, error {error:+.1%}")
@@ -47,15 +47,8 @@ def test_buf_8_falling_current_slopes_between_the_slews(buffer, side, listed):
 @pytest.mark.parametrize("key", ["A.any.rise", "A.any.fall"])
 def test_buf_8_charge_and_peak_between_the_slews(buffer, key):
     (time, current, _), direct = buffer[key]
-    direct_time, direct_current = characterise_rising(direct)
+    direct_time, direct_current = direct[:2]
     charge, direct_charge = waveform.charge(time, current), waveform.charge(direct_time, direct_current)
     peak, direct_peak = waveform.peak(time, current)[0], waveform.peak(direct_time, direct_current)[0]
     assert abs(charge - direct_charge) <= max(0.05 * abs(direct_charge), 2e-15)
     assert abs(peak - direct_peak) <= max(0.05 * abs(direct_peak), 20e-6)
-
-
-def characterise_rising(wave):
-    """Time and current of a measured wave, without repeated sample times."""
-    time, current, _ = wave
-    keep = [0] + [index for index in range(1, len(time)) if time[index] > time[index - 1]]
-    return time[keep], current[keep]

@@ -144,6 +144,18 @@ def test_charge_window_ends_before_the_run():
         measure.charge([1.0, 2.0], [1.0, 1.0], end=0.5)
 
 
+def test_cut_places_a_sample_on_the_end_of_every_column():
+    time, current, voltage = measure.cut([0.0, 1e-12, 3e-12, 6e-12], 4.5e-12, [0.0, 2e-3, 1e-3, 0.0], [1.2, 1.0, 0.4, 0.0])
+    assert time == pytest.approx([0.0, 1e-12, 3e-12, 4.5e-12])
+    assert current[-1] == pytest.approx(0.5e-3) and voltage[-1] == pytest.approx(0.2)
+    assert measure.charge(time, current) == pytest.approx(measure.charge([0.0, 1e-12, 3e-12, 6e-12], [0.0, 2e-3, 1e-3, 0.0], 4.5e-12))
+
+
+def test_cut_on_a_sample_adds_none():
+    time, current = measure.cut([0.0, 1.0, 2.0], 1.0, [1.0, 1.0, 3.0])
+    assert list(time) == [0.0, 1.0] and list(current) == [1.0, 1.0]
+
+
 # SETTLING
 
 START = 20e-12
