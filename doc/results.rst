@@ -69,7 +69,7 @@ Signoff
      - must exceed 1
      - A and B, signoff faults; in run A every deck of the fault's bench came from the cache
    * - signoff arcs with nor4_length planted
-     - 18 items fail, 17 rising delays and slews of sg13g2_nor4_2 (up to +35.3 %, A rising at 200 ps into 2 fF) and the capacitance of A (9.35 fF against 5.0 to 6.6 fF)
+     - 18 items fail, 17 rising delays and slews of sg13g2_nor4_2 (up to +35.3 %, Y rising as A falls at 200 ps into 2 fF) and the capacitance of A (9.35 fF against 5.0 to 6.6 fF)
      - must fail
      - A and B, signoff faults
    * - cycle test with no_precondition planted
