@@ -1,7 +1,7 @@
 PYTHON_SYSTEM ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CORNERS ?= tt
+CORNERS ?= tt ss ff
 CELLS ?= sg13g2_nand3_1 sg13g2_a21oi_2 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_nor4_2 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1
 CHARACTERISE ?= $(CELLS)
 JOBS ?= $(shell nproc)
@@ -26,7 +26,7 @@ characterise: $(VENV)/done
 	  $(PYTHON) -m halo_rail.kit --corner $$corner --out $(BUILD)/kit; \
 	  $(PYTHON) -m halo_rail.arcs --corner $$corner --kit $(BUILD)/kit --out $(BUILD)/arcs; \
 	  $(PYTHON) -m halo_rail.characterise --corner $$corner --cells $(CHARACTERISE) --jobs $(JOBS) --kit $(BUILD)/kit --arcs $(BUILD)/arcs --out $(BUILD); \
-	  $(PYTHON) -m halo_rail.compress --corner $$corner --cells $(CHARACTERISE) --char $(BUILD)/char --wave $(BUILD)/wave --out $(BUILD)/pwl; \
+	  $(PYTHON) -m halo_rail.compress --corner $$corner --cells $(CHARACTERISE) --char $(BUILD)/char --wave $(BUILD)/wave --out $(BUILD)/pwl --pending signoff/pending; \
 	done
 
 # Rewrites the Liberty files from the measurements in build/char, without ngspice.
@@ -41,7 +41,7 @@ liberty: $(VENV)/done
 pwl: $(VENV)/done
 	@for corner in $(CORNERS); do \
 	  set -e; \
-	  $(PYTHON) -m halo_rail.compress --corner $$corner --cells $(CELLS) --char $(BUILD)/char --wave $(BUILD)/wave --out $(BUILD)/pwl; \
+	  $(PYTHON) -m halo_rail.compress --corner $$corner --cells $(CELLS) --char $(BUILD)/char --wave $(BUILD)/wave --out $(BUILD)/pwl --pending signoff/pending; \
 	done
 
 # CHECKS

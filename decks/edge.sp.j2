@@ -1,7 +1,7 @@
 * halo-rail {{ title }}
 {{ models }}
 .temp {{ temp }}
-.option method=gear reltol=1e-4
+.option klu method=gear reltol=1e-4
 
 * SUPPLIES AND STIMULUS
 VDD vdd 0 {{ vdd }}

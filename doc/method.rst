@@ -30,7 +30,7 @@ Corners
      - −40
      - sg13g2_stdcell_fast_1p32V_m40C
 
-The kit step stops when the header's nom_voltage or nom_temperature differs from the corner.
+``make`` builds all three corners. The kit step stops when the header's nom_voltage or nom_temperature differs from the corner.
 
 What is read from the kit
 -------------------------
@@ -109,7 +109,7 @@ Grid
      - points
      - unit
    * - input slew, 20 to 80 %
-     - 0.005 0.007 0.01 0.02 0.05 0.1 0.2 0.4 0.7 1.2 2.0, then default_max_transition of the header
+     - 0.005 0.007 0.01 0.02 0.05 0.1 0.14 0.2 0.4 0.7 1.2 2.0, then default_max_transition of the header
      - ns
    * - output load
      - 0 0.002 0.005 0.015 0.035 0.07 0.15 0.3 0.6, then doubled
@@ -119,7 +119,7 @@ The load axis of a cell is extended by a probe at the fastest slew. Every arc ed
 
 The probe run is long enough for the weakest driver (a 100 kΩ pull into the load), and its breakpoints follow a geometric series of eight to a doubling, so that the edges of 1 ns and more at the largest loads of sg13g2_buf_8 are sampled as finely as the short ones.
 
-The grid holds the eight cases of Table 1 in section 3 of the report (loads of 15 fF and 150 fF, input edges of 0.1 ns and 2 ns). The slew axis starts at 5 ps to cover the fastest stages, such as sg13g2_inv_1 into one input (DR-8 of the design review). The load axis starts at zero because the load cells of a path deck have floating outputs. The points at 7 ps and 2 fF were added for the Ipower row (see Waveform interpolation below), because every miss of that row on the first grid lay in the first slew interval or the first load interval.
+The grid holds the eight cases of Table 1 in section 3 of the report (loads of 15 fF and 150 fF, input edges of 0.1 ns and 2 ns). The slew axis starts at 5 ps to cover the fastest stages, such as sg13g2_inv_1 into one input (DR-8 of the design review). The load axis starts at zero because the load cells of a path deck have floating outputs. The points at 7 ps, 0.14 ns and 2 fF were added for the Ipower row (see Waveform interpolation below). Every miss of that row on the first grid lay in the first slew interval or the first load interval, and at ff the peak of sg13g2_a21oi_2 B1 rising (A1=1, A2=0) between 0.1 and 0.2 ns came out 5.5 % low even as the bilinear value of the four grid peaks.
 
 The unseen points of an arc are taken from three intervals of each axis: the first, the middle one (index (n − 2)/2, rounded down) and the last. The three diagonal cells are used, together with the last slew interval at the first load interval and the first slew interval at the last load interval. Each point is the geometric midpoint of its interval, or the arithmetic midpoint where the interval starts at zero. Hidden edges are checked at the three unseen slews into 5 fF. No table entry is made from an unseen point.
 
@@ -135,7 +135,7 @@ One ngspice process runs each arc edge (state and input direction) over all its 
 
 ngspice runs in batch mode on one thread (OMP_NUM_THREADS=1 and num_threads=1). Each worker has its own run folder with a copy of the kit's .spiceinit, which loads the PSP OSDI models. PDK is set to ihp-sg13g2 for every run, because the .spiceinit builds its source path from it and the machine's environment names another kit. A run fails on a non-zero exit, on any error line in its log, and on a missing or garbled output file. None of these is ever replaced by a default value.
 
-The edge deck uses Gear integration with reltol=1e-4. Trapezoidal integration rang on the supply current of slow edges, and the default reltol left the delay of slow sg13g2_xor2_1 edges about 2 % short.
+The edge deck uses Gear integration with reltol=1e-4 and the KLU solver. Trapezoidal integration rang on the supply current of slow edges, and the default reltol left the delay of slow sg13g2_xor2_1 edges about 2 % short. KLU took 8 % less CPU time than the default sparse solver on sg13g2_nor4_2 at tt (145 s against 157 s).
 
 Window
 ~~~~~~
@@ -171,7 +171,9 @@ A node that floats before an edge holds whatever the previous edge left on it, w
 
 A hidden edge whose old vector leaves a node floating therefore starts one window after the opposite edge, in the same run: the pin makes the opposite edge at 20 ps, holds for one window, and then makes the measured edge. Everything is measured from the start of the second ramp, and the run before it only sets the nodes. Arcs keep the operating point, because the sign-off runs that judge their delays start from it, and the opposite edge first moved the fall delay of sg13g2_xor2_1 B (A=1) at 5 ps and 0 pF by 9 %.
 
-tests/test_characterise.py holds the rise plus fall hidden energy of that nor4_2 state to a direct run that toggles D at 10 ns and at 1 µs, at tt and ss, within 5 % or 2 fJ. This is the reference that the unseen-point bench lacks, because the bench settles its own direct runs the same way as the characterisation. The fault no_precondition starts every edge from the operating point, and this test must fail on it.
+tests/test_characterise.py holds the rise plus fall hidden energy of that nor4_2 state to a direct run that toggles D at 10 ns and at 1 µs, at tt and ss, within 5 % or 2 fJ, and does the same for sg13g2_a21oi_2 B1 with A1=A2=1 at ss. This is the reference that the unseen-point bench lacks, because the bench settles its own direct runs the same way as the characterisation. The fault no_precondition starts every edge from the operating point, and this test must fail on it.
+
+Signoff's rough energy comparison starts each hidden edge from the operating point of its old vector. With A1=A2=1 the node of sg13g2_a21oi_2 between the B1 PMOS and the A1/A2 pair floats after B1 rises, and at ss (125 °C) its operating point is the leakage balance that a cycle reaches only after microseconds. Signoff then gives 0.85 fJ for rise plus fall against a table of 0.003 fJ, while direct cycles draw −0.005 fJ at 10 ns, 0.03 fJ at 100 ns and 0.41 fJ at 1 µs. The item stands open in signoff/pending as a 'tool:' row, and the cycle test of that state stands in for it.
 
 Measurements
 ------------
@@ -228,7 +230,7 @@ Samples are dropped greedily while the stored list holds three bounds against ev
    * - output voltage
      - 0.5 % of VDD
 
-The greedy pass uses 98 % of each bound, so that values can be written to six significant digits. The charge error gathered along a segment is held to a share of the running integral of the absolute current, because a long tail kept within 1 % of the peak can drift by many times the charge of the edge. The file states the bounds, and the step reads back the text it writes and checks every point against its full waveform, the stated errors and the charge table. A breach fails the step with the cell, edge, slew and load. The step prints the points per waveform and the size of each cell's library.
+The greedy pass uses 98 % of each bound, so that values can be written to six significant digits. The charge error gathered along a segment is held to a share of the running integral of the absolute current, because a long tail kept within 1 % of the peak can drift by many times the charge of the edge. The file states the bounds, and the step reads back the text it writes and checks every point against its full waveform, the stated errors and the charge table. A breach fails the step with the cell, edge, slew and load. The step prints the points per waveform and the size of each cell's library. An edge whose interpolated waveforms miss the Ipower row is left out of the library by a row ``study:pwl:CORNER/CELL/EDGE`` in signoff/pending, which gives its measured error. The library then names the edge with that reason in place of its waveforms, and the bench does not compare it.
 
 Waveform interpolation
 ----------------------
@@ -290,7 +292,7 @@ We compared the alignments on the Ipower row below (every arc edge at five unsee
      - 0.97, 0 past
      - 0.26, 0 past
 
-On the first grid every miss of the peak alignment lay in the first slew interval (5 to 10 ps), and most of the others in the first load interval (0 to 5 fF). There the feed-through spike of the input scales about as the inverse of the slew, and the current drawn through the split load grows as C/(C0 + C) in load, so the peak is far from linear across the interval. The grid therefore gained a slew point at 7 ps and a load point at 2 fF. Every figure of the charge stayed within 0.15 of its allowance in every variant, and the interpolated charge equals the bilinear charge of the grid waveforms by construction. The worst peak on the kept variant is sg13g2_a21oi_2 B1 rising with A1=1, A2=0 at 0.141 ns and 49.5 fF, in the middle cell of the grid: 272.8 µA against 292.1 µA. The four grid peaks around it (287, 194, 316 and 295 µA) interpolate bilinearly to 272.9 µA, so no blend of those four waveforms does better there.
+On the first grid every miss of the peak alignment lay in the first slew interval (5 to 10 ps), and most of the others in the first load interval (0 to 5 fF). There the feed-through spike of the input scales about as the inverse of the slew, and the current drawn through the split load grows as C/(C0 + C) in load, so the peak is far from linear across the interval. The grid therefore gained a slew point at 7 ps and a load point at 2 fF. Every figure of the charge stayed within 0.15 of its allowance in every variant, and the interpolated charge equals the bilinear charge of the grid waveforms by construction. On the second grid the worst peak of the kept variant was sg13g2_a21oi_2 B1 rising with A1=1, A2=0 at 0.141 ns and 49.5 fF, in the middle cell of the grid: 272.8 µA against 292.1 µA (0.97 of the allowance). The four grid peaks around it (287, 194, 316 and 295 µA) interpolate bilinearly to 272.9 µA, so no blend of those four waveforms does better there, and the same edge missed at ff. The slew axis therefore gained 0.14 ns, and the middle unseen slew moved into the interval from 0.1 to 0.14 ns. On that third grid the worst ratios at tt, ss and ff are in the Results notes. One edge still misses at ff, sg13g2_nor4_2 D rising with A=B=C=0 at 5.9 ps and 1 fF, where the waveforms at 0 fF carry no positive pulse to align on, and it is left out of the ff library.
 
 The rising and falling slopes of the current, each taken between 20 and 80 % of the peak on its own side, are printed by the bench without a bound, because the plan bounds them on the current through the package with the macro model. On sg13g2_buf_8 with A falling at 150 fF between the 0.1 and 0.2 ns slews, where the input alignment gave a falling dI/dt 17.5 % low in the plan, the kept variant gives the falling side 4.3 % low and the rising side 12.2 % low (tests/test_ipower_case.py). The rising side stands on the pending list as ``study:miss:buf8_fall_rise_slope``.
 
@@ -358,7 +360,7 @@ Checks
 
 Both rows come from one set of direct runs. The direct runs split their load with α from the gate widths kept in tests/cases/alpha_widths.toml, never from the α step, so that a wrong α in the build shows up in the Ipower row. They are cached in build/cache/direct under a digest of the deck text, of every file that it includes (through nested ``.include`` and ``.lib`` lines), of the .spiceinit with the OSDI files it loads, and of the ngspice version. A digest stands in for each path, so a fault copy of the project at another path reruns only the decks that its patch changes. The bench also stops when the interpolated charge differs from the bilinear charge of the grid waveforms by more than 0.5 %.
 
-Both rows run at tt only (corners = ["tt"]) until ss and ff are characterised. Signoff does not judge max_capacitance, exact leakage or the energy of single edges. Single-edge energy is held by the unseen-point bench. The tests in tests/built read the built library after ``make lib`` and check that the transition of sg13g2_buf_8 at its max_capacitance equals default_max_transition on the cell's own table. Leakage has no bench of its own.
+Both rows run at tt, ss and ff. Signoff does not judge max_capacitance, exact leakage or the energy of single edges. Single-edge energy is held by the unseen-point bench. The tests in tests/built read the built library after ``make lib`` and check that the transition of sg13g2_buf_8 at its max_capacitance equals default_max_transition on the cell's own table. Leakage has no bench of its own.
 
 Five planted faults check that these checks can fail, each a patch that signoff applies to a copy of the project:
 
@@ -379,7 +381,7 @@ Five planted faults check that these checks can fail, each a patch that signoff 
      - no hidden edge runs the opposite edge first
      - the cycle test on sg13g2_nor4_2 (an own test, run by signoff faults)
    * - alpha_swap
-     - the α step gives sg13g2_buf_8 1 − α, and only that cell is characterised again at tt
+     - the α step gives sg13g2_buf_8 1 − α, and only that cell is characterised again, at every corner
      - spec row ipower
    * - a21oi_rise_fall_swap
      - the compress step files the Ipower of sg13g2_a21oi_2 A1 rising (A2=1, B1=0) under A1 falling and the other way round
@@ -388,8 +390,7 @@ Five planted faults check that these checks can fail, each a patch that signoff 
 Not built yet
 -------------
 
-The library holds all eight cells at tt, and signoff judges them there. The other parts stand in signoff/pending:
+The library holds all eight cells at tt, ss and ff, and signoff judges them there. The other parts stand in signoff/pending:
 
-- ss and ff libraries (``halo-rail:liberty:ss/present``, ``halo-rail:liberty:ff/present``)
 - mapping, timed paths, reruns, the macro model and the report (``study:step:map``, ``study:step:paths``, ``study:step:rerun`` with the package-network row, ``study:step:macro``, ``study:step:report``)
 - the planted fault with the package inductance in µH (``study:fault:package_microhenry``)

@@ -150,8 +150,11 @@ def compare_ipower(edge, slew, load, wave, alignment="peak"):
 
 
 def library_edge(libraries, cell, key):
+    """The edge's entry in the PWL library, or None for an edge that the library leaves out with a reason."""
     if cell not in libraries:
         raise BenchError(f"the PWL library holds no {cell}")
+    if key in libraries[cell].get("left_out", {}):
+        return None
     edges = libraries[cell]["edges"]
     if key not in edges:
         raise BenchError(f"the PWL library of {cell} has no edge {key}")
@@ -165,6 +168,7 @@ class Bench:
                  alignment="peak"):
         text = Path(lib).read_text()
         self.alignment = alignment
+        self.left_out = {}
         self.libraries = None
         if pwl is not None:
             self.libraries = {}
@@ -265,6 +269,9 @@ class Bench:
                                  ratio=ratio(table, measured["energy"])))
                 if self.libraries is not None:
                     edge = library_edge(self.libraries, cell, key)
+                    if edge is None:
+                        self.left_out[(cell, key)] = self.libraries[cell]["left_out"][key]
+                        continue
                     try:
                         ipower.append(dict(place, **compare_ipower(edge, point["slew"], point["cl"] * 1e12,
                                                                    measured["wave"], self.alignment)))
@@ -336,6 +343,8 @@ def main(argv=None):
                       args.cache, args.pwl, args.alignment)
         rows, ipower = bench.run()
         energy_ratio = report_energy(rows)
+        for (cell, key), reason in sorted(bench.left_out.items()):
+            print(f"left out of the PWL library, not compared: {cell} {key}: {reason}")
         ipower_ratio = report_ipower(ipower)
     except (BenchError, TableError, kit.KitError, arcs_step.ArcError, spice.SpiceError, characterise.CharacteriseError,
             OSError) as error:

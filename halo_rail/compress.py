@@ -200,14 +200,21 @@ def read_waves(path, slews, loads):
 
 # LIBRARY
 
-def compress_cell(char_dir, wave_dir, corner, cell):
-    """The library of one cell, its full waveforms for the write check, and what each point needed."""
+def compress_cell(char_dir, wave_dir, corner, cell, left_out=None):
+    """The library of one cell, its full waveforms for the write check, and what each point needed. Edges
+    in left_out ({edge: reason}) are named with their reason in place of their waveforms."""
     record = read_record(Path(char_dir) / corner / f"{cell}.json")
     vdd, slews = float(record["vdd"]), record["slews"]
+    left_out = dict(left_out or {})
+    unknown = sorted(set(left_out) - set(record["edges"]))
+    if unknown:
+        raise CompressError(f"{cell} at {corner} has no edge {', '.join(unknown)} to leave out")
     library = {"generator": GENERATOR, "cell": cell, "corner": corner, "vdd": vdd, "alpha": record["alpha"],
-               "units": UNITS, "bounds": BOUNDS, "edges": {}}
+               "units": UNITS, "bounds": BOUNDS, "edges": {}, "left_out": left_out}
     waves, exact = {}, []
     for key, edge in record["edges"].items():
+        if key in left_out:
+            continue
         points = read_waves(Path(wave_dir) / corner / cell / f"{key}.npz", slews, edge["loads"])
         entry = {"kind": edge["kind"], "state": edge["state"], "rising": edge["rising"], "slews": slews,
                  "loads": edge["loads"]}
@@ -279,6 +286,11 @@ def load(path):
         raise CompressError(f"{path} states the bounds {bounds}, not {BOUNDS}")
     if not isinstance(library.get("edges"), dict) or not library["edges"]:
         raise CompressError(f"{path} holds no edges")
+    left_out = library.get("left_out")
+    if not isinstance(left_out, dict) or not all(isinstance(reason, str) and reason for reason in left_out.values()):
+        raise CompressError(f"{path} states no reasons for the edges it leaves out")
+    if set(left_out) & set(library["edges"]):
+        raise CompressError(f"{path} both holds and leaves out {', '.join(sorted(set(left_out) & set(library['edges'])))}")
     try:
         for key, edge in library["edges"].items():
             if len(edge["points"]) != len(edge["slews"]):
@@ -299,6 +311,25 @@ def load(path):
 
 # STEP
 
+LEFT_OUT = "study:pwl:"
+
+
+def left_out_rows(text):
+    """Edges that stand on the pending list as study:pwl:CORNER/CELL/EDGE, with their reasons."""
+    rows = {}
+    for line in text.splitlines():
+        words = line.split(None, 1)
+        if not words or not words[0].startswith(LEFT_OUT):
+            continue
+        parts = words[0][len(LEFT_OUT):].split("/")
+        if len(parts) != 3 or not all(parts):
+            raise CompressError(f"pending row {words[0]} is not {LEFT_OUT}CORNER/CELL/EDGE")
+        if len(words) < 2:
+            raise CompressError(f"pending row {words[0]} gives no reason")
+        rows.setdefault((parts[0], parts[1]), {})[parts[2]] = words[1].strip()
+    return rows
+
+
 def counts(library):
     kept = [len(point["t"]) for edge in library["edges"].values() for row in edge["points"] for point in row]
     samples = [point["samples"] for edge in library["edges"].values() for row in edge["points"] for point in row]
@@ -310,17 +341,20 @@ def summary(kept, samples):
             f"{kept.max()} largest, {kept.sum()} of {samples.sum()} samples kept ({samples.sum() / kept.sum():.1f} to 1)")
 
 
-def run(corner, cells, char_dir, wave_dir, out):
+def run(corner, cells, char_dir, wave_dir, out, pending=""):
     folder = Path(out) / corner
+    rows = left_out_rows(pending)
     kept, samples, exact = [], [], []
     for cell in cells:
         # A failed step must not leave the library of an earlier build behind for the steps after it.
         path = folder / f"{cell}.json"
         path.unlink(missing_ok=True)
-        library, waves, needed = compress_cell(char_dir, wave_dir, corner, cell)
+        library, waves, needed = compress_cell(char_dir, wave_dir, corner, cell, rows.get((corner, cell)))
         size = write(path, library, waves)
         cell_kept, cell_samples = counts(library)
         print(f"compress {corner} {cell}: {summary(cell_kept, cell_samples)}, {size} bytes", flush=True)
+        for key, reason in library["left_out"].items():
+            print(f"compress {corner} {cell}: {key} left out, on the pending list: {reason}")
         kept.append(cell_kept)
         samples.append(cell_samples)
         exact += needed
@@ -337,10 +371,11 @@ def main(argv=None):
     parser.add_argument("--char", default="build/char")
     parser.add_argument("--wave", default="build/wave")
     parser.add_argument("--out", default="build/pwl")
+    parser.add_argument("--pending", default="signoff/pending", help="pending list whose study:pwl rows are left out")
     args = parser.parse_args(argv)
     started = time.time()
     try:
-        run(args.corner, args.cells, args.char, args.wave, args.out)
+        run(args.corner, args.cells, args.char, args.wave, args.out, Path(args.pending).read_text())
     except (CompressError, OSError) as error:
         print(f"compress: {error}", file=sys.stderr)
         return 1

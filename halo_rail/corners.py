@@ -13,9 +13,10 @@ def pending_keys(text):
 
 
 def open_corners(limits_text, libs, pending_text, name="halo-rail"):
-    """Corners of the specification: each has a merged Liberty file or stands on the pending list.
+    """Corners of the specification: each has a merged Liberty file or stands on the pending list, and no
+    Liberty file is built for a corner that the specification does not name.
 
-    Returns {corner: 'lib' or 'pending'}; raises for a corner with neither."""
+    Returns {corner: 'lib' or 'pending'}; raises for a corner with neither, or a Liberty file of another corner."""
     try:
         corners = [entry["name"] for entry in tomllib.loads(limits_text).get("corner", [])]
     except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
@@ -34,6 +35,9 @@ def open_corners(limits_text, libs, pending_text, name="halo-rail"):
             found[corner] = "pending"
         else:
             raise CornerError(f"corner {corner} has no Liberty file and no pending row {row}")
+    unnamed = sorted(set(libs) - set(corners))
+    if unnamed:
+        raise CornerError(f"corner {', '.join(unnamed)} has a Liberty file but is not a corner of the limits file")
     return found
 
 

@@ -114,9 +114,15 @@ def test_ipower_of_a_direct_run_with_a_repeated_time_fails():
 @pytest.mark.parametrize("cell, key, match", [("sg13g2_inv_1", "A.any.rise", "holds no sg13g2_inv_1"),
                                               ("sg13g2_nand2_1", "A.B1.rise", "no edge A.B1.rise")])
 def test_missing_library_edge_fails(cell, key, match):
-    libraries = {"sg13g2_nand2_1": {"edges": {"A.B1.fall": {}}}}
+    libraries = {"sg13g2_nand2_1": {"edges": {"A.B1.fall": {}}, "left_out": {"B.A1.rise": "listed"}}}
     with pytest.raises(BenchError, match=match):
         bench_unseen.library_edge(libraries, cell, key)
+
+
+def test_edge_left_out_with_a_reason_is_not_compared():
+    libraries = {"sg13g2_nand2_1": {"edges": {"A.B1.fall": {}}, "left_out": {"B.A1.rise": "listed"}}}
+    assert bench_unseen.library_edge(libraries, "sg13g2_nand2_1", "B.A1.rise") is None
+    assert bench_unseen.library_edge(libraries, "sg13g2_nand2_1", "A.B1.fall") == {}
 
 
 @pytest.mark.parametrize("order", [[0.4, 1.3], [1.3, 0.4]])

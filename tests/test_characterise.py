@@ -29,26 +29,47 @@ def characteriser(root, corner, cell):
 # INV_1 SUPPLY CHARGE AT A LARGE LOAD
 
 @pytest.fixture(scope="module")
-def inverter(tmp_path_factory):
-    runs = characteriser(tmp_path_factory.mktemp("inv"), "tt", INV)
-    leakage, _ = runs.leakage()
-    axes, probes = runs.probe()
-    # One slew at the largest load of the axis keeps the sweep to two transients.
-    runs.slews = [0.1]
-    results = runs.sweep(leakage, {INV: [axes[INV][-1]]}, probes)
-    points = {key: table["points"][(0, 0)] for key, table in results[INV].items()}
-    return {"runs": runs, "leakage": leakage, "axes": axes, "probes": probes, "points": points,
-            "load": axes[INV][-1] * 1e-12}
+def inverters(tmp_path_factory):
+    """sg13g2_inv_1 at one slew and the largest load of its axis, run once per corner that a test asks for."""
+    made = {}
+
+    def at(corner):
+        if corner not in made:
+            runs = characteriser(tmp_path_factory.mktemp(f"inv_{corner}"), corner, INV)
+            leakage, _ = runs.leakage()
+            axes, probes = runs.probe()
+            # One slew at the largest load of the axis keeps the sweep to two transients.
+            runs.slews = [0.1]
+            results = runs.sweep(leakage, {INV: [axes[INV][-1]]}, probes)
+            points = {key: table["points"][(0, 0)] for key, table in results[INV].items()}
+            made[corner] = {"runs": runs, "leakage": leakage, "axes": axes, "probes": probes, "points": points,
+                            "load": axes[INV][-1] * 1e-12, "vdd": kit.corner(corner).vdd}
+        return made[corner]
+    return at
 
 
-def test_inv_1_rising_output_draws_cn_times_vdd(inverter):
-    expected = (1 - summed_alpha(INV)) * inverter["load"] * TT_VDD
-    assert inverter["points"]["A.any.fall"]["charge"] == pytest.approx(expected, rel=0.03)
+@pytest.fixture
+def inverter(inverters):
+    return inverters("tt")
 
 
-def test_inv_1_falling_output_draws_cp_times_vdd(inverter):
-    expected = summed_alpha(INV) * inverter["load"] * TT_VDD
-    assert inverter["points"]["A.any.rise"]["charge"] == pytest.approx(expected, rel=0.03)
+# The hand values at each supply voltage: the load's split capacitance charged through VDD
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_inv_1_rising_output_draws_cn_times_vdd(inverters, corner):
+    found = inverters(corner)
+    expected = (1 - summed_alpha(INV)) * found["load"] * found["vdd"]
+    print(f"{INV} at {corner}, {found['load'] * 1e12:g} pF, A falling: {found['points']['A.any.fall']['charge'] * 1e15:.1f} fC "
+          f"against Cn * VDD = {expected * 1e15:.1f} fC")
+    assert found["points"]["A.any.fall"]["charge"] == pytest.approx(expected, rel=0.03)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_inv_1_falling_output_draws_cp_times_vdd(inverters, corner):
+    found = inverters(corner)
+    expected = summed_alpha(INV) * found["load"] * found["vdd"]
+    print(f"{INV} at {corner}, {found['load'] * 1e12:g} pF, A rising: {found['points']['A.any.rise']['charge'] * 1e15:.1f} fC "
+          f"against Cp * VDD = {expected * 1e15:.1f} fC")
+    assert found["points"]["A.any.rise"]["charge"] == pytest.approx(expected, rel=0.03)
 
 
 @pytest.mark.parametrize("key", ["A.any.rise", "A.any.fall"])
@@ -139,9 +160,10 @@ def test_dr9_d_edge_settles_within_the_doublings(stack, rising, slew):
 
 
 def cycle_point(runs, state, period, slew):
-    """D toggled twice with the given period; idle breakpoint sources parked, so ngspice's own error
-    control sets the step, and the ramp corners are breakpoints."""
+    """The state's pin toggled twice with the given period; idle breakpoint sources parked, so ngspice's own
+    error control sets the step, and the ramp corners are breakpoints."""
     vdd = runs.context["vdd"]
+    pin = state["pin"]
     ramp = characterise.ramp_of(slew, runs.header, True)
     first = characterise.START
     times = [0, first]
@@ -149,51 +171,62 @@ def cycle_point(runs, state, period, slew):
         times += [first + number * period / 2, first + number * period / 2 + ramp]
     levels = [0, 0] + [value for number in range(4) for value in ((0, vdd) if number % 2 == 0 else (vdd, 0))]
     pwl = {name: f"0 {vdd * value:g}" for name, value in state["side"].items()}
-    pwl["D"] = " ".join(f"{time:.6e} {level:g}" for time, level in zip(times[1:], levels[1:]))
-    pwl["D"] = "0 0 " + pwl["D"]
+    pwl[pin] = "0 0 " + " ".join(f"{time:.6e} {level:g}" for time, level in zip(times[1:], levels[1:]))
     stop = first + 2 * period + period / 4
-    return {"file": f"cycle_{period:g}.txt", "pin": "D", "pwl": pwl, "cp": "0", "cn": "0", "start": f"{first:.6e}",
+    return {"file": f"cycle_{period:g}.txt", "pin": pin, "pwl": pwl, "cp": "0", "cn": "0", "start": f"{first:.6e}",
             "dense": "1e-12", "period": "4e-12", "count": 1, "fine_start": f"{first:.6e}", "fine": "1e-12",
             "fine_period": "4e-12", "fine_count": 1, "tail": [f"{stop * 1.5:.6e}"], "tstep": "1e-12",
             "tstop": f"{stop:.6e}", "begin": first + period * 0.75, "end": first + period * 1.75}
 
 
-@pytest.fixture(scope="module", params=["tt", "ss"])
+# Hidden states whose node floats before one of the edges: the DR-9 stack of sg13g2_nor4_2, and the node
+# between the B1 PMOS and the A1/A2 pair of sg13g2_a21oi_2, where signoff's operating-point start at ss
+# gives 0.85 fJ against a table of 0.003 fJ (pending row halo-rail:arcs:sg13g2_a21oi_2/ss/energy/B1).
+CYCLES = {"nor4_2_d_tt": (NOR, "D", {"A": 1, "B": 0, "C": 0}, "tt"),
+          "nor4_2_d_ss": (NOR, "D", {"A": 1, "B": 0, "C": 0}, "ss"),
+          "a21oi_2_b1_ss": ("sg13g2_a21oi_2", "B1", {"A1": 1, "A2": 1}, "ss")}
+
+
+@pytest.fixture(scope="module", params=sorted(CYCLES))
 def cycle(request, tmp_path_factory):
-    """Rise plus fall hidden energy of the DR-9 state from the characterisation path, and the energy per
-    cycle, less leakage, of a direct run that toggles D at 10 ns and at 1 us."""
-    runs = characteriser(tmp_path_factory.mktemp(f"cycle_{request.param}"), request.param, NOR)
+    """Rise plus fall hidden energy of a state from the characterisation path, and the energy per cycle, less
+    leakage, of a direct run that toggles its pin at 10 ns and at 1 us."""
+    cell, pin, side, corner = CYCLES[request.param]
+    runs = characteriser(tmp_path_factory.mktemp(f"cycle_{request.param}"), corner, cell)
     baselines, _ = runs.leakage()
-    state = dr9_state(runs.described[NOR])
+    state = next(state for state in runs.described[cell]["hidden"] if state["pin"] == pin and state["side"] == side)
     jobs = []
     for rising in (True, False):
-        points = characterise.point_list(runs.context, NOR, state, rising, [DR9_SLEWS[0]], [grid.HIDDEN_LOAD], None,
+        points = characterise.point_list(runs.context, cell, state, rising, [DR9_SLEWS[0]], [grid.HIDDEN_LOAD], None,
                                          f"edge_{'rise' if rising else 'fall'}")
-        jobs.append(spice.Job(f"edge_{rising}", characterise.edge_deck(runs.context, NOR, points, "cycle edge"),
+        jobs.append(spice.Job(f"edge_{rising}", characterise.edge_deck(runs.context, cell, points, "cycle edge"),
                               [point["file"] for point in points], tag=(rising, points)))
     found, _ = characterise.settle(
-        runs.runner, jobs, lambda job, points: characterise.edge_deck(runs.context, NOR, points, "cycle edge tail"),
-        lambda job, point, data: characterise.measure_point(runs.context, NOR, "hidden", state, job.tag[0], point, data,
-                                                            baselines[NOR]))
+        runs.runner, jobs, lambda job, points: characterise.edge_deck(runs.context, cell, points, "cycle edge tail"),
+        lambda job, point, data: characterise.measure_point(runs.context, cell, "hidden", state, job.tag[0], point, data,
+                                                            baselines[cell]))
     table = sum(result["energy"] for result in found.values())
     points = [cycle_point(runs, state, period, DR9_SLEWS[0]) for period in (10e-9, 1e-6)]
-    job = spice.Job("cycle", characterise.edge_deck(runs.context, NOR, points, "cycle"), [point["file"] for point in points])
+    job = spice.Job("cycle", characterise.edge_deck(runs.context, cell, points, "cycle"), [point["file"] for point in points])
     runs.runner.run([job])
     vdd = runs.context["vdd"]
+    inputs = runs.context["cells"][cell]["inputs"]
+    low = characterise.vector_key(inputs, dict(side, **{pin: 0}))
+    high = characterise.vector_key(inputs, dict(side, **{pin: 1}))
     direct = {}
     for period, point in zip((10e-9, 1e-6), points):
         data = job.results[point["file"]]
-        leakage = np.where(data["v(d)"] > vdd / 2, baselines[NOR]["current"]["1001"], baselines[NOR]["current"]["1000"])
+        leakage = np.where(data[f"v({pin.lower()})"] > vdd / 2, baselines[cell]["current"][high],
+                           baselines[cell]["current"][low])
         keep = (data["time"] >= point["begin"]) & (data["time"] <= point["end"])
         direct[period] = vdd * float(np.trapezoid((-data["i(vdd)"] - leakage)[keep], data["time"][keep]))
     return request.param, table, direct
 
 
 @pytest.mark.parametrize("period", [10e-9, 1e-6], ids=["10ns", "1us"])
-def test_dr9_rise_plus_fall_against_a_direct_cycle(cycle, period):
-    corner, table, direct = cycle
-    print(f"nor4_2 D toggled with A=1, B=C=0 at {corner}, period {period:g} s: table {table * 1e15:.3f} fJ, "
-          f"direct {direct[period] * 1e15:.3f} fJ per cycle")
+def test_hidden_rise_plus_fall_against_a_direct_cycle(cycle, period):
+    name, table, direct = cycle
+    print(f"{name} toggled: table {table * 1e15:.3f} fJ, direct {direct[period] * 1e15:.3f} fJ per cycle at {period:g} s")
     assert abs(table - direct[period]) <= max(0.05 * abs(direct[period]), 2e-15)
 
 

@@ -188,9 +188,51 @@ def make_inputs(root, edges=None):
     return waves
 
 
-def run_step(root):
+def run_step(root, pending=""):
+    (root / "pending").write_text(pending)
     return compress.main(["--corner", "tt", "--cells", CELL, "--char", str(root / "char"), "--wave",
-                          str(root / "wave"), "--out", str(root / "pwl")])
+                          str(root / "wave"), "--out", str(root / "pwl"), "--pending", str(root / "pending")])
+
+
+# EDGES LEFT OUT
+
+def test_edge_on_the_pending_list_is_left_out_with_its_reason(tmp_path, capsys):
+    make_inputs(tmp_path)
+    assert run_step(tmp_path, f"study:pwl:tt/{CELL}/{ARC}  peak 1.149 of its allowance at 5.9 ps, 1 fF\n"
+                              f"study:pwl:ff/{CELL}/{HIDDEN}  another corner\n") == 0
+    library = compress.load(tmp_path / "pwl" / "tt" / f"{CELL}.json")
+    assert library["left_out"] == {ARC: "peak 1.149 of its allowance at 5.9 ps, 1 fF"}
+    assert list(library["edges"]) == [HIDDEN]
+    assert f"{ARC} left out" in capsys.readouterr().out
+
+
+def test_pending_row_for_an_edge_that_does_not_exist_fails(tmp_path, capsys):
+    make_inputs(tmp_path)
+    assert run_step(tmp_path, f"study:pwl:tt/{CELL}/A.nokit.rise  no such edge\n") == 1
+    assert "no edge A.nokit.rise to leave out" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("row, match", [(f"study:pwl:tt/{CELL}  no edge named", "CORNER/CELL/EDGE"),
+                                        (f"study:pwl:tt/{CELL}/{ARC}", "gives no reason")])
+def test_garbled_pending_row_fails(tmp_path, capsys, row, match):
+    make_inputs(tmp_path)
+    assert run_step(tmp_path, row + "\n") == 1
+    assert match in capsys.readouterr().err
+
+
+def test_library_that_both_holds_and_leaves_out_an_edge_fails(tmp_path):
+    make_inputs(tmp_path)
+    assert run_step(tmp_path) == 0
+    path = tmp_path / "pwl" / "tt" / f"{CELL}.json"
+    library = json.loads(path.read_text())
+    library["left_out"] = {ARC: "listed"}
+    path.write_text(json.dumps(library))
+    with pytest.raises(CompressError, match="both holds and leaves out"):
+        compress.load(path)
+    del library["left_out"]
+    path.write_text(json.dumps(library))
+    with pytest.raises(CompressError, match="states no reasons"):
+        compress.load(path)
 
 
 def test_written_bounds_match_the_bounds_recomputed_on_the_full_waveform(tmp_path, capsys):

@@ -16,6 +16,20 @@ def test_corner_with_lib_and_corner_on_the_list():
     assert found == {"tt": "lib", "ss": "pending"}
 
 
+def test_characterised_corner_that_the_limits_do_not_name_fails():
+    with pytest.raises(CornerError, match="corner ff has a Liberty file but is not a corner"):
+        open_corners(LIMITS, {"tt", "ss", "ff"}, "")
+
+
+def test_named_corner_that_is_not_characterised_fails():
+    with pytest.raises(CornerError, match="corner ss has no Liberty file"):
+        open_corners(LIMITS, {"tt"}, "halo-rail:liberty:ff/present  not characterised yet\n")
+
+
+def test_every_named_corner_characterised():
+    assert open_corners(LIMITS, {"tt", "ss"}, "") == {"tt": "lib", "ss": "lib"}
+
+
 def test_corner_with_neither_fails():
     with pytest.raises(CornerError, match="corner ss has no Liberty file"):
         open_corners(LIMITS, {"tt"}, "")

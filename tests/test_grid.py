@@ -26,7 +26,7 @@ def clear_of_every_line(value, axis):
 # SLEW AXIS
 
 def test_slew_axis_ends_at_the_header_limit():
-    assert grid.slews(TT_MAX_TRANSITION) == [0.005, 0.007, 0.01, 0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.2, 2.0,
+    assert grid.slews(TT_MAX_TRANSITION) == [0.005, 0.007, 0.01, 0.02, 0.05, 0.1, 0.14, 0.2, 0.4, 0.7, 1.2, 2.0,
                                                  TT_MAX_TRANSITION]
 
 

@@ -231,6 +231,32 @@ def test_header_of_another_temperature():
         kit.read_header(HEADER, 1.2, 125)
 
 
+def header_of(vdd, temp):
+    return HEADER.replace("  nom_temperature : 25;", f"  nom_temperature : {temp:g};").replace(
+        "  nom_voltage : 1.2;", f"  nom_voltage : {vdd:g};")
+
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_header_of_each_corner_is_read(name):
+    this = kit.corner(name)
+    header = kit.read_header(header_of(this.vdd, this.temp), this.vdd, this.temp)
+    assert (header["nom_voltage"], header["nom_temperature"]) == pytest.approx((this.vdd, this.temp))
+
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_header_voltage_off_the_corner_stops_the_step(name):
+    this = kit.corner(name)
+    with pytest.raises(KitError, match="nom_voltage"):
+        kit.read_header(header_of(this.vdd + 0.01, this.temp), this.vdd, this.temp)
+
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_header_temperature_off_the_corner_stops_the_step(name):
+    this = kit.corner(name)
+    with pytest.raises(KitError, match="nom_temperature"):
+        kit.read_header(header_of(this.vdd, this.temp + 1), this.vdd, this.temp)
+
+
 def test_header_with_an_unknown_time_unit():
     with pytest.raises(KitError, match="unit"):
         kit.read_header(HEADER.replace('time_unit : "1ns";', 'time_unit : "1 fortnight";'))

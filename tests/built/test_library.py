@@ -56,3 +56,23 @@ def test_buf_8_load_axis_reaches_past_the_limit(library):
     (group,) = pin.get_groups("timing")
     _, loads, values = table(group, "rise_transition")
     assert loads[-1] > 4.8 and values[0][-1] > limit
+
+
+# FASTEST STAGE AT FF
+
+def test_inv_1_into_one_inv_1_input_lies_inside_the_ff_slew_axis():
+    path = BUILD / "lib" / "ff" / "halo_rail_ff.lib"
+    assert path.exists(), f"{path} is missing: run make lib first"
+    ff = parse_liberty(path.read_text())
+    (pin_a,) = [group for group in cell(ff, "sg13g2_inv_1").get_groups("pin") if str(group.args[0]).strip('"') == "A"]
+    load = float(pin_a["capacitance"])
+    (group,) = output_pin(ff, "sg13g2_inv_1", "Y").get_groups("timing")
+    for kind in ("rise_transition", "fall_transition"):
+        slews, loads, values = table(group, kind)
+
+        # The least output transition over every input slew of the axis, at that load
+        at_load = [float(np.interp(load, loads, row)) for row in values]
+        fastest = min(at_load)
+        print(f"sg13g2_inv_1 at ff into one input ({load * 1e3:.2f} fF): {kind} at least {fastest * 1e3:.1f} ps, "
+              f"at the {slews[at_load.index(fastest)] * 1e3:g} ps input")
+        assert slews[0] < fastest < slews[-1]

@@ -2,7 +2,7 @@
 
 halo-rail tests one modelling claim on IHP SG13G2: the supply current of a timed path, and so its ground bounce through a package inductance, can be predicted by adding per-cell supply current waveforms (Ipower) that were characterised once in ngspice. The cells are characterised from the kit's own netlists and models into Liberty files that OpenSTA and Yosys read. Every number comes from our own ngspice runs. The method follows section 2.2 of "Simulation Methodology to Estimate Digital Substrate Noise Generation and Coupling to the Analog Section of Mixed Signal and RF Circuits".
 
-Today the library holds the eight cells of the plan at the tt corner: sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_xor2_1, sg13g2_mux2_1, sg13g2_nor4_2 and sg13g2_buf_8, with sg13g2_inv_1 and sg13g2_nand2_1 for mapping. What is not built yet is listed in `signoff/pending`, which CI prints.
+Today the library holds the eight cells of the plan at the tt, ss and ff corners: sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_xor2_1, sg13g2_mux2_1, sg13g2_nor4_2 and sg13g2_buf_8, with sg13g2_inv_1 and sg13g2_nand2_1 for mapping. What is not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -10,10 +10,10 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | makes a virtual environment in `.venv`, then characterises the cells and writes `build/lib/tt/halo_rail_tt.lib` (and one file per cell beside it) and the PWL library of Ipower waveforms in `build/pwl/tt/` |
+| `make` | makes a virtual environment in `.venv`, then characterises the cells at tt, ss and ff and writes `build/lib/CORNER/halo_rail_CORNER.lib` (and one file per cell beside it) and the PWL library of Ipower waveforms in `build/pwl/CORNER/` |
 | `make test` | runs pytest, builds the library, runs the tests in `tests/built` on it and runs `signoff run signoff/halo-rail.toml` once, whole |
 
-`make pwl` rewrites the PWL library from the kept waveforms without ngspice. `make CORNERS="tt ss ff"` builds other corners, `CHARACTERISE="CELL ..."` runs ngspice for some cells only and rewrites the library from the measurements of the others, and `JOBS=N` sets the number of ngspice workers (default: the core count).
+`make pwl` rewrites the PWL library from the kept waveforms without ngspice. `make CORNERS=tt` builds one corner, `CHARACTERISE="CELL ..."` runs ngspice for some cells only and rewrites the library from the measurements of the others, and `JOBS=N` sets the number of ngspice workers (default: the core count).
 
 ## Tools
 
