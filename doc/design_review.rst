@@ -55,7 +55,7 @@ Where a part is not built yet, the row names its open key in signoff/pending. A 
      - The slew axis began at 20 ps, but sg13g2_inv_1 into one input gives 13.4 ps falling at tt and 11.1 ps at ff. Macro waveforms on the fastest stages of gated paths were therefore extrapolated.
      - high
      - The slew axis starts at 5 ps (``grid.SLEWS``). A path with an instance outside the grid in either axis does not qualify and is listed with the reason. The qualification rule is not built (``study:step:paths``).
-     - A test that the slew axis covers the fastest stage of the design, and a qualification test with an out-of-grid case. Both wait for the path study (``study:step:paths``).
+     - tests/built/test_library.py reads the built ff library and checks that sg13g2_inv_1 into one sg13g2_inv_1 input lies inside the slew axis (at least 11.4 ps falling and 14.4 ps rising against the 5 ps of the axis, in a build of the ff corner). The test over the stages of the design and the qualification test with an out-of-grid case wait for the path study (``study:step:paths``).
    * - DR-9
      - On hidden edges the supply current does not settle within 0.1 % of its peak. sg13g2_nor4_2 D rising with A=1 at ss peaks at 166 nA and ends at −0.73 nA (0.44 %), because the stack leakage differs between the two input vectors.
      - high
