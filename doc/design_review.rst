@@ -69,7 +69,7 @@ Where a part is not built yet, the row names its open key in signoff/pending. A 
    * - DR-11
      - The µH patch changes the transistor and macro runs alike, so comparing them cannot catch it, and both bounce faults leaned on a row that fails on a clean build. The Ipower row did not bound dI/dt, although the falling dI/dt of sg13g2_buf_8 interpolated 17.5 % low at 0.141 ns (about 7.5 mV at 2 nH).
      - high
-     - The µH fault is caught by a package-network row (L·dI/dt of a triangular current of known slope). The α swap and the sg13g2_a21oi_2 rise and fall swap are caught by the Ipower row at unseen points, whose direct runs take α from widths kept in tests/cases and which bounds charge, peak current and the largest rising and falling dI/dt. The sg13g2_nor4_2 length fault is caught by signoff arcs. Built: the Ipower row (halo_rail/bench_unseen.py, spec row ipower at tt) with α from tests/cases/alpha_widths.toml, bounding charge and peak current. Its slopes are printed without a bound, because the bound moved to the current through the package (R-4), which comes with the macro model. The package-network row is not built (``study:fault:package_microhenry``, ``study:step:rerun``, ``study:step:macro``).
+     - The µH fault is caught by a package-network row (L·dI/dt of a triangular current of known slope). The α swap and the sg13g2_a21oi_2 rise and fall swap are caught by the Ipower row at unseen points, whose direct runs take α from widths kept in tests/cases and which bounds charge, peak current and the largest rising and falling dI/dt. The sg13g2_nor4_2 length fault is caught by signoff arcs. Built: the Ipower row (halo_rail/bench_unseen.py, spec row ipower at tt, ss and ff) with α from tests/cases/alpha_widths.toml, bounding charge and peak current. Its slopes are printed without a bound, because the bound moved to the current through the package (R-4), which comes with the macro model. The package-network row is not built (``study:fault:package_microhenry``, ``study:step:rerun``, ``study:step:macro``).
      - The ``[[fault]]`` entries alpha_swap, a21oi_rise_fall_swap and nor4_length under signoff faults; tests/test_bench_unseen.py for the row's ratios, worst pick and missing edges; tests/test_ipower_case.py for the sg13g2_buf_8 case at 0.141 ns, whose falling side now interpolates 4.3 % low and its rising side 12.2 % low (listed miss ``study:miss:buf8_fall_rise_slope``). The package-network row is not written yet.
    * - C-1
      - The rail element has no load axis. Fitted per cell and state with one split load, it cannot hold over load, since the split capacitance across the rails scales with it (sg13g2_buf_8 output low: Cp is 9 fF at 15 fF and 90 fF at 150 fF). Refitting at each path load would break the acceptance rule that qualifying paths saw no fitting at their loads.
@@ -80,12 +80,12 @@ Where a part is not built yet, the row names its open key in signoff/pending. A 
      - With unseen points only on the grid diagonal, a slow input into a light load and a fast input into a heavy load are not checked.
      - medium
      - ``grid.unseen_points`` adds two off-diagonal points (the last slew interval with the first load interval, and the first slew interval with the last load interval), and the unseen-point bench uses all five for internal energy and Ipower. Unseen points in the grid cells that timed paths use are not built (``study:step:paths``).
-     - The unseen-point bench (halo_rail/bench_unseen.py) under the signoff spec rows internal_energy and ipower, at tt.
+     - The unseen-point bench (halo_rail/bench_unseen.py) under the signoff spec rows internal_energy and ipower, at tt, ss and ff.
    * - C-3
      - Hidden power was never compared with a direct run at an unseen point, so an error between slew points on a hidden edge would pass.
      - medium
      - The unseen-point bench runs every hidden state and edge at the three unseen slews and judges each edge on its own, for internal energy and for Ipower. Built.
-     - The unseen-point bench under the signoff spec rows internal_energy and ipower, at tt. The fault hidden_rise_fall_swap makes the Liberty writer swap rise and fall hidden power, and the internal_energy row must fail on it (signoff faults).
+     - The unseen-point bench under the signoff spec rows internal_energy and ipower, at tt, ss and ff. The fault hidden_rise_fall_swap makes the Liberty writer swap rise and fall hidden power, and the internal_energy row must fail on it (signoff faults).
    * - C-4
      - The timed-path delay gate ran at tt only, so the path bound of the specification was not judged at ss and ff.
      - medium
@@ -175,7 +175,7 @@ The rule of R-3 was built and run on all eight cells at tt, and it failed in the
      - With floating nodes unwatched, a hidden edge is measured from the operating point of its old vector, where such nodes sit at a leakage balance that no cycle reaches. On sg13g2_nor4_2 with A=1 and B=C=0 at tt, the library gave −0.745 fJ for D rising and 3.353 fJ for D falling, 2.61 fJ a cycle, while a direct transient toggling D drew −0.013 fC a cycle beyond leakage at 10 ns and −0.025 fC at 1 µs. The error of 2.62 to 2.64 fJ is past the 2 fJ bound. At ss the errors were 2.96, 2.86 and 1.85 fJ at 1 ns, 100 ns and 1 µs. The same mismatch showed on 29 hidden edges at ss and 33 at ff.
      - high
      - A hidden edge whose old vector leaves a node floating runs the opposite edge first in the same run, one window ahead, so that the pair describes a cycle. Arcs keep the operating point, because the sign-off runs start from it and the opposite edge first moved an xor2_1 delay by 9 %.
-     - tests/test_characterise.py holds rise plus fall of that state to a direct cycle at 10 ns and 1 µs, at tt and ss, within 5 % or 2 fJ. The table gives 0.002 fJ and the direct runs −0.015 to 0.533 fJ. The fault no_precondition must fail it (signoff faults).
+     - tests/test_characterise.py holds rise plus fall of that state to a direct cycle at 10 ns and 1 µs, at tt and ss, within 5 % or 2 fJ. The table gives 0.002 fJ and the direct runs −0.015 to 0.533 fJ. The same test covers sg13g2_a21oi_2 B1 with A1=A2=1 at ss, where signoff's own comparison starts from the operating point and stands open as a 'tool:' row. The fault no_precondition must fail it (signoff faults).
    * - S-7
      - The unseen-point bench cannot see S-6, because it builds and settles its direct runs with the same functions as the characterisation and so starts from the same operating point.
      - medium

@@ -119,7 +119,7 @@ The load axis of a cell is extended by a probe at the fastest slew. Every arc ed
 
 The probe run is long enough for the weakest driver (a 100 kΩ pull into the load), and its breakpoints follow a geometric series of eight to a doubling, so that the edges of 1 ns and more at the largest loads of sg13g2_buf_8 are sampled as finely as the short ones.
 
-The grid holds the eight cases of Table 1 in section 3 of the report (loads of 15 fF and 150 fF, input edges of 0.1 ns and 2 ns). The slew axis starts at 5 ps to cover the fastest stages, such as sg13g2_inv_1 into one input (DR-8 of the design review). The load axis starts at zero because the load cells of a path deck have floating outputs. The points at 7 ps, 0.14 ns and 2 fF were added for the Ipower row (see Waveform interpolation below). Every miss of that row on the first grid lay in the first slew interval or the first load interval, and at ff the peak of sg13g2_a21oi_2 B1 rising (A1=1, A2=0) between 0.1 and 0.2 ns came out 5.5 % low even as the bilinear value of the four grid peaks.
+The grid holds the eight cases of Table 1 in section 3 of the report (loads of 15 fF and 150 fF, input edges of 0.1 ns and 2 ns). The slew axis starts at 5 ps to cover the fastest stages, such as sg13g2_inv_1 into one input (DR-8 of the design review). The load axis starts at zero because the load cells of a path deck have floating outputs. The points at 7 ps, 0.14 ns and 2 fF were added for the Ipower row (see Waveform interpolation below). Every miss of that row on the first grid, with the alignment that was kept, lay in the first slew interval or the first load interval, and at ff the peak of sg13g2_a21oi_2 B1 rising (A1=1, A2=0) between 0.1 and 0.2 ns came out 5.5 % low even as the bilinear value of the four grid peaks.
 
 The unseen points of an arc are taken from three intervals of each axis: the first, the middle one (index (n − 2)/2, rounded down) and the last. The three diagonal cells are used, together with the last slew interval at the first load interval and the first slew interval at the last load interval. Each point is the geometric midpoint of its interval, or the arithmetic midpoint where the interval starts at zero. Hidden edges are checked at the three unseen slews into 5 fF. No table entry is made from an unseen point.
 
