@@ -6,6 +6,7 @@ CELLS ?= sg13g2_nand3_1 sg13g2_a21oi_2 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_nor4_2
 CHARACTERISE ?= $(CELLS)
 JOBS ?= $(shell nproc)
 BUILD := build
+COMPRESS = $(PYTHON) -m halo_rail.compress --char $(BUILD)/char --wave $(BUILD)/wave --out $(BUILD)/pwl --pending signoff/pending
 
 .PHONY: all lib characterise liberty pwl test pytest built signoff clean
 
@@ -26,7 +27,7 @@ characterise: $(VENV)/done
 	  $(PYTHON) -m halo_rail.kit --corner $$corner --out $(BUILD)/kit; \
 	  $(PYTHON) -m halo_rail.arcs --corner $$corner --kit $(BUILD)/kit --out $(BUILD)/arcs; \
 	  $(PYTHON) -m halo_rail.characterise --corner $$corner --cells $(CHARACTERISE) --jobs $(JOBS) --kit $(BUILD)/kit --arcs $(BUILD)/arcs --out $(BUILD); \
-	  $(PYTHON) -m halo_rail.compress --corner $$corner --cells $(CHARACTERISE) --char $(BUILD)/char --wave $(BUILD)/wave --out $(BUILD)/pwl --pending signoff/pending; \
+	  $(COMPRESS) --corner $$corner --cells $(CHARACTERISE); \
 	done
 
 # Rewrites the Liberty files from the measurements in build/char, without ngspice.
@@ -41,7 +42,7 @@ liberty: $(VENV)/done
 pwl: $(VENV)/done
 	@for corner in $(CORNERS); do \
 	  set -e; \
-	  $(PYTHON) -m halo_rail.compress --corner $$corner --cells $(CELLS) --char $(BUILD)/char --wave $(BUILD)/wave --out $(BUILD)/pwl --pending signoff/pending; \
+	  $(COMPRESS) --corner $$corner --cells $(CELLS); \
 	done
 
 # CHECKS

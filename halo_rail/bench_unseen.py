@@ -164,19 +164,16 @@ def library_edge(libraries, cell, key):
 # BENCH
 
 class Bench:
-    def __init__(self, lib, header_file, netlist, cells, out, workers, corner, widths, cache, pwl=None,
-                 alignment="peak"):
+    def __init__(self, lib, header_file, netlist, cells, out, workers, corner, widths, cache, pwl, alignment="peak"):
         text = Path(lib).read_text()
         self.alignment = alignment
         self.left_out = {}
-        self.libraries = None
-        if pwl is not None:
-            self.libraries = {}
-            for name in cells:
-                try:
-                    self.libraries[name] = compress.load(Path(pwl) / f"{name}.json")
-                except compress.CompressError as error:
-                    raise BenchError(str(error)) from None
+        self.libraries = {}
+        for name in cells:
+            try:
+                self.libraries[name] = compress.load(Path(pwl) / f"{name}.json")
+            except compress.CompressError as error:
+                raise BenchError(str(error)) from None
         self.header = kit.read_header(text)
         self.text = text
         self.cells = cells
@@ -267,16 +264,15 @@ class Bench:
                          "load_pf": point["cl"] * 1e12}
                 rows.append(dict(place, table_fj=table * 1e15, ngspice_fj=measured["energy"] * 1e15,
                                  ratio=ratio(table, measured["energy"])))
-                if self.libraries is not None:
-                    edge = library_edge(self.libraries, cell, key)
-                    if edge is None:
-                        self.left_out[(cell, key)] = self.libraries[cell]["left_out"][key]
-                        continue
-                    try:
-                        ipower.append(dict(place, **compare_ipower(edge, point["slew"], point["cl"] * 1e12,
-                                                                   measured["wave"], self.alignment)))
-                    except waveform.WaveformError as error:
-                        raise BenchError(f"{cell} {key} at {point['slew']:.4g} ns, {point['cl'] * 1e12:.4g} pF: {error}") from None
+                edge = library_edge(self.libraries, cell, key)
+                if edge is None:
+                    self.left_out[(cell, key)] = self.libraries[cell]["left_out"][key]
+                    continue
+                try:
+                    ipower.append(dict(place, **compare_ipower(edge, point["slew"], point["cl"] * 1e12,
+                                                               measured["wave"], self.alignment)))
+                except (waveform.WaveformError, BenchError) as error:
+                    raise BenchError(f"{cell} {key} at {point['slew']:.4g} ns, {point['cl'] * 1e12:.4g} pF: {error}") from None
         return rows, ipower
 
 

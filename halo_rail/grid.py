@@ -1,9 +1,9 @@
 import math
 
-SLEWS = [0.005, 0.007, 0.01, 0.02, 0.05, 0.1, 0.14, 0.2, 0.4, 0.7, 1.2, 2.0]     # ns, 20 to 80 %
-LOADS = [0.0, 0.002, 0.005, 0.015, 0.035, 0.07, 0.15, 0.3, 0.6]            # pF
-HIDDEN_LOAD = 0.005                                                  # pF, one fanout
-CLEARANCE = 0.01                                                     # least distance of an unseen point from a grid line
+SLEWS = [0.005, 0.007, 0.01, 0.02, 0.05, 0.1, 0.14, 0.2, 0.4, 0.7, 1.2, 2.0]   # ns, 20 to 80 %
+LOADS = [0.0, 0.002, 0.005, 0.015, 0.035, 0.07, 0.15, 0.3, 0.6]                 # pF
+HIDDEN_LOAD = 0.005                                                             # pF, one fanout
+CLEARANCE = 0.01                                                                # least distance of an unseen point from a grid line
 MAX_DOUBLINGS = 8
 
 
