@@ -19,9 +19,12 @@ CN{{ output }} {{ output }} vss 1e-18
 
 * TIME STEP
 * The tran step limit is lifted, so these idle sources set the step with their breakpoints: one every
-* dense seconds over the ramp and the output edge, one every fine seconds over a window that a rerun
-* places on a fast output edge, then a geometric series to the end of the run. Each point alters them
-* rather than reloading the deck, which would cost about 20 ms a point.
+* lead seconds over the start of a slow ramp while the output is still, one every dense seconds over the
+* rest of the ramp and the output edge, one every fine seconds over a window that a rerun places on a fast
+* output edge, then a geometric series to the end of the run. Each point alters them rather than
+* reloading the deck, which would cost about 20 ms a point.
+VLEAD lead 0 PULSE(0 0 {{ start }} 1e-12 1e-12 1e-12 3e-12 1)
+RLEAD lead 0 1k
 VDENSE dense 0 PULSE(0 0 {{ start }} 1e-12 1e-12 1e-12 3e-12 1)
 RDENSE dense 0 1k
 VFINE fine 0 PULSE(0 0 {{ start }} 1e-12 1e-12 1e-12 3e-12 1)
@@ -41,7 +44,8 @@ alter CN{{ output }} = {{ point.cn }}
 {% for name, values in point.pwl.items() %}
 alter @V{{ name }}[pwl] = [ {{ values }} ]
 {% endfor %}
-alter @VDENSE[pulse] = [ 0 0 {{ point.start }} {{ point.dense }} {{ point.dense }} {{ point.dense }} {{ point.period }} {{ point.count }} ]
+alter @VLEAD[pulse] = [ 0 0 {{ point.start }} {{ point.lead }} {{ point.lead }} {{ point.lead }} {{ point.lead_period }} {{ point.lead_count }} ]
+alter @VDENSE[pulse] = [ 0 0 {{ point.dense_start }} {{ point.dense }} {{ point.dense }} {{ point.dense }} {{ point.period }} {{ point.count }} ]
 alter @VFINE[pulse] = [ 0 0 {{ point.fine_start }} {{ point.fine }} {{ point.fine }} {{ point.fine }} {{ point.fine_period }} {{ point.fine_count }} ]
 alter @VTAIL[pwl] = [ 0 0{% for time in point.tail %} {{ time }} 0{% endfor %} ]
 tran {{ point.tstep }} {{ point.tstop }} 0 {{ point.tstop }}

@@ -20,11 +20,17 @@ FIRST_DOUBLINGS = 2          # tail of a point's first run, unless a weak node m
 DENSE = 2                    # breakpoint spacing over the edge, in time steps
 EDGE_TRANSITIONS = 3         # expected output transitions after the ramp that the dense breakpoints cover
 NEAR_DOUBLINGS = 4           # tail right after the edge, with breakpoints PER_DOUBLING apart
-PER_DOUBLING = 3             # tail breakpoints per doubling near the edge, half as many further out
+PER_DOUBLING = 1             # tail breakpoints per doubling
 PROBE_PER_DOUBLING = 8
 SPARE_DOUBLINGS = 4          # tail beyond the last window, counted from the end of the dense part
 RESOLUTION = 5               # least number of largest steps in one output transition
+MOTION = 0.02                # share of the output swing that counts as the output moving
+LEAD_MARGIN = 0.1            # of the ramp, ahead of the input level at which the output starts to move
+LEAD_SPACINGS = 30           # breakpoints over a slow ramp while the output is still
+GUARD_TRANSITIONS = 2        # output transitions ahead of the 50 % time that must lie under the dense breakpoints
+TRANSFER_STEPS = 200         # DC levels of a swept input over the supply
 RERUNS = 3
+HIDDEN_GROUP = 10            # hidden edges that share one ngspice process
 STOP_MARGIN = 1.001          # the run ends a little past its last window, off any tail breakpoint
 
 
@@ -91,24 +97,31 @@ def timing(ramp, expected, delay=0.0):
     return window, expected / 10, START + ramp + delay + EDGE_TRANSITIONS * expected
 
 
-def breakpoints(span, edge, step, doublings, fine=None, per_doubling=PER_DOUBLING, start=START):
+def breakpoints(span, edge, step, doublings, fine=None, per_doubling=PER_DOUBLING, start=START, lead=None):
     """Deck values that set the time step: dense breakpoints over the input ramp and the output edge, then a
     geometric tail up to the given number of doublings of the window, all counted from the measured ramp's
     start. fine = (start, spacing, count) adds a finer window, and without it that window repeats the first
-    dense breakpoints."""
+    dense breakpoints. lead = (length, spacing) puts sparser breakpoints over the start of the ramp, while
+    the output is still, and the dense ones begin after it."""
     dense = DENSE * step
     fine_start, fine_spacing, fine_count = fine or (start, dense, 1)
+    quiet, lead_spacing = lead or (0.0, dense)
+    if not 0 <= quiet < edge:
+        raise CharacteriseError(f"lead of {quiet:g} s does not lie inside the edge of {edge:g} s")
     stop = measure.window_end(start, span, doublings) * STOP_MARGIN
     tail = [start + edge * float(share) for share in tail_shares(per_doubling, doublings)]
     if tail[-1] < stop:
         raise CharacteriseError(f"tail breakpoints end at {tail[-1]:g} s, before the run at {stop:g} s")
     # A pulse has corners at 0, 1, 2 and 3 spacings of each period. The period is four spacings, because a
     # last corner that rounds to a hair before the next period's first one stops the run with a tiny step.
-    return {"dense": f"{dense:.4e}", "period": f"{4 * dense:.4e}", "count": max(1, math.ceil(edge / (4 * dense))),
+    return {"dense": f"{dense:.4e}", "period": f"{4 * dense:.4e}", "count": max(1, math.ceil((edge - quiet) / (4 * dense))),
             "fine_start": f"{fine_start:.6e}", "fine": f"{fine_spacing:.4e}", "fine_period": f"{4 * fine_spacing:.4e}",
-            "fine_count": fine_count, "tail": [f"{time:.6e}" for time in tail if time < stop * 1.5],
+            "fine_count": fine_count, "lead": f"{lead_spacing:.4e}", "lead_period": f"{4 * lead_spacing:.4e}",
+            "lead_count": max(1, math.ceil(quiet / (4 * lead_spacing))), "lead_s": lead,
+            "tail": [f"{time:.6e}" for time in tail if time < stop * 1.5],
             "tstep": f"{step:.4e}", "tstop": f"{stop:.9e}", "span_s": span, "edge_s": edge, "doublings": doublings,
-            "fine_s": fine, "per_doubling": per_doubling, "start": f"{start:.6e}", "start_s": start}
+            "fine_s": fine, "per_doubling": per_doubling, "start": f"{start:.6e}", "start_s": start,
+            "dense_start": f"{start + quiet:.6e}", "dense_start_s": start + quiet}
 
 
 def tail_shares(per_doubling, doublings):
@@ -184,12 +197,67 @@ def leakage_job(context, cell):
     return spice.Job(f"leak_{cell}", deck, [vector["file"] for vector in vectors], tag=(cell, vectors))
 
 
-def make_point(context, cell, state, rising, slew, load, expected, file, i=0, j=0, doublings=None, delay=0.0):
+def transfer_job(context, cell):
+    """A DC sweep of every arc's input over the supply with its side inputs held."""
+    info = context["cells"][cell]
+    vdd = context["vdd"]
+    sweeps = [{"levels": {name: vdd * value for name, value in state["side"].items()}, "pin": state["pin"],
+               "output": state["output"], "file": f"dc_{cell}_{state['key']}.txt", "key": state["key"]}
+              for state in context["described"][cell]["arcs"]]
+    deck = spice.render("transfer.sp.j2", title=f"transfer {cell}", models=context["models"](cell), temp=context["temp"],
+                        vdd=vdd, inputs=info["inputs"], ports=info["ports"], cell=cell, sweeps=sweeps,
+                        step=f"{vdd / TRANSFER_STEPS:.6g}")
+    return spice.Job(f"dc_{cell}", deck, [sweep["file"] for sweep in sweeps], tag=(cell, sweeps))
+
+
+def still_band(levels, output, vdd):
+    """Input levels, as shares of vdd, up to which and down to which the output stays within MOTION of its
+    swing of its value at that end of the sweep."""
+    levels, output = np.asarray(levels, float), np.asarray(output, float)
+    if levels.size < 3 or levels.size != output.size or not np.all(np.diff(levels) > 0):
+        raise CharacteriseError("transfer sweep is empty or garbled")
+    if abs(levels[0]) > 1e-6 * vdd or abs(levels[-1] - vdd) > 1e-6 * vdd:
+        raise CharacteriseError(f"transfer sweep runs from {levels[0]:g} to {levels[-1]:g} V, not over the supply")
+    swing = abs(output[-1] - output[0])
+    if swing < 0.5 * vdd:
+        raise CharacteriseError(f"output swings {swing:.3g} V over the sweep, under half the supply")
+    moved = np.abs(output - output[0]) > MOTION * swing
+    remains = np.abs(output - output[-1]) > MOTION * swing
+    low = levels[int(np.argmax(moved)) - 1]
+    high = levels[levels.size - int(np.argmax(remains[::-1]))]
+    return float(low / vdd), float(high / vdd)
+
+
+def transfer_record(context, cell, sweeps, results):
+    """The still band of every arc state, by state key."""
+    found = {}
+    for sweep in sweeps:
+        data = results[sweep["file"]]
+        column = f"v({sweep['output'].lower()})"
+        if "v-sweep" not in data or column not in data:
+            raise CharacteriseError(f"{cell}: the transfer sweep of {sweep['key']} left no v-sweep or {column}")
+        try:
+            found[sweep["key"]] = still_band(data["v-sweep"], data[column], context["vdd"])
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{cell} {sweep['key']}: {error}") from None
+    return found
+
+
+def still_share(band, rising):
+    """Share of a ramp of the given direction over which the output stays still."""
+    low, high = band
+    return low if rising else 1 - high
+
+
+def make_point(context, cell, state, rising, slew, load, expected, file, i=0, j=0, doublings=None, delay=0.0,
+               still=None):
     """One transient: slew in ns, load in pF, expected output transition and delay in seconds. Without
-    doublings the edge chooses: its full tail if it creeps, else FIRST_DOUBLINGS."""
+    doublings the edge chooses: its full tail if it creeps, else FIRST_DOUBLINGS. still is the share of the
+    input ramp over which the output cannot move yet (from the DC transfer of the arc)."""
     ramp = ramp_of(slew, context["header"], rising)
     window, step, edge_end = timing(ramp, expected, delay)
     span = window - START
+    lead = leading(ramp, step, still)
 
     # The opposite edge runs one window ahead of the measured one where a node floats before it.
     start = START + span if preconditioned(context["described"][cell], state, rising) else START
@@ -199,7 +267,20 @@ def make_point(context, cell, state, rising, slew, load, expected, file, i=0, j=
     doublings = min(doublings, full)
     return {"i": i, "j": j, "slew": slew, "window": start + span, "file": file, "pin": state["pin"],
             "pwl": stimulus(context, state, rising, ramp, start), **split_load(context["cells"][cell]["alpha"], load),
-            **breakpoints(span, edge_end - START, step, doublings, start=start)}
+            **breakpoints(span, edge_end - START, step, doublings, start=start, lead=lead)}
+
+
+def leading(ramp, step, still):
+    """Length and breakpoint spacing of the ramp's start while the output is still, or None where the dense
+    breakpoints cost no more. A slow ramp otherwise carries dense breakpoints from its first picosecond, and
+    ngspice restarts its step at every one."""
+    if still is None:
+        return None
+    spacing = ramp / LEAD_SPACINGS
+    quiet = ramp * (still - LEAD_MARGIN)
+    if spacing <= DENSE * step or quiet < 4 * spacing:
+        return None
+    return quiet, spacing
 
 
 def probe_point(context, cell, state, rising, slew, load, file):
@@ -214,9 +295,9 @@ def probe_point(context, cell, state, rising, slew, load, file):
             **breakpoints(span, span, span / 50, doublings, per_doubling=PROBE_PER_DOUBLING)}
 
 
-def point_list(context, cell, state, rising, slews, loads, probe, prefix, doublings=None):
+def point_list(context, cell, state, rising, slews, loads, probe, prefix, doublings=None, still=None):
     return [make_point(context, cell, state, rising, slew, load, estimate(probe, slew, load), f"{prefix}_{i}_{j}.txt", i, j,
-                       doublings, expected_delay(probe, load))
+                       doublings, expected_delay(probe, load), still)
             for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads))]
 
 
@@ -245,6 +326,8 @@ def measure_point(context, cell, kind, state, rising, point, data, baseline):
         out_rising = output_rising(state, rising)
         _, delay, transition = measure.delay_and_transition(time_axis, data[f"v({pin.lower()})"], data[f"v({output.lower()})"],
                                                             vdd, rising, out_rising, header)
+        if ahead_of_dense(point, t_in + delay, transition):
+            return {"widen": True}
         if measure.largest_step(time_axis, t_in + delay - transition, t_in + delay + transition) > transition / RESOLUTION:
             return {"refine": (t_in + delay, transition)}
         result.update(delay=delay, transition=transition)
@@ -279,6 +362,12 @@ def measure_point(context, cell, kind, state, rising, point, data, baseline):
     kept, kept_current, kept_voltage = measure.cut(time_axis, end, current, data[f"v({output.lower()})"])
     result["wave"] = (kept - t_in, kept_current, kept_voltage)
     return result
+
+
+def ahead_of_dense(point, middle, transition):
+    """Whether an output edge with this 50 % time and transition began among the sparse breakpoints of the
+    ramp's still start, where the DC transfer said that it could not."""
+    return bool(point["lead_s"]) and middle - GUARD_TRANSITIONS * transition < point["dense_start_s"]
 
 
 def from_time(data, start):
@@ -323,12 +412,13 @@ def leakage_record(context, described, vectors, results):
 
 def settle(runner, jobs, deck_of, measure_one):
     """Runs every job, then reruns each point that asked for more: the full tail when its charge had not
-    settled, a fine window over its output edge when the steps there were too coarse.
+    settled, a fine window over its output edge when the steps there were too coarse, and dense breakpoints
+    from the start of the ramp when its output edge began among the sparse ones.
 
     jobs are spice.Job objects whose tag ends with their list of points; deck_of(job, points) renders the
     job's deck for other points, and measure_one(job, point, data) gives a result, None for an unsettled
-    charge, or {"refine": (output 50 % time, transition)}.
-    Returns {(job name, point file): result} and the reruns as (points, edges, CPU seconds)."""
+    charge, {"refine": (output 50 % time, transition)} or {"widen": True}.
+    Returns {(job name, point file): result} and the reruns as (points, jobs, CPU seconds)."""
     runner.run(jobs)
     results, cpu, rerun_points = {}, runner.cpu, 0
     origin = {job.name: job.name for job in jobs}
@@ -339,13 +429,19 @@ def settle(runner, jobs, deck_of, measure_one):
             late = []
             for point in job.tag[-1]:
                 found = measure_one(job, point, job.results[point["file"]])
-                if found is not None and "refine" not in found:
+                if found is not None and not {"refine", "widen"} & set(found):
                     results[(origin[job.name], point["file"])] = found
                     continue
                 if attempt == RERUNS:
-                    raise CharacteriseError(f"{origin[job.name]}: point {point['file']} still asks for "
-                                            f"{'a finer edge' if found else 'a longer tail'} after {RERUNS} reruns")
-                late.append(refined(point, *found["refine"]) if found else longer(point))
+                    asked = "a longer tail" if found is None else "a finer edge" if "refine" in found else "dense breakpoints"
+                    raise CharacteriseError(f"{origin[job.name]}: point {point['file']} still asks for {asked} "
+                                            f"after {RERUNS} reruns")
+                if found is None:
+                    late.append(longer(point))
+                elif "refine" in found:
+                    late.append(refined(point, *found["refine"]))
+                else:
+                    late.append(widened(point))
             if late:
                 rerun_points += len(late)
                 name = f"{origin[job.name]}_again{attempt + 1}"
@@ -364,7 +460,7 @@ def longer(point):
     if point["doublings"] >= full:
         raise CharacteriseError(f"point {point['file']} ended before its charge settled, with the full tail")
     return dict(point, **breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]), full, point["fine_s"],
-                                     point["per_doubling"], point["start_s"]))
+                                     point["per_doubling"], point["start_s"], point["lead_s"]))
 
 
 def refined(point, middle, transition):
@@ -376,7 +472,20 @@ def refined(point, middle, transition):
         raise CharacteriseError(f"point {point['file']} has a fine window and still too few steps over its output edge")
     fine = (max(middle - 2 * transition, 0.0), spacing, math.ceil(transition / spacing))   # four spacings a period
     return dict(point, **breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]), point["doublings"], fine,
-                                     point["per_doubling"], point["start_s"]))
+                                     point["per_doubling"], point["start_s"], point["lead_s"]))
+
+
+def widened(point):
+    if not point["lead_s"]:
+        raise CharacteriseError(f"point {point['file']} has dense breakpoints from the start of its ramp and still "
+                                f"an output edge ahead of them")
+    return dict(point, **breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]), point["doublings"],
+                                     point["fine_s"], point["per_doubling"], point["start_s"]))
+
+
+def shared(groups, size=HIDDEN_GROUP):
+    """The point lists of several edges joined, size edges to a process."""
+    return [[point for group in groups[start:start + size] for point in group] for start in range(0, len(groups), size)]
 
 
 # STEP
@@ -450,35 +559,56 @@ class Characteriser:
                 return axes, seen
         raise CharacteriseError("load axis did not close")
 
-    def sweep(self, baselines, axes, probes):
-        jobs = []
+    def transfer(self):
+        """Per cell and arc state, the input levels over which the output stays still in DC."""
+        jobs = self.runner.run([transfer_job(self.context, cell) for cell in self.cells])
+        return {job.tag[0]: transfer_record(self.context, *job.tag, job.results) for job in jobs}
+
+    def sweep(self, baselines, axes, probes, bands):
+        """Every arc at every grid point and every hidden edge at every slew. An arc edge runs in a process of
+        its own, and the hidden edges of a cell share processes, HIDDEN_GROUP at a time, because each
+        process spends about 0.13 s loading the models."""
+        jobs, hidden = [], {}
         for cell in self.cells:
             for kind, state, rising in edges(self.described[cell]):
                 key = edge_key(state, rising)
-                loads = axes[cell] if kind == "arcs" else [grid.HIDDEN_LOAD]
-                probe = probes[cell].get(key) if kind == "arcs" else None
-                points = point_list(self.context, cell, state, rising, self.slews, loads, probe, f"{cell}_{key}")
-                deck = edge_deck(self.context, cell, points, f"{kind} {cell} {key}")
-                jobs.append(spice.Job(f"{cell}_{key}", deck, [point["file"] for point in points],
-                                      tag=(cell, kind, state, rising, loads, points)))
+                if kind == "arcs":
+                    points = point_list(self.context, cell, state, rising, self.slews, axes[cell], probes[cell].get(key),
+                                        f"{cell}_{key}", still=still_share(bands[cell][state["key"]], rising))
+                    for point in points:
+                        point["edge"] = (kind, state, rising)
+                    jobs.append(spice.Job(f"{cell}_{key}", edge_deck(self.context, cell, points, f"arcs {cell} {key}"),
+                                          [point["file"] for point in points], tag=(cell, points)))
+                    continue
+                points = point_list(self.context, cell, state, rising, self.slews, [grid.HIDDEN_LOAD], None, f"{cell}_{key}")
+                for point in points:
+                    point["edge"] = (kind, state, rising)
+                hidden.setdefault((cell, creeps(self.described[cell], state, rising)), []).append(points)
+        for (cell, creeping), groups in hidden.items():
+            for number, points in enumerate(shared(groups)):
+                name = f"{cell}_hidden_{'creeping' if creeping else 'plain'}_{number}"
+                jobs.append(spice.Job(name, edge_deck(self.context, cell, points, f"hidden {cell}"),
+                                      [point["file"] for point in points], tag=(cell, points)))
 
         def deck_of(job, points):
-            cell, kind, state, rising, _, _ = job.tag
-            return edge_deck(self.context, cell, points, f"{kind} {cell} {edge_key(state, rising)} tail")
+            return edge_deck(self.context, job.tag[0], points, f"{job.name} tail")
 
         def measure_one(job, point, data):
-            cell, kind, state, rising, _, _ = job.tag
-            return self._measure(cell, kind, state, rising, point, data, baselines[cell])
+            kind, state, rising = point["edge"]
+            return self._measure(job.tag[0], kind, state, rising, point, data, baselines[job.tag[0]])
 
         found, self.reruns = settle(self.runner, jobs, deck_of, measure_one)
         full = [job for job in jobs if job.tag[-1][0]["doublings"] > FIRST_DOUBLINGS]
-        self.creeping = (len(full), sum(job.cpu for job in full))
+        self.creeping = (len({(job.tag[0], edge_key(*point["edge"][1:])) for job in full for point in job.tag[-1]}),
+                         sum(job.cpu for job in full))
         results = {}
         for job in jobs:
-            cell, kind, state, rising, loads, points = job.tag
-            table = results.setdefault(cell, {}).setdefault(edge_key(state, rising), {
-                "kind": kind, "state": state, "rising": rising, "slews": self.slews, "loads": loads, "points": {}})
+            cell, points = job.tag
             for point in points:
+                kind, state, rising = point["edge"]
+                table = results.setdefault(cell, {}).setdefault(edge_key(state, rising), {
+                    "kind": kind, "state": state, "rising": rising, "slews": self.slews,
+                    "loads": axes[cell] if kind == "arcs" else [grid.HIDDEN_LOAD], "points": {}})
                 table["points"][(point["i"], point["j"])] = found[(job.name, point["file"])]
         return results
 
@@ -493,14 +623,17 @@ class Characteriser:
         started = time.time()
         baselines, powers = self.leakage()
         print(f"  leakage: ngspice CPU {self.runner.cpu:.1f} s", flush=True)
+        bands = self.transfer()
+        print(f"  transfer: ngspice CPU {self.runner.cpu:.1f} s", flush=True)
         axes, probes = self.probe()
         print(f"  load axes: ngspice CPU {self.runner.cpu:.1f} s", flush=True)
-        results = self.sweep(baselines, axes, probes)
-        points, edge_count, rerun_cpu = self.reruns
+        results = self.sweep(baselines, axes, probes, bands)
+        points, job_count, rerun_cpu = self.reruns
         creeping, creep_cpu = self.creeping
         print(f"  sweep: ngspice CPU {self.runner.cpu:.1f} s, of which {creep_cpu:.1f} s ran {creeping} creeping edges "
               f"(a node held through a threshold drop) with their full tail, and {rerun_cpu:.1f} s reran {points} points "
-              f"of {edge_count} edges for a longer tail or a finer output edge", flush=True)
+              f"of {job_count} processes for a longer tail, a finer output edge or dense breakpoints over the whole ramp",
+              flush=True)
         for cell in self.cells:
             self.write(cell, powers[cell], axes[cell], results[cell])
         return self.runner.cpu, time.time() - started

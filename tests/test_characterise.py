@@ -40,9 +40,10 @@ def inverters(tmp_path_factory):
             axes, probes = runs.probe()
             # One slew at the largest load of the axis keeps the sweep to two transients.
             runs.slews = [0.1]
-            results = runs.sweep(leakage, {INV: [axes[INV][-1]]}, probes)
+            bands = runs.transfer()
+            results = runs.sweep(leakage, {INV: [axes[INV][-1]]}, probes, bands)
             points = {key: table["points"][(0, 0)] for key, table in results[INV].items()}
-            made[corner] = {"runs": runs, "leakage": leakage, "axes": axes, "probes": probes, "points": points,
+            made[corner] = {"runs": runs, "leakage": leakage, "axes": axes, "probes": probes, "bands": bands, "points": points,
                             "load": axes[INV][-1] * 1e-12, "vdd": kit.corner(corner).vdd}
         return made[corner]
     return at
@@ -88,7 +89,7 @@ def test_inv_1_load_axis_closes_one_doubling_past_the_base(inverter):
 
 def test_inv_1_point_without_a_probe_fails_by_name(inverter):
     with pytest.raises(CharacteriseError, match=r"sg13g2_inv_1 .*0\.6 pF"):
-        inverter["runs"].sweep(inverter["leakage"], {INV: [0.6]}, {INV: {}})
+        inverter["runs"].sweep(inverter["leakage"], {INV: [0.6]}, {INV: {}}, inverter["bands"])
 
 
 # DR-9 HIDDEN EDGE OF NOR4_2 AT SS
@@ -174,8 +175,9 @@ def cycle_point(runs, state, period, slew):
     pwl[pin] = "0 0 " + " ".join(f"{time:.6e} {level:g}" for time, level in zip(times[1:], levels[1:]))
     stop = first + 2 * period + period / 4
     return {"file": f"cycle_{period:g}.txt", "pin": pin, "pwl": pwl, "cp": "0", "cn": "0", "start": f"{first:.6e}",
-            "dense": "1e-12", "period": "4e-12", "count": 1, "fine_start": f"{first:.6e}", "fine": "1e-12",
-            "fine_period": "4e-12", "fine_count": 1, "tail": [f"{stop * 1.5:.6e}"], "tstep": "1e-12",
+            "dense": "1e-12", "period": "4e-12", "count": 1, "dense_start": f"{first:.6e}", "fine_start": f"{first:.6e}",
+            "fine": "1e-12", "fine_period": "4e-12", "fine_count": 1, "lead": "1e-12", "lead_period": "4e-12",
+            "lead_count": 1, "tail": [f"{stop * 1.5:.6e}"], "tstep": "1e-12",
             "tstop": f"{stop:.6e}", "begin": first + period * 0.75, "end": first + period * 1.75}
 
 
@@ -535,6 +537,244 @@ def test_settle_fails_after_the_last_rerun():
     replies = [{"refine": (300e-12, 40e-12 / 2 ** n)} for n in range(characterise.RERUNS + 1)]
     with pytest.raises(CharacteriseError, match="after 3 reruns"):
         run_settle({"a.txt": replies})
+
+
+def lead_point(file):
+    return {"file": file, **characterise.breakpoints(3e-9, 2.5e-9, 10e-12, characterise.FIRST_DOUBLINGS,
+                                                     lead=(1e-9, 100e-12))}
+
+
+def test_settle_widens_a_point_whose_edge_began_among_the_sparse_breakpoints():
+    calls = []
+
+    def measure_one(job, point, data):
+        calls.append(point)
+        return {"widen": True} if len(calls) == 1 else {"charge": 4.0}
+
+    job = spice.Job("a", "* deck", ["a.txt"], tag=("cell", [lead_point("a.txt")]))
+    found, reruns = characterise.settle(FakeRunner(), [job], lambda job, points: "* deck", measure_one)
+    assert found[("a", "a.txt")] == {"charge": 4.0} and reruns[:2] == (1, 1)
+    again = calls[1]
+    assert again["lead_s"] is None and again["dense_start_s"] == again["start_s"]
+    assert again["doublings"] == characterise.FIRST_DOUBLINGS
+
+
+def test_settle_fails_when_a_widened_point_still_asks_to_widen():
+    job = spice.Job("a", "* deck", ["a.txt"], tag=("cell", [lead_point("a.txt")]))
+    with pytest.raises(CharacteriseError, match="from the start of its ramp"):
+        characterise.settle(FakeRunner(), [job], lambda job, points: "* deck", lambda job, point, data: {"widen": True})
+
+
+# STILL START OF A SLOW RAMP
+
+def transfer_case(rising):
+    """An inverter-like transfer whose output is 1.99 % of its swing off the end value at 0.3 V and 0.9 V, and
+    2.01 % off at 0.5 V and 0.7 V, so that the output moves between 0.3 and 0.9 V."""
+    levels = [0.0, 0.3, 0.5, 0.6, 0.7, 0.9, 1.2]
+    falling = [1.2, 1.2 - 0.0199 * 1.2, 1.2 - 0.0201 * 1.2, 0.6, 0.0201 * 1.2, 0.0199 * 1.2, 0.0]
+    return levels, [1.2 - value for value in falling] if rising else falling
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rising", "falling"])
+def test_still_band_ends_where_the_output_moves_two_percent(rising):
+    assert characterise.still_band(*transfer_case(rising), TT_VDD) == (pytest.approx(0.25), pytest.approx(0.75))
+
+
+def test_still_band_of_an_output_that_jumps_between_two_levels():
+    levels = [0.0, 0.4, 0.6, 0.61, 1.2]
+    assert characterise.still_band(levels, [1.2, 1.2, 1.2, 0.0, 0.0], TT_VDD) == (pytest.approx(0.5), pytest.approx(0.6 / 1.2 + 0.01 / 1.2))
+
+
+@pytest.mark.parametrize("levels, output, message", [
+    ([0.0, 0.6, 1.2], [1.2, 0.6], "garbled"),
+    ([], [], "garbled"),
+    ([0.0, 0.9, 0.6, 1.2], [1.2, 1.2, 0.0, 0.0], "garbled"),
+    ([0.0, 0.6, 1.1], [1.2, 0.6, 0.0], "not over the supply"),
+    ([0.0, 0.6, 1.2], [1.2, 0.9, 0.61], "under half the supply"),
+])
+def test_still_band_refuses_a_bad_sweep(levels, output, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.still_band(levels, output, TT_VDD)
+
+
+def test_still_share_follows_the_ramp_direction():
+    assert characterise.still_share((0.35, 0.62), True) == 0.35
+    assert characterise.still_share((0.35, 0.62), False) == pytest.approx(0.38)
+
+
+def test_transfer_record_names_a_missing_column():
+    sweep = {"file": "dc.txt", "key": "A.any", "output": "Y"}
+    with pytest.raises(CharacteriseError, match=r"sg13g2_inv_1: .*A\.any.* v\(y\)"):
+        characterise.transfer_record({"vdd": TT_VDD}, INV, [sweep], {"dc.txt": {"v-sweep": np.array([0.0, 1.2])}})
+
+
+def test_slow_ramp_leads_with_sparse_breakpoints_while_the_output_is_still():
+    ramp, step = 4e-9, 10e-12
+    quiet, spacing = characterise.leading(ramp, step, 0.4)
+    assert quiet == pytest.approx(ramp * (0.4 - characterise.LEAD_MARGIN))
+    assert spacing == pytest.approx(ramp / characterise.LEAD_SPACINGS)
+    assert characterise.leading(ramp, step, None) is None
+
+
+def test_no_lead_where_the_sparse_spacing_is_no_sparser():
+    ramp = 1e-9
+    just_under = ramp / characterise.LEAD_SPACINGS / characterise.DENSE * 1.001
+    just_over = ramp / characterise.LEAD_SPACINGS / characterise.DENSE * 0.999
+    assert characterise.leading(ramp, just_under, 0.45) is None
+    assert characterise.leading(ramp, just_over, 0.45) is not None
+
+
+def test_no_lead_where_the_still_start_holds_under_one_period():
+    ramp, step = 4e-9, 1e-12
+    least = characterise.LEAD_MARGIN + 4 / characterise.LEAD_SPACINGS
+    assert characterise.leading(ramp, step, least * 0.999) is None
+    assert characterise.leading(ramp, step, least * 1.001) is not None
+
+
+def test_breakpoints_lead_then_dense():
+    found = characterise.breakpoints(3e-9, 2.5e-9, 10e-12, 2, lead=(1e-9, 100e-12))
+    assert float(found["dense_start"]) == pytest.approx(characterise.START + 1e-9)
+    assert float(found["start"]) == pytest.approx(characterise.START)
+    assert float(found["lead"]) == pytest.approx(100e-12)
+    assert 4 * 100e-12 * found["lead_count"] >= 1e-9 > 4 * 100e-12 * (found["lead_count"] - 1)
+    dense = float(found["period"])
+    assert dense * found["count"] >= 1.5e-9 > dense * (found["count"] - 1)
+
+
+def test_breakpoints_without_a_lead_repeat_the_first_dense_period():
+    found = characterise.breakpoints(3e-9, 2.5e-9, 10e-12, 2)
+    assert found["lead_s"] is None and found["lead_count"] == 1
+    assert found["lead"] == found["dense"] and found["dense_start"] == found["start"]
+
+
+@pytest.mark.parametrize("quiet", [2.5e-9, -1e-12])
+def test_breakpoints_refuse_a_lead_outside_the_edge(quiet):
+    with pytest.raises(CharacteriseError, match="lead"):
+        characterise.breakpoints(3e-9, 2.5e-9, 10e-12, 2, lead=(quiet, 100e-12))
+
+
+def test_edge_ahead_of_the_dense_breakpoints_just_past_the_guard():
+    point = lead_point("a.txt")
+    start, transition = point["dense_start_s"], 50e-12
+    middle = start + characterise.GUARD_TRANSITIONS * transition
+    assert characterise.ahead_of_dense(point, middle * (1 - 1e-6), transition)
+    assert not characterise.ahead_of_dense(point, middle * (1 + 1e-6), transition)
+    assert not characterise.ahead_of_dense(dict(point, lead_s=None), start, transition)
+
+
+# The still start against a transient: sg13g2_a21oi_2 B1 rising with A1=1 and A2=0 at the slowest slew,
+# where the sparse lead covers about a third of the ramp.
+SLOW = "sg13g2_a21oi_2"
+
+
+@pytest.fixture(scope="module")
+def slow(tmp_path_factory):
+    runs = characteriser(tmp_path_factory.mktemp("slow"), "tt", SLOW)
+    baselines, _ = runs.leakage()
+    bands = runs.transfer()
+    state = next(state for state in runs.described[SLOW]["arcs"] if state["key"] == "B1.A11.A20")
+    slew = runs.slews[-1]
+    still = characterise.still_share(bands[SLOW][state["key"]], True)
+    cases = {"trimmed": still, "dense": None, "late": 0.95}
+    points = [characterise.make_point(runs.context, SLOW, state, True, slew, load, 0.05 * slew * 1e-9, f"{name}_{load:g}.txt",
+                                      still=share)
+              for name, share in cases.items() for load in (0.0, 0.015)]
+    job = spice.Job("slow", characterise.edge_deck(runs.context, SLOW, points, "slow ramp"), [point["file"] for point in points])
+    runs.runner.run([job])
+    found = {point["file"]: (point, job.results[point["file"]],
+                             characterise.measure_point(runs.context, SLOW, "arcs", state, True, point,
+                                                        job.results[point["file"]], baselines[SLOW]))
+             for point in points}
+    return still, found
+
+
+@pytest.mark.parametrize("load", [0.0, 0.015])
+def test_output_still_until_the_input_reaches_the_dc_band(slow, load):
+    still, found = slow
+    point, data, _ = found[f"dense_{load:g}.txt"]
+    assert point["lead_s"] is None
+    reached = data["time"] < characterise.measure.crossing(data["time"], data["v(b1)"], still * TT_VDD, True)
+    output = data["v(y)"][reached]
+    assert np.max(np.abs(output - output[0])) <= characterise.MOTION * TT_VDD
+
+
+@pytest.mark.parametrize("load", [0.0, 0.015])
+def test_trimmed_slow_point_against_the_dense_one(slow, load):
+    _, found = slow
+    trimmed, dense = found[f"trimmed_{load:g}.txt"], found[f"dense_{load:g}.txt"]
+    assert trimmed[0]["lead_s"] is not None
+    assert trimmed[1]["time"].size < 0.9 * dense[1]["time"].size
+    for name in ("delay", "transition"):
+        allowance = max(0.05 * dense[2][name], 2e-12)
+        assert abs(trimmed[2][name] - dense[2][name]) <= 0.1 * allowance, name
+    assert abs(trimmed[2]["charge"] - dense[2]["charge"]) <= 0.1 * max(0.05 * abs(dense[2]["charge"]), 2e-15)
+
+
+@pytest.mark.parametrize("load", [0.0, 0.015])
+def test_lead_over_the_output_edge_asks_for_dense_breakpoints(slow, load):
+    _, found = slow
+    assert found[f"late_{load:g}.txt"][2] == {"widen": True}
+
+
+# HIDDEN EDGES IN SHARED PROCESSES
+
+NAND = "sg13g2_nand2_1"
+
+
+@pytest.fixture(scope="module")
+def nand_sweep(tmp_path_factory):
+    """sg13g2_nand2_1 at one slew and one load, swept as the step sweeps it, and each hidden edge again in a
+    process of its own."""
+    runs = characteriser(tmp_path_factory.mktemp("nand"), "tt", NAND)
+    baselines, _ = runs.leakage()
+    bands = runs.transfer()
+    _, probes = runs.probe()
+    runs.slews = [0.1]
+    names = []
+    run = runs.runner.run
+
+    def recorded(jobs):
+        names.extend(job.name for job in jobs)
+        return run(jobs)
+
+    runs.runner.run = recorded
+    results = runs.sweep(baselines, {NAND: [0.005]}, probes, bands)
+    alone = {}
+    for state in runs.described[NAND]["hidden"]:
+        for rising in (True, False):
+            key = characterise.edge_key(state, rising)
+            points = characterise.point_list(runs.context, NAND, state, rising, [0.1], [grid.HIDDEN_LOAD], None, f"alone_{key}")
+            job = spice.Job(f"alone_{key}", characterise.edge_deck(runs.context, NAND, points, "alone"), [points[0]["file"]])
+            run([job])
+            alone[key] = characterise.measure_point(runs.context, NAND, "hidden", state, rising, points[0],
+                                                    job.results[points[0]["file"]], baselines[NAND])
+    return runs, results, names, alone
+
+
+def test_hidden_edges_of_a_cell_share_a_process_for_each_kind_of_tail(nand_sweep):
+    runs, results, names, alone = nand_sweep
+    described = runs.described[NAND]
+    kinds = {characterise.creeps(described, state, rising) for state in described["hidden"] for rising in (True, False)}
+    assert kinds == {True, False}
+    assert sorted(name for name in names if "hidden" in name) == [f"{NAND}_hidden_creeping_0", f"{NAND}_hidden_plain_0"]
+    assert sorted(key for key, table in results[NAND].items() if table["kind"] == "hidden") == sorted(alone)
+
+
+@pytest.mark.parametrize("edges, processes", [(characterise.HIDDEN_GROUP, 1), (characterise.HIDDEN_GROUP + 1, 2)])
+def test_hidden_edges_fill_a_process_before_the_next(edges, processes):
+    groups = [[{"file": f"{edge}_{slew}"} for slew in range(3)] for edge in range(edges)]
+    found = characterise.shared(groups)
+    assert len(found) == processes
+    assert [point["file"] for chunk in found for point in chunk] == [point["file"] for group in groups for point in group]
+
+
+def test_hidden_edge_in_a_shared_process_against_its_own_run(nand_sweep):
+    _, results, _, alone = nand_sweep
+    for key, found in alone.items():
+        table = results[NAND][key]
+        assert table["points"][(0, 0)]["charge"] == pytest.approx(found["charge"], rel=1e-6), key
+    rises = [key for key in alone if key.endswith("rise")]
+    assert all(abs(alone[key]["charge"] - alone[key[:-4] + "fall"]["charge"]) > 1e-16 for key in rises)
 
 
 # OPPOSITE EDGE FIRST

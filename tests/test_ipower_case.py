@@ -23,7 +23,7 @@ def buffer(tmp_path_factory):
     leakage, _ = runs.leakage()
     _, probes = runs.probe()
     runs.slews = SLEWS + [MIDDLE]
-    results = runs.sweep(leakage, {BUF: [LOAD]}, probes)
+    results = runs.sweep(leakage, {BUF: [LOAD]}, probes, runs.transfer())
     vdd = runs.context["vdd"]
     cases = {}
     for key, table in results[BUF].items():
