@@ -183,7 +183,7 @@ def cycle_point(runs, state, period, slew):
 
 # Hidden states whose node floats before one of the edges: the DR-9 stack of sg13g2_nor4_2, and the node
 # between the B1 PMOS and the A1/A2 pair of sg13g2_a21oi_2, where signoff's operating-point start at ss
-# gives 0.85 fJ against a table of 0.003 fJ (pending row halo-rail:arcs:sg13g2_a21oi_2/ss/energy/B1).
+# gives 0.85 fJ against a table of 0.005 fJ (pending row halo-rail:arcs:sg13g2_a21oi_2/ss/energy/B1).
 CYCLES = {"nor4_2_d_tt": (NOR, "D", {"A": 1, "B": 0, "C": 0}, "tt"),
           "nor4_2_d_ss": (NOR, "D", {"A": 1, "B": 0, "C": 0}, "ss"),
           "a21oi_2_b1_ss": ("sg13g2_a21oi_2", "B1", {"A1": 1, "A2": 1}, "ss")}
@@ -714,6 +714,49 @@ def test_trimmed_slow_point_against_the_dense_one(slow, load):
 def test_lead_over_the_output_edge_asks_for_dense_breakpoints(slow, load):
     _, found = slow
     assert found[f"late_{load:g}.txt"][2] == {"widen": True}
+
+
+# The fine-window test lets a step of a fifth of the transition stand over the output edge. At the slowest
+# slew of sg13g2_mux2_1 A0 rising (A1=0, S=0) at ff into 2 fF the first run then measured 61.1 ps against
+# 60.4 ps with four times the breakpoints. Each case holds the settled transition to a tenth of the arcs
+# bound of the denser run.
+REFINE_CASES = {"mux2_a0_rise_ff": ("sg13g2_mux2_1", "A0.A10.S0", True, "ff", 0.002)}
+
+
+@pytest.fixture(scope="module", params=sorted(REFINE_CASES))
+def denser(request, tmp_path_factory):
+    cell, key, rising, corner, load = REFINE_CASES[request.param]
+    runs = characteriser(tmp_path_factory.mktemp(f"denser_{request.param}"), corner, cell)
+    baselines, _ = runs.leakage()
+    bands = runs.transfer()
+    _, probes = runs.probe()
+    state = next(state for state in runs.described[cell]["arcs"] if state["key"] == key)
+    probe = probes[cell][characterise.edge_key(state, rising)]
+    points = characterise.point_list(runs.context, cell, state, rising, runs.slews[-1:], [load], probe, "settled",
+                                     still=characterise.still_share(bands[cell][key], rising))
+    dense = dict(points[0], file="denser.txt", **characterise.breakpoints(
+        points[0]["span_s"], points[0]["edge_s"], float(points[0]["tstep"]) / 4, points[0]["doublings"]))
+
+    def deck_of(job, points):
+        return characterise.edge_deck(runs.context, cell, points, "denser")
+
+    def measure_one(job, point, data):
+        return characterise.measure_point(runs.context, cell, "arcs", state, rising, point, data, baselines[cell])
+
+    first = spice.Job("settled", deck_of(None, points), [points[0]["file"]], tag=(points,))
+    found, _ = characterise.settle(runs.runner, [first], deck_of, measure_one)
+    job = spice.Job("denser", deck_of(None, [dense]), ["denser.txt"])
+    runs.runner.run([job])
+    return request.param, found[("settled", points[0]["file"])], measure_one(job, dense, job.results["denser.txt"])
+
+
+def test_settled_transition_against_four_times_the_breakpoints(denser, listed):
+    name, settled, reference = denser
+    allowance = max(0.05 * reference["transition"], 2e-12)
+    share = abs(settled["transition"] - reference["transition"]) / allowance
+    listed(f"refine_{name}", share <= 0.1,
+           f"{settled['transition'] * 1e12:.2f} ps against {reference['transition'] * 1e12:.2f} ps, "
+           f"{share:.2f} of the arcs bound")
 
 
 # HIDDEN EDGES IN SHARED PROCESSES
