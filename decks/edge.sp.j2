@@ -11,10 +11,14 @@ V{{ name }} {{ name }} 0 PWL(0 0 {{ start }} 0 {{ 2 * start }} 0)
 {% endfor %}
 
 * CELL AND SPLIT LOAD
+* Each half of the load returns to its rail through a 0 V meter, so that its charge is taken on the same
+* samples as the supply current and the integration error of a large load current cancels in the energy.
 X0 {{ ports | join(' ') }} {{ cell }}
 {% for output in outputs %}
-CP{{ output }} {{ output }} vdd 1e-18
-CN{{ output }} {{ output }} vss 1e-18
+CP{{ output }} {{ output }} lp{{ output }} 1e-18
+VLP{{ output }} vdd lp{{ output }} 0
+CN{{ output }} {{ output }} ln{{ output }} 1e-18
+VLN{{ output }} vss ln{{ output }} 0
 {% endfor %}
 
 * TIME STEP
@@ -49,7 +53,7 @@ alter @VDENSE[pulse] = [ 0 0 {{ point.dense_start }} {{ point.dense }} {{ point.
 alter @VFINE[pulse] = [ 0 0 {{ point.fine_start }} {{ point.fine }} {{ point.fine }} {{ point.fine }} {{ point.fine_period }} {{ point.fine_count }} ]
 alter @VTAIL[pwl] = [ 0 0{% for time in point.tail %} {{ time }} 0{% endfor %} ]
 tran {{ point.tstep }} {{ point.tstop }} 0 {{ point.tstop }}
-wrdata {{ point.file }} v({{ point.pin }}) {% for output in outputs %}v({{ output }}) {% endfor %}i(VDD) i(V{{ point.pin }}){% for node in nodes %} v({{ node }}){% endfor %}
+wrdata {{ point.file }} v({{ point.pin }}) {% for output in outputs %}v({{ output }}) i(VLP{{ output }}) i(VLN{{ output }}) {% endfor %}i(VDD) i(V{{ point.pin }}){% for node in nodes %} v({{ node }}){% endfor %}
 
 {% endfor %}
 quit

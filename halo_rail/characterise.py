@@ -347,7 +347,13 @@ def measure_point(context, cell, kind, state, rising, point, data, baseline):
     result["charge"] = total
     result["doublings"] = used
     if kind == "arcs":
-        load_charge = point["cl"] * vdd * ((1 - info["alpha"]) if output_rising(state, rising) else info["alpha"])
+        # The half of the load that the edge charges from VDD, taken through its meter on the samples of the
+        # supply current, because at the largest loads the energy is a small difference of two large charges.
+        end = measure.window_end(point["start_s"], point["span_s"], used)
+        if output_rising(state, rising):
+            load_charge = -measure.charge(time_axis, data[f"i(vln{output.lower()})"], end)
+        else:
+            load_charge = measure.charge(time_axis, data[f"i(vlp{output.lower()})"], end)
         result["energy"] = vdd * (total - load_charge)
     else:
         result["energy"] = vdd * total

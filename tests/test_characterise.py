@@ -73,6 +73,19 @@ def test_inv_1_falling_output_draws_cp_times_vdd(inverters, corner):
     assert found["points"]["A.any.rise"]["charge"] == pytest.approx(expected, rel=0.03)
 
 
+# The load charge that the energy subtracts is metered in the deck. Its hand value is the half of the load
+# that the edge charges from VDD: Cn on a rising output, Cp on a falling one.
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("key, share", [("A.any.fall", lambda alpha: 1 - alpha), ("A.any.rise", lambda alpha: alpha)],
+                         ids=["output_rising", "output_falling"])
+def test_inv_1_metered_load_charge_against_the_split_capacitance(inverters, corner, key, share):
+    found = inverters(corner)
+    point = found["points"][key]
+    metered = point["charge"] - point["energy"] / found["vdd"]
+    expected = share(summed_alpha(INV)) * found["load"] * found["vdd"]
+    assert metered == pytest.approx(expected, rel=0.005)
+
+
 @pytest.mark.parametrize("key", ["A.any.rise", "A.any.fall"])
 def test_inv_1_internal_energy_small_against_c_vdd_squared(inverter, key):
     energy = inverter["points"][key]["energy"]
@@ -716,47 +729,120 @@ def test_lead_over_the_output_edge_asks_for_dense_breakpoints(slow, load):
     assert found[f"late_{load:g}.txt"][2] == {"widen": True}
 
 
-# The fine-window test lets a step of a fifth of the transition stand over the output edge. At the slowest
-# slew of sg13g2_mux2_1 A0 rising (A1=0, S=0) at ff into 2 fF the first run then measured 61.1 ps against
-# 60.4 ps with four times the breakpoints. Each case holds the settled transition to a tenth of the arcs
-# bound of the denser run.
-REFINE_CASES = {"mux2_a0_rise_ff": ("sg13g2_mux2_1", "A0.A10.S0", True, "ff", 0.002)}
+# SETTLED POINTS AGAINST A FINER STEP
+# A case runs one grid point as the sweep settles it and again with breakpoints 16 times as dense, and
+# holds the difference to a tenth of the bound. The fine-window test lets a step of a fifth of the
+# transition stand over the output edge, which leaves about 1 % of a sharp output's transition under a
+# slow ramp. The energy at the heaviest loads is the small difference between the supply charge and the
+# load's charge, so the integration error of the load current lands in it whole.
+
+@pytest.fixture(scope="module")
+def prepared(tmp_path_factory):
+    """Baselines, DC bands, probes and load axes of a cell at a corner, made once."""
+    made = {}
+
+    def at(cell, corner):
+        if (cell, corner) not in made:
+            runs = characteriser(tmp_path_factory.mktemp(f"{cell}_{corner}"), corner, cell)
+            baselines, _ = runs.leakage()
+            bands = runs.transfer()
+            axes, probes = runs.probe()
+            made[(cell, corner)] = (runs, baselines[cell], bands[cell], axes[cell], probes[cell])
+        return made[(cell, corner)]
+    return at
 
 
-@pytest.fixture(scope="module", params=sorted(REFINE_CASES))
-def denser(request, tmp_path_factory):
-    cell, key, rising, corner, load = REFINE_CASES[request.param]
-    runs = characteriser(tmp_path_factory.mktemp(f"denser_{request.param}"), corner, cell)
-    baselines, _ = runs.leakage()
-    bands = runs.transfer()
-    _, probes = runs.probe()
+def against_finer_step(prepared, cell, key, rising, corner, slew_index, load_index):
+    runs, baseline, bands, axes, probes = prepared(cell, corner)
     state = next(state for state in runs.described[cell]["arcs"] if state["key"] == key)
-    probe = probes[cell][characterise.edge_key(state, rising)]
-    points = characterise.point_list(runs.context, cell, state, rising, runs.slews[-1:], [load], probe, "settled",
-                                     still=characterise.still_share(bands[cell][key], rising))
-    dense = dict(points[0], file="denser.txt", **characterise.breakpoints(
-        points[0]["span_s"], points[0]["edge_s"], float(points[0]["tstep"]) / 4, points[0]["doublings"]))
+    probe = probes[characterise.edge_key(state, rising)]
+    points = characterise.point_list(runs.context, cell, state, rising, [runs.slews[slew_index]], [axes[load_index]],
+                                     probe, f"{key}_{rising}",
+                                     still=characterise.still_share(bands[key], rising))
+    point = points[0]
+    finer = dict(point, file=f"finer_{key}_{rising}.txt", **characterise.breakpoints(
+        point["span_s"], point["edge_s"], float(point["tstep"]) / 16, point["doublings"], start=point["start_s"]))
 
     def deck_of(job, points):
-        return characterise.edge_deck(runs.context, cell, points, "denser")
+        return characterise.edge_deck(runs.context, cell, points, "finer step")
 
     def measure_one(job, point, data):
-        return characterise.measure_point(runs.context, cell, "arcs", state, rising, point, data, baselines[cell])
+        return characterise.measure_point(runs.context, cell, "arcs", state, rising, point, data, baseline)
 
-    first = spice.Job("settled", deck_of(None, points), [points[0]["file"]], tag=(points,))
+    first = spice.Job(f"settled_{key}_{rising}", deck_of(None, points), [point["file"]], tag=(points,))
     found, _ = characterise.settle(runs.runner, [first], deck_of, measure_one)
-    job = spice.Job("denser", deck_of(None, [dense]), ["denser.txt"])
+    job = spice.Job(f"finer_{key}_{rising}", deck_of(None, [finer]), [finer["file"]])
     runs.runner.run([job])
-    return request.param, found[("settled", points[0]["file"])], measure_one(job, dense, job.results["denser.txt"])
+    return found[(first.name, point["file"])], measure_one(job, finer, job.results[finer["file"]])
 
 
-def test_settled_transition_against_four_times_the_breakpoints(denser, listed):
-    name, settled, reference = denser
+# name: cell, state, input rising, corner, slew index, load index
+REFINE_CASES = {
+    "mux2_a0_rise_ff": ("sg13g2_mux2_1", "A0.A10.S0", True, "ff", 12, 1),
+    "mux2_a1_rise_ff": ("sg13g2_mux2_1", "A1.A00.S1", True, "ff", 12, 1),
+    "mux2_s_rise_ff_1.2ns": ("sg13g2_mux2_1", "S.A00.A11", True, "ff", 10, 0),
+    "mux2_s_rise_tt_0ff": ("sg13g2_mux2_1", "S.A00.A11", True, "tt", 11, 0),
+    "mux2_s_rise_tt_2ff": ("sg13g2_mux2_1", "S.A00.A11", True, "tt", 11, 1),
+    "xor2_a_rise_ff_0ff": ("sg13g2_xor2_1", "A.B0", True, "ff", 11, 0),
+    "xor2_a_rise_ff_2ff": ("sg13g2_xor2_1", "A.B0", True, "ff", 11, 1),
+    "buf8_a_fall_ff": ("sg13g2_buf_8", "A.any", False, "ff", 12, 0),
+}
+
+
+@pytest.mark.parametrize("name", sorted(REFINE_CASES))
+def test_settled_transition_against_a_finer_step(prepared, name, listed):
+    settled, reference = against_finer_step(prepared, *REFINE_CASES[name])
     allowance = max(0.05 * reference["transition"], 2e-12)
     share = abs(settled["transition"] - reference["transition"]) / allowance
     listed(f"refine_{name}", share <= 0.1,
            f"{settled['transition'] * 1e12:.2f} ps against {reference['transition'] * 1e12:.2f} ps, "
            f"{share:.2f} of the arcs bound")
+
+
+# The output of sg13g2_xor2_1 with A=0 leaves its band ahead of the DC level as B falls, because N3 (gate B,
+# drain X) couples the falling input onto X in the direction of its own edge.
+# name: cell, state, input rising, corner, slew index, load index
+STILL_CASES = {
+    "xor2_b_fall_ss": ("sg13g2_xor2_1", "B.A0", False, "ss", 5, 0),
+    "xor2_b_fall_ff": ("sg13g2_xor2_1", "B.A0", False, "ff", 4, 0),
+}
+
+
+@pytest.mark.parametrize("name", sorted(STILL_CASES))
+def test_output_still_ahead_of_the_dc_level(prepared, name, listed):
+    cell, key, rising, corner, slew_index, load_index = STILL_CASES[name]
+    runs, _, bands, axes, _ = prepared(cell, corner)
+    state = next(state for state in runs.described[cell]["arcs"] if state["key"] == key)
+    still = characterise.still_share(bands[key], rising)
+    point = characterise.make_point(runs.context, cell, state, rising, runs.slews[slew_index], axes[load_index], 20e-12,
+                                    f"still_{name}.txt")
+    job = spice.Job(f"still_{name}", characterise.edge_deck(runs.context, cell, [point], "still"), [point["file"]])
+    runs.runner.run([job])
+    data = job.results[point["file"]]
+    ramp = characterise.ramp_of(runs.slews[slew_index], runs.header, rising)
+    output = data[f"v({state['output'].lower()})"][data["time"] < point["start_s"] + still * ramp]
+    moved = np.max(np.abs(output - output[0])) / runs.context["vdd"]
+    listed(f"still_{name}", moved <= characterise.MOTION,
+           f"the output moves {moved:.2%} of the supply before the input reaches its DC level")
+
+
+# name: cell, state, input rising, corner, slew index, load index (the last of the axis)
+ENERGY_CASES = {
+    "buf8_a_fall_tt": ("sg13g2_buf_8", "A.any", False, "tt", 0, -1),
+    "buf8_a_fall_ff": ("sg13g2_buf_8", "A.any", False, "ff", 0, -1),
+}
+
+
+@pytest.mark.parametrize("name", sorted(ENERGY_CASES))
+def test_internal_energy_at_the_heaviest_load_against_a_finer_step(prepared, name, listed):
+    settled, reference = against_finer_step(prepared, *ENERGY_CASES[name])
+    allowance = max(0.05 * abs(reference["energy"]), 2e-15)
+    share = abs(settled["energy"] - reference["energy"]) / allowance
+    print(f"{name}: internal energy {settled['energy'] * 1e15:.2f} fJ, {reference['energy'] * 1e15:.2f} fJ at a sixteenth "
+          f"of the step, {share:.3f} of the energy bound")
+    listed(f"energy_step_{name}", share <= 0.1,
+           f"{settled['energy'] * 1e15:.2f} fJ against {reference['energy'] * 1e15:.2f} fJ, "
+           f"{share:.2f} of the energy bound")
 
 
 # HIDDEN EDGES IN SHARED PROCESSES
