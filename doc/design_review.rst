@@ -155,7 +155,7 @@ The rule of R-3 was built and run on all eight cells at tt, and it failed in the
      - A node held through a threshold drop creeps for microseconds, past ten doublings. net3 of sg13g2_mux2_1 after A0 falls with A1=1 and S=0 needed 15 doublings at tt, and the nor4_2 D edge of R-3 needed 12 (ss), 16 (tt) and 17 (ff). Where such a node's target is set by a floating neighbour it moves for longer: sg13g2_nor4_2 A rising with B=0, C=1, D=0 at tt was 6 mV from target after 19 doublings (62 µs), and the floating node of sg13g2_nand3_1 after B falls with A=1 and C=0 moved the charge by −0.02 to −0.15 fC a doubling between 14 and 110 µs.
      - high
      - Only nodes with a full-swing path to a rail are watched. The charge test also ends the window once the next doubling adds less than the new vector's DC supply current carries over it, and a window doubles at most 20 times inside 100 µs.
-     - tests/test_measure.py (a tail just under and just over the leakage current, nodes just inside and outside 1 % of VDD, the slowest of two nodes in either order, the last doubling). tests/test_characterise.py measures what the allowance leaves out on the mux2_1 tail above, 0.026 to 0.040 fC against a run of twice the window, which stands on the pending list (``study:miss:weak_mux2_a0_fall_*``).
+     - tests/test_measure.py (a tail just under and just over the leakage current, nodes just inside and outside 1 % of VDD, the slowest of two nodes in either order, the last doubling). tests/test_characterise.py measures what the allowance leaves out on the mux2_1 tail above, 0.03 to 0.07 fC against a run of twice the window, which stands on the pending list (``study:miss:weak_mux2_a0_fall_*``).
    * - S-3
      - A step bound by the tmax of ``tran`` makes long tails unaffordable: 91,000 time points for a 180 ns tail.
      - medium
@@ -175,9 +175,44 @@ The rule of R-3 was built and run on all eight cells at tt, and it failed in the
      - With floating nodes unwatched, a hidden edge is measured from the operating point of its old vector, where such nodes sit at a leakage balance that no cycle reaches. On sg13g2_nor4_2 with A=1 and B=C=0 at tt, the library gave −0.745 fJ for D rising and 3.353 fJ for D falling, 2.61 fJ a cycle, while a direct transient toggling D drew −0.013 fC a cycle beyond leakage at 10 ns and −0.025 fC at 1 µs. The error of 2.62 to 2.64 fJ is past the 2 fJ bound. At ss the errors were 2.96, 2.86 and 1.85 fJ at 1 ns, 100 ns and 1 µs. The same mismatch showed on 29 hidden edges at ss and 33 at ff.
      - high
      - A hidden edge whose old vector leaves a node floating runs the opposite edge first in the same run, one window ahead, so that the pair describes a cycle. Arcs keep the operating point, because the sign-off runs start from it and the opposite edge first moved an xor2_1 delay by 9 %.
-     - tests/test_characterise.py holds rise plus fall of that state to a direct cycle at 10 ns and 1 µs, at tt and ss, within 5 % or 2 fJ. The table gives 0.002 fJ and the direct runs −0.015 to 0.533 fJ. The same test covers sg13g2_a21oi_2 B1 with A1=A2=1 at ss, where signoff's own comparison starts from the operating point and stands open as a 'tool:' row. The fault no_precondition must fail it (signoff faults).
+     - tests/test_characterise.py holds rise plus fall of that state to a direct cycle at 10 ns and 1 µs, at tt and ss, within 5 % or 2 fJ. The table gives 0.003 fJ and the direct runs −0.015 to 0.533 fJ. The same test covers sg13g2_a21oi_2 B1 with A1=A2=1 at ss, where signoff's own comparison starts from the operating point and stands open as a 'tool:' row. The fault no_precondition must fail it (signoff faults).
    * - S-7
      - The unseen-point bench cannot see S-6, because it builds and settles its direct runs with the same functions as the characterisation and so starts from the same operating point.
      - medium
      - The cycle test of S-6 is a reference that does not use the window rule, and the fault no_precondition shows that it catches the method. A cycle row in the unseen-point bench over every such state is not built.
      - As for S-6.
+
+Review of the time-step change
+------------------------------
+
+To bring characterisation within its budget, the tail after the output edge was given one breakpoint per doubling, the start of a slow arc ramp, while a DC sweep of the arc holds the output still, was given sparser breakpoints with a rerun where the output edge begins ahead of the dense ones, and hidden edges were made to share processes. One reviewer was given the specification, the plan and the change, and ran every arc point with a sparse start at tt, ss and ff against the same point with dense breakpoints throughout, each hidden edge in a shared process against its own run, and chosen points against 4 and 16 times the breakpoints. It found the rows below. Against the dense runs, delays moved by at most 0.05 of the arcs bound, energies by 0.08 of theirs, Ipower peaks by 0.07 and input charge by 0.25 %, and the shared processes gave the same results to the last bit. T-1 predates the change, because the change left the energy measure alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - T-1
+     - At the heaviest loads the internal energy followed the time step. sg13g2_buf_8 A falling at 5 ps into 9.6 pF at tt gave 49.78 fJ, and 41.73 fJ at a sixteenth of the step, 3.9 times the bound; at ff into 19.2 pF it gave 72.07 against 53.64 fJ. The energy is the supply charge less Cn·VDD or Cp·VDD, and the trapezoid over the run's samples leaves an error in the load current's share of the supply charge that the hand value does not share. The unseen-point bench takes the same step in its direct runs, so it could not see this.
+     - high
+     - Each half of the load returns to its rail through a 0 V meter, and the energy subtracts the metered charge, taken on the same samples and over the same window as the supply charge. The two cases now give 40.94 against 41.03 fJ and 51.94 against 52.03 fJ.
+     - tests/test_characterise.py: internal energy at the heaviest load of sg13g2_buf_8 at tt and ff against a sixteenth of the step, within a tenth of the bound; the metered load charge of sg13g2_inv_1 at its largest load against Cn·VDD and Cp·VDD at every corner, within 0.5 %.
+   * - T-2
+     - The sparse start changed which points the fine-window test sends back, and that test accepts a largest step of a fifth of the transition. Seven slow-ramp transitions of sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8 beside the listed mux2_1 A0 case lay 0.12 to 0.28 of the arcs bound off a run with 16 times the breakpoints, for example sg13g2_xor2_1 A rising (B=0) at ff, 2.0 ns and 2 fF: 58.25 against 57.46 ps. Two of them miss with dense breakpoints throughout as well.
+     - low
+     - None in this change. The cases stand as listed misses (``study:miss:refine_*``). A tighter test on points with a sparse start, such as a tenth of the transition, would cost more reruns and is not measured yet.
+     - tests/test_characterise.py: the eight points against 16 times the breakpoints, within a tenth of the arcs bound.
+   * - T-3
+     - The method notes said that the output cannot move before the input reaches its DC level. On sg13g2_xor2_1 B falling with A=0 the output moves 2.32 % of the supply ahead of it at ss (0.1 ns, 0 fF) and 2.19 % at ff (0.05 ns), in the direction of its edge. The guard tests the 50 % time less two transitions and lets it stand. Delay and transition match the dense run within 0.01 and 0.02 ps.
+     - low
+     - The notes were reworded. The guard stays on the 50 % time, because the figures hold.
+     - tests/test_characterise.py: the output of both cases against the 2 % band up to the DC level, listed (``study:miss:still_xor2_b_fall_*``).
+   * - T-4
+     - The method notes said that the tail of one breakpoint per doubling gave the same delays and transitions to the last digit, and moved energies by at most 0.14 of their bound. In single-edge runs, where other points run ahead of a point in its process, delays and transitions moved by up to 0.007 and 0.022 of their bound, and sg13g2_mux2_1 S falling (A0=A1=0) moved 0.16 of the energy bound.
+     - low
+     - The notes give the full-build and single-edge figures apart.
+     - The method notes, Time step.

@@ -126,12 +126,13 @@ The unseen points of an arc are taken from three intervals of each axis: the fir
 Runs
 ----
 
-Two deck templates are rendered with Jinja2:
+Three deck templates are rendered with Jinja2:
 
 - decks/edge.sp.j2 holds the cell, its split load and one PWL source per input. The input edge is a straight ramp whose 20 to 80 % time is the grid slew, and it starts 20 ps after the operating point.
 - decks/leakage.sp.j2 holds the cell alone and runs one operating point for each input vector.
+- decks/transfer.sp.j2 holds the cell alone and sweeps the input of each arc state in DC over the supply in 200 steps, with the side inputs held.
 
-One ngspice process runs each arc edge (state and input direction) over all its slews and loads. Between points the deck's elements are changed with ``alter`` (split load, input ramps, breakpoint sources), because ``alterparam`` with ``reset`` reloads the deck and cost about 20 ms a point. Hidden edges run the same way at their one load, and leakage runs as one process per cell. The decks load the corner with ``.lib cornerMOSlv.lib`` and its section, and set ``.temp``.
+One ngspice process runs each arc edge (state and input direction) over all its slews and loads. Between points the deck's elements are changed with ``alter`` (split load, input ramps, breakpoint sources), because ``alterparam`` with ``reset`` reloads the deck and cost about 20 ms a point. Hidden edges run the same way at their one load, ten edges of a cell to a process, because each process spends about 0.13 s loading the models and a hidden edge runs only 13 points. Creeping and other hidden edges go to separate processes, so that the step can print the time of the creeping ones. Leakage and the transfer sweeps run as one process each per cell. The decks load the corner with ``.lib cornerMOSlv.lib`` and its section, and set ``.temp``.
 
 ngspice runs in batch mode on one thread (OMP_NUM_THREADS=1 and num_threads=1). Each worker has its own run folder with a copy of the kit's .spiceinit, which loads the PSP OSDI models. PDK is set to ihp-sg13g2 for every run, because the .spiceinit builds its source path from it and the machine's environment names another kit. A run fails on a non-zero exit, on any error line in its log, and on a missing or garbled output file. None of these is ever replaced by a default value.
 
@@ -154,15 +155,24 @@ Time step
 
 The maximum step of ``tran`` is lifted, and idle sources in the deck set the step with their breakpoints:
 
-- one every fifth of the expected transition from the start of the ramp until three expected transitions after ramp and delay
-- a geometric series from there, three to a doubling for four doublings and then one to a doubling, to the end of the run
+- on a slow arc ramp, one every thirtieth of the ramp while the output is still (below)
+- one every fifth of the expected transition from the start of the ramp, or from the end of that still part, until three expected transitions after ramp and delay
+- a geometric series from there, one to a doubling, to the end of the run
 - on a rerun only, one every tenth of the measured transition over two transitions either side of the output's 50 % crossing
+
+Iteration counts in this section come from ngspice's rusage command, added to copies of the decks outside the repository. After every breakpoint ngspice cuts its step to a tenth of the next interval or less, so a breakpoint costs about 4.6 time points, and the time of a run follows the number of breakpoints more than the length of the run. A tail of three breakpoints to a doubling for the first four doublings, which the step used before, cost 7.5 % more transient iterations at tt than one to a doubling. In the full tt build it gave the same delays and transitions. In a review's runs of 1632 arc points at tt, where other points ran ahead of each one in its process, they moved by at most 0.007 of the delay bound and 0.022 of the transition bound. Energies moved by at most 0.16 of their bound, at sg13g2_mux2_1 S falling with A0=A1=0 at 7 and 10 ps, whose runs had settled only after a rerun with the full tail before.
+
+The output edge of a static gate lags its DC transfer. The transfer sweep gives, for each arc state, the input level up to which the output stays within 2 % of its swing of its starting value, for a rising input, and the level down to which it does so for a falling one. On a ramp the output edge does not begin before the input passes that level, although coupling can move the output a little ahead of it. The ramp up to 10 % of its length ahead of that level is therefore still, and where a thirtieth of the ramp is sparser than the dense spacing, it carries breakpoints at that spacing and the dense ones begin after it. The dense spacing follows the expected transition, which is at least 5 % of the slew, so without this a 2.5 ns ramp carried a breakpoint every 25 ps from its first picosecond. A point whose measured output edge begins among the sparse breakpoints (its 50 % crossing less two transitions lies ahead of the dense ones) is run again with dense breakpoints over the whole ramp. Miller coupling moves the output ahead of its edge, and that move falls in the still part, where ngspice's own error control sets the step between the sparser breakpoints. It is mostly a bump the other way, and on sg13g2_xor2_1 B falling with A=0, where N3 couples B onto X in the direction of the edge, X moves 2.32 % of the supply before B reaches the DC level at ss and 2.19 % at ff (``study:miss:still_xor2_b_fall_*``), with delay and transition the same as with dense breakpoints throughout. At tt about a quarter of the arc points have a still part. In trial builds at tt a margin of 10 % sent 62 points back for a longer tail, a finer edge or dense breakpoints, against 166 points with a margin of 5 %, for the same number of transient iterations. tests/test_characterise.py holds the output of sg13g2_a21oi_2 (B1 rising, A1=1, A2=0, 2.5 ns) within 2 % of the swing until the input reaches the DC level, and its delay, transition and charge with the still part within a tenth of their bounds of the run with dense breakpoints throughout.
+
+A dense spacing one and a half or two times as wide, or one capped at a fiftieth of the edge, took 10 to 30 % off the time points of the sg13g2_xor2_1 and sg13g2_a21oi_2 edges that we tried, and moved their delays and transitions by 0.15 to 0.46 of the arcs bound against a run with four times the breakpoints, where the spacing as it is stays within 0.13. The dense spacing was therefore left as it was.
+
+We looked at a matching cut after the output edge, where the rest of the ramp is quiet too, on the tt tables. The output lags the end of its DC transfer by several transitions at slow slews, and for each of the six ends that we tried so many points would have needed a rerun that the count of breakpoints grew.
 
 A pulse has four corners to a period, so that no corner of one period rounds to a hair before the first of the next, which stopped a run with "timestep too small".
 
-A point runs first to two doublings of its window. An edge whose new vector holds a node through a threshold drop runs to its full tail at once, because its charge creeps for microseconds. A point whose charge has not settled at the end of its run is run again with the full tail. A point whose largest step over its output edge (50 % crossing ± one transition) exceeds a fifth of the transition is run again with the fine window, because the 5 % floor on the expected transition leaves fast outputs under slow inputs too coarse (sg13g2_mux2_1 S falling with A0=1, A1=0 at 2.5 ns and 0 pF gave 22.6 ps against 19.9 ps converged). Such a window may be made finer again while the measured transition shrinks, and a point that still asks for more after three reruns fails the step. The characterise step prints the CPU time of these reruns apart from the rest.
+A point runs first to two doublings of its window. An edge whose new vector holds a node through a threshold drop runs to its full tail at once, because its charge creeps for microseconds. A point whose charge has not settled at the end of its run is run again with the full tail. We ran the creeping edges at tt to two doublings first as well, with the full tail only for the points that had not settled. 1583 of their 3718 points ran again, and the transient iterations of the step rose by 21 % (8.73 M against 7.24 M), because the full tail costs a creeping point about a fifth more than two doublings while a rerun costs the whole point. The full tail at once was kept. A point whose largest step over its output edge (50 % crossing ± one transition) exceeds a fifth of the transition is run again with the fine window, because the 5 % floor on the expected transition leaves fast outputs under slow inputs too coarse (sg13g2_mux2_1 S falling with A0=1, A1=0 at 2.5 ns and 0 pF gave 22.6 ps against 19.9 ps converged). Such a window may be made finer again while the measured transition shrinks, and a point that still asks for more after three reruns fails the step. A largest step of a fifth of the transition still leaves up to 1.4 % of a sharp output's transition under a slow ramp, against a run with 16 times the breakpoints. Which points the test sends back depends on where the breakpoints fall, and the sparse start of slow ramps changed that set, so eight such points of sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8 lie 0.12 to 0.28 of the arcs bound off the denser run (``study:miss:refine_*``). The characterise step prints the CPU time of these reruns apart from the rest.
 
-The leakage allowance leaves out the part of a creep that draws less than the leakage current. On net3 of sg13g2_mux2_1 at tt (A0 falling with A1=1 and S=0) the settled charge is 13.85 fC at 5 ps, and a run of twice the window gives 13.89 fC (tests/test_characterise.py prints both at three slews). The rule of 0.1 % or 0.01 fC alone therefore does not hold over a doubled window there, and the case stands on the pending list as ``study:miss:weak_mux2_a0_fall_*``. The falling D edge of sg13g2_nor4_2 with A=1 and B=C=0 at ss, which first showed the creep, now holds over a doubled window, because it runs after the opposite edge (below).
+The leakage allowance leaves out the part of a creep that draws less than the leakage current. On net3 of sg13g2_mux2_1 at tt (A0 falling with A1=1 and S=0) the settled charge is 13.84 fC at 5 ps, and a run of twice the window gives 13.91 fC (tests/test_characterise.py prints both at three slews). The rule of 0.1 % or 0.01 fC alone therefore does not hold over a doubled window there, and the case stands on the pending list as ``study:miss:weak_mux2_a0_fall_*``. The falling D edge of sg13g2_nor4_2 with A=1 and B=C=0 at ss, which first showed the creep, now holds over a doubled window, because it runs after the opposite edge (below).
 
 Opposite edge first
 ~~~~~~~~~~~~~~~~~~~
@@ -173,7 +183,7 @@ A hidden edge whose old vector leaves a node floating therefore starts one windo
 
 tests/test_characterise.py holds the rise plus fall hidden energy of that nor4_2 state to a direct run that toggles D at 10 ns and at 1 µs, at tt and ss, within 5 % or 2 fJ, and does the same for sg13g2_a21oi_2 B1 with A1=A2=1 at ss. This is the reference that the unseen-point bench lacks, because the bench settles its own direct runs the same way as the characterisation. The fault no_precondition starts every edge from the operating point, and this test must fail on it.
 
-Signoff's rough energy comparison starts each hidden edge from the operating point of its old vector. With A1=A2=1 the node of sg13g2_a21oi_2 between the B1 PMOS and the A1/A2 pair floats after B1 rises, and at ss (125 °C) its operating point is the leakage balance that a cycle reaches only after microseconds. Signoff then gives 0.85 fJ for rise plus fall against a table of 0.003 fJ, while direct cycles draw −0.005 fJ at 10 ns, 0.03 fJ at 100 ns and 0.41 fJ at 1 µs. The item stands open in signoff/pending as a 'tool:' row, and the cycle test of that state stands in for it.
+Signoff's rough energy comparison starts each hidden edge from the operating point of its old vector. With A1=A2=1 the node of sg13g2_a21oi_2 between the B1 PMOS and the A1/A2 pair floats after B1 rises, and at ss (125 °C) its operating point is the leakage balance that a cycle reaches only after microseconds. Signoff then gives 0.85 fJ for rise plus fall against a table of 0.005 fJ, while direct cycles draw −0.005 fJ at 10 ns, 0.03 fJ at 100 ns and 0.41 fJ at 1 µs. The item stands open in signoff/pending as a 'tool:' row, and the cycle test of that state stands in for it.
 
 Measurements
 ------------
@@ -193,7 +203,7 @@ Measurements
    * - supply charge Q
      - integral of Ipower over the settled window
    * - internal energy
-     - VDD·(Q − load charge), with load charge Cn·VDD on a rising output and Cp·VDD on a falling one
+     - VDD·(Q − load charge), with the load charge of Cn on a rising output and of Cp on a falling one (Cn·VDD and Cp·VDD), taken through a 0 V meter in series with that capacitor over the same window and on the same samples as Q
    * - hidden energy
      - VDD·Q, for an edge that leaves the output still
    * - leakage
@@ -206,6 +216,8 @@ Measurements
      - least load at which any arc reaches default_max_transition at any slew, linear between grid loads of the cell's own transition table
 
 The leakage deck also checks that each output sits within 10 % of the rail that the switch-level evaluation gives.
+
+At the largest loads the internal energy is a small difference of two large charges, and the trapezoid over the run's samples leaves an error in the load current's share of Q that the hand value Cn·VDD or Cp·VDD does not share. sg13g2_buf_8 A falling at 5 ps into 9.6 pF at tt gave 49.78 fJ with the hand value and 41.73 fJ at a sixteenth of the step, and 72.07 against 53.64 fJ at ff into 19.2 pF, 3.9 and 6.9 times the 2 fJ or 5 % bound. With the metered charge the same cases give 40.94 against 41.03 fJ and 51.94 against 52.03 fJ (tests/test_characterise.py). The unseen-point bench did not show the error, because its direct runs took the same step. The metered charge of sg13g2_inv_1 at its largest load lies within 0.5 % of Cn·VDD and Cp·VDD at every corner.
 
 Our per-edge split of the load charge differs from the ½·C·VDD² per toggle that OpenSTA assumes. Rise plus fall is the same in both, and that sum is what signoff compares.
 

@@ -43,8 +43,8 @@ def inverters(tmp_path_factory):
             bands = runs.transfer()
             results = runs.sweep(leakage, {INV: [axes[INV][-1]]}, probes, bands)
             points = {key: table["points"][(0, 0)] for key, table in results[INV].items()}
-            made[corner] = {"runs": runs, "leakage": leakage, "axes": axes, "probes": probes, "bands": bands, "points": points,
-                            "load": axes[INV][-1] * 1e-12, "vdd": kit.corner(corner).vdd}
+            made[corner] = {"runs": runs, "leakage": leakage, "axes": axes, "probes": probes, "bands": bands,
+                            "points": points, "load": axes[INV][-1] * 1e-12, "vdd": kit.corner(corner).vdd}
         return made[corner]
     return at
 
