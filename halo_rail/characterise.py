@@ -465,8 +465,7 @@ def longer(point):
     full = measure.doublings_within(point["start_s"], point["span_s"])
     if point["doublings"] >= full:
         raise CharacteriseError(f"point {point['file']} ended before its charge settled, with the full tail")
-    return dict(point, **breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]), full, point["fine_s"],
-                                     point["per_doubling"], point["start_s"], point["lead_s"]))
+    return again(point, doublings=full)
 
 
 def refined(point, middle, transition):
@@ -477,16 +476,21 @@ def refined(point, middle, transition):
     if point.get("fine_s") and spacing > 0.8 * point["fine_s"][1]:
         raise CharacteriseError(f"point {point['file']} has a fine window and still too few steps over its output edge")
     fine = (max(middle - 2 * transition, 0.0), spacing, math.ceil(transition / spacing))   # four spacings a period
-    return dict(point, **breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]), point["doublings"], fine,
-                                     point["per_doubling"], point["start_s"], point["lead_s"]))
+    return again(point, fine=fine)
 
 
 def widened(point):
     if not point["lead_s"]:
         raise CharacteriseError(f"point {point['file']} has dense breakpoints from the start of its ramp and still "
                                 f"an output edge ahead of them")
-    return dict(point, **breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]), point["doublings"],
-                                     point["fine_s"], point["per_doubling"], point["start_s"]))
+    return again(point, lead=None)
+
+
+def again(point, **changed):
+    """The same point with its doublings, fine window or lead changed and its other breakpoints kept."""
+    kept = {"doublings": point["doublings"], "fine": point["fine_s"], "lead": point["lead_s"], **changed}
+    return dict(point, **breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]), kept["doublings"],
+                                     kept["fine"], point["per_doubling"], point["start_s"], kept["lead"]))
 
 
 def shared(groups, size=HIDDEN_GROUP):
@@ -581,15 +585,16 @@ class Characteriser:
                 if kind == "arcs":
                     points = point_list(self.context, cell, state, rising, self.slews, axes[cell], probes[cell].get(key),
                                         f"{cell}_{key}", still=still_share(bands[cell][state["key"]], rising))
-                    for point in points:
-                        point["edge"] = (kind, state, rising)
-                    jobs.append(spice.Job(f"{cell}_{key}", edge_deck(self.context, cell, points, f"arcs {cell} {key}"),
-                                          [point["file"] for point in points], tag=(cell, points)))
-                    continue
-                points = point_list(self.context, cell, state, rising, self.slews, [grid.HIDDEN_LOAD], None, f"{cell}_{key}")
+                else:
+                    points = point_list(self.context, cell, state, rising, self.slews, [grid.HIDDEN_LOAD], None,
+                                        f"{cell}_{key}")
                 for point in points:
                     point["edge"] = (kind, state, rising)
-                hidden.setdefault((cell, creeps(self.described[cell], state, rising)), []).append(points)
+                if kind == "arcs":
+                    jobs.append(spice.Job(f"{cell}_{key}", edge_deck(self.context, cell, points, f"arcs {cell} {key}"),
+                                          [point["file"] for point in points], tag=(cell, points)))
+                else:
+                    hidden.setdefault((cell, creeps(self.described[cell], state, rising)), []).append(points)
         for (cell, creeping), groups in hidden.items():
             for number, points in enumerate(shared(groups)):
                 name = f"{cell}_hidden_{'creeping' if creeping else 'plain'}_{number}"
