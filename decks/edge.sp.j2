@@ -56,6 +56,7 @@ tran {{ point.tstep }} {{ point.tstop }} 0 {{ point.tstop }}
 wrdata {{ point.file }} v({{ point.pin }}) {% for output in outputs %}v({{ output }}) i(VLP{{ output }}) i(VLN{{ output }}) {% endfor %}i(VDD) i(V{{ point.pin }}){% for node in nodes %} v({{ node }}){% endfor %}
 
 {% endfor %}
+rusage traniter
 quit
 .endc
 .end

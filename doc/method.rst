@@ -109,19 +109,27 @@ Grid
      - points
      - unit
    * - input slew, 20 to 80 %
-     - 0.005 0.007 0.01 0.02 0.05 0.1 0.14 0.2 0.4 0.7 1.2 2.0, then default_max_transition of the header
+     - 0.005 0.007 0.01 0.015 0.02 0.03 0.04 0.05 0.1 0.14 0.2 0.4 0.7 1.2 2.0, then default_max_transition of the header
      - ns
    * - output load
      - 0 0.002 0.005 0.015 0.035 0.07 0.15 0.3 0.6, then doubled
+     - pF
+   * - output load, sg13g2_a21oi_2 only
+     - 0 0.002 0.005 0.01 0.015 0.025 0.035 0.05 0.07 0.1 0.15 0.3 0.6, then doubled
      - pF
 
 The load axis of a cell is extended by a probe at the fastest slew. Every arc edge runs at 15 fF and 0.6 pF, then at twice the largest load, until the output transition of every arc passes default_max_transition. More than eight doublings stop the step. At tt the axis ends at 1.2 pF for the single-stage cells, at 2.4 pF for sg13g2_a21oi_2 and sg13g2_nor4_2, and at 9.6 pF for sg13g2_buf_8. Hidden edges run at every slew into one 5 fF load, because the output does not move.
 
 The probe run is long enough for the weakest driver (a 100 kΩ pull into the load), and its breakpoints follow a geometric series of eight to a doubling, so that the edges of 1 ns and more at the largest loads of sg13g2_buf_8 are sampled as finely as the short ones.
 
-The grid holds the eight cases of Table 1 in section 3 of the report (loads of 15 fF and 150 fF, input edges of 0.1 ns and 2 ns). The slew axis starts at 5 ps to cover the fastest stages, such as sg13g2_inv_1 into one input (DR-8 of the design review). The load axis starts at zero because the load cells of a path deck have floating outputs. The points at 7 ps, 0.14 ns and 2 fF were added for the Ipower row (see Waveform interpolation below). Every miss of that row on the first grid, with the alignment that was kept, lay in the first slew interval or the first load interval, and at ff the peak of sg13g2_a21oi_2 B1 rising (A1=1, A2=0) between 0.1 and 0.2 ns came out 5.5 % low even as the bilinear value of the four grid peaks.
+The grid holds the eight cases of Table 1 in section 3 of the report (loads of 15 fF and 150 fF, input edges of 0.1 ns and 2 ns). The slew axis starts at 5 ps to cover the fastest stages, such as sg13g2_inv_1 into one input (DR-8 of the design review). The load axis starts at zero because the load cells of a path deck have floating outputs. Every other point was added for the Ipower row, as the Waveform interpolation section below describes: 7 ps, 0.14 ns and 2 fF on the first grid, then 15, 30 and 40 ps for every cell and 10, 25, 50 and 100 fF for sg13g2_a21oi_2.
 
-The unseen points of an arc are taken from three intervals of each axis: the first, the middle one (index (n − 2)/2, rounded down) and the last. The three diagonal cells are used, together with the last slew interval at the first load interval and the first slew interval at the last load interval. Each point is the geometric midpoint of its interval, or the arithmetic midpoint where the interval starts at zero. Hidden edges are checked at the three unseen slews into 5 fF. No table entry is made from an unseen point.
+Unseen points
+~~~~~~~~~~~~~
+
+Each arc edge is checked at unseen points that together lie in every interval of both of its axes. With S slew intervals and L load intervals, the points walk along the diagonal of the grid in max(S, L) steps. Step k lies in slew interval round(k (S − 1) / (max(S, L) − 1)) and in load interval round(k (L − 1) / (max(S, L) − 1)), so the longer axis is visited once per interval and the shorter one at least once. The last slew interval at the first load interval, where short-circuit energy is largest, and the first slew interval at the last load interval are added. Each point is the geometric midpoint of its interval, or the arithmetic midpoint where the interval starts at zero. Each hidden edge is checked at the midpoint of every slew interval into 5 fF. No table entry is made from an unseen point, and no point lies within 1 % of a grid line.
+
+At each corner this gives 17 points to each arc edge (15 slew intervals, and 9 to 15 load intervals) and 15 to each hidden edge, 2,444 direct runs in all, against 572 for the five diagonal and corner cells and three slews that the set held before. They run as one ngspice process per edge, 176 a corner. tests/built checks that the set of every edge of the built library visits every interval of its axes.
 
 Runs
 ----
@@ -305,6 +313,59 @@ We compared the alignments on the Ipower row below (every arc edge at five unsee
      - 0.26, 0 past
 
 On the first grid every miss of the peak alignment lay in the first slew interval (5 to 10 ps), and most of the others in the first load interval (0 to 5 fF). There the feed-through spike of the input scales about as the inverse of the slew, and the current drawn through the split load grows as C/(C0 + C) in load, so the peak is far from linear across the interval. The grid therefore gained a slew point at 7 ps and a load point at 2 fF. Every figure of the charge stayed within 0.15 of its allowance in every variant, and the interpolated charge equals the bilinear charge of the grid waveforms by construction. On the second grid the worst peak of the kept variant was sg13g2_a21oi_2 B1 rising with A1=1, A2=0 at 0.141 ns and 49.5 fF, in the middle cell of the grid: 272.8 µA against 292.1 µA (0.97 of the allowance). The four grid peaks around it (287, 194, 316 and 295 µA) interpolate bilinearly to 272.9 µA, so no blend of those four waveforms does better there, and the same edge missed at ff. The slew axis therefore gained 0.14 ns, and the middle unseen slew moved into the interval from 0.1 to 0.14 ns. On that third grid the worst ratios at tt, ss and ff are in the Results notes. One edge still misses at ff, sg13g2_nor4_2 D rising with A=B=C=0 at 5.9 ps and 1 fF, where the waveforms at 0 fF carry no positive pulse to align on, and it is left out of the ff library.
+
+Peaks between the grid slews
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The unseen points of the first sets visited three slew intervals of twelve. At 468 random off-grid points a corner, the peak of the interpolated current missed at eleven points with slews between 14 and 35 ps (tests/cases/ipower_peaks.toml, with the figures of those draws). On the walk that visits every interval, the grid of the time then missed at 8 points at tt, none at ss and 18 at ff, with a worst ratio of 1.36, 0.59 and 2.03. Two causes showed up when the same points were run at grid slews or at grid loads alone (direct runs at 20 and 50 ps, and at 5 and 15 fF):
+
+- On edges such as sg13g2_a21oi_2 A2 falling (A1=1, B1=0), the peak is set by the input's own edge and falls about as slew^−0.7 whatever the load (350 µA at 20 ps, 179 µA at 50 ps at tt), so it is far from linear across an interval that spans a factor of 2.5. The same point missed at grid loads (ratio 1.17 at 5 fF) and held at grid slews (0.09 and 0.27).
+- On sg13g2_a21oi_2 B1 rising, the peak is set by the output current and saturates in load, and along the grid diagonal it rises to a ridge where the output transition meets the input slew. That point held at grid loads but missed at 50 ps and 8.66 fF (1.26).
+
+We tried these variants on the same direct runs, reading the worst peak ratio and the points past 1 at tt, ss and ff:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - variant
+     - tt
+     - ss
+     - ff
+   * - grid of the time (12 slew intervals), slews weighted linearly (kept)
+     - 1.36, 8 past
+     - 0.59, 0 past
+     - 2.03, 18 past
+   * - the same, slews weighted linearly in 1/slew (``--scale inverse``)
+     - 1.94, 7 past
+     - 0.95, 0 past
+     - 2.28, 26 past
+   * - 1/slew only where the peak of each of the four grid waveforms lies inside the input ramp, probe
+     - 1.36, 7 past
+     - 0.59, 0 past
+     - 2.03, 12 past
+   * - loads weighted linearly in log(load), probe
+     - 1.92, 80 past
+     - 1.25, 15 past
+     - 2.59, 99 past
+   * - slews 15 and 30 ps added, loads 10 and 25 fF added, sg13g2_a21oi_2 alone
+     - 0.77
+     -
+     - 1.23, 6 past
+   * - the same with loads 50 and 100 fF, every cell at ff
+     -
+     -
+     - 0.99
+   * - slews 15 and 30 ps added, every cell at ff
+     -
+     -
+     - 1.47, 6 past, all sg13g2_a21oi_2 B1 rising
+   * - slews 15, 30 and 40 ps added, loads 10, 25, 50 and 100 fF added to sg13g2_a21oi_2 (kept)
+     - 1.04, 1 past
+     - 0.43, 0 past
+     - 0.92, 0 past
+
+Weights in 1/slew fix the edges whose peak follows the input edge but break those whose peak follows the output, and a test of where the peak lies against the input ramp did not tell the two apart. Weights in log(load) move charge as well as peak, and the charge correction then pulls the peak down. The kept grid has slew points at 15, 30 and 40 ps for every cell, and load points at 10, 25, 50 and 100 fF for sg13g2_a21oi_2 alone, because every load miss on the walk was on that cell and load points cost about 7 % of a cell's runs each. All eleven cases of the draws now hold (the largest ratio is 0.76, sg13g2_a21oi_2 B1 rising at ff, 26.7 ps and 8.65 fF). The one point past 1 at tt, sg13g2_nor4_2 A rising (B=C=D=0) at 12.25 ps and 3.16 fF, is a fault of the direct run rather than of the library: it lost the breakpoint at the end of its input ramp, and the same point run to two doublings gives 160.7 µA against the library's 158.6 µA (``study:miss:ramp_end_nor4_a_rise_tt``). The edge is left out of the tt PWL library, as the Ipower row requires.
 
 The rising and falling slopes of the current, each taken between 20 and 80 % of the peak on its own side, are printed by the bench without a bound, because the plan bounds them on the current through the package with the macro model. On sg13g2_buf_8 with A falling at 150 fF between the 0.1 and 0.2 ns slews, where the input alignment gave a falling dI/dt 17.5 % low in the plan, the kept variant gives the falling side 4.3 % low and the rising side 12.2 % low (tests/test_ipower_case.py). The rising side stands on the pending list as ``study:miss:buf8_fall_rise_slope``.
 

@@ -123,11 +123,11 @@ def bilinear_charge(edge, slew, load):
     return sum(weight * edge["charge"][i][j] for (i, j), weight in waveform.surrounding(edge, slew, load))
 
 
-def compare_ipower(edge, slew, load, wave, alignment="peak"):
+def compare_ipower(edge, slew, load, wave, alignment="peak", scale="linear"):
     """The library waveform interpolated at (slew, load) against a direct run's Ipower: charge and peak as
     ratios to their allowances, and both slopes with their relative errors (None where either current has no
     positive peak or a side of its pulse never falls to 20 % of the peak)."""
-    time, current, _ = waveform.interpolate(edge, slew, load, alignment)
+    time, current, _ = waveform.interpolate(edge, slew, load, alignment, scale)
     direct_time, direct_current = wave[0], wave[1]
     model_charge, direct_charge = waveform.charge(time, current), waveform.charge(direct_time, direct_current)
     expected = bilinear_charge(edge, slew, load)
@@ -164,9 +164,12 @@ def library_edge(libraries, cell, key):
 # BENCH
 
 class Bench:
-    def __init__(self, lib, header_file, netlist, cells, out, workers, corner, widths, cache, pwl, alignment="peak"):
+    def __init__(self, lib, header_file, netlist, cells, out, workers, corner, widths, cache, pwl, alignment="peak",
+                 chosen=None, scale="linear"):
         text = Path(lib).read_text()
         self.alignment = alignment
+        self.scale = scale
+        self.chosen = chosen
         self.left_out = {}
         self.libraries = {}
         for name in cells:
@@ -201,6 +204,8 @@ class Bench:
             energy, hidden, transition = read_tables(self.text, cell)
             for kind, state, rising in characterise.edges(self.described[cell]):
                 key = characterise.edge_key(state, rising)
+                if self.chosen is not None and (cell, key) not in self.chosen:
+                    continue
                 points, expected_values = [], []
                 if kind == "arcs":
                     out_rising = characterise.output_rising(state, rising)
@@ -210,7 +215,8 @@ class Bench:
                                                         f"{cell} {key}")
                     d_slews, d_loads, d_values = lookup(transition, (state["pin"], state["when"]), f"cell_{sense}",
                                                         f"{cell} {key}")
-                    for number, (slew, load) in enumerate(grid.unseen_points(slews, loads)):
+                    places = self.places(cell, key) or grid.unseen_points(slews, loads)
+                    for number, (slew, load) in enumerate(places):
                         expected = bilinear(t_slews, t_loads, t_values, slew, load) * time_unit
                         delay = max(bilinear(d_slews, d_loads, d_values, slew, load) * time_unit, 0.0)
                         table = bilinear(slews, loads, values, slew, load) * energy_unit
@@ -221,7 +227,8 @@ class Bench:
                 else:
                     sense = "rise" if rising else "fall"
                     slews, _, values = lookup(hidden, (state["pin"], state["when"]), f"{sense}_power", f"{cell} {key}")
-                    for number, slew in enumerate(grid.unseen_slews(slews)):
+                    places = [slew for slew, _ in self.places(cell, key)] or grid.unseen_slews(slews)
+                    for number, slew in enumerate(places):
                         table = linear(slews, values, slew) * energy_unit
                         points.append(characterise.make_point(self.context, cell, state, rising, slew, grid.HIDDEN_LOAD,
                                                                characterise.estimate(None, slew, grid.HIDDEN_LOAD),
@@ -229,10 +236,19 @@ class Bench:
                         expected_values.append(table)
                 deck = characterise.edge_deck(self.context, cell, points, f"energy bench {cell} {key}")
                 jobs.append(spice.Job(f"energy_{cell}_{key}", deck, [point["file"] for point in points],
-                                      tag=(cell, kind, state, rising, expected_values, points)))
+                                      tag=(cell, kind, state, rising, expected_values, points), account=cell))
         return jobs
 
+    def places(self, cell, key):
+        """The (slew, load) points chosen for an edge in place of the unseen set, or none."""
+        return [] if self.chosen is None else self.chosen[(cell, key)]
+
     def run(self):
+        if self.chosen is not None:
+            unknown = set(self.chosen) - {(cell, characterise.edge_key(state, rising)) for cell in self.cells
+                                          for _, state, rising in characterise.edges(self.described[cell])}
+            if unknown:
+                raise BenchError(f"no such edge: {', '.join(f'{cell} {key}' for cell, key in sorted(unknown))}")
         leak_jobs = self.runner.run([characterise.leakage_job(self.context, cell) for cell in self.cells])
         baselines = {}
         for job in leak_jobs:
@@ -270,7 +286,7 @@ class Bench:
                     continue
                 try:
                     ipower.append(dict(place, **compare_ipower(edge, point["slew"], point["cl"] * 1e12,
-                                                               measured["wave"], self.alignment)))
+                                                               measured["wave"], self.alignment, self.scale)))
                 except (waveform.WaveformError, BenchError) as error:
                     raise BenchError(f"{cell} {key} at {point['slew']:.4g} ns, {point['cl'] * 1e12:.4g} pF: {error}") from None
         return rows, ipower
@@ -330,13 +346,14 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="+", required=True)
     parser.add_argument("--alpha", required=True, help="TOML file of gate widths per cell (tests/cases/alpha_widths.toml)")
     parser.add_argument("--alignment", choices=waveform.ALIGNMENTS, default="peak")
+    parser.add_argument("--scale", choices=waveform.SLEW_SCALES, default="linear", help="slew weights of the waveform blend")
     parser.add_argument("--cache", default="build/cache/direct", help="folder of cached ngspice results")
     parser.add_argument("--out", default="build/bench/unseen")
     parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1))
     args = parser.parse_args(argv)
     try:
         bench = Bench(args.lib, args.header, args.netlist, args.cells, args.out, args.jobs, args.corner, args.alpha,
-                      args.cache, args.pwl, args.alignment)
+                      args.cache, args.pwl, args.alignment, scale=args.scale)
         rows, ipower = bench.run()
         energy_ratio = report_energy(rows)
         for (cell, key), reason in sorted(bench.left_out.items()):
@@ -354,7 +371,8 @@ def main(argv=None):
     print(f"points: {len(rows)} compared, ngspice CPU {bench.runner.cpu:.1f} s, of which {rerun_cpu:.1f} s reran "
           f"{points} points of {edge_count} edges for a longer tail or a finer output edge; bench process CPU "
           f"{own.ru_utime + own.ru_stime:.1f} s")
-    print(f"decks: {bench.runner.hits} from the cache in {args.cache}, {bench.runner.runs} run by ngspice")
+    print(f"decks: {bench.runner.hits} from the cache in {args.cache}, {bench.runner.runs} run by ngspice, "
+          f"{bench.runner.total_iterations / 1e6:.3f} M transient iterations counted by the runs that made them")
     print(f"energy_ratio = {energy_ratio:.4f}")
     print(f"ipower_ratio = {ipower_ratio:.4f}")
     return 0

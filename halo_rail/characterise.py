@@ -32,6 +32,7 @@ TRANSFER_STEPS = 200         # DC levels of a swept input over the supply
 RERUNS = 3
 HIDDEN_GROUP = 10            # hidden edges that share one ngspice process
 STOP_MARGIN = 1.001          # the run ends a little past its last window, off any tail breakpoint
+ITERATION_BUDGET = 8.0e6     # ngspice transient iterations of the eight cells at one corner
 
 
 class CharacteriseError(Exception):
@@ -194,7 +195,7 @@ def leakage_job(context, cell):
     deck = spice.render("leakage.sp.j2", title=f"leakage {cell}", models=context["models"](cell), temp=context["temp"],
                         vdd=context["vdd"], inputs=info["inputs"], ports=info["ports"], cell=cell,
                         outputs=info["outputs"], vectors=vectors, nodes=internal_nodes(context["described"][cell]))
-    return spice.Job(f"leak_{cell}", deck, [vector["file"] for vector in vectors], tag=(cell, vectors))
+    return spice.Job(f"leak_{cell}", deck, [vector["file"] for vector in vectors], tag=(cell, vectors), account=cell)
 
 
 def transfer_job(context, cell):
@@ -207,7 +208,7 @@ def transfer_job(context, cell):
     deck = spice.render("transfer.sp.j2", title=f"transfer {cell}", models=context["models"](cell), temp=context["temp"],
                         vdd=vdd, inputs=info["inputs"], ports=info["ports"], cell=cell, sweeps=sweeps,
                         step=f"{vdd / TRANSFER_STEPS:.6g}")
-    return spice.Job(f"dc_{cell}", deck, [sweep["file"] for sweep in sweeps], tag=(cell, sweeps))
+    return spice.Job(f"dc_{cell}", deck, [sweep["file"] for sweep in sweeps], tag=(cell, sweeps), account=cell)
 
 
 def still_band(levels, output, vdd):
@@ -452,7 +453,8 @@ def settle(runner, jobs, deck_of, measure_one):
                 rerun_points += len(late)
                 name = f"{origin[job.name]}_again{attempt + 1}"
                 origin[name] = origin[job.name]
-                again.append(spice.Job(name, deck_of(job, late), [point["file"] for point in late], tag=job.tag[:-1] + (late,)))
+                again.append(spice.Job(name, deck_of(job, late), [point["file"] for point in late], tag=job.tag[:-1] + (late,),
+                                       account=job.account))
         if not again:
             break
         runner.run(again)
@@ -544,7 +546,8 @@ class Characteriser:
                         points.append(probe_point(self.context, cell, state, rising, self.slews[0], load,
                                                   f"probe_{cell}_{key}_{load:g}.txt"))
                 deck = edge_deck(self.context, cell, points, f"probe {cell}")
-                jobs.append(spice.Job(f"probe_{cell}", deck, [point["file"] for point in points], tag=(cell, points)))
+                jobs.append(spice.Job(f"probe_{cell}", deck, [point["file"] for point in points], tag=(cell, points),
+                                      account=cell))
             for job in self.runner.run(jobs):
                 cell, points = job.tag
                 for point in points:
@@ -562,7 +565,7 @@ class Characteriser:
                 last = max(next(iter(seen[cell].values())))
                 following = grid.next_load(last, min(values[last][1] for values in seen[cell].values()), limit)
                 if following is None:
-                    axes[cell] = grid.LOADS + [load for load in sorted(next(iter(seen[cell].values()))) if load > grid.LOADS[-1]]
+                    axes[cell] = grid.loads(cell) + [load for load in sorted(next(iter(seen[cell].values()))) if load > grid.LOADS[-1]]
                 else:
                     pending[cell] = [following]
             if not pending:
@@ -592,14 +595,14 @@ class Characteriser:
                     point["edge"] = (kind, state, rising)
                 if kind == "arcs":
                     jobs.append(spice.Job(f"{cell}_{key}", edge_deck(self.context, cell, points, f"arcs {cell} {key}"),
-                                          [point["file"] for point in points], tag=(cell, points)))
+                                          [point["file"] for point in points], tag=(cell, points), account=cell))
                 else:
                     hidden.setdefault((cell, creeps(self.described[cell], state, rising)), []).append(points)
         for (cell, creeping), groups in hidden.items():
             for number, points in enumerate(shared(groups)):
                 name = f"{cell}_hidden_{'creeping' if creeping else 'plain'}_{number}"
                 jobs.append(spice.Job(name, edge_deck(self.context, cell, points, f"hidden {cell}"),
-                                      [point["file"] for point in points], tag=(cell, points)))
+                                      [point["file"] for point in points], tag=(cell, points), account=cell))
 
         def deck_of(job, points):
             return edge_deck(self.context, job.tag[0], points, f"{job.name} tail")
@@ -649,6 +652,11 @@ class Characteriser:
             self.write(cell, powers[cell], axes[cell], results[cell])
         return self.runner.cpu, time.time() - started
 
+    def iterations(self, cell):
+        if cell not in self.runner.iterations:
+            raise CharacteriseError(f"no ngspice run was booked to {cell}")
+        return self.runner.iterations[cell]
+
     def write(self, cell, powers, loads, tables):
         waves = self.out / "wave" / self.corner / cell
         waves.mkdir(parents=True, exist_ok=True)
@@ -673,9 +681,32 @@ class Characteriser:
                     arrays[f"{label}_{i}_{j}"] = values
             np.savez(waves / f"{key}.npz", **arrays)
             record["edges"][key] = entry
+        record["iterations"] = self.iterations(cell)
         folder = self.out / "char" / self.corner
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{cell}.json").write_text(json.dumps(record) + "\n")
+
+
+def corner_iterations(char_dir, corner, cells):
+    """Transient iterations booked to each cell in its record of the corner, from whichever run made it."""
+    found = {}
+    for cell in cells:
+        path = Path(char_dir) / corner / f"{cell}.json"
+        try:
+            count = json.loads(path.read_text()).get("iterations")
+        except OSError as error:
+            raise CharacteriseError(f"can't read {path}: {error.strerror}") from None
+        except (json.JSONDecodeError, AttributeError):
+            raise CharacteriseError(f"{path} is not a characterisation record") from None
+        if not isinstance(count, int) or isinstance(count, bool) or count <= 0:
+            raise CharacteriseError(f"{path} holds no transient iteration count (found {count!r})")
+        found[cell] = count
+    return found
+
+
+def over_budget(totals, budget=ITERATION_BUDGET):
+    """The corners whose transient iterations pass the budget, with their totals."""
+    return {corner: total for corner, total in totals.items() if total > budget}
 
 
 def main(argv=None):
@@ -688,13 +719,17 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     args = parser.parse_args(argv)
     try:
-        cpu, wall = Characteriser(args.corner, args.cells, args.kit, args.arcs, args.out, args.jobs).run()
+        runs = Characteriser(args.corner, args.cells, args.kit, args.arcs, args.out, args.jobs)
+        cpu, wall = runs.run()
     except (kit.KitError, arcs_step.ArcError, spice.SpiceError, CharacteriseError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"characterise {args.corner}: {len(args.cells)} cells, CPU {cpu + own.ru_utime + own.ru_stime:.1f} s "
-          f"(ngspice {cpu:.1f} s), wall {wall:.1f} s on {args.jobs} workers")
+    for cell in args.cells:
+        print(f"  {cell}: {runs.runner.iterations[cell] / 1e6:.3f} M transient iterations")
+    print(f"characterise {args.corner}: {len(args.cells)} cells, {runs.runner.total_iterations / 1e6:.3f} M transient "
+          f"iterations, CPU {cpu + own.ru_utime + own.ru_stime:.1f} s (ngspice {cpu:.1f} s), wall {wall:.1f} s on "
+          f"{args.jobs} workers")
     return 0
 
 

@@ -1,7 +1,11 @@
 import math
 
-SLEWS = [0.005, 0.007, 0.01, 0.02, 0.05, 0.1, 0.14, 0.2, 0.4, 0.7, 1.2, 2.0]   # ns, 20 to 80 %
-LOADS = [0.0, 0.002, 0.005, 0.015, 0.035, 0.07, 0.15, 0.3, 0.6]                 # pF
+SLEWS = [0.005, 0.007, 0.01, 0.015, 0.02, 0.03, 0.04, 0.05, 0.1, 0.14, 0.2, 0.4, 0.7, 1.2, 2.0]   # ns, 20 to 80 %
+LOADS = [0.0, 0.002, 0.005, 0.015, 0.035, 0.07, 0.15, 0.3, 0.6]                                # pF
+
+# The peak of sg13g2_a21oi_2 B1 rising grows far from linearly in load between 5 and 150 fF, so that cell
+# alone gets load points there.
+CELL_LOADS = {"sg13g2_a21oi_2": [0.01, 0.025, 0.05, 0.1]}
 HIDDEN_LOAD = 0.005                                                             # pF, one fanout
 CLEARANCE = 0.01                                                                # least distance of an unseen point from a grid line
 MAX_DOUBLINGS = 8
@@ -11,6 +15,11 @@ def slews(default_max_transition):
     if default_max_transition <= SLEWS[-1]:
         raise ValueError(f"default_max_transition {default_max_transition} ns is inside the slew axis")
     return SLEWS + [default_max_transition]
+
+
+def loads(cell):
+    """The fixed load points of a cell, before the doublings."""
+    return sorted(LOADS + CELL_LOADS.get(cell, []))
 
 
 def next_load(last, transition, limit):
@@ -30,23 +39,34 @@ def midpoint(low, high):
 
 
 def interval_midpoints(axis):
-    """Midpoints of the first, the middle and the last interval."""
-    if len(axis) < 4:
-        raise ValueError(f"axis {axis} is too short for three unseen intervals")
-    middle = (len(axis) - 2) // 2
-    found = [midpoint(axis[0], axis[1]), midpoint(axis[middle], axis[middle + 1]), midpoint(axis[-2], axis[-1])]
+    """Midpoint of every interval of the axis."""
+    if len(axis) < 2:
+        raise ValueError(f"axis {axis} has no interval")
+    found = [midpoint(low, high) for low, high in zip(axis, axis[1:])]
     for value in found:
         if distance_to_grid(value, axis) <= CLEARANCE:
             raise ValueError(f"unseen point {value:g} lies within {CLEARANCE:.0%} of a grid line of {axis}")
     return found
 
 
+def diagonal(count, steps):
+    """Interval index of each step of a walk of steps over count intervals, first to last, with no interval missed."""
+    if steps == 1:
+        return [0]
+    return [math.floor(k * (count - 1) / (steps - 1) + 0.5) for k in range(steps)]
+
+
 def unseen_points(slew_axis, load_axis):
-    """The diagonal cells (first, middle, last) and the two off-diagonal corners: slow input into a light
-    load, where short-circuit energy is largest, and fast input into a heavy load."""
-    slow = interval_midpoints(slew_axis)
-    heavy = interval_midpoints(load_axis)
-    return [(slow[0], heavy[0]), (slow[1], heavy[1]), (slow[2], heavy[2]), (slow[2], heavy[0]), (slow[0], heavy[2])]
+    """A walk along the diagonal of the grid that visits every interval of both axes, then the two off-diagonal
+    corners: slow input into a light load, where short-circuit energy is largest, and fast input into a heavy load."""
+    slews = interval_midpoints(slew_axis)
+    loads = interval_midpoints(load_axis)
+    steps = max(len(slews), len(loads))
+    found = [(slews[i], loads[j]) for i, j in zip(diagonal(len(slews), steps), diagonal(len(loads), steps))]
+    for corner in ((slews[-1], loads[0]), (slews[0], loads[-1])):
+        if corner not in found:
+            found.append(corner)
+    return found
 
 
 def unseen_slews(slew_axis):

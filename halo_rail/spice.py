@@ -21,7 +21,9 @@ DECKS = Path(__file__).resolve().parent.parent / "decks"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|undefined parameter|could not find|is not a valid|failed!|"
                     r"too (few|many) parameters|singular matrix|gmin stepping failed", re.I | re.M)
-CACHE_FORMAT = "halo-rail ngspice cache 1"
+CACHE_FORMAT = "halo-rail ngspice cache 2"
+TRAN = re.compile(r"^\s*tran\s", re.I | re.M)
+ITERATIONS = re.compile(r"^\s*Transient iterations\s*=\s*(\S+)\s*$", re.M)
 INCLUDE = re.compile(r"^(\s*\.inc\w*\s+)(\"[^\"]*\"|'[^']*'|\S+)(.*)$", re.I)
 LIBRARY = re.compile(r"^(\s*\.lib\s+)(\"[^\"]*\"|'[^']*'|\S+)(\s+\S.*)$", re.I)
 OSDI = re.compile(r"^\s*osdi\s+(\"[^\"]*\"|'[^']*'|\S+)", re.I)
@@ -50,6 +52,8 @@ class Job:
     results: dict = field(default_factory=dict)
     cpu: float = 0.0
     cached: bool = False
+    iterations: int = 0              # transient iterations, as ngspice's rusage printed them
+    account: str = ""                # what the iterations are booked to (the cell)
 
 
 def environment():
@@ -187,6 +191,7 @@ class Runner:
         self.cpu = 0.0
         self.hits = 0
         self.runs = 0
+        self.iterations = {}
         self.workers = max(1, int(workers))
         for index in range(self.workers):
             folder = self.root / f"w{index:02d}"
@@ -216,11 +221,12 @@ class Runner:
             if self.cache is not None:
                 stored = self.cache / f"{self.key(job, folder)}.npz"
                 if stored.exists():
-                    job.results = load_results(stored, job)
+                    job.results, job.iterations = load_results(stored, job)
                     job.cpu = 0.0
                     job.cached = True
                     with self.lock:
                         self.hits += 1
+                        self.book(job)
                     return job
             for name in job.files:
                 (folder / name).unlink(missing_ok=True)
@@ -239,6 +245,7 @@ class Runner:
             if code != 0 or bad:
                 raise SpiceError(f"ngspice failed on {job.name} (exit {code}): "
                                  f"{'; '.join(bad[:3]) or log.strip().splitlines()[-1:]}; see {log_path}")
+            job.iterations = transient_iterations(job, log, log_path)
             for name in job.files:
                 try:
                     job.results[name] = read_wrdata(folder / name)
@@ -250,9 +257,32 @@ class Runner:
             with self.lock:
                 self.cpu += job.cpu
                 self.runs += 1
+                self.book(job)
         finally:
             self.folders.put(folder)
         return job
+
+
+    def book(self, job):
+        self.iterations[job.account] = self.iterations.get(job.account, 0) + job.iterations
+
+    @property
+    def total_iterations(self):
+        return sum(self.iterations.values())
+
+
+def transient_iterations(job, log, log_path):
+    """The count that the deck's closing 'rusage traniter' printed, which ngspice sums over every tran of the
+    process; a deck with no tran counts none."""
+    if not TRAN.search(job.deck):
+        return 0
+    found = ITERATIONS.findall(log)
+    if not found:
+        raise SpiceError(f"{job.name} runs tran but ngspice printed no transient iteration count; see {log_path}")
+    try:
+        return int(found[-1])
+    except ValueError:
+        raise SpiceError(f"{job.name}: transient iteration count {found[-1]!r} is not a whole number; see {log_path}") from None
 
 
 # CACHE FILES
@@ -267,21 +297,23 @@ def store_results(path, job):
 
     # Another worker may read the same key, so the file appears whole or not at all.
     with tempfile.NamedTemporaryFile(dir=path.parent, prefix=path.stem, suffix=".tmp", delete=False) as handle:
-        np.savez(handle, manifest=np.array(json.dumps(manifest)), **arrays)
+        np.savez(handle, manifest=np.array(json.dumps(manifest)), iterations=np.array(job.iterations), **arrays)
     os.replace(handle.name, path)
 
 
 def load_results(path, job):
+    """The stored columns of a job and the transient iterations of the run that made them."""
     results = {}
     try:
         with np.load(path, allow_pickle=False) as stored:
             for name, vector, label in json.loads(str(stored["manifest"])):
                 results.setdefault(name, {})[vector] = stored[label]
+            iterations = int(stored["iterations"])
     except (OSError, ValueError, TypeError, KeyError, EOFError, zipfile.BadZipFile) as error:
         raise SpiceError(f"cache file {path} can't be read ({error}); remove it to run {job.name} again") from None
     if sorted(results) != sorted(job.files):
         raise SpiceError(f"cache file {path} holds {sorted(results)} where {job.name} leaves {sorted(job.files)}")
-    return results
+    return results, iterations
 
 
 def read_wrdata(path):

@@ -3,6 +3,7 @@ import bisect
 import numpy as np
 
 ALIGNMENTS = ("input", "peak", "charge")
+SLEW_SCALES = ("linear", "inverse")   # how the blend weighs the two slews around a point
 LEVELS = (0.2, 0.8)      # share of the peak between which a slope is taken
 
 
@@ -66,19 +67,27 @@ def _checked(time, current):
 
 # INTERPOLATION
 
-def weights(axis, value):
-    """Index of the interval that holds value and the linear weight of its upper end."""
+def weights(axis, value, scale="linear"):
+    """Index of the interval that holds value and the weight of its upper end, linear in value or in its inverse."""
     if len(axis) < 2:
         raise WaveformError(f"axis {axis} has fewer than two points")
     if not axis[0] <= value <= axis[-1]:
         raise WaveformError(f"{value:g} lies outside the grid [{axis[0]:g}, {axis[-1]:g}]")
+    if scale not in SLEW_SCALES:
+        raise WaveformError(f"unknown slew scale {scale}; choose one of {', '.join(SLEW_SCALES)}")
     index = min(bisect.bisect_right(axis, value) - 1, len(axis) - 2)
-    return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+    low, high = axis[index], axis[index + 1]
+    if scale == "inverse":
+        if low <= 0:
+            raise WaveformError(f"an axis from {low:g} has no inverse scale")
+        return index, (1 / low - 1 / value) / (1 / low - 1 / high)
+    return index, (value - low) / (high - low)
 
 
-def surrounding(edge, slew, load):
-    """The grid points around (slew, load) with their bilinear weights; a hidden edge has one load."""
-    i, a = weights(edge["slews"], slew)
+def surrounding(edge, slew, load, scale="linear"):
+    """The grid points around (slew, load) with their bilinear weights, the slew weight taken on the given
+    scale; a hidden edge has one load."""
+    i, a = weights(edge["slews"], slew, scale)
     if len(edge["loads"]) == 1:
         if abs(load - edge["loads"][0]) > 1e-9 * max(1.0, edge["loads"][0]):
             raise WaveformError(f"a hidden edge has one load, {edge['loads'][0]:g} pF, not {load:g} pF")
@@ -87,27 +96,28 @@ def surrounding(edge, slew, load):
     return [((i, j), (1 - a) * (1 - b)), ((i + 1, j), a * (1 - b)), ((i, j + 1), (1 - a) * b), ((i + 1, j + 1), a * b)]
 
 
-def interpolate(edge, slew, load, alignment="peak"):
+def interpolate(edge, slew, load, alignment="peak", scale="linear"):
     """Ipower and output voltage at a slew (ns) and load (pF) inside the grid, from the surrounding grid
-    waveforms of one edge of a PWL library. Returns time, current and voltage lists."""
-    found = surrounding(edge, slew, load)
-    waves = []
-    for (i, j), weight in found:
+    waveforms of one edge of a PWL library. Returns time, current and voltage lists. The blend weighs the
+    slews on the given scale, and its charge is the bilinear charge of the grid waveforms in any case."""
+    waves, wanted = [], 0.0
+    for ((i, j), weight), (_, linear) in zip(surrounding(edge, slew, load, scale), surrounding(edge, slew, load)):
         point = edge["points"][i][j]
         time, current = _checked(point["t"], point["i"])
         _, voltage = _checked(point["t"], point["v"])
         waves.append((time, current, voltage, weight))
-    return blend(waves, alignment)
+        wanted += linear * charge(*_closed(time, current, voltage, weight)[:2])
+    return blend(waves, alignment, wanted)
 
 
-def blend(waves, alignment="peak"):
+def blend(waves, alignment="peak", wanted=None):
     """Weighted blend of (time, current, voltage, weight) waveforms.
 
     A warp maps the target time onto each waveform's own time through landmarks that lie at the weighted
     mean of the waveforms' own landmarks, linear in between, so that like features meet before they are
-    blended. The warp changes each waveform's charge, so the blend then gets back the weighted sum of
-    their charges by a correction in proportion to its own magnitude. A correction in proportion to the
-    current itself would blow up where the charge nearly cancels."""
+    blended. The warp changes each waveform's charge, so the blend then gets back the wanted charge (by
+    default the weighted sum of their charges) by a correction in proportion to its own magnitude. A
+    correction in proportion to the current itself would blow up where the charge nearly cancels."""
     if alignment not in ALIGNMENTS:
         raise WaveformError(f"unknown alignment {alignment}; choose one of {', '.join(ALIGNMENTS)}")
     waves = [_closed(*wave) for wave in waves]
@@ -133,7 +143,8 @@ def blend(waves, alignment="peak"):
         current += weight * np.interp(own, time, amps, left=0.0, right=0.0)
         voltage += weight * np.interp(own, time, volts)
 
-    wanted = sum(weight * charge(time, amps) for time, amps, _, weight in waves)
+    if wanted is None:
+        wanted = sum(weight * charge(time, amps) for time, amps, _, weight in waves)
     size = charge(grid, np.abs(current))
     if size > 0:
         current += (wanted - charge(grid, current)) * np.abs(current) / size

@@ -5,28 +5,36 @@ import pytest
 
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 MISS = "study:miss:"
+BUDGET = "study:budget:"
 
 
-def listed_misses(text):
+def listed_misses(text, prefix=MISS):
     rows = {}
     for line in text.splitlines():
         words = line.split(None, 1)
-        if words and not words[0].startswith("#") and words[0].startswith(MISS):
-            rows[words[0][len(MISS):]] = words[1] if len(words) > 1 else ""
+        if words and not words[0].startswith("#") and words[0].startswith(prefix):
+            rows[words[0][len(prefix):]] = words[1] if len(words) > 1 else ""
     return rows
 
 
-def judge_miss(name, ok, message, rows):
+def judge_miss(name, ok, message, rows, prefix=MISS):
     """A failing case stays in as a listed miss: it passes only while its row stands, and a row must go once it passes."""
     listed = [pattern for pattern in rows if fnmatch.fnmatchcase(name, pattern)]
     if ok:
-        assert not listed, f"{name} passes now: remove the row {MISS}{listed[0]} from signoff/pending"
+        assert not listed, f"{name} passes now: remove the row {prefix}{listed[0]} from signoff/pending"
     else:
         assert listed, f"{name}: {message} (not on the pending list)"
-        print(f"listed miss {MISS}{listed[0]}: {name}: {message}")
+        print(f"listed {prefix}{listed[0]}: {name}: {message}")
 
 
 @pytest.fixture
 def listed():
     rows = listed_misses(PENDING.read_text())
     return lambda name, ok, message: judge_miss(name, ok, message, rows)
+
+
+@pytest.fixture
+def budgeted():
+    """A budget that is not held passes only while its row stands in signoff/pending."""
+    rows = listed_misses(PENDING.read_text(), BUDGET)
+    return lambda name, ok, message: judge_miss(name, ok, message, rows, BUDGET)

@@ -1,4 +1,7 @@
+import json
 import math
+import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -103,6 +106,40 @@ def test_inv_1_load_axis_closes_one_doubling_past_the_base(inverter):
 def test_inv_1_point_without_a_probe_fails_by_name(inverter):
     with pytest.raises(CharacteriseError, match=r"sg13g2_inv_1 .*0\.6 pF"):
         inverter["runs"].sweep(inverter["leakage"], {INV: [0.6]}, {INV: {}}, inverter["bands"])
+
+
+# TRANSIENT ITERATIONS OF A SMALL CHARACTERISATION
+# The second source runs every deck of the step again in ngspice with 'rusage all' in place of the deck's own
+# count, and sums the transient iterations that ngspice prints there.
+
+def test_iteration_count_of_a_small_characterisation_against_rusage_of_each_deck(tmp_path):
+    runs = characteriser(tmp_path, "tt", INV)
+    decks = []
+    run = runs.runner.run
+
+    def recording(jobs):
+        decks.extend(job.deck for job in jobs)
+        return run(jobs)
+    runs.runner.run = recording
+    leakage, _ = runs.leakage()
+    _, probes = runs.probe()
+    runs.slews = [0.01, 0.1]
+    runs.sweep(leakage, {INV: [0.005, 0.015]}, probes, runs.transfer())
+
+    folder = tmp_path / "again"
+    folder.mkdir()
+    shutil.copy(spice.spiceinit(), folder / ".spiceinit")
+    total = 0
+    for number, deck in enumerate(decks):
+        assert deck.count("rusage traniter") == (1 if "tran " in deck else 0)
+        (folder / f"deck{number}.sp").write_text(deck.replace("rusage traniter", "rusage all"))
+        printed = subprocess.run(["ngspice", "-b", f"deck{number}.sp"], cwd=folder, env=spice.environment(),
+                                 capture_output=True, text=True, check=True).stdout
+        counts = [int(line.split("=")[1]) for line in printed.splitlines() if line.strip().startswith("Transient iterations =")]
+        total += counts[-1] if counts else 0
+    print(f"{INV} at tt, {len(decks)} decks: {runs.runner.total_iterations} transient iterations counted by the step, "
+          f"{total} by rusage all")
+    assert total > 0 and runs.runner.iterations == {INV: total}
 
 
 # DR-9 HIDDEN EDGE OF NOR4_2 AT SS
@@ -752,8 +789,9 @@ def prepared(tmp_path_factory):
     return at
 
 
-def against_finer_step(prepared, cell, key, rising, corner, slew_index, load_index):
+def against_finer_step(prepared, cell, key, rising, corner, slew, load_index):
     runs, baseline, bands, axes, probes = prepared(cell, corner)
+    slew_index = len(runs.slews) - 1 if slew is None else runs.slews.index(slew)
     state = next(state for state in runs.described[cell]["arcs"] if state["key"] == key)
     probe = probes[characterise.edge_key(state, rising)]
     points = characterise.point_list(runs.context, cell, state, rising, [runs.slews[slew_index]], [axes[load_index]],
@@ -777,15 +815,16 @@ def against_finer_step(prepared, cell, key, rising, corner, slew_index, load_ind
 
 
 # name: cell, state, input rising, corner, slew index, load index
+# Slews in ns, None for default_max_transition; loads by their index on the axis
 REFINE_CASES = {
-    "mux2_a0_rise_ff": ("sg13g2_mux2_1", "A0.A10.S0", True, "ff", 12, 1),
-    "mux2_a1_rise_ff": ("sg13g2_mux2_1", "A1.A00.S1", True, "ff", 12, 1),
-    "mux2_s_rise_ff_1.2ns": ("sg13g2_mux2_1", "S.A00.A11", True, "ff", 10, 0),
-    "mux2_s_rise_tt_0ff": ("sg13g2_mux2_1", "S.A00.A11", True, "tt", 11, 0),
-    "mux2_s_rise_tt_2ff": ("sg13g2_mux2_1", "S.A00.A11", True, "tt", 11, 1),
-    "xor2_a_rise_ff_0ff": ("sg13g2_xor2_1", "A.B0", True, "ff", 11, 0),
-    "xor2_a_rise_ff_2ff": ("sg13g2_xor2_1", "A.B0", True, "ff", 11, 1),
-    "buf8_a_fall_ff": ("sg13g2_buf_8", "A.any", False, "ff", 12, 0),
+    "mux2_a0_rise_ff": ("sg13g2_mux2_1", "A0.A10.S0", True, "ff", None, 1),
+    "mux2_a1_rise_ff": ("sg13g2_mux2_1", "A1.A00.S1", True, "ff", None, 1),
+    "mux2_s_rise_ff_1.2ns": ("sg13g2_mux2_1", "S.A00.A11", True, "ff", 1.2, 0),
+    "mux2_s_rise_tt_0ff": ("sg13g2_mux2_1", "S.A00.A11", True, "tt", 2.0, 0),
+    "mux2_s_rise_tt_2ff": ("sg13g2_mux2_1", "S.A00.A11", True, "tt", 2.0, 1),
+    "xor2_a_rise_ff_0ff": ("sg13g2_xor2_1", "A.B0", True, "ff", 2.0, 0),
+    "xor2_a_rise_ff_2ff": ("sg13g2_xor2_1", "A.B0", True, "ff", 2.0, 1),
+    "buf8_a_fall_ff": ("sg13g2_buf_8", "A.any", False, "ff", None, 0),
 }
 
 
@@ -801,17 +840,18 @@ def test_settled_transition_against_a_finer_step(prepared, name, listed):
 
 # The output of sg13g2_xor2_1 with A=0 leaves its band ahead of the DC level as B falls, because N3 (gate B,
 # drain X) couples the falling input onto X in the direction of its own edge.
-# name: cell, state, input rising, corner, slew index, load index
+# name: cell, state, input rising, corner, slew (ns), load index
 STILL_CASES = {
-    "xor2_b_fall_ss": ("sg13g2_xor2_1", "B.A0", False, "ss", 5, 0),
-    "xor2_b_fall_ff": ("sg13g2_xor2_1", "B.A0", False, "ff", 4, 0),
+    "xor2_b_fall_ss": ("sg13g2_xor2_1", "B.A0", False, "ss", 0.1, 0),
+    "xor2_b_fall_ff": ("sg13g2_xor2_1", "B.A0", False, "ff", 0.05, 0),
 }
 
 
 @pytest.mark.parametrize("name", sorted(STILL_CASES))
 def test_output_still_ahead_of_the_dc_level(prepared, name, listed):
-    cell, key, rising, corner, slew_index, load_index = STILL_CASES[name]
+    cell, key, rising, corner, slew, load_index = STILL_CASES[name]
     runs, _, bands, axes, _ = prepared(cell, corner)
+    slew_index = runs.slews.index(slew)
     state = next(state for state in runs.described[cell]["arcs"] if state["key"] == key)
     still = characterise.still_share(bands[key], rising)
     point = characterise.make_point(runs.context, cell, state, rising, runs.slews[slew_index], axes[load_index], 20e-12,
@@ -826,10 +866,10 @@ def test_output_still_ahead_of_the_dc_level(prepared, name, listed):
            f"the output moves {moved:.2%} of the supply before the input reaches its DC level")
 
 
-# name: cell, state, input rising, corner, slew index, load index (the last of the axis)
+# name: cell, state, input rising, corner, slew (ns), load index (the last of the axis)
 ENERGY_CASES = {
-    "buf8_a_fall_tt": ("sg13g2_buf_8", "A.any", False, "tt", 0, -1),
-    "buf8_a_fall_ff": ("sg13g2_buf_8", "A.any", False, "ff", 0, -1),
+    "buf8_a_fall_tt": ("sg13g2_buf_8", "A.any", False, "tt", 0.005, -1),
+    "buf8_a_fall_ff": ("sg13g2_buf_8", "A.any", False, "ff", 0.005, -1),
 }
 
 
@@ -843,6 +883,37 @@ def test_internal_energy_at_the_heaviest_load_against_a_finer_step(prepared, nam
     listed(f"energy_step_{name}", share <= 0.1,
            f"{settled['energy'] * 1e15:.2f} fJ against {reference['energy'] * 1e15:.2f} fJ, "
            f"{share:.2f} of the energy bound")
+
+
+# RAMP END OF A CREEPING RUN
+# A creeping edge runs for microseconds with the step limit lifted to the run's length, and ngspice then drops
+# a breakpoint that comes within 5e-5 of that limit after a pending one. The corner at the end of the input
+# ramp can be lost among the dense breakpoints, and one step then spans it. The same point run to two
+# doublings keeps the corner. As for the finer-step cases, a tenth of the bound is held.
+
+def test_supply_peak_of_a_creeping_run_against_the_same_point_run_short(prepared, listed):
+    runs, baseline, bands, axes, probes = prepared(NOR, "tt")
+    state = next(state for state in runs.described[NOR]["arcs"] if state["key"] == "A.B0.C0.D0")
+    slew, load = math.sqrt(0.01 * 0.015), math.sqrt(0.002 * 0.005)
+
+    # Expected transition and delay as the unseen-point bench took them from the tt tables of a build
+    expected, delay = 21.0e-12, 22.52e-12
+    peaks = {}
+    for doublings in (None, characterise.FIRST_DOUBLINGS):
+        point = characterise.make_point(runs.context, NOR, state, True, slew, load, expected, f"ramp_end_{doublings}.txt",
+                                        doublings=doublings, delay=delay)
+        job = spice.Job(f"ramp_end_{doublings}", characterise.edge_deck(runs.context, NOR, [point], "ramp end"), [point["file"]])
+        runs.runner.run([job])
+        data = job.results[point["file"]]
+        early = data["time"] < point["start_s"] + 200e-12
+        peaks[doublings] = (float(np.max(-data["i(vdd)"][early])), float(point["tstop"]))
+    (creeping, long_run), (short, short_run) = peaks[None], peaks[characterise.FIRST_DOUBLINGS]
+    assert long_run > 1e-6 > short_run
+    error = abs(creeping - short) / max(0.05 * short, 20e-6)
+    print(f"{NOR} A rising at tt, {slew * 1e3:.2f} ps, {load * 1e3:.2f} fF: supply peak {creeping * 1e6:.1f} uA in the "
+          f"{long_run * 1e6:.0f} us run, {short * 1e6:.1f} uA in the {short_run * 1e9:.2f} ns run, ratio {error:.2f}")
+    listed("ramp_end_nor4_a_rise_tt", error <= 0.1,
+           f"supply peak {creeping * 1e6:.1f} uA against {short * 1e6:.1f} uA, {error:.2f} of the Ipower peak bound")
 
 
 # HIDDEN EDGES IN SHARED PROCESSES
@@ -951,3 +1022,48 @@ def test_make_point_gives_a_creeping_edge_its_full_tail(side, rising, full):
     assert point["doublings"] == (most if full else characterise.FIRST_DOUBLINGS)
     capped = characterise.make_point(context, NOR, state, rising, 0.1, 0.005, 20e-12, "point.txt", doublings=99)
     assert capped["doublings"] == most
+
+
+# ITERATION BUDGET
+
+def write_records(folder, counts):
+    (folder / "tt").mkdir(parents=True, exist_ok=True)
+    for cell, count in counts.items():
+        (folder / "tt" / f"{cell}.json").write_text(json.dumps({"cell": cell, "iterations": count}))
+
+
+def test_corner_iterations_reads_each_record(tmp_path):
+    write_records(tmp_path, {"sg13g2_inv_1": 120, "sg13g2_nand2_1": 4000})
+    assert characterise.corner_iterations(tmp_path, "tt", ["sg13g2_inv_1", "sg13g2_nand2_1"]) == {
+        "sg13g2_inv_1": 120, "sg13g2_nand2_1": 4000}
+
+
+@pytest.mark.parametrize("count", [None, 0, -5, 1.5, "120", True])
+def test_corner_iterations_refuses_a_record_without_a_count(tmp_path, count):
+    write_records(tmp_path, {"sg13g2_inv_1": count})
+    with pytest.raises(characterise.CharacteriseError, match="no transient iteration count"):
+        characterise.corner_iterations(tmp_path, "tt", ["sg13g2_inv_1"])
+
+
+def test_corner_iterations_of_a_missing_record_fails(tmp_path):
+    write_records(tmp_path, {"sg13g2_inv_1": 120})
+    with pytest.raises(characterise.CharacteriseError, match="can't read .*sg13g2_nand2_1.json"):
+        characterise.corner_iterations(tmp_path, "tt", ["sg13g2_inv_1", "sg13g2_nand2_1"])
+
+
+def test_corner_iterations_of_a_garbled_record_fails(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "sg13g2_inv_1.json").write_text('{"iterations": 12')
+    with pytest.raises(characterise.CharacteriseError, match="not a characterisation record"):
+        characterise.corner_iterations(tmp_path, "tt", ["sg13g2_inv_1"])
+
+
+def test_budget_holds_on_its_limit_and_not_just_past_it():
+    assert characterise.over_budget({"tt": 8_000_000}) == {}
+    assert characterise.over_budget({"tt": 8_000_001}) == {"tt": 8_000_001}
+
+
+@pytest.mark.parametrize("order", [["tt", "ff"], ["ff", "tt"]])
+def test_budget_names_every_corner_over_it_in_either_order(order):
+    totals = dict(zip(order, [7_990_000, 8_100_000]))
+    assert characterise.over_budget(totals) == {order[1]: 8_100_000}

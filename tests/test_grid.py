@@ -26,8 +26,8 @@ def clear_of_every_line(value, axis):
 # SLEW AXIS
 
 def test_slew_axis_ends_at_the_header_limit():
-    assert grid.slews(TT_MAX_TRANSITION) == [0.005, 0.007, 0.01, 0.02, 0.05, 0.1, 0.14, 0.2, 0.4, 0.7, 1.2, 2.0,
-                                                 TT_MAX_TRANSITION]
+    assert grid.slews(TT_MAX_TRANSITION) == [0.005, 0.007, 0.01, 0.015, 0.02, 0.03, 0.04, 0.05, 0.1, 0.14, 0.2, 0.4, 0.7,
+                                             1.2, 2.0, TT_MAX_TRANSITION]
 
 
 def test_slew_axis_holds_the_report_cases():
@@ -46,6 +46,11 @@ def test_slew_axis_limit_on_the_last_point():
 
 def test_load_axis_holds_the_report_cases():
     assert 0.015 in grid.LOADS and 0.15 in grid.LOADS
+
+
+def test_a21oi_2_gains_load_points_under_150_ff():
+    assert grid.loads("sg13g2_a21oi_2") == [0.0, 0.002, 0.005, 0.01, 0.015, 0.025, 0.035, 0.05, 0.07, 0.1, 0.15, 0.3, 0.6]
+    assert grid.loads("sg13g2_inv_1") == grid.LOADS
 
 
 # LOAD DOUBLING
@@ -111,14 +116,21 @@ def test_midpoint_of_a_negative_interval():
         grid.midpoint(-0.1, 0.2)
 
 
-def test_interval_midpoints_need_four_points():
-    with pytest.raises(ValueError):
-        grid.interval_midpoints([0.0, 0.005, 0.015])
+def test_interval_midpoints_of_a_single_point_fail():
+    with pytest.raises(ValueError, match="no interval"):
+        grid.interval_midpoints([0.005])
 
 
 # UNSEEN POINTS
 
-@pytest.mark.parametrize("points", [9, 10, 11, 13])
+def covered(unseen, slews, loads):
+    """Indices of the slew and load intervals that the points lie in."""
+    slew_intervals = {next(i for i in range(len(slews) - 1) if slews[i] < slew < slews[i + 1]) for slew, _ in unseen}
+    load_intervals = {next(j for j in range(len(loads) - 1) if loads[j] < load < loads[j + 1]) for _, load in unseen}
+    return slew_intervals, load_intervals
+
+
+@pytest.mark.parametrize("points", [9, 10, 11, 12, 13])
 def test_unseen_points_clear_of_every_grid_line(points):
     slews, loads = grid.slews(TT_MAX_TRANSITION), load_axis(points)
     unseen = grid.unseen_points(slews, loads)
@@ -129,12 +141,61 @@ def test_unseen_points_clear_of_every_grid_line(points):
         assert slews[0] < slew < slews[-1] and loads[0] < load < loads[-1]
 
 
-@pytest.mark.parametrize("points", [9, 10, 11, 13])
-def test_unseen_points_cover_first_middle_and_last_intervals(points):
+@pytest.mark.parametrize("points", [9, 10, 11, 12, 13, 14])
+def test_unseen_points_visit_every_interval_of_both_axes(points):
     slews, loads = grid.slews(TT_MAX_TRANSITION), load_axis(points)
     unseen = grid.unseen_points(slews, loads)
-    assert (math.sqrt(0.005 * 0.007), 0.001) == pytest.approx(unseen[0])
-    assert unseen[2] == pytest.approx((math.sqrt(2.0 * TT_MAX_TRANSITION), math.sqrt(loads[-2] * loads[-1])))
+    assert covered(unseen, slews, loads) == (set(range(len(slews) - 1)), set(range(len(loads) - 1)))
+    assert len(unseen) == len(set(unseen)) == max(len(slews), len(loads)) - 1 + 2
+
+
+@pytest.mark.parametrize("points", [9, 13])
+def test_unseen_points_hold_both_off_diagonal_corners(points):
+    slews, loads = grid.slews(TT_MAX_TRANSITION), load_axis(points)
+    unseen = grid.unseen_points(slews, loads)
+    first_slew, last_slew = math.sqrt(0.005 * 0.007), math.sqrt(2.0 * TT_MAX_TRANSITION)
+    first_load, last_load = 0.001, math.sqrt(loads[-2] * loads[-1])
+    for corner in [(first_slew, first_load), (last_slew, last_load), (last_slew, first_load), (first_slew, last_load)]:
+        assert any(point == pytest.approx(corner) for point in unseen), corner
+
+
+def test_unseen_points_on_axes_of_four_points():
+    slews, loads = [0.005, 0.1, 2.0, 2.5074], [0.0, 0.005, 0.6, 1.2]
+    unseen = grid.unseen_points(slews, loads)
+    middle_slews = [math.sqrt(0.005 * 0.1), math.sqrt(0.1 * 2.0), math.sqrt(2.0 * 2.5074)]
+    middle_loads = [0.0025, math.sqrt(0.005 * 0.6), math.sqrt(0.6 * 1.2)]
+    expected = [(middle_slews[k], middle_loads[k]) for k in range(3)] + [(middle_slews[2], middle_loads[0]),
+                                                                          (middle_slews[0], middle_loads[2])]
+    assert len(unseen) == len(expected)
+    for point, wanted in zip(unseen, expected):
+        assert point == pytest.approx(wanted)
+
+
+def test_unseen_points_on_a_short_slew_axis_and_a_long_load_axis():
+    slews, loads = [0.005, 0.1, 2.0, 2.5074], load_axis(13)
+    unseen = grid.unseen_points(slews, loads)
+    assert covered(unseen, slews, loads) == ({0, 1, 2}, set(range(12)))
+    assert len(unseen) == 12 + 2
+
+
+def test_unseen_points_of_one_interval_each():
+    (point,) = grid.unseen_points([0.1, 0.4], [0.0, 0.01])
+    assert point == pytest.approx((0.2, 0.005))
+
+
+@pytest.mark.parametrize("steps", range(1, 16))
+def test_diagonal_walk_visits_every_interval_in_order(steps):
+    for count in range(1, steps + 1):
+        walk = grid.diagonal(count, steps)
+        assert len(walk) == steps and walk[0] == 0 and walk[-1] == count - 1
+        assert all(0 <= later - earlier <= 1 for earlier, later in zip(walk, walk[1:]))
+
+
+def test_unseen_slews_are_every_interval_midpoint():
+    slews = grid.slews(TT_MAX_TRANSITION)
+    unseen = grid.unseen_slews(slews)
+    assert unseen == pytest.approx([grid.midpoint(low, high) for low, high in zip(slews, slews[1:])])
+    assert len(unseen) == len(slews) - 1
 
 
 def test_first_unseen_load_is_1_ff():

@@ -352,3 +352,79 @@ def test_edge_template_splits_the_load():
     assert "alter CPY = 6.000000e-15" in deck and "alter CNY = 4.000000e-15" in deck
     assert f"alter @VA[pwl] = [ 0.000000e+00 0 2.000000e-11 0 {20e-12 + 0.1e-9 / 0.6:.6e} 1.2 ]" in deck
     assert "set num_threads=1" in deck
+
+
+# TRANSIENT ITERATIONS
+
+def transient_deck(closing="rusage traniter", stop="20n"):
+    return f"""* halo-rail transient count
+V1 a 0 PULSE(0 1.2 1n 1n 1n 5n 10n)
+R1 a b 1k
+C1 b 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p {stop}
+wrdata transient.txt v(b)
+{closing}
+quit
+.endc
+.end
+"""
+
+
+def test_transient_count_is_what_ngspice_printed(runner):
+    (job,) = runner.run([spice.Job("counted", transient_deck(), ["transient.txt"], account="rc")])
+    log = next((runner.root).glob("w*/counted.out")).read_text()
+    printed = [line for line in log.splitlines() if line.strip().startswith("Transient iterations")]
+    assert printed and job.iterations == int(printed[-1].split("=")[1]) > 0
+    assert runner.iterations == {"rc": job.iterations} and runner.total_iterations == job.iterations
+
+
+def test_transient_count_sums_over_the_runs_of_one_process(runner):
+    (single,) = runner.run([spice.Job("single", transient_deck(), ["transient.txt"])])
+    twice = transient_deck(closing="tran 10p 20n\nrusage traniter")
+    (double,) = runner.run([spice.Job("double", twice, ["transient.txt"])])
+    assert double.iterations == 2 * single.iterations
+
+
+def test_transient_counts_are_booked_per_account(runner):
+    jobs = [spice.Job(f"run{index}", transient_deck(stop=stop), ["transient.txt"], account=account)
+            for index, (stop, account) in enumerate([("20n", "a"), ("40n", "b"), ("20n", "a")])]
+    runner.run(jobs)
+    assert runner.iterations == {"a": jobs[0].iterations + jobs[2].iterations, "b": jobs[1].iterations}
+    assert jobs[1].iterations > jobs[0].iterations == jobs[2].iterations
+
+
+def test_operating_point_counts_no_iterations(runner):
+    (job,) = runner.run([spice.Job("divider", DIVIDER, ["divider.txt"])])
+    assert job.iterations == 0 and runner.total_iterations == 0
+
+
+def test_transient_without_a_count_fails(runner):
+    with pytest.raises(SpiceError, match=r"no transient iteration count; see .*silent\.out"):
+        runner.run([spice.Job("silent", transient_deck(closing=""), ["transient.txt"])])
+
+
+def test_garbled_transient_count_fails(runner):
+    with pytest.raises(SpiceError, match="'12x' is not a whole number"):
+        runner.run([spice.Job("garbled", transient_deck(closing="echo Transient iterations = 12x"), ["transient.txt"])])
+
+
+def test_cached_result_counts_what_its_run_counted(cached):
+    first, = cached.run([spice.Job("cached", transient_deck(), ["transient.txt"], account="rc")])
+    second, = cached.run([spice.Job("cached", transient_deck(), ["transient.txt"], account="rc")])
+    assert second.cached and not first.cached
+    assert second.iterations == first.iterations > 0
+    assert cached.iterations == {"rc": 2 * first.iterations}
+
+
+def test_cache_file_without_a_count_fails(cached, tmp_path):
+    job, = cached.run([spice.Job("cached", transient_deck(), ["transient.txt"])])
+    (stored,) = (tmp_path / "cache").glob("*.npz")
+    with np.load(stored) as kept:
+        arrays = {name: kept[name] for name in kept.files if name != "iterations"}
+    with open(stored, "wb") as handle:
+        np.savez(handle, **arrays)
+    with pytest.raises(SpiceError, match="can't be read"):
+        cached.run([spice.Job("cached", transient_deck(), ["transient.txt"])])

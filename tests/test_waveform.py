@@ -195,3 +195,40 @@ def test_charge_restored_without_blowing_up_a_current_that_nearly_cancels():
     expected = 0.5 * sum(0.01 * height * top for top, height in ((10e-12, 1e-3), (20e-12, 0.8e-3)))
     assert waveform.charge(time, current) == pytest.approx(expected, rel=1e-6)
     assert waveform.peak(time, current)[0] <= 1.001 * 0.9e-3
+
+
+# SLEW WEIGHTS IN 1/SLEW
+
+@pytest.mark.parametrize("slew", [0.013, 0.03])
+def test_inverse_slew_weight_against_a_hand_value(slew):
+    i, a = waveform.weights(SLEWS, slew, "inverse")
+    low, high = SLEWS[i], SLEWS[i + 1]
+    assert a == pytest.approx((1 / low - 1 / slew) / (1 / low - 1 / high), rel=1e-12)
+    assert waveform.weights(SLEWS, slew)[1] < a < 1     # a curve in 1/slew sags towards the slower end
+
+
+@pytest.mark.parametrize("slew, load", [(0.03, 0.02), (0.013, 0.004)])
+def test_inverse_slew_blend_keeps_the_bilinear_charge_and_takes_the_inverse_peak(slew, load):
+    time, current, _ = waveform.interpolate(edge(), slew, load, "peak", "inverse")
+    charges = [[0.5 * HEIGHTS[i][j] * ENDS[i][j] for j in range(3)] for i in range(3)]
+    assert waveform.charge(time, current) == pytest.approx(bilinear(charges, slew, load), rel=1e-9)
+    i, a = waveform.weights(SLEWS, slew, "inverse")
+    j, b = waveform.weights(LOADS, load)
+    corners = [[HEIGHTS[i + di][j + dj] for dj in (0, 1)] for di in (0, 1)]
+    weighted = ((1 - a) * (1 - b) * corners[0][0] + a * (1 - b) * corners[1][0] + (1 - a) * b * corners[0][1]
+                + a * b * corners[1][1])
+    # The charge correction scales the blend by the ratio of the two charges, so the peak follows it
+    scale = bilinear(charges, slew, load) / sum(
+        weight * 0.5 * HEIGHTS[i + di][j + dj] * ENDS[i + di][j + dj]
+        for (di, dj), weight in [((0, 0), (1 - a) * (1 - b)), ((1, 0), a * (1 - b)), ((0, 1), (1 - a) * b), ((1, 1), a * b)])
+    assert waveform.peak(time, current)[0] == pytest.approx(weighted * scale, rel=1e-3)
+
+
+def test_inverse_slew_weight_of_an_axis_from_zero_fails():
+    with pytest.raises(waveform.WaveformError, match="no inverse scale"):
+        waveform.weights([0.0, 0.005, 0.015], 0.002, "inverse")
+
+
+def test_unknown_slew_scale_fails():
+    with pytest.raises(waveform.WaveformError, match="unknown slew scale nokit"):
+        waveform.interpolate(edge(), 0.03, 0.02, "peak", "nokit")

@@ -13,7 +13,7 @@ On a fresh machine, from the repository's root:
 | `make` | makes a virtual environment in `.venv`, then characterises the cells at tt, ss and ff and writes `build/lib/CORNER/halo_rail_CORNER.lib` (and one file per cell beside it) and the PWL library of Ipower waveforms in `build/pwl/CORNER/` |
 | `make test` | runs pytest, builds the library, runs the tests in `tests/built` on it and runs `signoff run signoff/halo-rail.toml` once, whole |
 
-`make pwl` rewrites the PWL library from the kept waveforms without ngspice. `make CORNERS=tt` builds one corner, `CHARACTERISE="CELL ..."` runs ngspice for some cells only and rewrites the library from the measurements of the others, and `JOBS=N` sets the number of ngspice workers (default: the core count).
+The characterise step prints, for each cell and corner, the ngspice transient iterations that its runs took, which is the count that the characterisation budget is held on. `make pwl` rewrites the PWL library from the kept waveforms without ngspice. `make CORNERS=tt` builds one corner, `CHARACTERISE="CELL ..."` runs ngspice for some cells only and rewrites the library from the measurements of the others, and `JOBS=N` sets the number of ngspice workers (default: the core count).
 
 ## Tools
 
