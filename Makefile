@@ -8,9 +8,10 @@ JOBS ?= $(shell nproc)
 BUILD := build
 COMPRESS = $(PYTHON) -m halo_rail.compress --char $(BUILD)/char --wave $(BUILD)/wave --out $(BUILD)/pwl --pending signoff/pending
 
-.PHONY: all lib characterise liberty pwl test pytest built signoff clean
+.PHONY: all lib characterise liberty pwl study test pytest built signoff clean
 
 all: lib
+	$(MAKE) study
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON_SYSTEM) -m venv $(VENV)
@@ -45,12 +46,20 @@ pwl: $(VENV)/done
 	  $(COMPRESS) --corner $$corner --cells $(CELLS); \
 	done
 
+# PATH STUDY
+# Yosys maps the design with every corner's library, and the tt netlist is timed at every corner.
+study: $(VENV)/done
+	$(PYTHON) -m halo_rail.map --design designs/csp.v --top csp --lib $(BUILD)/lib --corners $(CORNERS) --out $(BUILD)/map
+	$(PYTHON) -m halo_rail.time --corners $(CORNERS) --lib $(BUILD)/lib --arcs $(BUILD)/arcs --netlist $(BUILD)/map/tt/csp.v \
+	  --sdc designs/csp.sdc --top csp --out $(BUILD)/time
+
 # CHECKS
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q tests --ignore=tests/built
 
 # Checks of the built library that signoff does not make.
 built: lib
+	$(MAKE) study
 	HALO_RAIL_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/built
 
 signoff: built

@@ -216,3 +216,38 @@ To bring characterisation within its budget, the tail after the output edge was 
      - low
      - The notes give the full-build and single-edge figures apart.
      - The method notes, Time step.
+
+Review of the path study before it is built
+-------------------------------------------
+
+Before mapping, timing and the ideal reruns were built, one reviewer worked a compare-select-parity design through the plan with Yosys, OpenSTA and ngspice on the tt library of the landed build. Rows P-1 to P-4 are its findings. It also found that temperature moved path delay by at most 3 % between 27 °C and the corner temperature, and that no stage slew of 123 SDC settings fell within 1 % of a grid slew. Its figures come from its own runs, which the project has not repeated unless a test is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - P-1
+     - The group without ``when`` of a non-unate arc merges states of opposite sense, so OpenSTA times edge pairs that no side input gives. An sg13g2_xor2_1 stage was timed A rising to X falling from the B=0 table, and setting the slowest state made X fall the other way. The return edge through the same pins reported an edge that the held deck does not make.
+     - high
+     - Each stage gets the ``when`` state whose sense gives its edge pair and which is the slowest of that sense at the stage's slew and load, taken as the larger of its rise and fall delay. The path is timed again with every side pin held by ``set_case_analysis``, from both start edges through the same pins, and the step fails a path whose held stage makes another edge than its state gives. Built (``python -m halo_rail.time``). The reruns of the held decks are not built (``study:step:paths``).
+     - tests/test_time.py: an sg13g2_xor2_1 stage in each sense and each edge gets the side value of that sense, the P-1 case takes the slowest state of the right sense, the slowest of three sg13g2_a21oi_2 B1 states is picked in either order, and a state slower on the return edge wins. tests/built/test_study.py: report_dcalc of the held stages adds up to the held arrival within 1 ps at every corner, and the tt paths hold sg13g2_xor2_1 in both senses. The edge check of a rerun deck is not written yet (``study:step:rerun``).
+   * - P-2
+     - write_path_spice returns held inputs and the start ramp to node 0, so at 2 nH the transistor run carries gate currents around the package that no macro source carries (24.3 against 18.0 mV peak in the reviewer's probe).
+     - high
+     - The deck rewrite ties held inputs of path and load cells to vdd_i or vss_i and returns the start ramp to vss_i in every variant. Not built (``study:step:paths``).
+     - The probe as a test case at 2 nH. Not written yet (``study:step:paths``).
+   * - P-3
+     - The default ABC script runs scorr, which prints "ABC: Warning: The network is combinational" on every combinational design, so a strict scan fails every mapping. ABC also stops on a library of one cell.
+     - medium
+     - ``synth -noabc``, then ``abc -liberty`` with a combinational script (strash, fraig, dc2, dch and &nf). The scan stays strict. Each per-cell file is read by Yosys with ``read_liberty -lib``. Built (``python -m halo_rail.map``).
+     - The map step at tt, ss and ff in CI. tests/test_map.py: one warning or error line fails the scan, a missing Liberty file and a garbled design fail. tests/built/test_study.py: a cell that no library holds fails the map.
+   * - P-4
+     - report_power weighs ``when`` groups and spreads activity with OpenSTA's default duty of 0.5 on side pins that the deck holds. A load sg13g2_nand2_1 with B held low gave about half the power of the path inverter at duty 0.5, against its hidden power alone at duty 0.
+     - medium
+     - Every input is still (activity 0, duty 0), the start port and every path pin switch twice a period, and every side pin that the deck holds, on path cells and load cells, has activity 0 and the duty of its level. Built (tcl/held.tcl). After ``set_power_activity -global -activity 0``, the activities that we then set on the start port and on pins changed nothing in our runs of OpenSTA 3.1, so the inputs are made still with ``-input`` instead.
+     - tests/built/test_study.py: an sg13g2_inv_1 driving a port and an sg13g2_nand2_1 input gives internal and switching power within 1 % of its Liberty entries by hand, and the sg13g2_nand2_1 with B held low gives its hidden energy a period within 1 % and no switching power.

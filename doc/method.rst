@@ -460,10 +460,103 @@ Five planted faults check that these checks can fail, each a patch that signoff 
      - the compress step files the Ipower of sg13g2_a21oi_2 A1 rising (A2=1, B1=0) under A1 falling and the other way round
      - spec row ipower
 
+Path study
+----------
+
+Design
+~~~~~~
+
+designs/csp.v is a compare, select and parity slice of three 8-bit operands. A select input chooses ``y = sel ? a : b`` and ``z = sel ? b : c``, and the slice gives the parity of y and of z, their equality, y greater than z, and whether y equals c. It has 21 outputs. The select is buffered by an sg13g2_buf_8 that is instantiated by name, because the mapper never picks a buffer, and it drives the S pins of the 16 multiplexers. designs/csp.sdc sets a virtual clock of 2 ns, an input delay of 0.3 ns and an output delay of 0.2 ns, an input transition of 43.7 ps and a load of 12.3 fF on every output, both off the grid.
+
+Mapping
+~~~~~~~
+
+``python -m halo_rail.map`` runs Yosys with yosys/map.ys.j2 on the merged library of each corner: ``synth -noabc``, then ``abc -liberty`` with a script for combinational logic (strash, fraig, dc2, dch and the &nf mapper), because the default script runs scorr, which warns on every combinational design (P-3 of the design review). A second Yosys session per corner reads every per-cell file with ``read_liberty -lib``, because ABC cannot map with a library of one cell. Every line that Yosys prints is scanned, and a warning or an error fails the step with that line. A mapped instance of a cell that the library does not hold fails the step. The tt netlist is the one that is timed at every corner, and the ss and ff maps show that Yosys maps with those libraries too. At every corner the design maps to 96 cells: 3 sg13g2_a21oi_2, 1 sg13g2_buf_8, 21 sg13g2_inv_1, 16 sg13g2_mux2_1, 23 sg13g2_nand2_1, 7 sg13g2_nand3_1, 3 sg13g2_nor4_2 and 22 sg13g2_xor2_1.
+
+Timing and sensitisation
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m halo_rail.time`` runs OpenSTA with the scripts under tcl/ at tt, ss and ff. It reads the merged Liberty of the corner, the tt netlist and the SDC, takes the worst slack of every output, and keeps the ten outputs of least slack (ties by name). The worst path to each is reported with its pins, edges, arrivals, slews and loads.
+
+Each stage is then sensitised (P-1). Its input and output edges give a sense, and of the ``when`` states of that pin with that sense, the one with the largest delay at the stage's input slew and output load is taken, the delay being the larger of the rise and fall tables so that both edges of the cycle count. The path is timed again in a session of its own, with every side pin of every stage held by ``set_case_analysis`` at the level of its state, from a rising and from a falling start through the same pins. The step fails a path whose held report leaves those pins, or a stage whose held edge is not the one that its state gives. For each path and start edge the step writes:
+
+- the stages, with instance, cell, pins, edges, arrival, slew, load and the held side vector (build/time/CORNER/paths.json)
+- report_dcalc of every stage arc under the case analysis, with the delay of the state's group picked from it
+- the write_path_spice deck, with a subcircuit file that holds each cell's ``.subckt`` line and ``.ends`` only, because write_path_spice takes the last word of an X line as the subcircuit and the kit's lines end in ``m=1``
+- report_power of the path cells and the load cells (cells on a path net off the path), with every input still, the start port and the path pins switching twice a period, and every pin that the deck holds at activity 0 and the duty of its level (P-4). The deck ties the other inputs of load cells low.
+
+report_dcalc prints every timing group of a pin, whatever the case analysis, in the reverse of the order of the Liberty file, so the step takes the group of the state by its place in the file. The sum of the stage delays so found equals the held arrival within 1 ps on every path (tests/built/test_study.py).
+
+An SDF file of the whole design is written with ``write_sdf``, and a fresh OpenSTA session reads it back with ``read_sdf`` and lists unannotated arcs (none). Every line that OpenSTA prints, in every session, is scanned as for Yosys.
+
+The ten paths at tt, as the step wrote them in the build of commit 07ae825 with the study of the working tree that followed it, are below. Arrival is the held arrival at the end less that at the start, from a rising and from a falling start. The pin of a stage is A unless it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 54 15 15
+
+   * - start
+     - end
+     - cells
+     - rising (ps)
+     - falling (ps)
+   * - sel
+     - gt
+     - buf_8, mux2_1 S, inv_1, nand2_1, nand2_1 B, a21oi_2 B1, nand3_1 C, nor4_2, a21oi_2 B1
+     - 755.8
+     - 999.6
+   * - sel
+     - eq
+     - buf_8, mux2_1 S, inv_1, nand2_1, nand2_1 B, a21oi_2 B1, nand3_1 C, nor4_2
+     - 676.0
+     - 908.8
+   * - sel
+     - py
+     - buf_8, mux2_1 S, xor2_1 B, xor2_1, xor2_1
+     - 665.4
+     - 717.6
+   * - sel
+     - zero
+     - buf_8, mux2_1 S, xor2_1 B, nor4_2, nand2_1 B, inv_1
+     - 589.1
+     - 717.4
+   * - sel
+     - pz
+     - buf_8, mux2_1 S, xor2_1, xor2_1, xor2_1
+     - 618.9
+     - 690.1
+   * - sel
+     - y[6]
+     - buf_8, mux2_1 S
+     - 295.3
+     - 314.7
+   * - sel
+     - y[5]
+     - buf_8, mux2_1 S
+     - 286.1
+     - 307.5
+   * - sel
+     - y[2]
+     - buf_8, mux2_1 S
+     - 278.6
+     - 300.8
+   * - sel
+     - y[7]
+     - buf_8, mux2_1 S
+     - 278.6
+     - 300.8
+   * - sel
+     - y[0]
+     - buf_8, mux2_1 S
+     - 278.5
+     - 300.4
+
+Every path starts at the select, because its buffer and the multiplexer's S pin are the slowest stages. Every study cell lies on a path. sg13g2_xor2_1 is sensitised positive (A with B=0) and negative (B with A=1), sg13g2_mux2_1 S in both senses, and sg13g2_a21oi_2 through B1 with A1=1 and A2=0.
+
 Not built yet
 -------------
 
 The library holds all eight cells at tt, ss and ff, and signoff judges them there. The other parts stand in signoff/pending:
 
-- mapping, timed paths, reruns, the macro model and the report (``study:step:map``, ``study:step:paths``, ``study:step:rerun`` with the package-network row, ``study:step:macro``, ``study:step:report``)
+- the rewrite of the path decks, the reruns, the macro model and the report (``study:step:paths``, ``study:step:rerun`` with the package-network row, ``study:step:macro``, ``study:step:report``)
 - the planted fault with the package inductance in µH (``study:fault:package_microhenry``)

@@ -57,11 +57,14 @@ def _lut(group):
 
 
 def read_tables(text, cell_name):
-    """Energy and transition tables of one cell, keyed by (pin, when)."""
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        raise BenchError(f"can't parse the Liberty file: {error}") from None
+    """Energy and transition tables of one cell, keyed by (pin, when), from Liberty text or a parsed library."""
+    if isinstance(text, str):
+        try:
+            library = parse_liberty(text)
+        except Exception as error:
+            raise BenchError(f"can't parse the Liberty file: {error}") from None
+    else:
+        library = text
     cells = [cell for cell in library.get_groups("cell") if str(cell.args[0]).strip('"') == cell_name]
     if len(cells) != 1:
         raise BenchError(f"the Liberty file holds {len(cells)} cells named {cell_name}")

@@ -1,0 +1,133 @@
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import jinja2
+
+from halo_rail import kit
+
+SCRIPTS = Path(__file__).resolve().parent.parent / "yosys"
+ALARM = re.compile(r"\b(warning|error)\b", re.I)
+INSTANCE = re.compile(r"^\s*(\\?\S+)\s+(\\?\S+)\s*\(\s*$")
+KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign", "reg"}
+
+
+class MapError(Exception):
+    pass
+
+
+def render(template, **values):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(SCRIPTS), undefined=jinja2.StrictUndefined,
+                                     trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    return environment.get_template(template).render(**values)
+
+
+def scan(lines, tool):
+    """Every line a tool printed; a warning or an error fails the step with that line."""
+    for line in lines:
+        if ALARM.search(line):
+            raise MapError(f"{tool} printed: {line.strip()}")
+
+
+def run_yosys(script, folder, name):
+    if shutil.which("yosys") is None:
+        raise MapError("yosys is not on PATH")
+    path = (Path(folder) / f"{name}.ys").resolve()
+    path.write_text(script)
+    log = (Path(folder) / f"{name}.log").resolve()
+    # ABC hangs where TERM is unset and TMPDIR is long, so both are set for the child.
+    environment = dict(os.environ, TMPDIR="/tmp")
+    if environment.get("TERM", "dumb") == "dumb":
+        environment["TERM"] = "xterm"
+    done = subprocess.run(["yosys", "-l", str(log), "-s", str(path)], cwd=folder, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, env=environment)
+    printed = (done.stdout + done.stderr).splitlines()
+    if done.returncode != 0:
+        tail = "; ".join(line.strip() for line in printed[-3:])
+        raise MapError(f"yosys failed on {path.name} (exit {done.returncode}): {tail}")
+    scan(printed, "yosys")
+    return printed
+
+
+def instances(text):
+    """Cell type of every instance in a flat netlist that Yosys wrote."""
+    found = {}
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "module":
+            inside = True
+            continue
+        if words[0] == "endmodule":
+            inside = False
+            continue
+        match = INSTANCE.match(line)
+        if inside and match and match.group(1) not in KEYWORDS:
+            found[match.group(2)] = match.group(1)
+    if not found:
+        raise MapError("the mapped netlist holds no instance")
+    return found
+
+
+def check_cells(found, cells):
+    """Every instance must be a cell of our library."""
+    foreign = sorted({cell for cell in found.values() if cell not in cells})
+    if foreign:
+        raise MapError(f"the mapped netlist holds cells that the library does not: {', '.join(foreign)}")
+    counts = {}
+    for cell in found.values():
+        counts[cell] = counts.get(cell, 0) + 1
+    return counts
+
+
+def map_corner(design, top, lib_dir, corner, cells, out):
+    merged = Path(lib_dir) / corner / f"halo_rail_{corner}.lib"
+    singles = [Path(lib_dir) / corner / f"{cell}.lib" for cell in cells]
+    for path in [merged] + singles:
+        if not path.exists():
+            raise MapError(f"{path} is missing: build the library of {corner} first")
+    folder = Path(out) / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{top}.v"
+    netlist.unlink(missing_ok=True)
+    run_yosys(render("map.ys.j2", merged=merged.resolve(), design=Path(design).resolve(), top=top,
+                     netlist=netlist.resolve()), folder, "map")
+    run_yosys(render("read.ys.j2", libraries=[path.resolve() for path in singles]), folder, "read")
+    if not netlist.exists():
+        raise MapError(f"yosys wrote no {netlist}")
+    return check_cells(instances(netlist.read_text()), cells)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m halo_rail.map",
+                                     description="Map a design onto the written libraries with Yosys.")
+    parser.add_argument("--design", default="designs/csp.v")
+    parser.add_argument("--top", default="csp")
+    parser.add_argument("--lib", default="build/lib", help="folder of the written libraries, one folder per corner")
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    parser.add_argument("--cells", nargs="+", default=kit.CELLS)
+    parser.add_argument("--out", default="build/map")
+    args = parser.parse_args(argv)
+    try:
+        for corner in args.corners:
+            counts = map_corner(args.design, args.top, args.lib, corner, args.cells, args.out)
+            listed = ", ".join(f"{count} {cell}" for cell, count in sorted(counts.items()))
+            print(f"map {corner}: {sum(counts.values())} cells ({listed})")
+    except (MapError, OSError) as error:
+        print(f"map: {error}", file=sys.stderr)
+        return 1
+    children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    print(f"map: CPU {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.1f} s "
+          f"(Yosys {children.ru_utime + children.ru_stime:.1f} s) at {len(args.corners)} corners")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

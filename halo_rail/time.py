@@ -1,0 +1,434 @@
+import argparse
+import json
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from halo_rail import arcs as arcs_step
+from halo_rail import kit
+from halo_rail.bench_unseen import BenchError, read_tables
+from halo_rail.table import TableError, bilinear
+
+SCRIPTS = Path(__file__).resolve().parent.parent / "tcl"
+ALARM = re.compile(r"\b(warning|error)\b", re.I)
+POINT = re.compile(r"^\s*(?:(?P<cap>-?\d\S*)\s+)?(?P<slew>-?\d\S*)\s+(?P<delay>-?\d\S*)\s+(?P<time>-?\d\S*)\s+"
+                   r"(?P<edge>[\^v])\s+(?P<pin>\S+)\s+\((?P<cell>[^)\s]+)\)\s*$")
+ARC = re.compile(r"^(?P<from>\S+) (?P<from_edge>[\^v]) -> (?P<to>\S+) (?P<to_edge>[\^v])$")
+DELAY = re.compile(r"^Delay = (?P<value>-?\d\S*)$")
+STUDY = ["sg13g2_nand3_1", "sg13g2_a21oi_2", "sg13g2_xor2_1", "sg13g2_mux2_1", "sg13g2_nor4_2", "sg13g2_buf_8"]
+PATHS = 10
+EDGES = {"^": "rise", "v": "fall"}
+
+
+class TimeError(Exception):
+    pass
+
+
+# OPENSTA
+
+def run_sta(script, settings, folder, name):
+    """One OpenSTA session: the settings as halo(...) variables, then the script. Every printed line is scanned."""
+    if shutil.which("sta") is None:
+        raise TimeError("sta is not on PATH")
+    lines = [f"set halo({key}) {tcl_word(value)}" for key, value in settings.items()]
+    path = (Path(folder) / f"{name}.tcl").resolve()
+    path.write_text("\n".join(lines + [f"source {SCRIPTS / script}", ""]))
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(path)], cwd=folder, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
+    printed = (done.stdout + done.stderr).splitlines()
+    (Path(folder) / f"{name}.log").write_text("\n".join(printed) + "\n")
+    if done.returncode != 0:
+        raise TimeError(f"sta failed on {path.name} (exit {done.returncode}): {'; '.join(printed[-3:])}")
+    for line in printed:
+        if ALARM.search(line):
+            raise TimeError(f"sta printed, running {path.name}: {line.strip()}")
+    return printed
+
+
+def tcl_word(value):
+    if isinstance(value, (list, tuple)):
+        return "[list " + " ".join(tcl_word(item) for item in value) + "]"
+    text = str(value)
+    if not text or re.search(r"[\s\[\]{}$\\\";]", text):
+        return "{" + text + "}"
+    return text
+
+
+def sections(printed, kind):
+    """The lines between 'halo KIND ...' and 'halo end', by the words after KIND."""
+    found, current = {}, None
+    for line in printed:
+        words = line.split()
+        if words[:2] == ["halo", kind]:
+            current = tuple(words[2:])
+            found[current] = []
+        elif words[:2] == ["halo", "end"]:
+            current = None
+        elif current is not None:
+            found[current].append(line)
+    return found
+
+
+# ENDPOINTS AND PATHS
+
+def endpoint_slacks(printed):
+    slacks = {}
+    for line in printed:
+        words = line.split()
+        if words[:2] != ["halo", "endpoint"]:
+            continue
+        if len(words) != 4:
+            raise TimeError(f"unparsed endpoint line: {line.strip()}")
+        try:
+            slacks[words[2]] = float(words[3])
+        except ValueError:
+            raise TimeError(f"unparsed endpoint line: {line.strip()}") from None
+    if not slacks:
+        raise TimeError("OpenSTA gave no endpoint")
+    return slacks
+
+
+def least_slack(slacks, count=PATHS):
+    """The endpoints of least slack, ties broken by name."""
+    if len(slacks) < count:
+        raise TimeError(f"the design has {len(slacks)} timed endpoints, fewer than {count}")
+    return sorted(slacks, key=lambda name: (slacks[name], name))[:count]
+
+
+def path_points(lines):
+    """Pins of a full report_checks path with edge, arrival, slew and capacitance (ns and pF)."""
+    points = []
+    for line in lines:
+        match = POINT.match(line)
+        if match:
+            points.append({"pin": match["pin"], "cell": match["cell"], "edge": EDGES[match["edge"]],
+                           "arrival": float(match["time"]), "slew": float(match["slew"]),
+                           "cap": None if match["cap"] is None else float(match["cap"])})
+        elif "data arrival time" in line:
+            break
+    if len(points) < 2:
+        raise TimeError("a path report holds fewer than two pins")
+    return points
+
+
+def stages(points):
+    """Cell stages of a path: input pin, output pin and what OpenSTA gave at each."""
+    found = []
+    inner = points[1:-1]
+    if len(inner) % 2:
+        raise TimeError(f"a path report pairs no input with {inner[-1]['pin']}")
+    for entry, exit_ in zip(inner[0::2], inner[1::2]):
+        instance, pin_in = entry["pin"].rsplit("/", 1)
+        other, pin_out = exit_["pin"].rsplit("/", 1)
+        if other != instance or entry["cell"] != exit_["cell"]:
+            raise TimeError(f"the path goes from {entry['pin']} to {exit_['pin']} inside no one cell")
+        if exit_["cap"] is None:
+            raise TimeError(f"the path report gives no load on {exit_['pin']}")
+        found.append({"instance": instance, "cell": entry["cell"], "input": pin_in, "output": pin_out,
+                      "input_edge": entry["edge"], "output_edge": exit_["edge"], "input_arrival": entry["arrival"],
+                      "arrival": exit_["arrival"], "slew": entry["slew"], "output_slew": exit_["slew"],
+                      "load": exit_["cap"]})
+    return found
+
+
+# SENSITISATION
+
+def sensitise(stage, described, tables):
+    """The when state of the stage's pin that gives its edge pair and is the slowest of that sense at the stage's
+    slew and load, over both edges of the cycle."""
+    sense = "positive" if stage["input_edge"] == stage["output_edge"] else "negative"
+    candidates = [state for state in described["arcs"]
+                  if state["pin"] == stage["input"] and state["output"] == stage["output"] and state["sense"] == sense]
+    if not candidates:
+        raise TimeError(f"{stage['instance']} ({stage['cell']}): no state of {stage['input']} gives {stage['output']} "
+                        f"{stage['output_edge']} on {stage['input']} {stage['input_edge']}")
+    best, slowest = None, None
+    for state in candidates:
+        key = (stage["input"], state["when"])
+        if key not in tables:
+            raise TimeError(f"{stage['cell']} has no timing group for {stage['input']} when {state['when'] or '(none)'}")
+        delays = []
+        for kind in ("cell_rise", "cell_fall"):
+            if kind not in tables[key]:
+                raise TimeError(f"{stage['cell']} {stage['input']} when {state['when']} has no {kind}")
+            slews, loads, values = tables[key][kind]
+            delays.append(bilinear(slews, loads, values, stage["slew"], stage["load"]))
+        if slowest is None or max(delays) > slowest:
+            best, slowest = state, max(delays)
+    return best
+
+
+def held_pins(stage, state):
+    return [(f"{stage['instance']}/{pin}", int(level)) for pin, level in sorted(state["side"].items())]
+
+
+# STAGE DELAYS
+
+def group_order(library, cell, output, pin):
+    """(when, timing_sense) of the timing groups from pin to output, in the order that the file holds them."""
+    cells = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    if len(cells) != 1:
+        raise TimeError(f"the Liberty file holds {len(cells)} cells named {cell}")
+    pins = [group for group in cells[0].get_groups("pin") if str(group.args[0]).strip('"') == output]
+    if len(pins) != 1:
+        raise TimeError(f"{cell} has no pin {output}")
+    order = []
+    for group in pins[0].get_groups("timing"):
+        if str(group["related_pin"]).strip('"') == pin:
+            order.append((str(group["when"]).strip('"') if group["when"] is not None else "",
+                          str(group["timing_sense"]).strip('"')))
+    return order
+
+
+def dcalc_delays(lines):
+    """Delay of each arc that report_dcalc printed, in its order, as (input edge, output edge, delay)."""
+    found, edges = [], None
+    for line in lines:
+        line = line.strip()
+        arc = ARC.match(line)
+        if arc:
+            if edges is not None:
+                raise TimeError(f"report_dcalc gave no delay for {edges}")
+            edges = (EDGES[arc["from_edge"]], EDGES[arc["to_edge"]])
+            continue
+        delay = DELAY.match(line)
+        if delay and edges is not None:
+            found.append((*edges, float(delay["value"])))
+            edges = None
+    if edges is not None or not found:
+        raise TimeError("report_dcalc printed no delay")
+    return found
+
+
+ARCS_OF = {"positive_unate": 2, "negative_unate": 2, "non_unate": 4}
+
+
+def stage_delay(lines, order, when, input_edge, output_edge):
+    """The delay of the group with this when for this edge pair. OpenSTA 3.1 prints the groups in the reverse
+    of file order, two arcs for a unate group and four for a non-unate one."""
+    found = dcalc_delays(lines)
+    if when not in [entry[0] for entry in order]:
+        raise TimeError(f"no timing group with when {when or '(none)'}")
+    if any(sense not in ARCS_OF for _, sense in order):
+        raise TimeError(f"unknown timing_sense among {[sense for _, sense in order]}")
+    if len(found) != sum(ARCS_OF[sense] for _, sense in order):
+        raise TimeError(f"report_dcalc printed {len(found)} arcs for the groups {order}")
+    start = 0
+    for group_when, sense in reversed(order):
+        arcs = found[start:start + ARCS_OF[sense]]
+        start += ARCS_OF[sense]
+        if group_when == when:
+            delays = [delay for begin, end, delay in arcs if (begin, end) == (input_edge, output_edge)]
+            if len(delays) != 1:
+                raise TimeError(f"the group with when {when or '(none)'} has {len(delays)} arcs {input_edge} to "
+                                f"{output_edge}")
+            return delays[0]
+    raise TimeError(f"no timing group with when {when or '(none)'}")
+
+
+# POWER
+
+def power_rows(lines):
+    """Internal, switching and leakage power (W) of each instance that report_power -instances listed."""
+    found = {}
+    for line in lines:
+        words = line.split()
+        if len(words) != 5:
+            continue
+        try:
+            internal, switching, leakage, total = map(float, words[:4])
+        except ValueError:
+            continue
+        if abs(internal + switching + leakage - total) > 1e-6 * max(abs(total), 1e-18):
+            raise TimeError(f"report_power row of {words[4]} does not add up: {line.strip()}")
+        found[words[4]] = {"internal": internal, "switching": switching, "leakage": leakage}
+    if not found:
+        raise TimeError("report_power printed no instance row")
+    return found
+
+
+# STEP
+
+class Timer:
+    def __init__(self, corner, lib_dir, arcs_dir, netlist, sdc, top, out):
+        self.corner = corner
+        self.lib = Path(lib_dir) / corner / f"halo_rail_{corner}.lib"
+        for path in (self.lib, Path(netlist), Path(sdc)):
+            if not Path(path).exists():
+                raise TimeError(f"{path} is missing")
+        self.library = parse_liberty(self.lib.read_text())
+        self.arcs_dir = arcs_dir
+        self.described, self.tables = {}, {}
+        self.folder = Path(out) / corner
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.settings = {"lib": self.lib.resolve(), "netlist": Path(netlist).resolve(), "sdc": Path(sdc).resolve(),
+                         "top": top}
+        self.ports = self.folder / "ports.spice"
+
+        # The deck that write_path_spice writes includes this file for its device models.
+        self.models = (self.folder / "models.spice").resolve()
+        self.models.write_text(f".lib cornerMOSlv.lib {kit.corner(corner).section}\n")
+
+    def cell(self, name):
+        if name not in self.described:
+            self.described[name] = arcs_step.load(self.arcs_dir, name)
+            try:
+                self.tables[name] = read_tables(self.library, name)[2]
+            except BenchError as error:
+                raise TimeError(str(error)) from None
+        return self.described[name], self.tables[name]
+
+    def run(self):
+        slacks = endpoint_slacks(run_sta("endpoints.tcl", self.settings, self.folder, "endpoints"))
+        chosen = least_slack(slacks)
+        reports = sections(run_sta("paths.tcl", dict(self.settings, endpoints=chosen), self.folder, "paths"), "path")
+        write_ports(self.ports, kit.CELLS)
+        paths = []
+        for number, endpoint in enumerate(chosen):
+            if (endpoint,) not in reports:
+                raise TimeError(f"OpenSTA reported no path to {endpoint}")
+            points = path_points(reports[(endpoint,)])
+            paths.append(self.hold(number, points, slacks[endpoint]))
+        return paths
+
+    def hold(self, number, points, slack):
+        """Sensitise every stage, then time the path again with the side pins held, for both start edges."""
+        found = stages(points)
+        held, arcs, switching, instances = [], [], [], []
+        for stage in found:
+            described, tables = self.cell(stage["cell"])
+            state = sensitise(stage, described, tables)
+            stage.update(when=state["when"], side={pin: int(level) for pin, level in state["side"].items()},
+                         sense=state["sense"])
+            held += held_pins(stage, state)
+            arcs += [f"{stage['instance']}/{stage['input']}", f"{stage['instance']}/{stage['output']}"]
+            switching.append(f"{stage['instance']}/{stage['output']}")
+            instances.append(stage["instance"])
+        start, end = points[0]["pin"], points[-1]["pin"]
+        name = f"path{number}"
+        settings = dict(self.settings, held=[word for pair in held for word in pair], start=start, end=end,
+                        through=arcs, arcs=arcs, switching=switching, instances=instances,
+                        spice=(self.folder / name).resolve(), ports=self.ports.resolve(), models=self.models)
+        printed = run_sta("held.tcl", settings, self.folder, name)
+        reports = sections(printed, "held")
+        path = {"name": name, "start": start, "end": end, "slack": slack, "stages": found, "edges": {}}
+        for edge in ("rise", "fall"):
+            if (edge,) not in reports:
+                raise TimeError(f"{name}: no held path from {start} {edge} to {end}")
+            path["edges"][edge] = self.check_held(name, found, path_points(reports[(edge,)]), edge)
+        dcalc = sections(printed, "dcalc")
+        for stage in found:
+            pins = (f"{stage['instance']}/{stage['input']}", f"{stage['instance']}/{stage['output']}")
+            if pins not in dcalc:
+                raise TimeError(f"{name}: no report_dcalc of {pins[0]} to {pins[1]}")
+            order = group_order(self.library, stage["cell"], stage["output"], stage["input"])
+            stage["dcalc"] = {}
+            for edge, held_path in path["edges"].items():
+                entry = held_path["stages"][found.index(stage)]
+                stage["dcalc"][edge] = stage_delay(dcalc[pins], order, stage["when"], entry["input_edge"],
+                                                   entry["output_edge"])
+        path["power"] = power_rows(sections(printed, "power").get((), []))
+        path["loads"] = {words[2]: words[3] for words in map(str.split, printed) if words[:2] == ["halo", "load"]}
+        path["still"] = {words[2]: int(words[3]) for words in map(str.split, printed) if words[:2] == ["halo", "still"]}
+        missing = (set(instances) | set(path["loads"])) - set(path["power"])
+        if missing:
+            raise TimeError(f"{name}: report_power gave no row for {', '.join(sorted(missing))}")
+        for edge in ("rise", "fall"):
+            deck = Path(f"{settings['spice']}_{edge}_1.sp")
+            if not deck.exists():
+                raise TimeError(f"{name}: write_path_spice left no {deck.name}")
+            path["edges"][edge]["deck"] = str(deck)
+        return path
+
+    def check_held(self, name, found, points, edge):
+        """The held path must run through the same pins, and each stage must make the edge of its state."""
+        held = stages(points)
+        if [(stage["instance"], stage["input"], stage["output"]) for stage in held] != \
+                [(stage["instance"], stage["input"], stage["output"]) for stage in found]:
+            raise TimeError(f"{name}: the held path from {edge} leaves the pins of the path")
+        if points[0]["edge"] != edge:
+            raise TimeError(f"{name}: the held path starts {points[0]['edge']}, not {edge}")
+        for stage, state in zip(held, found):
+            turned = stage["input_edge"] if state["sense"] == "positive" else other(stage["input_edge"])
+            if stage["output_edge"] != turned:
+                raise TimeError(f"{name}: {stage['instance']}/{stage['output']} makes {stage['output_edge']} where "
+                                f"its held state gives {turned}")
+        return {"arrival": points[-1]["arrival"] - points[0]["arrival"], "start_arrival": points[0]["arrival"],
+                "end_arrival": points[-1]["arrival"], "stages": held}
+
+
+def write_ports(path, cells):
+    """Each cell's .subckt line and .ends alone. write_path_spice takes the last word of an X line as the
+    subcircuit it must find, and the kit's lines end in m=1."""
+    text = kit.stdcell_path("spice", "sg13g2_stdcell.spice").read_text()
+    lines = []
+    for cell in sorted(cells):
+        match = re.search(rf"^\.subckt\s+{cell}\s.*$", text, re.M | re.I)
+        if match is None:
+            raise TimeError(f"the kit netlist has no .subckt {cell}")
+        lines += [match.group(0), ".ends", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+def other(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def report(corner, paths):
+    seen = set()
+    for path in paths:
+        cells = [stage["cell"].replace("sg13g2_", "") for stage in path["stages"]]
+        seen.update(stage["cell"] for stage in path["stages"])
+        print(f"  {path['name']}: {path['start']} to {path['end']}, {' '.join(cells)}; held arrival "
+              f"{path['edges']['rise']['arrival'] * 1e3:.1f} ps rising, {path['edges']['fall']['arrival'] * 1e3:.1f} ps "
+              f"falling (slack {path['slack']:.3f} ns)")
+    missing = [cell for cell in STUDY if cell not in seen]
+    if missing:
+        raise TimeError(f"at {corner} no path runs through {', '.join(missing)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m halo_rail.time",
+                                     description="Time the mapped design in OpenSTA and write its ten worst paths.")
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    parser.add_argument("--lib", default="build/lib")
+    parser.add_argument("--arcs", default="build/arcs")
+    parser.add_argument("--netlist", default="build/map/tt/csp.v", help="the mapped netlist, timed at every corner")
+    parser.add_argument("--sdc", default="designs/csp.sdc")
+    parser.add_argument("--top", default="csp")
+    parser.add_argument("--out", default="build/time")
+    args = parser.parse_args(argv)
+    try:
+        for corner in args.corners:
+            timer = Timer(corner, args.lib, args.arcs, args.netlist, args.sdc, args.top, args.out)
+            paths = timer.run()
+            sdf = write_sdf(timer)
+            print(f"time {corner}: {len(paths)} paths, SDF {sdf.name} read back")
+            report(corner, paths)
+            (timer.folder / "paths.json").write_text(json.dumps(paths, indent=1) + "\n")
+    except (TimeError, TableError, arcs_step.ArcError, kit.KitError, OSError) as error:
+        print(f"time: {error}", file=sys.stderr)
+        return 1
+    children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    print(f"time: CPU {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.1f} s "
+          f"(OpenSTA {children.ru_utime + children.ru_stime:.1f} s) at {len(args.corners)} corners")
+    return 0
+
+
+def write_sdf(timer):
+    sdf = timer.folder / f"{timer.settings['top']}.sdf"
+    sdf.unlink(missing_ok=True)
+    run_sta("sdf.tcl", dict(timer.settings, sdf=sdf.resolve()), timer.folder, "sdf")
+    if not sdf.exists():
+        raise TimeError(f"write_sdf left no {sdf}")
+    run_sta("read_sdf.tcl", dict(timer.settings, sdf=sdf.resolve()), timer.folder, "read_sdf")
+    return sdf
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,271 @@
+import pytest
+
+from halo_rail import time as timing
+from halo_rail.time import TimeError
+
+REPORT = """\
+        Cap        Slew       Delay        Time   Description
+---------------------------------------------------------------------------------------
+               0.000000    0.000000    0.000000   clock vclk (rise edge)
+                           0.300000    0.300000 ^ input external delay
+   0.009687    0.043700    0.000000    0.300000 ^ sel (in)
+               0.043700    0.000000    0.300000 ^ u_sel/A (sg13g2_buf_8)
+   0.097737    0.057223    0.094234    0.394234 ^ u_sel/X (sg13g2_buf_8)
+               0.057223    0.000000    0.394234 ^ _092_/S (sg13g2_mux2_1)
+   0.036886    0.158277    0.201069    0.595303 ^ _092_/X (sg13g2_mux2_1)
+               0.158277    0.000000    0.595303 ^ _162_/B (sg13g2_xor2_1)
+   0.005898    0.071541    0.111799    0.707101 v _162_/X (sg13g2_xor2_1)
+               0.071541    0.000000    0.707101 v py (out)
+                                       0.707101   data arrival time
+               0.000000    2.000000    2.000000   clock vclk (rise edge)
+   0.005898    0.071541    0.111799    0.707101 v _999_/X (sg13g2_xor2_1)
+"""
+
+
+# ENDPOINTS
+
+def slack_lines(slacks):
+    return [f"halo endpoint {name} {slack}" for name, slack in slacks.items()]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_slack_takes_the_ten_smallest_in_either_order(order):
+    names = [f"y[{index}]" for index in range(14)]
+    slacks = {name: 1.0 + 0.01 * index for index, name in enumerate(names)}
+    slacks = dict(list(slacks.items())[::order])
+    chosen = timing.least_slack(timing.endpoint_slacks(slack_lines(slacks)))
+    assert chosen == names[:10]
+
+
+def test_least_slack_breaks_a_tie_by_name():
+    slacks = {f"z{index:02d}": 0.5 for index in range(12)}
+    assert timing.least_slack(slacks) == [f"z{index:02d}" for index in range(10)]
+
+
+def test_least_slack_of_a_negative_slack_comes_first():
+    slacks = {f"y{index}": 1.0 for index in range(10)} | {"gt": -0.071}
+    assert timing.least_slack(slacks)[0] == "gt"
+
+
+def test_fewer_than_ten_endpoints_fail():
+    with pytest.raises(TimeError, match="9 timed endpoints, fewer than 10"):
+        timing.least_slack({f"y{index}": 1.0 for index in range(9)})
+
+
+@pytest.mark.parametrize("line", ["halo endpoint y[0]", "halo endpoint y[0] nokit", "halo endpoint y[0] 1.0 2.0"])
+def test_garbled_endpoint_line_fails(line):
+    with pytest.raises(TimeError, match="unparsed endpoint line"):
+        timing.endpoint_slacks([line])
+
+
+def test_no_endpoint_fails():
+    with pytest.raises(TimeError, match="no endpoint"):
+        timing.endpoint_slacks(["Warning-free output", "halo end"])
+
+
+# PATH REPORTS
+
+def test_path_points_stop_at_the_arrival_time():
+    points = timing.path_points(REPORT.splitlines())
+    assert [point["pin"] for point in points] == ["sel", "u_sel/A", "u_sel/X", "_092_/S", "_092_/X", "_162_/B",
+                                                  "_162_/X", "py"]
+    assert points[2] == {"pin": "u_sel/X", "cell": "sg13g2_buf_8", "edge": "rise", "arrival": 0.394234,
+                         "slew": 0.057223, "cap": 0.097737}
+    assert points[6]["edge"] == "fall" and points[5]["cap"] is None
+
+
+def test_stages_pair_input_and_output_of_each_cell():
+    found = timing.stages(timing.path_points(REPORT.splitlines()))
+    assert [(stage["instance"], stage["input"], stage["output"]) for stage in found] == [
+        ("u_sel", "A", "X"), ("_092_", "S", "X"), ("_162_", "B", "X")]
+    xor = found[2]
+    assert (xor["input_edge"], xor["output_edge"], xor["slew"], xor["load"]) == ("rise", "fall", 0.158277, 0.005898)
+    assert xor["arrival"] - xor["input_arrival"] == pytest.approx(0.111799, abs=2e-6)
+
+
+def test_report_with_too_few_pins_fails():
+    with pytest.raises(TimeError, match="fewer than two pins"):
+        timing.path_points(REPORT.splitlines()[:5])
+
+
+def test_path_that_leaves_a_cell_between_its_pins_fails():
+    lines = REPORT.splitlines()
+    lines[8] = lines[8].replace("_092_/X", "_093_/X")
+    with pytest.raises(TimeError, match="_092_/S to _093_/X inside no one cell"):
+        timing.stages(timing.path_points(lines))
+
+
+def test_path_with_an_unpaired_pin_fails():
+    lines = [line for line in REPORT.splitlines() if "_162_/X" not in line]
+    with pytest.raises(TimeError, match="pairs no input"):
+        timing.stages(timing.path_points(lines))
+
+
+# SENSITISATION
+# xor2_1 A to X: B=0 is positive and B=1 negative. The delays of each state are flat tables, so the slowest
+# state is plain to see.
+
+def flat(value):
+    return [0.01, 1.0], [0.0, 1.0], [[value, value], [value, value]]
+
+
+def xor_tables(positive, negative):
+    return {("A", "!B"): {"cell_rise": flat(positive[0]), "cell_fall": flat(positive[1])},
+            ("A", "B"): {"cell_rise": flat(negative[0]), "cell_fall": flat(negative[1])}}
+
+
+XOR = {"arcs": [{"pin": "A", "output": "X", "side": {"B": 0}, "sense": "positive", "when": "!B"},
+                {"pin": "A", "output": "X", "side": {"B": 1}, "sense": "negative", "when": "B"}]}
+
+
+def stage(input_edge, output_edge, pin="A"):
+    return {"instance": "_162_", "cell": "sg13g2_xor2_1", "input": pin, "output": "X", "input_edge": input_edge,
+            "output_edge": output_edge, "slew": 0.05, "load": 0.005}
+
+
+@pytest.mark.parametrize("edges, side", [(("rise", "rise"), 0), (("fall", "fall"), 0), (("rise", "fall"), 1),
+                                         (("fall", "rise"), 1)])
+def test_xor2_stage_gets_the_side_value_of_its_sense(edges, side):
+    state = timing.sensitise(stage(*edges), XOR, xor_tables((0.05, 0.06), (0.07, 0.08)))
+    assert state["side"] == {"B": side}
+
+
+def test_p1_case_takes_the_slowest_state_of_the_right_sense():
+    # B=0 (positive) is the slowest overall, but the stage's edge pair is negative
+    state = timing.sensitise(stage("rise", "fall"), XOR, xor_tables((0.102, 0.09), (0.060, 0.055)))
+    assert state["side"] == {"B": 1}
+
+
+A21OI = [{"pin": "B1", "output": "Y", "side": side, "sense": "negative", "when": when}
+         for side, when in [({"A1": 0, "A2": 0}, "!A1&!A2"), ({"A1": 0, "A2": 1}, "!A1&A2"), ({"A1": 1, "A2": 0}, "A1&!A2")]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_state_in_either_order(order):
+    delays = {"!A1&!A2": (0.040, 0.030), "!A1&A2": (0.046, 0.029), "A1&!A2": (0.055, 0.030)}
+    tables = {("B1", when): {"cell_rise": flat(rise), "cell_fall": flat(fall)} for when, (rise, fall) in delays.items()}
+    state = timing.sensitise(dict(stage("fall", "rise", "B1"), cell="sg13g2_a21oi_2", output="Y"),
+                             {"arcs": A21OI[::order]}, tables)
+    assert state["when"] == "A1&!A2"
+
+
+def test_slowest_over_both_edges_counts_the_return_edge():
+    # The first state is slower on the stage's own edge, the second on the return edge, by more
+    delays = {"!A1&!A2": (0.050, 0.030), "!A1&A2": (0.046, 0.060), "A1&!A2": (0.040, 0.030)}
+    tables = {("B1", when): {"cell_rise": flat(rise), "cell_fall": flat(fall)} for when, (rise, fall) in delays.items()}
+    state = timing.sensitise(dict(stage("fall", "rise", "B1"), cell="sg13g2_a21oi_2", output="Y"), {"arcs": A21OI}, tables)
+    assert state["when"] == "!A1&A2"
+
+
+def test_edge_pair_that_no_state_gives_fails():
+    with pytest.raises(TimeError, match="no state of A gives X rise on A rise"):
+        timing.sensitise(stage("rise", "rise"), {"arcs": XOR["arcs"][1:]}, xor_tables((0.05, 0.06), (0.07, 0.08)))
+
+
+def test_state_without_its_timing_group_fails():
+    tables = xor_tables((0.05, 0.06), (0.07, 0.08))
+    del tables[("A", "B")]
+    with pytest.raises(TimeError, match="no timing group for A when B"):
+        timing.sensitise(stage("rise", "fall"), XOR, tables)
+
+
+# REPORT_DCALC
+# OpenSTA prints the groups of a pin in the reverse of file order: two arcs for a unate group, four for a
+# non-unate one.
+
+MUX_ORDER = [("!A0&A1", "positive_unate"), ("A0&!A1", "negative_unate"), ("", "non_unate")]
+MUX_DCALC = """\
+S v -> X v
+Delay = 0.230370
+S ^ -> X v
+Delay = 0.234265
+S ^ -> X ^
+Delay = 0.217965
+S v -> X ^
+Delay = 0.214155
+S ^ -> X v
+Delay = 0.234265
+S v -> X ^
+Delay = 0.214155
+S ^ -> X ^
+Delay = 0.184399
+S v -> X v
+Delay = 0.202570
+""".splitlines()
+
+
+@pytest.mark.parametrize("when, edges, delay", [("A0&!A1", ("rise", "fall"), 0.234265), ("A0&!A1", ("fall", "rise"), 0.214155),
+                                                ("!A0&A1", ("rise", "rise"), 0.184399), ("!A0&A1", ("fall", "fall"), 0.202570),
+                                                ("", ("fall", "fall"), 0.230370)])
+def test_stage_delay_of_each_group_and_edge(when, edges, delay):
+    assert timing.stage_delay(MUX_DCALC, MUX_ORDER, when, *edges) == delay
+
+
+def test_stage_delay_of_a_unate_group_with_the_wrong_edges_fails():
+    with pytest.raises(TimeError, match="0 arcs rise to rise"):
+        timing.stage_delay(MUX_DCALC, MUX_ORDER, "A0&!A1", "rise", "rise")
+
+
+def test_stage_delay_with_an_arc_missing_fails():
+    with pytest.raises(TimeError, match="7 arcs"):
+        timing.stage_delay(MUX_DCALC[:-2], MUX_ORDER, "A0&!A1", "rise", "fall")
+
+
+def test_dcalc_without_a_delay_fails():
+    with pytest.raises(TimeError, match="no delay for"):
+        timing.dcalc_delays(["S v -> X v", "S ^ -> X v", "Delay = 0.2"])
+
+
+def test_stage_delay_of_an_unknown_when_fails():
+    with pytest.raises(TimeError, match="no timing group with when nokit"):
+        timing.stage_delay(MUX_DCALC, MUX_ORDER, "nokit", "rise", "fall")
+
+
+# REPORT_POWER
+
+POWER = """\
+        Internal       Switching         Leakage           Total
+           Power           Power           Power           Power (Watts)
+----------------------------------------------------------------
+ 3.229597860e-05 7.037581236e-05 6.614264692e-10 1.026724567e-04 u_sel
+ 0.000000000e+00 0.000000000e+00 4.065879924e-11 4.065879924e-11 _093_
+""".splitlines()
+
+
+def test_power_rows_by_instance():
+    rows = timing.power_rows(POWER)
+    assert rows["u_sel"] == {"internal": 3.229597860e-05, "switching": 7.037581236e-05, "leakage": 6.614264692e-10}
+    assert rows["_093_"]["internal"] == 0.0
+
+
+def test_power_row_that_does_not_add_up_fails():
+    lines = POWER[:3] + [" 3.2e-05 7.0e-05 6.6e-10 1.1e-04 u_sel"]
+    with pytest.raises(TimeError, match="u_sel does not add up"):
+        timing.power_rows(lines)
+
+
+def test_power_report_without_rows_fails():
+    with pytest.raises(TimeError, match="no instance row"):
+        timing.power_rows(POWER[:3])
+
+
+# OUTPUT SCAN
+
+def test_one_warning_line_fails_the_session(tmp_path):
+    script = tmp_path / "warns.tcl"
+    script.write_text('puts "all fine"\nputs "Warning: nokit is not a library"\n')
+    with pytest.raises(TimeError, match="Warning: nokit is not a library"):
+        timing.run_sta(script, {}, tmp_path, "run")
+
+
+def test_a_quiet_session_passes(tmp_path):
+    script = tmp_path / "quiet.tcl"
+    script.write_text('puts "halo endpoint y 1.5"\n')
+    assert "halo endpoint y 1.5" in timing.run_sta(script, {"top": "csp"}, tmp_path, "run")
+
+
+def test_settings_with_spaces_and_lists_reach_tcl_as_words(tmp_path):
+    script = tmp_path / "echo.tcl"
+    script.write_text('puts "halo words [llength $halo(held)] [lindex $halo(held) 2] $halo(name)"\n')
+    printed = timing.run_sta(script, {"held": ["_111_/A1", 1, "_111_/A2", 0], "name": "a b"}, tmp_path, "run")
+    assert "halo words 4 _111_/A2 a b" in printed

@@ -10,10 +10,10 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | makes a virtual environment in `.venv`, then characterises the cells at tt, ss and ff and writes `build/lib/CORNER/halo_rail_CORNER.lib` (and one file per cell beside it) and the PWL library of Ipower waveforms in `build/pwl/CORNER/` |
-| `make test` | runs pytest, builds the library, runs the tests in `tests/built` on it and runs `signoff run signoff/halo-rail.toml` once, whole |
+| `make` | makes a virtual environment in `.venv`, characterises the cells at tt, ss and ff and writes `build/lib/CORNER/halo_rail_CORNER.lib` (and one file per cell beside it) and the PWL library of Ipower waveforms in `build/pwl/CORNER/`, then maps the design in `designs/` with Yosys and times its ten worst paths in OpenSTA (`build/map/`, `build/time/CORNER/paths.json`) |
+| `make test` | runs pytest, builds the library and the path study, runs the tests in `tests/built` on them and runs `signoff run signoff/halo-rail.toml` once, whole |
 
-The characterise step prints, for each cell and corner, the ngspice transient iterations that its runs took, which is the count that the characterisation budget is held on. `make pwl` rewrites the PWL library from the kept waveforms without ngspice. `make CORNERS=tt` builds one corner, `CHARACTERISE="CELL ..."` runs ngspice for some cells only and rewrites the library from the measurements of the others, and `JOBS=N` sets the number of ngspice workers (default: the core count).
+The characterise step prints, for each cell and corner, the ngspice transient iterations that its runs took, which is the count that the characterisation budget is held on. `make study` maps and times the design again on the libraries in `build/lib`; it always times the netlist mapped with the tt library, so tt must be among the corners. `make pwl` rewrites the PWL library from the kept waveforms without ngspice. `make CORNERS=tt` builds one corner, `CHARACTERISE="CELL ..."` runs ngspice for some cells only and rewrites the library from the measurements of the others, and `JOBS=N` sets the number of ngspice workers (default: the core count).
 
 ## Tools
 
@@ -27,6 +27,9 @@ The machine must provide ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 PDK und
 |---|---|
 | `halo_rail/` | one module per step (`python -m halo_rail.STEP --help`) |
 | `decks/` | SPICE deck templates |
+| `designs/` | the small design of the path study and its SDC |
+| `yosys/` | Yosys script templates of the map step |
+| `tcl/` | OpenSTA scripts of the time step |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with our own inputs in `tests/cases/`, files taken from the kit in `tests/fixtures/`, planted faults in `tests/faults/` and the tests of the built library in `tests/built/` |
 | `doc/` | method, results and design review notes |
