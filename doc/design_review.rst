@@ -251,3 +251,43 @@ Before mapping, timing and the ideal reruns were built, one reviewer worked a co
      - medium
      - Every input is still (activity 0, duty 0), the start port and every path pin switch twice a period, and every side pin that the deck holds, on path cells and load cells, has activity 0 and the duty of its level. Built (tcl/held.tcl). After ``set_power_activity -global -activity 0``, the activities that we then set on the start port and on pins changed nothing in our runs of OpenSTA 3.1, so the inputs are made still with ``-input`` instead.
      - tests/built/test_study.py: an sg13g2_inv_1 driving a port and an sg13g2_nand2_1 input gives internal and switching power within 1 % of its Liberty entries by hand, and the sg13g2_nand2_1 with B held low gives its hidden energy a period within 1 % and no switching power.
+
+Review of the unseen set and the grid
+-------------------------------------
+
+The unseen points changed from five grid cells per arc edge and three slews per hidden edge to a walk that visits every interval of each axis, the slew axis gained 15, 30 and 40 ps, and sg13g2_a21oi_2 gained load points at 10, 25, 50 and 100 fF. One reviewer was given the specification, the plan and commit 07ae825 with its build. It ran the unseen-point bench at the midpoint of every grid cell of every arc edge that the walk does not visit (6,963 points at tt, 6,316 at ss and 7,578 at ff), a random draw of 936 points at tt and 924 at ff, and points on the grid lines around each miss. The energy bound held at every point (worst 0.52 at ff), and tt and ss held the Ipower peak at every midpoint (worst 0.88 and 0.84). It found the rows below. Its walk points were the bench's own, and its figures come from its runs with its own cache.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - U-1
+     - The walk holds at ff, but 17 of the 7,578 midpoints that it does not visit miss the Ipower peak bound, and so does one random point. The worst is sg13g2_inv_1 A rising at 44.7 ps and 8.66 fF, 190.6 against 218.5 µA (ratio 1.39). On sg13g2_inv_1 at ff the walk enters the 5 to 15 fF load interval only at slews of 15 to 20 ps, and on sg13g2_buf_8 it enters the 50 to 100 ps slew interval only at 150 to 300 fF.
+     - high
+     - None in this change. A check of every grid cell would cost about 480 CPU-s of ngspice at ff (5.65 M iterations) and 340 s at tt and ss, which the CI time on two cores does not hold beside the rest.
+     - The 18 points as cases in tests/cases/ipower_peaks.toml, run by tests/built/test_ipower_peaks.py and listed (``study:miss:ipower_peak_review_ff_*``).
+   * - U-2
+     - The load points of sg13g2_a21oi_2 alone do not hold the other rising outputs. At ff sg13g2_inv_1 A rising misses at 8.66 fF even at the grid slews (176.9 against 208.8 µA at 50 ps, ratio 1.59, and 1.15 at 40 ps) and holds at the grid loads, and so do sg13g2_nor4_2 B and C rising (1.30 at 40 ps and 8.66 fF).
+     - high
+     - None in this change. A load point at 10 fF for every cell, or for sg13g2_inv_1 and sg13g2_nor4_2, is the first candidate, at about 7 % of a cell's runs each.
+     - As U-1, with the points on the grid lines.
+   * - U-3
+     - The 50 to 100 ps slew interval is too wide for sg13g2_buf_8 A falling at ff: 911.0 against 978.7 µA at 70.7 ps and the grid load of 2 fF (1.38), holding at the grid slews. sg13g2_nor4_2 A rising at 70.7 ps and 22.9 fF misses (1.20) although it holds on the four grid lines around it.
+     - high
+     - None in this change. A slew point near 70 ps is the first candidate.
+     - As U-1.
+   * - U-4
+     - sg13g2_nor4_2 A rising (B=C=D=0) is left out of the tt PWL library for a fault of the direct run. At 12.20, 12.23, 12.25 and 12.30 ps and 3.16 fF the direct runs give 160.8, 160.7, 160.6 and 160.3 µA against 158.6 µA from the library, and only at the walk's 12.247 ps does the lost ramp-end breakpoint give 179.5 µA. The arc then has no waveform at tt, the corner of the bounce row.
+     - medium
+     - None in this change. Aligning the dense breakpoints on the ramp end stopped a run with "timestep too small" (method notes, Peaks between the grid slews). Taking the waveform from a run of two doublings and the tail charge from the long run is the next candidate.
+     - tests/test_characterise.py: the creeping run against the same point run short, listed (``study:miss:ramp_end_nor4_a_rise_tt``); the left-out edge by name (``study:pwl:tt/sg13g2_nor4_2/A.B0.C0.D0.rise``).
+   * - U-5
+     - Characterisation takes 8.708 M transient iterations at tt, 7.608 M at ss and 9.828 M at ff, against 8.0 M a corner, and the fixes that U-2 and U-3 suggest add more.
+     - low
+     - None in this change. The count and where it goes stand in ``study:budget:characterise``.
+     - tests/built/test_budget.py, listed.

@@ -365,7 +365,9 @@ We tried these variants on the same direct runs, reading the worst peak ratio an
      - 0.43, 0 past
      - 0.92, 0 past
 
-Weights in 1/slew fix the edges whose peak follows the input edge but break those whose peak follows the output, and a test of where the peak lies against the input ramp did not tell the two apart. Weights in log(load) move charge as well as peak, and the charge correction then pulls the peak down. The kept grid has slew points at 15, 30 and 40 ps for every cell, and load points at 10, 25, 50 and 100 fF for sg13g2_a21oi_2 alone, because every load miss on the walk was on that cell and load points cost about 7 % of a cell's runs each. All eleven cases of the draws now hold (the largest ratio is 0.76, sg13g2_a21oi_2 B1 rising at ff, 26.7 ps and 8.65 fF). The one point past 1 at tt, sg13g2_nor4_2 A rising (B=C=D=0) at 12.25 ps and 3.16 fF, is a fault of the direct run rather than of the library: it lost the breakpoint at the end of its input ramp, and the same point run to two doublings gives 160.7 µA against the library's 158.6 µA (``study:miss:ramp_end_nor4_a_rise_tt``). The edge is left out of the tt PWL library, as the Ipower row requires.
+Weights in 1/slew fix the edges whose peak follows the input edge but break those whose peak follows the output, and a test of where the peak lies against the input ramp did not tell the two apart. Weights in log(load) move charge as well as peak, and the charge correction then pulls the peak down. The kept grid has slew points at 15, 30 and 40 ps for every cell, and load points at 10, 25, 50 and 100 fF for sg13g2_a21oi_2 alone, because every load miss on the walk was on that cell and load points cost about 7 % of a cell's runs each. All eleven cases of the draws now hold (the largest ratio is 0.76, sg13g2_a21oi_2 B1 rising at ff, 26.7 ps and 8.65 fF). The one point past 1 at tt, sg13g2_nor4_2 A rising (B=C=D=0) at 12.25 ps and 3.16 fF, is a fault of the direct run rather than of the library: it lost the breakpoint at the end of its input ramp, and the same point run to two doublings gives 160.7 µA against the library's 158.6 µA (``study:miss:ramp_end_nor4_a_rise_tt``). The edge is left out of the tt PWL library, as the Ipower row requires. ngspice drops a breakpoint that comes within 5·10⁻⁵ of the maximum step after a pending one, and a creeping run lifts that step to its own length (57 µs here). Dense breakpoints shrunk until one fell on the end of the ramp put two breakpoints 4·10⁻²¹ s apart instead and stopped sg13g2_mux2_1 with "timestep too small", so that change was not kept.
+
+The walk is not every grid cell. A review ran the midpoint of every cell that the walk does not visit, and at ff 17 of 7,578 missed the peak bound, on sg13g2_inv_1 and sg13g2_nor4_2 rising outputs between 5 and 15 fF and on sg13g2_buf_8 A falling between 50 and 100 ps (rows U-1 to U-3 of the design review). They stand as listed cases in tests/cases/ipower_peaks.toml.
 
 The rising and falling slopes of the current, each taken between 20 and 80 % of the peak on its own side, are printed by the bench without a bound, because the plan bounds them on the current through the package with the macro model. On sg13g2_buf_8 with A falling at 150 fF between the 0.1 and 0.2 ns slews, where the input alignment gave a falling dI/dt 17.5 % low in the plan, the kept variant gives the falling side 4.3 % low and the rising side 12.2 % low (tests/test_ipower_case.py). The rising side stands on the pending list as ``study:miss:buf8_fall_rise_slope``.
 

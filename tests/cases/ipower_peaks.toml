@@ -123,3 +123,259 @@ load = 0.067824367
 library_ua = 270.5
 ngspice_ua = 249.1
 ratio = 1.069
+
+# Points off the walk that a review ran at ff after the grid gained 15, 30 and 40 ps: the midpoints of
+# grid cells that the walk does not visit, a random draw, and grid lines around the worst of them
+
+[[case]]
+name = "review_ff_a21oi_b1_rise_1549p2ps_848p53ff"
+corner = "ff"
+cell = "sg13g2_a21oi_2"
+edge = "B1.A10.A20.rise"
+slew = 1.54919334
+load = 0.848528137
+library_ua = 468.4
+ngspice_ua = 494.2
+ratio = 1.041
+
+[[case]]
+name = "review_ff_a21oi_b1_rise_1549p2ps_848p53ff"
+corner = "ff"
+cell = "sg13g2_a21oi_2"
+edge = "B1.A10.A21.rise"
+slew = 1.54919334
+load = 0.848528137
+library_ua = 468.4
+ngspice_ua = 494.1
+ratio = 1.041
+
+[[case]]
+name = "review_ff_buf8_a_fall_70p7ps_1p00ff"
+corner = "ff"
+cell = "sg13g2_buf_8"
+edge = "A.any.fall"
+slew = 0.0707106781
+load = 0.001
+library_ua = 893.1
+ngspice_ua = 947.1
+ratio = 1.139
+
+[[case]]
+name = "review_ff_buf8_a_fall_70p7ps_3p16ff"
+corner = "ff"
+cell = "sg13g2_buf_8"
+edge = "A.any.fall"
+slew = 0.0707106781
+load = 0.00316227766
+library_ua = 944.5
+ngspice_ua = 1013.5
+ratio = 1.362
+
+[[case]]
+name = "review_ff_buf8_a_fall_70p7ps_8p66ff"
+corner = "ff"
+cell = "sg13g2_buf_8"
+edge = "A.any.fall"
+slew = 0.0707106781
+load = 0.00866025404
+library_ua = 1077.5
+ngspice_ua = 1155.1
+ratio = 1.344
+
+[[case]]
+name = "review_ff_inv1_a_rise_12p2ps_1p00ff"
+corner = "ff"
+cell = "sg13g2_inv_1"
+edge = "A.any.rise"
+slew = 0.0122474487
+load = 0.001
+library_ua = 134.2
+ngspice_ua = 154.7
+ratio = 1.025
+
+[[case]]
+name = "review_ff_inv1_a_rise_17p3ps_1p00ff"
+corner = "ff"
+cell = "sg13g2_inv_1"
+edge = "A.any.rise"
+slew = 0.0173205081
+load = 0.001
+library_ua = 109.3
+ngspice_ua = 130.3
+ratio = 1.053
+
+[[case]]
+name = "review_ff_inv1_a_rise_44p7ps_8p66ff"
+corner = "ff"
+cell = "sg13g2_inv_1"
+edge = "A.any.rise"
+slew = 0.0447213595
+load = 0.00866025404
+library_ua = 190.6
+ngspice_ua = 218.5
+ratio = 1.393
+
+[[case]]
+name = "review_ff_mux2_s_rise_70p7ps_1p00ff"
+corner = "ff"
+cell = "sg13g2_mux2_1"
+edge = "S.A01.A10.rise"
+slew = 0.0707106781
+load = 0.001
+library_ua = 175.9
+ngspice_ua = 155.1
+ratio = 1.041
+
+[[case]]
+name = "review_ff_nor4_a_rise_44p7ps_8p66ff"
+corner = "ff"
+cell = "sg13g2_nor4_2"
+edge = "A.B0.C0.D0.rise"
+slew = 0.0447213595
+load = 0.00866025404
+library_ua = 262.0
+ngspice_ua = 283.8
+ratio = 1.089
+
+[[case]]
+name = "review_ff_nor4_a_rise_70p7ps_22p91ff"
+corner = "ff"
+cell = "sg13g2_nor4_2"
+edge = "A.B0.C0.D0.rise"
+slew = 0.0707106781
+load = 0.0229128785
+library_ua = 347.0
+ngspice_ua = 371.1
+ratio = 1.204
+
+[[case]]
+name = "review_ff_nor4_b_rise_44p7ps_8p66ff"
+corner = "ff"
+cell = "sg13g2_nor4_2"
+edge = "B.A0.C0.D0.rise"
+slew = 0.0447213595
+load = 0.00866025404
+library_ua = 250.8
+ngspice_ua = 275.2
+ratio = 1.220
+
+[[case]]
+name = "review_ff_nor4_b_rise_70p7ps_22p91ff"
+corner = "ff"
+cell = "sg13g2_nor4_2"
+edge = "B.A0.C0.D0.rise"
+slew = 0.0707106781
+load = 0.0229128785
+library_ua = 345.0
+ngspice_ua = 368.5
+ratio = 1.171
+
+[[case]]
+name = "review_ff_nor4_b_rise_118p3ps_49p50ff"
+corner = "ff"
+cell = "sg13g2_nor4_2"
+edge = "B.A0.C0.D0.rise"
+slew = 0.118321596
+load = 0.0494974747
+library_ua = 402.2
+ngspice_ua = 424.3
+ratio = 1.044
+
+[[case]]
+name = "review_ff_nor4_c_rise_34p6ps_8p66ff"
+corner = "ff"
+cell = "sg13g2_nor4_2"
+edge = "C.A0.B0.D0.rise"
+slew = 0.0346410162
+load = 0.00866025404
+library_ua = 270.9
+ngspice_ua = 293.7
+ratio = 1.137
+
+[[case]]
+name = "review_ff_nor4_c_rise_44p7ps_8p66ff"
+corner = "ff"
+cell = "sg13g2_nor4_2"
+edge = "C.A0.B0.D0.rise"
+slew = 0.0447213595
+load = 0.00866025404
+library_ua = 245.7
+ngspice_ua = 271.2
+ratio = 1.274
+
+[[case]]
+name = "review_ff_nor4_c_rise_70p7ps_22p91ff"
+corner = "ff"
+cell = "sg13g2_nor4_2"
+edge = "C.A0.B0.D0.rise"
+slew = 0.0707106781
+load = 0.0229128785
+library_ua = 345.6
+ngspice_ua = 369.7
+ratio = 1.203
+
+[[case]]
+name = "review_ff_buf8_a_fall_65p2ps_0p39ff"
+corner = "ff"
+cell = "sg13g2_buf_8"
+edge = "A.any.fall"
+slew = 0.065158215
+load = 0.000390453
+library_ua = 895.8
+ngspice_ua = 957.3
+ratio = 1.284
+
+[[case]]
+name = "review_ff_buf8_a_fall_70p7ps_2p00ff"
+corner = "ff"
+cell = "sg13g2_buf_8"
+edge = "A.any.fall"
+slew = 0.07071068
+load = 0.002
+library_ua = 911.0
+ngspice_ua = 978.7
+ratio = 1.384
+
+[[case]]
+name = "review_ff_buf8_a_fall_70p7ps_5p00ff"
+corner = "ff"
+cell = "sg13g2_buf_8"
+edge = "A.any.fall"
+slew = 0.07071068
+load = 0.005
+library_ua = 996.9
+ngspice_ua = 1066.3
+ratio = 1.301
+
+[[case]]
+name = "review_ff_inv1_a_rise_40p0ps_8p66ff"
+corner = "ff"
+cell = "sg13g2_inv_1"
+edge = "A.any.rise"
+slew = 0.04
+load = 0.00866025
+library_ua = 203.0
+ngspice_ua = 226.1
+ratio = 1.152
+
+[[case]]
+name = "review_ff_inv1_a_rise_50p0ps_8p66ff"
+corner = "ff"
+cell = "sg13g2_inv_1"
+edge = "A.any.rise"
+slew = 0.05
+load = 0.00866025
+library_ua = 176.9
+ngspice_ua = 208.8
+ratio = 1.594
+
+[[case]]
+name = "review_ff_nor4_c_rise_40p0ps_8p66ff"
+corner = "ff"
+cell = "sg13g2_nor4_2"
+edge = "C.A0.B0.D0.rise"
+slew = 0.04
+load = 0.00866025
+library_ua = 257.7
+ngspice_ua = 283.8
+ratio = 1.302
