@@ -7,9 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-import jinja2
-
 from halo_rail import kit
+from halo_rail.spice import render
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "yosys"
 ALARM = re.compile(r"\b(warning|error)\b", re.I)
@@ -19,12 +18,6 @@ KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign",
 
 class MapError(Exception):
     pass
-
-
-def render(template, **values):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(SCRIPTS), undefined=jinja2.StrictUndefined,
-                                     trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
-    return environment.get_template(template).render(**values)
 
 
 def scan(lines, tool):
@@ -97,9 +90,9 @@ def map_corner(design, top, lib_dir, corner, cells, out):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{top}.v"
     netlist.unlink(missing_ok=True)
-    run_yosys(render("map.ys.j2", merged=merged.resolve(), design=Path(design).resolve(), top=top,
+    run_yosys(render("map.ys.j2", SCRIPTS, merged=merged.resolve(), design=Path(design).resolve(), top=top,
                      netlist=netlist.resolve()), folder, "map")
-    run_yosys(render("read.ys.j2", libraries=[path.resolve() for path in singles]), folder, "read")
+    run_yosys(render("read.ys.j2", SCRIPTS, libraries=[path.resolve() for path in singles]), folder, "read")
     if not netlist.exists():
         raise MapError(f"yosys wrote no {netlist}")
     return check_cells(instances(netlist.read_text()), cells)

@@ -33,8 +33,8 @@ class SpiceError(Exception):
     pass
 
 
-def render(template, **values):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
+def render(template, folder=DECKS, **values):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(folder), undefined=jinja2.StrictUndefined,
                                      trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
     return environment.get_template(template).render(**values)
 
