@@ -250,7 +250,7 @@ Before mapping, timing and the ideal reruns were built, one reviewer worked a co
      - report_power weighs ``when`` groups and spreads activity with OpenSTA's default duty of 0.5 on side pins that the deck holds. A load sg13g2_nand2_1 with B held low gave about half the power of the path inverter at duty 0.5, against its hidden power alone at duty 0.
      - medium
      - Every input is still (activity 0, duty 0), the start port and every path pin switch twice a period, and every side pin that the deck holds, on path cells and load cells, has activity 0 and the duty of its level. Built (tcl/held.tcl). After ``set_power_activity -global -activity 0``, the activities that we then set on the start port and on pins changed nothing in our runs of OpenSTA 3.1, so the inputs are made still with ``-input`` instead.
-     - tests/built/test_study.py: an sg13g2_inv_1 driving a port and an sg13g2_nand2_1 input gives internal and switching power within 1 % of its Liberty entries by hand, and the sg13g2_nand2_1 with B held low gives its hidden energy a period within 1 % and no switching power.
+     - tests/built/test_study.py: an sg13g2_inv_1 driving a port and an sg13g2_nand2_1 input gives internal and switching power within 1 % of the values computed from its Liberty entries, and the sg13g2_nand2_1 with B held low gives its hidden energy a period within 1 % and no switching power.
 
 Review of the unseen set and the grid
 -------------------------------------

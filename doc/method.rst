@@ -491,7 +491,7 @@ report_dcalc prints every timing group of a pin, whatever the case analysis, in 
 
 An SDF file of the whole design is written with ``write_sdf``, and a fresh OpenSTA session reads it back with ``read_sdf`` and lists unannotated arcs (none). Every line that OpenSTA prints, in every session, is scanned as for Yosys.
 
-The ten paths at tt, as the step wrote them in the build of commit 07ae825 with the study of the working tree that followed it, are below. Arrival is the held arrival at the end less that at the start, from a rising and from a falling start. The pin of a stage is A unless it is named.
+The ten paths at tt, as the step wrote them in run I of the Results notes (commit a6f0ffa), are below. Arrival is the held arrival at the end less that at the start, from a rising and from a falling start. The pin of a stage is A unless it is named.
 
 .. list-table::
    :header-rows: 1

@@ -269,3 +269,21 @@ def test_settings_with_spaces_and_lists_reach_tcl_as_words(tmp_path):
     script.write_text('puts "halo words [llength $halo(held)] [lindex $halo(held) 2] $halo(name)"\n')
     printed = timing.run_sta(script, {"held": ["_111_/A1", 1, "_111_/A2", 0], "name": "a b"}, tmp_path, "run")
     assert "halo words 4 _111_/A2 a b" in printed
+
+
+# STUDY CELLS
+
+def study_path(cells):
+    stages = [{"cell": cell, "input": "A"} for cell in cells]
+    return {"name": "path0", "start": "sel", "end": "gt", "slack": 0.5, "stages": stages,
+            "edges": {"rise": {"arrival": 0.7}, "fall": {"arrival": 0.9}}}
+
+
+def test_paths_through_every_study_cell_pass(capsys):
+    timing.report("tt", [study_path(timing.STUDY[:3]), study_path(timing.STUDY[3:])])
+    assert "path0: sel to gt" in capsys.readouterr().out
+
+
+def test_a_study_cell_on_no_path_fails_by_name():
+    with pytest.raises(TimeError, match="at tt no path runs through sg13g2_nor4_2"):
+        timing.report("tt", [study_path([cell for cell in timing.STUDY if cell != "sg13g2_nor4_2"])])
