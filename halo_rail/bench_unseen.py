@@ -181,7 +181,10 @@ class Bench:
             except compress.CompressError as error:
                 raise BenchError(str(error)) from None
         self.header = kit.read_header(text)
-        self.text = text
+        try:
+            self.library = parse_liberty(text)
+        except Exception as error:
+            raise BenchError(f"can't parse the Liberty file: {error}") from None
         self.cells = cells
         netlist_text = Path(netlist).read_text()
         info = {}
@@ -204,7 +207,7 @@ class Bench:
         time_unit = self.header["time_unit_si"]
         jobs = []
         for cell in self.cells:
-            energy, hidden, transition = read_tables(self.text, cell)
+            energy, hidden, transition = read_tables(self.library, cell)
             for kind, state, rising in characterise.edges(self.described[cell]):
                 key = characterise.edge_key(state, rising)
                 if self.chosen is not None and (cell, key) not in self.chosen:
@@ -230,7 +233,10 @@ class Bench:
                 else:
                     sense = "rise" if rising else "fall"
                     slews, _, values = lookup(hidden, (state["pin"], state["when"]), f"{sense}_power", f"{cell} {key}")
-                    places = [slew for slew, _ in self.places(cell, key)] or grid.unseen_slews(slews)
+                    chosen = self.places(cell, key)
+                    if any(abs(load - grid.HIDDEN_LOAD) > 1e-12 for _, load in chosen):
+                        raise BenchError(f"{cell} {key} is a hidden edge, run at {grid.HIDDEN_LOAD} pF alone")
+                    places = [slew for slew, _ in chosen] or grid.unseen_slews(slews)
                     for number, slew in enumerate(places):
                         table = linear(slews, values, slew) * energy_unit
                         points.append(characterise.make_point(self.context, cell, state, rising, slew, grid.HIDDEN_LOAD,

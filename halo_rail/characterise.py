@@ -726,7 +726,7 @@ def main(argv=None):
         return 1
     own = resource.getrusage(resource.RUSAGE_SELF)
     for cell in args.cells:
-        print(f"  {cell}: {runs.runner.iterations[cell] / 1e6:.3f} M transient iterations")
+        print(f"  {cell}: {runs.iterations(cell) / 1e6:.3f} M transient iterations")
     print(f"characterise {args.corner}: {len(args.cells)} cells, {runs.runner.total_iterations / 1e6:.3f} M transient "
           f"iterations, CPU {cpu + own.ru_utime + own.ru_stime:.1f} s (ngspice {cpu:.1f} s), wall {wall:.1f} s on "
           f"{args.jobs} workers")

@@ -4,7 +4,8 @@ SLEWS = [0.005, 0.007, 0.01, 0.015, 0.02, 0.03, 0.04, 0.05, 0.1, 0.14, 0.2, 0.4,
 LOADS = [0.0, 0.002, 0.005, 0.015, 0.035, 0.07, 0.15, 0.3, 0.6]                                # pF
 
 # The peak of sg13g2_a21oi_2 B1 rising grows far from linearly in load between 5 and 150 fF, so that cell
-# alone gets load points there.
+# gets load points there. Rising outputs of sg13g2_inv_1 and sg13g2_nor4_2 miss between 5 and 15 fF at ff
+# as well, off the unseen walk, and stand as listed cases.
 CELL_LOADS = {"sg13g2_a21oi_2": [0.01, 0.025, 0.05, 0.1]}
 HIDDEN_LOAD = 0.005                                                             # pF, one fanout
 CLEARANCE = 0.01                                                                # least distance of an unseen point from a grid line

@@ -1,7 +1,6 @@
 import argparse
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -9,9 +8,9 @@ from pathlib import Path
 
 from halo_rail import kit
 from halo_rail.spice import render
+from halo_rail.tools import alarm, cpu_line
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "yosys"
-ALARM = re.compile(r"\b(warning|error)\b", re.I)
 INSTANCE = re.compile(r"^\s*(\\?\S+)\s+(\\?\S+)\s*\(\s*$")
 KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign", "reg"}
 
@@ -22,9 +21,9 @@ class MapError(Exception):
 
 def scan(lines, tool):
     """Every line a tool printed; a warning or an error fails the step with that line."""
-    for line in lines:
-        if ALARM.search(line):
-            raise MapError(f"{tool} printed: {line.strip()}")
+    found = alarm(lines)
+    if found is not None:
+        raise MapError(f"{tool} printed: {found}")
 
 
 def run_yosys(script, folder, name):
@@ -116,9 +115,7 @@ def main(argv=None):
     except (MapError, OSError) as error:
         print(f"map: {error}", file=sys.stderr)
         return 1
-    children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
-    print(f"map: CPU {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.1f} s "
-          f"(Yosys {children.ru_utime + children.ru_stime:.1f} s) at {len(args.corners)} corners")
+    print(cpu_line("map", "Yosys", len(args.corners)))
     return 0
 
 

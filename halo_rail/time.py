@@ -1,7 +1,6 @@
 import argparse
 import json
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -13,9 +12,9 @@ from halo_rail import arcs as arcs_step
 from halo_rail import kit
 from halo_rail.bench_unseen import BenchError, read_tables
 from halo_rail.table import TableError, bilinear
+from halo_rail.tools import alarm, cpu_line
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "tcl"
-ALARM = re.compile(r"\b(warning|error)\b", re.I)
 POINT = re.compile(r"^\s*(?:(?P<cap>-?\d\S*)\s+)?(?P<slew>-?\d\S*)\s+(?P<delay>-?\d\S*)\s+(?P<time>-?\d\S*)\s+"
                    r"(?P<edge>[\^v])\s+(?P<pin>\S+)\s+\((?P<cell>[^)\s]+)\)\s*$")
 ARC = re.compile(r"^(?P<from>\S+) (?P<from_edge>[\^v]) -> (?P<to>\S+) (?P<to_edge>[\^v])$")
@@ -44,9 +43,9 @@ def run_sta(script, settings, folder, name):
     (Path(folder) / f"{name}.log").write_text("\n".join(printed) + "\n")
     if done.returncode != 0:
         raise TimeError(f"sta failed on {path.name} (exit {done.returncode}): {'; '.join(printed[-3:])}")
-    for line in printed:
-        if ALARM.search(line):
-            raise TimeError(f"sta printed, running {path.name}: {line.strip()}")
+    found = alarm(printed)
+    if found is not None:
+        raise TimeError(f"sta printed, running {path.name}: {found}")
     return printed
 
 
@@ -299,20 +298,20 @@ class Timer:
     def hold(self, number, points, slack):
         """Sensitise every stage, then time the path again with the side pins held, for both start edges."""
         found = stages(points)
-        held, arcs, switching, instances = [], [], [], []
+        held, through, switching, instances = [], [], [], []
         for stage in found:
             described, tables = self.cell(stage["cell"])
             state = sensitise(stage, described, tables)
             stage.update(when=state["when"], side={pin: int(level) for pin, level in state["side"].items()},
                          sense=state["sense"])
             held += held_pins(stage, state)
-            arcs += [f"{stage['instance']}/{stage['input']}", f"{stage['instance']}/{stage['output']}"]
+            through += [f"{stage['instance']}/{stage['input']}", f"{stage['instance']}/{stage['output']}"]
             switching.append(f"{stage['instance']}/{stage['output']}")
             instances.append(stage["instance"])
         start, end = points[0]["pin"], points[-1]["pin"]
         name = f"path{number}"
         settings = dict(self.settings, held=[word for pair in held for word in pair], start=start, end=end,
-                        through=arcs, arcs=arcs, switching=switching, instances=instances,
+                        through=through, switching=switching, instances=instances,
                         spice=(self.folder / name).resolve(), ports=self.ports.resolve(), models=self.models)
         printed = run_sta("held.tcl", settings, self.folder, name)
         reports = sections(printed, "held")
@@ -414,9 +413,7 @@ def main(argv=None):
     except (TimeError, TableError, arcs_step.ArcError, kit.KitError, OSError) as error:
         print(f"time: {error}", file=sys.stderr)
         return 1
-    children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
-    print(f"time: CPU {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.1f} s "
-          f"(OpenSTA {children.ru_utime + children.ru_stime:.1f} s) at {len(args.corners)} corners")
+    print(cpu_line("time", "OpenSTA", len(args.corners)))
     return 0
 
 

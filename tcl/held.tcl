@@ -24,7 +24,7 @@ foreach edge {rise fall} {
 }
 
 # STAGE DELAYS
-foreach {from to} $halo(arcs) {
+foreach {from to} $halo(through) {
   puts "halo dcalc $from $to"
   report_dcalc -from [get_pins $from] -to [get_pins $to] -digits 6
   puts "halo end"

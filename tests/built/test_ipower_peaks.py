@@ -43,3 +43,19 @@ def test_ipower_peak_at_a_point_that_missed(case, direct, listed):
           f"ratio {case['ratio']})")
     listed(f"ipower_peak_{case['name']}", row["peak_ratio"] <= 1,
            f"library {row['peak_ua']:.1f} uA against ngspice {row['ngspice_peak_ua']:.1f} uA, ratio {row['peak_ratio']:.3f}")
+
+
+def chosen_bench(tmp_path, chosen):
+    return bench_unseen.Bench(BUILD / "lib" / "tt" / "halo_rail_tt.lib", None,
+                              kit.stdcell_path("spice", "sg13g2_stdcell.spice"), ["sg13g2_nand2_1"], tmp_path, 1, "tt",
+                              CASES / "alpha_widths.toml", None, BUILD / "pwl" / "tt", chosen=chosen)
+
+
+def test_a_chosen_hidden_point_off_its_load_fails(tmp_path):
+    with pytest.raises(bench_unseen.BenchError, match="hidden edge, run at 0.005 pF alone"):
+        chosen_bench(tmp_path, {("sg13g2_nand2_1", "A.B0.rise"): [(0.03, 0.01)]}).run()
+
+
+def test_a_chosen_edge_that_the_cell_lacks_fails(tmp_path):
+    with pytest.raises(bench_unseen.BenchError, match="no such edge: sg13g2_nand2_1 A.nokit.rise"):
+        chosen_bench(tmp_path, {("sg13g2_nand2_1", "A.nokit.rise"): [(0.03, 0.01)]}).run()

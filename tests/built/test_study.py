@@ -86,7 +86,7 @@ def small(tmp_path_factory):
     timing.write_ports(folder / "ports.spice", kit.CELLS)
     (folder / "models.spice").write_text("* models\n")
     settings = {"lib": lib, "netlist": CASES.resolve() / "p4.v", "sdc": CASES.resolve() / "p4.sdc", "top": "p4", "held": [], "start": "a",
-                "end": "y", "through": ["u1/A", "u1/Y"], "arcs": ["u1/A", "u1/Y"], "switching": ["u1/Y"],
+                "end": "y", "through": ["u1/A", "u1/Y"], "switching": ["u1/Y"],
                 "instances": ["u1"], "spice": folder / "p4", "ports": folder / "ports.spice",
                 "models": folder / "models.spice"}
     printed = timing.run_sta("held.tcl", settings, folder, "p4")
