@@ -23,6 +23,18 @@ def summed_alpha(cell):
     return sum(widths["pmos"]) / (sum(widths["pmos"]) + sum(widths["nmos"]))
 
 
+def recorded(runs):
+    """Every job that the characteriser's runner runs from now on, in order."""
+    jobs = []
+    run = runs.runner.run
+
+    def recording(batch):
+        jobs.extend(batch)
+        return run(batch)
+    runs.runner.run = recording
+    return jobs
+
+
 def characteriser(root, corner, cell):
     kit.prepare(corner, [cell], root / "kit")
     assert arcs.main(["--kit", str(root / "kit"), "--corner", corner, "--cells", cell, "--out", str(root / "arcs")]) == 0
@@ -114,13 +126,7 @@ def test_inv_1_point_without_a_probe_fails_by_name(inverter):
 
 def test_iteration_count_of_a_small_characterisation_against_rusage_of_each_deck(tmp_path):
     runs = characteriser(tmp_path, "tt", INV)
-    decks = []
-    run = runs.runner.run
-
-    def recording(jobs):
-        decks.extend(job.deck for job in jobs)
-        return run(jobs)
-    runs.runner.run = recording
+    jobs = recorded(runs)
     leakage, _ = runs.leakage()
     _, probes = runs.probe()
     runs.slews = [0.01, 0.1]
@@ -130,6 +136,7 @@ def test_iteration_count_of_a_small_characterisation_against_rusage_of_each_deck
     folder.mkdir()
     shutil.copy(spice.spiceinit(), folder / ".spiceinit")
     total = 0
+    decks = [job.deck for job in jobs]
     for number, deck in enumerate(decks):
         assert deck.count("rusage traniter") == (1 if "tran " in deck else 0)
         (folder / f"deck{number}.sp").write_text(deck.replace("rusage traniter", "rusage all"))
@@ -930,22 +937,16 @@ def nand_sweep(tmp_path_factory):
     bands = runs.transfer()
     _, probes = runs.probe()
     runs.slews = [0.1]
-    names = []
-    run = runs.runner.run
-
-    def recorded(jobs):
-        names.extend(job.name for job in jobs)
-        return run(jobs)
-
-    runs.runner.run = recorded
+    jobs = recorded(runs)
     results = runs.sweep(baselines, {NAND: [0.005]}, probes, bands)
+    names = [job.name for job in jobs]
     alone = {}
     for state in runs.described[NAND]["hidden"]:
         for rising in (True, False):
             key = characterise.edge_key(state, rising)
             points = characterise.point_list(runs.context, NAND, state, rising, [0.1], [grid.HIDDEN_LOAD], None, f"alone_{key}")
             job = spice.Job(f"alone_{key}", characterise.edge_deck(runs.context, NAND, points, "alone"), [points[0]["file"]])
-            run([job])
+            runs.runner.run([job])
             alone[key] = characterise.measure_point(runs.context, NAND, "hidden", state, rising, points[0],
                                                     job.results[points[0]["file"]], baselines[NAND])
     return runs, results, names, alone
