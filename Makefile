@@ -47,11 +47,14 @@ pwl: $(VENV)/done
 	done
 
 # PATH STUDY
-# Yosys maps the design with every corner's library, and the tt netlist is timed at every corner.
+# Yosys maps the design with every corner's library, the tt netlist is timed at every corner, and the ten
+# worst paths of each corner are rerun in ngspice at ideal supplies.
 study: $(VENV)/done
 	$(PYTHON) -m halo_rail.map --design designs/csp.v --top csp --lib $(BUILD)/lib --corners $(CORNERS) --out $(BUILD)/map
 	$(PYTHON) -m halo_rail.time --corners $(CORNERS) --lib $(BUILD)/lib --arcs $(BUILD)/arcs --netlist $(BUILD)/map/tt/csp.v \
 	  --sdc designs/csp.sdc --top csp --out $(BUILD)/time
+	$(PYTHON) -m halo_rail.rerun --corners $(CORNERS) --time $(BUILD)/time --lib $(BUILD)/lib --pwl $(BUILD)/pwl \
+	  --arcs $(BUILD)/arcs --cache $(BUILD)/cache/paths --out $(BUILD)/rerun --jobs $(JOBS)
 
 # CHECKS
 pytest: $(VENV)/done

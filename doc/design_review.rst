@@ -24,18 +24,18 @@ Where a part is not built yet, the row names its open key in signoff/pending. A 
    * - DR-2
      - write_path_spice ties side inputs to the first cube of the Boolean difference and ties don't-cares low, whatever state OpenSTA timed. An sg13g2_xor2_1 A stage with B low switches the wrong way, and an sg13g2_a21oi_2 B1 stage runs its fastest state (121 ps where 171 ps was timed).
      - high
-     - The deck rewrite sets side inputs to the ``when`` vector of the timed arc, or to the slowest state for a group without ``when``. The ideal run checks that each path pin makes OpenSTA's edge and fails the path with the pin named. Not built (``study:step:paths``).
-     - Path tests through sg13g2_xor2_1 (negative sense), sg13g2_a21oi_2 B1 and sg13g2_mux2_1 S. Not written yet (``study:step:paths``).
+     - The deck rewrite sets side inputs to the held state of each stage (P-1). The ideal run checks that each path pin makes the edge of the held OpenSTA query in each half of the cycle and fails the path with the pin named. Built (``python -m halo_rail.rewrite``, ``python -m halo_rail.rerun``).
+     - tests/built/test_paths.py: the paths through sg13g2_xor2_1 in both senses, sg13g2_mux2_1 S and sg13g2_a21oi_2 B1 hold their held OpenSTA arrival against the ideal run within 10 % at tt, ss and ff, and the same decks with the side pins of an sg13g2_xor2_1 stage (each sense) or of the sg13g2_mux2_1 S stage set to the other sense fail the edge check with that stage's output named. tests/test_rewrite.py: a side pin that the deck ties the other way takes the held level. tests/test_rerun.py: a pin that goes the wrong way, stays at its rail, stops short of the rail or glitches fails with its name.
    * - DR-3
      - Without SPEF the written deck holds no capacitor for an SDC set_load. A stage timed at 257 ps into 43 fF ran in 55 ps, its path came out 51 % fast, and the macro model carried 31 fC that no transistor drew.
      - high
-     - The rewrite adds each port load, split with the α of sg13g2_inv_1 and returned through vdd_i and vss_i. The macro model takes its loads from the rewritten deck. Not built (``study:step:paths``).
-     - Path test with a port load, in which the deck capacitance equals the SDC load and the stage delay is within bound. Not written yet (``study:step:paths``).
+     - The rewrite adds each port load, as OpenSTA reports the SDC's pin and wire capacitance on it, split with the α of sg13g2_inv_1 and returned through vdd_i and vss_i. Built. The macro model will take its loads from the rewritten deck (``study:step:macro``).
+     - tests/built/test_paths.py: in every tt deck each port holds the SDC's 12.3 fF with the α of sg13g2_inv_1 from the widths in tests/cases to vdd_i, and the last stage of the path to gt, whose whole load is its port, holds its report_dcalc delay within 10 % at tt, ss and ff (3.4 to 6.5 % in run K of the Results notes). tests/test_rewrite.py: the split follows the α given, including one that is not the inverter's.
    * - DR-4
      - The deck ramp starts at zero while OpenSTA's arrivals include the input delay, so with an input delay of 0.3 ns every macro source sat 192 ps late. The return edge of the cycle had no arrivals at all.
      - medium
-     - Each source is placed at the deck input's 50 % crossing plus arrival(pin) − arrival(start). Arrivals of the return edge come from a second OpenSTA query with the opposite start edge through the same pins. Not built (``study:step:paths``).
-     - Test with a non-zero input delay, and one source time compared with the value computed from the OpenSTA arrivals. Not written yet (``study:step:paths``).
+     - Each source is placed at the deck input's 50 % crossing plus arrival(pin) − arrival(start). Arrivals of the return edge come from a second OpenSTA query with the opposite start edge through the same pins. Built: the rerun step writes this time for every instance input on a path net and both edges. The macro model that uses it is not built (``study:step:macro``).
+     - tests/built/test_paths.py: with the SDC's input delay of 0.3 ns, the source time of the sg13g2_inv_1 stage of the path to gt equals the deck input's crossing plus its arrival less 0.3 ns within 0.01 ps on both edges, and lies within 10 % of the path delay of its ngspice crossing. tests/test_rerun.py: the same for a path stage and a load cell of the case in tests/cases.
    * - DR-5
      - The split load counts the charge of modelled input pins twice in the macro sum, because the load cell's own Ipower already returns its gate charge. sg13g2_inv_1 into four sg13g2_inv_1 inputs gave 24.3 fC against 12.9 fC on the falling edge, and a load cell's rail element repeated its input capacitance.
      - high
@@ -54,8 +54,8 @@ Where a part is not built yet, the row names its open key in signoff/pending. A 
    * - DR-8
      - The slew axis began at 20 ps, but sg13g2_inv_1 into one input gives 13.4 ps falling at tt and 11.1 ps at ff. Macro waveforms on the fastest stages of gated paths were therefore extrapolated.
      - high
-     - The slew axis starts at 5 ps (``grid.SLEWS``). A path with an instance outside the grid in either axis does not qualify and is listed with the reason. The qualification rule is not built (``study:step:paths``).
-     - tests/built/test_library.py reads the built ff library and checks that sg13g2_inv_1 into one sg13g2_inv_1 input lies inside the slew axis (at least 11.4 ps falling and 14.4 ps rising against the 5 ps of the axis, in a build of the ff corner). The test over the stages of the design and the qualification test with an out-of-grid case wait for the path study (``study:step:paths``).
+     - The slew axis starts at 5 ps (``grid.SLEWS``). A path with an instance outside the grid in either axis does not qualify and is printed with the reason. Built (``rerun.qualify``).
+     - tests/built/test_library.py reads the built ff library and checks that sg13g2_inv_1 into one sg13g2_inv_1 input lies inside the slew axis. tests/built/test_paths.py: every input and output slew of every stage of the ten paths at tt, ss and ff lies inside the slew axis (fastest 19.9 ps at ff). tests/test_rerun.py: a slew below or above the grid and a load above it each disqualify with the reason.
    * - DR-9
      - On hidden edges the supply current does not settle within 0.1 % of its peak. sg13g2_nor4_2 D rising with A=1 at ss peaks at 166 nA and ends at −0.73 nA (0.44 %), because the stack leakage differs between the two input vectors.
      - high
@@ -64,7 +64,7 @@ Where a part is not built yet, the row names its open key in signoff/pending. A 
    * - DR-10
      - CI would take 70 to 80 min on 2 cores, with the path rows at three corners, the α and µH faults rerunning the paths, the sg13g2_nor4_2 fault at three corners, 12 loads for sg13g2_buf_8 and signoff run twice.
      - high
-     - Package and macro path rows at tt only with the reason in the row (C-4 keeps the path delay row at three corners on the ideal-supply decks), faults moved off the path rows (DR-11), transistor path runs cached by deck text, the sg13g2_nor4_2 fault at tt, and one signoff run. The path parts are not built (``study:step:paths``, ``study:step:rerun``).
+     - Package and macro path rows at tt only with the reason in the row (C-4 keeps the path delay row at three corners on the ideal-supply decks), faults moved off the path rows (DR-11), transistor path runs cached by deck text, the sg13g2_nor4_2 fault at tt, and one signoff run. The ideal reruns are cached by deck text. The package and macro parts are not built (``study:step:rerun``, ``study:step:macro``).
      - The characterise step prints its ngspice CPU time, which CI shows. Timed runs of the whole CI on 8 and on 2 cores are recorded in the results document.
    * - DR-11
      - The µH patch changes the transistor and macro runs alike, so comparing them cannot catch it, and both bounce faults leaned on a row that fails on a clean build. The Ipower row did not bound dI/dt, although the falling dI/dt of sg13g2_buf_8 interpolated 17.5 % low at 0.141 ns (about 7.5 mV at 2 nH).
@@ -79,8 +79,8 @@ Where a part is not built yet, the row names its open key in signoff/pending. A 
    * - C-2
      - With unseen points only on the grid diagonal, a slow input into a light load and a fast input into a heavy load are not checked.
      - medium
-     - ``grid.unseen_points`` adds two off-diagonal points (the last slew interval with the first load interval, and the first slew interval with the last load interval), and the unseen-point bench uses all five for internal energy and Ipower. Unseen points in the grid cells that timed paths use are not built (``study:step:paths``).
-     - The unseen-point bench (halo_rail/bench_unseen.py) under the signoff spec rows internal_energy and ipower, at tt, ss and ff.
+     - ``grid.unseen_points`` adds two off-diagonal points (the last slew interval with the first load interval, and the first slew interval with the last load interval), and the unseen-point bench uses them for internal energy and Ipower. The bench also adds the midpoint of the grid cell that each stage of the ten paths uses on either edge, where the walk does not visit it (``bench_unseen.stage_points``, ``grid.cell_midpoint``). Built.
+     - The unseen-point bench under the signoff spec rows internal_energy and ipower, at tt, ss and ff. tests/built/test_unseen_set.py: the grid cell of each of the 48 stage points of every corner is among the points that the bench runs. tests/test_grid.py and tests/test_bench_unseen.py cover the cell midpoint and the stage points.
    * - C-3
      - Hidden power was never compared with a direct run at an unseen point, so an error between slew points on a hidden edge would pass.
      - medium
@@ -89,8 +89,8 @@ Where a part is not built yet, the row names its open key in signoff/pending. A 
    * - C-4
      - The timed-path delay gate ran at tt only, so the path bound of the specification was not judged at ss and ff.
      - medium
-     - The path delay row runs at tt, ss and ff on the ideal-supply decks. The package and macro rows keep tt, with the reason in each row. Not built (``study:step:paths``).
-     - The path delay spec row at three corners. Not written yet (``study:step:paths``).
+     - The path delay row runs at tt, ss and ff on the ideal-supply decks. The package and macro rows will keep tt, with the reason in each row (``study:step:rerun``, ``study:step:macro``). The path delay row is built.
+     - The signoff spec row path_delay (bench paths, ``python -m halo_rail.bench_paths``) at tt, ss and ff. tests/test_rerun.py and tests/test_bench_paths.py: a path just past 10 % misses and one just inside holds, the worst in either order, and a missing or garbled paths file, deck or ngspice output fails.
 
 Review of the changes after the first landing
 ---------------------------------------------
@@ -109,8 +109,8 @@ The plan changed after the first two cells landed (five unseen points per arc ed
    * - R-1
      - Load cells have floating outputs and so zero load, a grid load. With the rail element fitted at grid loads and its fit points counted in the qualifying rule, every load cell sat on a fit point and no path of the design qualified.
      - high
-     - The rail element is fitted on the cell alone with no load axis. The port-load part of an instance enters as its own split capacitance behind the resistance of the device that holds the output, and the qualifying rule covers the waveforms only. Not built (``study:step:macro``, ``study:step:paths``).
-     - Qualification test with a zero-load load cell at an off-grid slew. Not written yet (``study:step:paths``).
+     - The rail element is fitted on the cell alone with no load axis. The port-load part of an instance enters as its own split capacitance behind the resistance of the device that holds the output, and the qualifying rule covers the waveforms only. The qualifying rule is built, and load cells are placed at zero load and the slew of their net. The rail element is not built (``study:step:macro``).
+     - tests/test_rerun.py: a load cell at zero load and an off-grid slew qualifies, on a hidden edge and on an arc edge. tests/built/test_paths.py: no load cell of the ten paths keeps its path from qualifying at any corner.
    * - R-2
      - Looking the element up at the full instance load counts modelled input pins twice. sg13g2_buf_8 into 150 fF of gate inputs holds 90 fF across the rails in its own element while each receiver's element holds its input capacitance again.
      - high
@@ -234,13 +234,13 @@ Before mapping, timing and the ideal reruns were built, one reviewer worked a co
    * - P-1
      - The group without ``when`` of a non-unate arc merges states of opposite sense, so OpenSTA times edge pairs that no side input gives. An sg13g2_xor2_1 stage was timed A rising to X falling from the B=0 table, and setting the slowest state made X fall the other way. The return edge through the same pins reported an edge that the held deck does not make.
      - high
-     - Each stage gets the ``when`` state whose sense gives its edge pair and which is the slowest of that sense at the stage's slew and load, taken as the larger of its rise and fall delay. The path is timed again with every side pin held by ``set_case_analysis``, from both start edges through the same pins, and the step fails a path whose held stage makes another edge than its state gives. Built (``python -m halo_rail.time``). The reruns of the held decks are not built (``study:step:paths``).
-     - tests/test_time.py: an sg13g2_xor2_1 stage in each sense and each edge gets the side value of that sense, the P-1 case takes the slowest state of the right sense, the slowest of three sg13g2_a21oi_2 B1 states is picked in either order, and a state slower on the return edge wins. tests/built/test_study.py: report_dcalc of the held stages adds up to the held arrival within 1 ps at every corner, and the tt paths hold sg13g2_xor2_1 in both senses. The edge check of a rerun deck is not written yet (``study:step:rerun``).
+     - Each stage gets the ``when`` state whose sense gives its edge pair and which is the slowest of that sense at the stage's slew and load, taken as the larger of its rise and fall delay. The path is timed again with every side pin held by ``set_case_analysis``, from both start edges through the same pins, and the step fails a path whose held stage makes another edge than its state gives. Built (``python -m halo_rail.time``), and the rerun decks hold every side pin at that state.
+     - tests/test_time.py: an sg13g2_xor2_1 stage in each sense and each edge gets the side value of that sense, the P-1 case takes the slowest state of the right sense, the slowest of three sg13g2_a21oi_2 B1 states is picked in either order, and a state slower on the return edge wins. tests/built/test_study.py: report_dcalc of the held stages adds up to the held arrival within 1 ps at every corner, and the tt paths hold sg13g2_xor2_1 in both senses. tests/built/test_paths.py: the ideal runs of the held decks hold the held arrivals within 10 % through sg13g2_xor2_1 in both senses, sg13g2_mux2_1 S and sg13g2_a21oi_2 B1, and a side pin set to the other sense fails the edge check with the pin named.
    * - P-2
      - write_path_spice returns held inputs and the start ramp to node 0, so at 2 nH the transistor run carries gate currents around the package that no macro source carries (24.3 against 18.0 mV peak in the reviewer's probe).
      - high
-     - The deck rewrite ties held inputs of path and load cells to vdd_i or vss_i and returns the start ramp to vss_i in every variant. Not built (``study:step:paths``).
-     - The probe as a test case at 2 nH. Not written yet (``study:step:paths``).
+     - The deck rewrite ties held inputs of path and load cells to vdd_i or vss_i and returns the start ramp to vss_i. Built for the ideal variant. The package variant is not built (``study:step:rerun``).
+     - tests/test_rewrite.py: in a rewritten deck no source returns to node 0 except the ideal supplies, the ramp returns to vss_i, and held pins of path and load cells sit on vdd_i or vss_i. The probe as a test case at 2 nH waits for the package variant (``study:step:rerun``).
    * - P-3
      - The default ABC script runs scorr, which prints "ABC: Warning: The network is combinational" on every combinational design, so a strict scan fails every mapping. ABC also stops on a library of one cell.
      - medium

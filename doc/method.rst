@@ -555,10 +555,54 @@ The ten paths at tt, as the step wrote them in run I of the Results notes (commi
 
 Every path starts at the select, because its buffer and the multiplexer's S pin are the slowest stages. Every study cell lies on a path. sg13g2_xor2_1 is sensitised positive (A with B=0) and negative (B with A=1), sg13g2_mux2_1 S in both senses, and sg13g2_a21oi_2 through B1 with A1=1 and A2=0.
 
+Deck rewrite
+~~~~~~~~~~~~
+
+The deck that write_path_spice writes cannot be run as it stands, so ``halo_rail.rewrite`` reads it and writes a flat deck from decks/path.sp.j2. The written deck is parsed strictly: every line must be a stage subcircuit, a cell instance, a tied pin, a 0.1 mΩ wire or the input source, and anything else fails the step. Each instance must be a stage of the held path or one of its load cells, connected in the kit's port order. The rewrite then makes these changes:
+
+- Every side pin of a path stage is tied to the level of its held state, whatever write_path_spice tied it to (DR-2, P-1).
+- Every held pin, of path cells and load cells alike, and every supply pin is tied to the shared rails vdd_i and vss_i, and the start ramp returns to vss_i, so that no source returns to node 0 except the supplies (P-2). In the ideal variant vdd_i and vss_i are ideal sources.
+- Each output port on a path net gets the pin and wire capacitance that the SDC sets on it, as OpenSTA reports it, split as Cp = α·C to vdd_i and Cn = (1 − α)·C to vss_i with the α of sg13g2_inv_1, which stands for the receiving gate (DR-3).
+- The kit's netlist and the corner's cornerMOSlv section are included, and the nodes that the wires join become one net each. Nets are named after the port on them, else after their driving pin, with an ``n_`` prefix, because ngspice reads a vector such as v(eq) or v(gt) as a comparison.
+- The start pin is driven by a straight ramp whose 20 to 80 % time is the SDC's input transition, rising at 0.1 ns and falling half a cycle later. Half a cycle is twice the longer held arrival of the path, plus 0.5 ns and the ramp, rounded up to 0.1 ns, so that both edges settle before the next one.
+
+A pin that the deck ties but the held path does not hold, a held pin that the deck wires to a net, an input on a net that nothing drives, a load cell whose output reaches another cell, and a port load on no net of the deck each fail the step with the pin named. The same rewrite will give the package and macro variants.
+
+The ``tran`` step is limited to 5 ps. On the path to gt at tt, a limit of 2 ps moved the delay from the start to any path pin by 0.93 ps at most and the cycle energy by 0.03 %, and 10 ps moved the crossings by up to 3.5 ps, while 5 ps took 43 % of the transient iterations of 2 ps (2,779 against 6,398).
+
+Ideal reruns
+~~~~~~~~~~~~
+
+``python -m halo_rail.rerun`` rewrites the ten paths of each corner and runs them in ngspice, one thread a run, cached in build/cache/paths by the text of each deck and its includes. In each half of the cycle every path pin, from the start pin to the end pin, must start within 10 % of VDD of one rail, end within 10 % of the other, and cross 50 % exactly once in the direction of the held OpenSTA query. A pin that does not fails the step with its name. The step then writes build/rerun/CORNER/ideal.json:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - figure
+     - definition
+   * - path delay
+     - 50 % crossing of the end pin less that of the start pin, for each start edge, against OpenSTA's held arrival at the end less that at the start
+   * - stage delay
+     - 50 % crossing of the stage output less that of its input, against the report_dcalc delay of the stage's group for that edge
+   * - path energy
+     - energy drawn from VDD over each half of the cycle, less the static current at the start of that half times its length, against report_power's internal and switching power of the path and load cells times the clock period, in which every path net switches twice
+   * - time origin
+     - for every instance input on a path net and both edges, the deck input's 50 % crossing plus arrival(pin) − arrival(start) (DR-4), for the macro step
+
+The path delay bench (``python -m halo_rail.bench_paths``) runs the same decks with the header and netlist that signoff gives it and prints ``delay_ratio``, the worst error over 10 % of the ngspice delay across the ten paths and both edges. The signoff row path_delay holds it at 1 at tt, ss and ff (C-4). Each path and edge is printed with its error, and a miss by name.
+
+Qualifying rule
+~~~~~~~~~~~~~~~
+
+A path qualifies for the bounce bound when every input that switches on either edge lies inside the grid of the waveform that the macro model will use, and not within 1 % of a grid value in both axes. Path stages are placed at OpenSTA's held input slew and load. Load cells are placed at the slew of their net and zero load, because their outputs float, so at an off-grid slew they qualify (R-1). A hidden edge has no load axis, because its output does not move, and is judged on its slew alone. An edge that the PWL library leaves out disqualifies its path. The step prints the qualifying paths of each corner and, for every other path, the instance, its edge, slew and load, and the reason.
+
+The grid cell that each path stage uses, for both start edges, adds its midpoint to the unseen points of that arc edge in the energy and Ipower rows, where the walk does not already visit it (C-2). The bench takes the stages from build/time/CORNER/paths.json and prints how many cells they add.
+
 Not built yet
 -------------
 
 The library holds all eight cells at tt, ss and ff, and signoff judges them there. The other parts stand in signoff/pending:
 
-- the rewrite of the path decks, the reruns, the macro model and the report (``study:step:paths``, ``study:step:rerun`` with the package-network row, ``study:step:macro``, ``study:step:report``)
+- the 2 nH package reruns, the macro model and the report (``study:step:rerun`` with the package-network row, ``study:step:macro``, ``study:step:report``)
 - the planted fault with the package inductance in µH (``study:fault:package_microhenry``)

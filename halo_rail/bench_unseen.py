@@ -168,7 +168,7 @@ def library_edge(libraries, cell, key):
 
 class Bench:
     def __init__(self, lib, header_file, netlist, cells, out, workers, corner, widths, cache, pwl, alignment="peak",
-                 chosen=None, scale="linear"):
+                 chosen=None, scale="linear", paths=None):
         text = Path(lib).read_text()
         self.alignment = alignment
         self.scale = scale
@@ -194,6 +194,8 @@ class Bench:
             info[name] = {"ports": subckt.ports, "inputs": subckt.inputs, "outputs": subckt.outputs,
                           "alpha": summed_alpha(widths, name)}
             self.described[name] = arcs_step.describe(subckt)
+        self.stages = stage_points(paths or [], self.described)
+        self.from_paths = set()
         if header_file:
             models = f".include {Path(header_file).resolve()}\n.include {Path(netlist).resolve()}"
         else:
@@ -222,6 +224,12 @@ class Bench:
                     d_slews, d_loads, d_values = lookup(transition, (state["pin"], state["when"]), f"cell_{sense}",
                                                         f"{cell} {key}")
                     places = self.places(cell, key) or grid.unseen_points(slews, loads)
+                    if self.chosen is None:
+                        for slew, load in self.stages.get((cell, key), []):
+                            middle = grid.cell_midpoint(slews, loads, slew, load)
+                            if middle is not None and middle not in places:
+                                places.append(middle)
+                                self.from_paths.add((cell, key, len(places) - 1))
                     for number, (slew, load) in enumerate(places):
                         expected = bilinear(t_slews, t_loads, t_values, slew, load) * time_unit
                         delay = max(bilinear(d_slews, d_loads, d_values, slew, load) * time_unit, 0.0)
@@ -286,7 +294,10 @@ class Bench:
             for point, table in zip(points, expected_values):
                 measured = found[(job.name, point["file"])]
                 place = {"cell": cell, "edge": key, "kind": kind, "when": state["when"], "slew_ns": point["slew"],
-                         "load_pf": point["cl"] * 1e12}
+                         "load_pf": point["cl"] * 1e12,
+                         "source": "path" if (cell, key, point["i"]) in self.from_paths else "walk"}
+                if "delay" in measured:
+                    place["delay_ps"] = measured["delay"] * 1e12
                 rows.append(dict(place, table_fj=table * 1e15, ngspice_fj=measured["energy"] * 1e15,
                                  ratio=ratio(table, measured["energy"])))
                 edge = library_edge(self.libraries, cell, key)
@@ -299,6 +310,44 @@ class Bench:
                 except (waveform.WaveformError, BenchError) as error:
                     raise BenchError(f"{cell} {key} at {point['slew']:.4g} ns, {point['cl'] * 1e12:.4g} pF: {error}") from None
         return rows, ipower
+
+
+def stage_points(paths, described):
+    """(slew, load) of every path stage on both edges of the cycle, by cell and arc edge."""
+    found = {}
+    for path in paths:
+        for stage in path["stages"]:
+            cell = stage["cell"]
+            if cell not in described:
+                raise BenchError(f"{path['name']}: {stage['instance']} is a {cell}, which the bench does not run")
+            states = [state for state in described[cell]["arcs"]
+                      if state["pin"] == stage["input"] and state["side"] == stage["side"]]
+            if len(states) != 1:
+                raise BenchError(f"{path['name']}: {cell} has {len(states)} arcs of {stage['input']} with {stage['side']}")
+            for edge, held in path["edges"].items():
+                entry = next((item for item in held["stages"] if item["instance"] == stage["instance"]), None)
+                if entry is None:
+                    raise BenchError(f"{path['name']}: the held path from {edge} has no stage {stage['instance']}")
+                key = characterise.edge_key(states[0], entry["input_edge"] == "rise")
+                point = (entry["slew"], entry["load"])
+                if point not in found.setdefault((cell, key), []):
+                    found[(cell, key)].append(point)
+    return found
+
+
+def read_paths(path):
+    try:
+        paths = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise BenchError(f"can't read the paths of the time step: {error}") from None
+    except ValueError as error:
+        raise BenchError(f"{path} is not JSON: {error}") from None
+    if not isinstance(paths, list) or not paths:
+        raise BenchError(f"{path} holds no path")
+    for number, record in enumerate(paths):
+        if not isinstance(record, dict) or not {"name", "stages", "edges"} <= set(record):
+            raise BenchError(f"{path}: path record {number} lacks its name, stages or edges")
+    return paths
 
 
 def place(row):
@@ -356,13 +405,15 @@ def main(argv=None):
     parser.add_argument("--alpha", required=True, help="TOML file of gate widths per cell (tests/cases/alpha_widths.toml)")
     parser.add_argument("--alignment", choices=waveform.ALIGNMENTS, default="peak")
     parser.add_argument("--scale", choices=waveform.SLEW_SCALES, default="linear", help="slew weights of the waveform blend")
+    parser.add_argument("--paths", help="paths.json of the time step, whose stages add the grid cells they use")
     parser.add_argument("--cache", default="build/cache/direct", help="folder of cached ngspice results")
     parser.add_argument("--out", default="build/bench/unseen")
     parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1))
     args = parser.parse_args(argv)
     try:
+        paths = read_paths(args.paths) if args.paths else None
         bench = Bench(args.lib, args.header, args.netlist, args.cells, args.out, args.jobs, args.corner, args.alpha,
-                      args.cache, args.pwl, args.alignment, scale=args.scale)
+                      args.cache, args.pwl, args.alignment, scale=args.scale, paths=paths)
         rows, ipower = bench.run()
         energy_ratio = report_energy(rows)
         for (cell, key), reason in sorted(bench.left_out.items()):
@@ -377,6 +428,10 @@ def main(argv=None):
     (Path(args.out) / "ipower.json").write_text(json.dumps(ipower, indent=1) + "\n")
     points, edge_count, rerun_cpu = bench.reruns
     own = resource.getrusage(resource.RUSAGE_SELF)
+    added = sum(row["source"] == "path" for row in rows)
+    if args.paths:
+        print(f"path stages: {sum(map(len, bench.stages.values()))} stage points of {len(bench.stages)} arc edges add "
+              f"{added} grid cells off the walk")
     print(f"points: {len(rows)} compared, ngspice CPU {bench.runner.cpu:.1f} s, of which {rerun_cpu:.1f} s reran "
           f"{points} points of {edge_count} edges for a longer tail or a finer output edge; bench process CPU "
           f"{own.ru_utime + own.ru_stime:.1f} s")

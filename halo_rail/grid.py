@@ -81,3 +81,15 @@ def distance_to_grid(value, axis):
         scale = line if line > 0 else axis[1]
         distances.append(abs(value - line) / scale)
     return min(distances)
+
+
+def cell_midpoint(slew_axis, load_axis, slew, load):
+    """Midpoint of the grid cell that holds (slew, load), or None outside the grid. A point on an inner grid line
+    takes the cell above it."""
+    found = []
+    for axis, value in ((slew_axis, slew), (load_axis, load)):
+        if not axis[0] <= value <= axis[-1]:
+            return None
+        index = min(max(i for i, line in enumerate(axis) if line <= value), len(axis) - 2)
+        found.append(midpoint(axis[index], axis[index + 1]))
+    return tuple(found)

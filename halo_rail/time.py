@@ -251,6 +251,37 @@ def power_rows(lines):
     return found
 
 
+# PORT LOADS AND CLOCK
+
+def port_loads(printed):
+    """Pin plus wire capacitance (pF) that the SDC sets on each output port of a path net."""
+    found = {}
+    for line in printed:
+        words = line.split()
+        if words[:2] != ["halo", "port"]:
+            continue
+        try:
+            if len(words) != 5:
+                raise ValueError
+            found[words[2]] = round((float(words[3]) + float(words[4])) * 1e12, 9)
+        except ValueError:
+            raise TimeError(f"unparsed port line: {line.strip()}") from None
+    return found
+
+
+def clock_period(printed):
+    found = [line.split() for line in printed if line.split()[:2] == ["halo", "period"]]
+    if len(found) != 1 or len(found[0]) != 3:
+        raise TimeError(f"OpenSTA printed {len(found)} clock period lines, not one")
+    try:
+        period = float(found[0][2])
+    except ValueError:
+        raise TimeError(f"unparsed clock period: {' '.join(found[0])}") from None
+    if period <= 0:
+        raise TimeError(f"the clock period is {period} ns")
+    return period
+
+
 # STEP
 
 class Timer:
@@ -334,6 +365,8 @@ class Timer:
         path["power"] = power_rows(sections(printed, "power").get((), []))
         path["loads"] = {words[2]: words[3] for words in map(str.split, printed) if words[:2] == ["halo", "load"]}
         path["still"] = {words[2]: int(words[3]) for words in map(str.split, printed) if words[:2] == ["halo", "still"]}
+        path["ports"] = port_loads(printed)
+        path["period"] = clock_period(printed)
         missing = (set(instances) | set(path["loads"])) - set(path["power"])
         if missing:
             raise TimeError(f"{name}: report_power gave no row for {', '.join(sorted(missing))}")
@@ -341,7 +374,7 @@ class Timer:
             deck = Path(f"{settings['spice']}_{edge}_1.sp")
             if not deck.exists():
                 raise TimeError(f"{name}: write_path_spice left no {deck.name}")
-            path["edges"][edge]["deck"] = str(deck)
+            path["edges"][edge]["deck"] = deck.name
         return path
 
     def check_held(self, name, found, points, edge):

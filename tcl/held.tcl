@@ -65,10 +65,21 @@ foreach instance $loads {
   puts "halo load $instance [get_property [get_cells $instance] ref_name]"
 }
 
+# PORT LOADS
+# Pin and wire capacitance that the SDC sets on each output port of a path net, in farads.
+foreach net $nets {
+  foreach port [get_ports -quiet -of_objects [get_nets $net]] {
+    if {[get_property $port direction] == "output"} {
+      puts "halo port [get_full_name $port] [sta::port_ext_pin_cap $port max] [sta::port_ext_wire_cap $port max]"
+    }
+  }
+}
+
 # POWER
 # Only the path switches, once each way in a period, and every pin that the deck holds stays at its level.
 # An input with no activity is still, so every other net is still by propagation.
 set clock [lindex [all_clocks] 0]
+puts "halo period [get_property $clock period]"
 set_power_activity -input -activity 0 -duty 0
 set_power_activity -input_ports [get_ports $halo(start)] -activity 2 -duty 0.5 -clock $clock
 foreach pin $halo(switching) {

@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import numpy as np
@@ -250,3 +251,70 @@ def test_written_library_reads_back_as_written(tmp_path):
     assert fall[1][2] == pytest.approx(1e-3 * 4)       # input rising makes the output fall
     assert rise[1][2] == pytest.approx(2e-3 * 4)
     assert ("A", "") in transitions
+
+
+# PATH STAGES
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def described():
+    cells = kit.read_netlists(["sg13g2_inv_1", "sg13g2_nand2_1"])
+    return {name: arcs.describe(cell) for name, cell in cells.items()}
+
+
+def case_paths():
+    return bench_unseen.read_paths(CASES / "written_path.json")
+
+
+def test_stage_points_key_by_cell_and_input_edge(described):
+    assert bench_unseen.stage_points(case_paths(), described) == {
+        ("sg13g2_inv_1", "A.any.rise"): [(0.05, 0.0265)], ("sg13g2_nand2_1", "A.B1.fall"): [(0.04, 0.0135)],
+        ("sg13g2_inv_1", "A.any.fall"): [(0.08, 0.0265)], ("sg13g2_nand2_1", "A.B1.rise"): [(0.05, 0.0135)]}
+
+
+def test_stage_points_keep_one_copy_of_a_point(described):
+    paths = case_paths() * 2
+    other = json.loads(json.dumps(paths[0]))
+    other["name"] = "path1"
+    other["edges"]["rise"]["stages"][1]["slew"] = 0.045
+    found = bench_unseen.stage_points(paths + [other], described)
+    assert found[("sg13g2_nand2_1", "A.B1.fall")] == [(0.04, 0.0135), (0.045, 0.0135)]
+    assert found[("sg13g2_inv_1", "A.any.rise")] == [(0.05, 0.0265)]
+
+
+def test_stage_of_a_cell_the_bench_does_not_run_fails(described):
+    with pytest.raises(BenchError, match="path0: u2 is a sg13g2_nand2_1, which the bench does not run"):
+        bench_unseen.stage_points(case_paths(), {"sg13g2_inv_1": described["sg13g2_inv_1"]})
+
+
+def test_stage_whose_side_matches_no_arc_fails(described):
+    paths = case_paths()
+    paths[0]["stages"][1]["side"] = {"B": 0}
+    with pytest.raises(BenchError, match="sg13g2_nand2_1 has 0 arcs of A with {'B': 0}"):
+        bench_unseen.stage_points(paths, described)
+
+
+@pytest.mark.parametrize("text, match", [(None, "can't read the paths"), ("[{", "is not JSON"), ("[]", "holds no path"),
+                                         ("{}", "holds no path")])
+def test_read_paths_of_a_bad_file_fails(tmp_path, text, match):
+    path = tmp_path / "paths.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(BenchError, match=match):
+        bench_unseen.read_paths(path)
+
+
+def test_read_paths_of_a_record_without_stages_fails(tmp_path):
+    path = tmp_path / "paths.json"
+    path.write_text('[{"name": "path0", "edges": {}}]')
+    with pytest.raises(BenchError, match="path record 0 lacks its name, stages or edges"):
+        bench_unseen.read_paths(path)
+
+
+def test_stage_missing_from_a_held_edge_fails(described):
+    paths = case_paths()
+    paths[0]["edges"]["fall"]["stages"].pop()
+    with pytest.raises(BenchError, match="the held path from fall has no stage u2"):
+        bench_unseen.stage_points(paths, described)

@@ -220,3 +220,34 @@ def test_distance_to_the_zero_line_uses_the_next_line():
     axis = [0.0, 0.005, 0.015]
     assert grid.distance_to_grid(0.0000499, axis) < 0.01
     assert grid.distance_to_grid(0.0000501, axis) > 0.01
+
+
+# CELL MIDPOINTS
+
+CELL_SLEWS = [0.01, 0.02, 0.1, 0.4]     # ns, steps of 0.01, 0.08 and 0.3
+CELL_LOADS = [0.0, 0.005, 0.05, 0.2]    # pF
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    (0.05, 0.01, (math.sqrt(0.02 * 0.1), math.sqrt(0.005 * 0.05))),
+    (0.015, 0.001, (math.sqrt(0.01 * 0.02), 0.0025)),
+    (0.3, 0.1, (math.sqrt(0.1 * 0.4), math.sqrt(0.05 * 0.2))),
+    (0.02, 0.005, (math.sqrt(0.02 * 0.1), math.sqrt(0.005 * 0.05))),
+    (0.01, 0.0, (math.sqrt(0.01 * 0.02), 0.0025)),
+    (0.4, 0.2, (math.sqrt(0.1 * 0.4), math.sqrt(0.05 * 0.2))),
+    (0.4, 0.001, (math.sqrt(0.1 * 0.4), 0.0025)),
+])
+def test_cell_midpoint_of_a_point_in_the_grid(slew, load, expected):
+    assert grid.cell_midpoint(CELL_SLEWS, CELL_LOADS, slew, load) == pytest.approx(expected)
+
+
+def test_cell_midpoint_matches_the_interval_midpoints():
+    middles = grid.interval_midpoints(CELL_SLEWS), grid.interval_midpoints(CELL_LOADS)
+    for index in range(3):
+        point = grid.cell_midpoint(CELL_SLEWS, CELL_LOADS, CELL_SLEWS[index] * 1.001, CELL_LOADS[index] + 0.0001)
+        assert point == pytest.approx((middles[0][index], middles[1][index]))
+
+
+@pytest.mark.parametrize("slew, load", [(0.0099, 0.01), (0.401, 0.01), (0.05, 0.201), (0.05, -0.0001)])
+def test_cell_midpoint_outside_either_axis_is_none(slew, load):
+    assert grid.cell_midpoint(CELL_SLEWS, CELL_LOADS, slew, load) is None

@@ -287,3 +287,29 @@ def test_paths_through_every_study_cell_pass(capsys):
 def test_a_study_cell_on_no_path_fails_by_name():
     with pytest.raises(TimeError, match="at tt no path runs through sg13g2_nor4_2"):
         timing.report("tt", [study_path([cell for cell in timing.STUDY if cell != "sg13g2_nor4_2"])])
+
+
+# PORT LOADS AND CLOCK
+
+def test_port_loads_add_pin_and_wire_capacitance():
+    printed = ["halo port gt 1.23e-14 0.0", "halo port y[7] 1.0e-14 2.0e-15", "halo load _113_ sg13g2_inv_1"]
+    assert timing.port_loads(printed) == {"gt": 0.0123, "y[7]": 0.012}
+
+
+@pytest.mark.parametrize("line", ["halo port gt 1.23e-14", "halo port gt nokit 0.0", "halo port gt 1e-14 0 0"])
+def test_garbled_port_line_fails(line):
+    with pytest.raises(TimeError, match="unparsed port line"):
+        timing.port_loads([line])
+
+
+def test_clock_period_of_one_line():
+    assert timing.clock_period(["halo period 2.000000", "halo end"]) == 2.0
+
+
+@pytest.mark.parametrize("printed, match", [([], "0 clock period lines"),
+                                            (["halo period 2.0", "halo period 3.0"], "2 clock period lines"),
+                                            (["halo period nokit"], "unparsed clock period"),
+                                            (["halo period 0.0"], "the clock period is 0.0 ns")])
+def test_missing_or_garbled_clock_period_fails(printed, match):
+    with pytest.raises(TimeError, match=match):
+        timing.clock_period(printed)

@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from halo_rail import grid, kit
+from halo_rail import bench_unseen, characterise, grid, kit
 
 BUILD = Path(os.environ.get("HALO_RAIL_BUILD", Path(__file__).resolve().parents[2] / "build"))
+CASES = Path(__file__).resolve().parents[1] / "cases"
 
 
 def interval(axis, value):
@@ -33,3 +34,27 @@ def test_unseen_set_of_every_edge_visits_every_interval_of_its_axes(corner):
             edges += 1
     print(f"{corner}: {edges} edges, each with unseen points in every interval of its axes")
     assert edges == 52 + 104
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_unseen_set_holds_the_grid_cell_of_every_path_stage(corner, tmp_path):
+    paths = bench_unseen.read_paths(BUILD / "time" / corner / "paths.json")
+    bench = bench_unseen.Bench(BUILD / "lib" / corner / f"halo_rail_{corner}.lib", None,
+                               kit.stdcell_path("spice", "sg13g2_stdcell.spice"), kit.CELLS, tmp_path, 1, corner,
+                               CASES / "alpha_widths.toml", tmp_path / "cache", BUILD / "pwl" / corner, paths=paths)
+    run = {}
+    for job in bench.jobs():
+        cell, kind, state, rising, _, points = job.tag
+        run[(cell, characterise.edge_key(state, rising))] = [(point["slew"], point["cl"] * 1e12) for point in points]
+    record = {cell: json.loads((BUILD / "char" / corner / f"{cell}.json").read_text()) for cell in kit.CELLS}
+    stages = 0
+    for (cell, key), places in bench_unseen.stage_points(paths, bench.described).items():
+        slews, loads = record[cell]["slews"], record[cell]["edges"][key]["loads"]
+        for slew, load in places:
+            middle = grid.cell_midpoint(slews, loads, slew, load)
+            assert middle is not None, f"{cell} {key} at {slew} ns, {load} pF lies outside the grid"
+            assert any(abs(middle[0] - found[0]) < 1e-12 and abs(middle[1] - found[1]) < 1e-12
+                       for found in run[(cell, key)]), (cell, key, slew, load)
+            stages += 1
+    print(f"{corner}: {stages} stage points of {len(bench.stages)} arc edges lie in grid cells that the bench runs")
+    assert stages > 0

@@ -1,0 +1,362 @@
+import argparse
+import json
+import os
+import resource
+import statistics
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from halo_rail import arcs as arcs_step
+from halo_rail import characterise, compress, grid, kit, measure, rewrite, spice
+
+RELATIVE = 0.10           # of the ngspice path delay
+LEVEL_SHARE = 0.1         # of vdd, how near a rail a path pin must start and end each half of the cycle
+ITERATION_BUDGET = 50000  # ngspice transient iterations of the ten ideal runs of one corner
+
+
+RECORD = ("name", "start", "end", "stages", "edges", "loads", "still", "ports", "period", "power")
+EDGE = ("arrival", "start_arrival", "stages", "deck")
+
+
+class RerunError(Exception):
+    pass
+
+
+def ratio(sta, ngspice, relative=RELATIVE):
+    """Path delay error over 10 % of the ngspice delay."""
+    if ngspice <= 0:
+        raise RerunError(f"ngspice path delay {ngspice:g} is not positive")
+    return abs(sta - ngspice) / (relative * ngspice)
+
+
+def worst(rows, key="ratio"):
+    if not rows:
+        raise RerunError("no path was compared")
+    return max(rows, key=lambda row: row[key])
+
+
+def read_paths(path):
+    try:
+        paths = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise RerunError(f"can't read the paths of the time step: {error}") from None
+    except ValueError as error:
+        raise RerunError(f"{path} is not JSON: {error}") from None
+    if not isinstance(paths, list) or not paths:
+        raise RerunError(f"{path} holds no path")
+    for number, record in enumerate(paths):
+        missing = [key for key in RECORD if not isinstance(record, dict) or key not in record]
+        if not missing:
+            missing = [f"edges.{edge}.{key}" for edge in ("rise", "fall") for key in EDGE
+                       if not isinstance(record["edges"].get(edge), dict) or key not in record["edges"][edge]]
+        if not missing and any(len(record["edges"][edge]["stages"]) != len(record["stages"]) for edge in ("rise", "fall")):
+            missing = ["a held stage of each edge for every stage"]
+        if missing:
+            raise RerunError(f"{path}: path record {number} lacks {', '.join(missing)}")
+    return paths
+
+
+# DECKS
+
+class Study:
+    """Every path of one corner, rewritten for one variant."""
+
+    def __init__(self, paths_file, lib, netlist, models, variant="ideal"):
+        text = Path(lib).read_text()
+        self.header = kit.read_header(text)
+        self.vdd = self.header["nom_voltage"]
+        self.temp = self.header["nom_temperature"]
+        self.cells = kit.read_netlists(kit.CELLS, netlist)
+        self.alpha = kit.alpha(self.cells["sg13g2_inv_1"])
+        self.models = models
+        self.variant = variant
+        self.paths = read_paths(paths_file)
+        self.circuits = {}
+        for path in self.paths:
+            deck = Path(paths_file).parent / path["edges"]["rise"]["deck"]
+            try:
+                written = rewrite.parse(deck.read_text(), deck.name)
+            except OSError as error:
+                raise RerunError(f"{path['name']}: can't read the written deck: {error}") from None
+            self.circuits[path["name"]] = rewrite.rewrite(written, path, self.cells, self.header, self.vdd, self.alpha)
+
+    def jobs(self):
+        jobs = []
+        for path in self.paths:
+            circuit = self.circuits[path["name"]]
+            name = f"{path['name']}_{self.variant}"
+            deck = rewrite.deck(circuit, self.variant, self.models, self.temp, f"{name}.txt")
+            jobs.append(spice.Job(name, deck, [f"{name}.txt"], tag=path, account=path["name"]))
+        return jobs
+
+    def run(self, runner):
+        records = []
+        for job in runner.run(self.jobs()):
+            path = job.tag
+            try:
+                record = measure_path(path, self.circuits[path["name"]], job.results[f"{job.name}.txt"])
+            except (RerunError, measure.MeasureError) as error:
+                raise RerunError(f"{path['name']}: {error}") from None
+            record.update(iterations=job.iterations, cpu_s=job.cpu, cached=job.cached)
+            records.append(record)
+        return records
+
+
+# MEASUREMENT
+
+def windows(circuit):
+    """Each half of the cycle, from the start of its ramp to the start of the next."""
+    fall_start = circuit.ramp[3][0]
+    return {"rise": (circuit.ramp[1][0], fall_start), "fall": (fall_start, circuit.stop)}
+
+
+def pin_edges(path, edge):
+    """Each path pin with the edge that the held query gives it, start first."""
+    found = [(path["start"], edge)]
+    for stage in path["edges"][edge]["stages"]:
+        found.append((f"{stage['instance']}/{stage['input']}", stage["input_edge"]))
+        found.append((f"{stage['instance']}/{stage['output']}", stage["output_edge"]))
+    return found
+
+
+def pin_crossing(time, value, vdd, rising, window, pin):
+    """The one 50 % crossing of a path pin within a half cycle, which must begin and end at the rails."""
+    begin, end = window
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise RerunError(f"{pin}: the run holds no samples between {begin:g} and {end:g} s")
+    value = np.asarray(value, float)
+    first, last = np.interp(begin, time, value), np.interp(end, time, value)
+    low, high = LEVEL_SHARE * vdd, (1 - LEVEL_SHARE) * vdd
+    sense = "rise" if rising else "fall"
+    if (rising and (first > low or last < high)) or (not rising and (first < high or last > low)):
+        raise RerunError(f"{pin} does not make its {sense} edge: it goes from {first:.3f} V to {last:.3f} V")
+    above = value[inside] >= vdd / 2
+    flips = np.count_nonzero(above[1:] != above[:-1])
+    if flips != 1:
+        raise RerunError(f"{pin} crosses {vdd / 2:g} V {flips} times on its {sense} edge")
+    return measure.crossing(time, value, vdd / 2, rising, begin)
+
+
+def measure_path(path, circuit, data):
+    for column in ["time", "i(vdd)"] + [f"v({net.lower()})" for _, net in circuit.probes]:
+        if column not in data:
+            raise RerunError(f"the run left no {column}")
+    time = data["time"]
+    nets = dict(circuit.probes)
+    record = {"name": path["name"], "start": path["start"], "end": path["end"], "edges": {}}
+    for edge, window in windows(circuit).items():
+        times = {}
+        for pin, pin_edge in pin_edges(path, edge):
+            times[pin] = pin_crossing(time, data[f"v({nets[pin].lower()})"], circuit.vdd, pin_edge == "rise", window, pin)
+        held = path["edges"][edge]
+        ngspice = (times[f"{path['stages'][-1]['instance']}/{path['stages'][-1]['output']}"] - times[path["start"]]) * 1e12
+        stages = []
+        for stage, entry in zip(path["stages"], held["stages"]):
+            begin, end = f"{stage['instance']}/{stage['input']}", f"{stage['instance']}/{stage['output']}"
+            stages.append({"instance": stage["instance"], "cell": stage["cell"], "input": stage["input"],
+                           "input_edge": entry["input_edge"], "output_edge": entry["output_edge"],
+                           "ngspice_ps": (times[end] - times[begin]) * 1e12, "dcalc_ps": stage["dcalc"][edge] * 1e3})
+        record["edges"][edge] = {"sta_ps": held["arrival"] * 1e3, "ngspice_ps": ngspice,
+                                 "ratio": ratio(held["arrival"] * 1e3, ngspice),
+                                 "pins": {pin: value for pin, value in times.items()}, "stages": stages}
+    record["energy"] = cycle_energy(path, circuit, time, data["i(vdd)"])
+    record["origins"] = origins(path, circuit)
+    return record
+
+
+def cycle_energy(path, circuit, time, supply):
+    """Energy drawn from VDD over the cycle less the leakage of the two static states, against report_power's
+    internal and switching power over one clock period."""
+    windows_ = windows(circuit)
+    drawn = -np.asarray(supply, float) * circuit.vdd
+    total = 0.0
+    leakage = 0.0
+    for begin, end in windows_.values():
+        inside = (time >= begin) & (time <= end)
+        total += np.trapezoid(drawn[inside], time[inside])
+        leakage += float(np.interp(begin, time, drawn)) * (end - begin)
+    sta = sum(row["internal"] + row["switching"] for row in path["power"].values()) * path["period"] * 1e-9
+    ngspice = total - leakage
+    return {"ngspice_fj": ngspice * 1e15, "leakage_fj": leakage * 1e15, "sta_fj": sta * 1e15,
+            "error": sta / ngspice - 1}
+
+
+# TIME ORIGINS
+
+def net_arrivals(path, circuit, edge):
+    """OpenSTA's held arrival (ns) on each path net, by deck net."""
+    held = path["edges"][edge]
+    found = {circuit.nets[path["start"]]: held["start_arrival"]}
+    for stage, entry in zip(path["stages"], held["stages"]):
+        found[circuit.nets[f"{stage['instance']}/{stage['output']}"]] = entry["arrival"]
+    return found
+
+
+def origins(path, circuit):
+    """Where each instance's source starts for each edge of the cycle: the deck input's 50 % crossing plus
+    arrival(pin) - arrival(start), for every input of the instance on a path net."""
+    found = {}
+    middles = {"rise": circuit.rise_at, "fall": circuit.fall_at}
+    for edge in ("rise", "fall"):
+        arrivals = net_arrivals(path, circuit, edge)
+        start = path["edges"][edge]["start_arrival"]
+        for name, inputs in circuit.inputs.items():
+            for port, net in inputs.items():
+                if net not in arrivals:
+                    raise RerunError(f"{name}/{port} is on net {net}, which has no held arrival")
+                found.setdefault(name, {}).setdefault(edge, {})[port] = middles[edge] + (arrivals[net] - start) * 1e-9
+    return found
+
+
+# QUALIFYING RULE
+
+def switching(path, circuit, edge):
+    """Every input that switches on one edge of the cycle: path stages at OpenSTA's slew and load, load cells at
+    the slew of their net and no load, because their outputs float."""
+    held = path["edges"][edge]
+    net_edges = {circuit.nets[path["start"]]: (edge, held["stages"][0]["slew"])}
+    rows, stages = [], set()
+    for stage, entry in zip(path["stages"], held["stages"]):
+        net_edges[circuit.nets[f"{stage['instance']}/{stage['output']}"]] = (entry["output_edge"], entry["output_slew"])
+        rows.append({"instance": stage["instance"], "cell": stage["cell"], "pin": stage["input"],
+                     "rising": entry["input_edge"] == "rise", "slew": entry["slew"], "load": entry["load"],
+                     "side": stage["side"]})
+        stages.add(stage["instance"])
+    cells = {name: cell for name, cell, _ in circuit.instances}
+    for name, inputs in circuit.inputs.items():
+        if name in stages:
+            continue
+        for port, net in inputs.items():
+            net_edge, slew = net_edges[net]
+            rows.append({"instance": name, "cell": cells[name], "pin": port, "rising": net_edge == "rise",
+                         "slew": slew, "load": 0.0, "side": circuit.held[name]})
+    return rows
+
+
+def state_of(described, pin, side):
+    found = [(kind, state) for kind in ("arcs", "hidden") for state in described[kind]
+             if state["pin"] == pin and state["side"] == side]
+    if len(found) != 1:
+        raise RerunError(f"{described['cell']} has {len(found)} states of {pin} with {side}")
+    return found[0]
+
+
+def placement(slew, load, slews, loads):
+    """Why a waveform at (slew, load) is not interpolated between unseen grid points, or None. A hidden edge
+    has no load axis (loads is None), because its output does not move."""
+    if not slews[0] <= slew <= slews[-1]:
+        return f"slew outside the grid ({slews[0]:g} to {slews[-1]:g} ns)"
+    on_grid = grid.distance_to_grid(slew, slews) <= grid.CLEARANCE
+    if loads is not None:
+        if not loads[0] <= load <= loads[-1]:
+            return f"load outside the grid ({loads[0]:g} to {loads[-1]:g} pF)"
+        on_grid = on_grid and grid.distance_to_grid(load, loads) <= grid.CLEARANCE
+    if on_grid:
+        return f"at a grid point of its waveforms (within {grid.CLEARANCE:.0%})"
+    return None
+
+
+def qualify(path, circuit, described, libraries):
+    """Reasons that keep a path from the bounce bound, one per instance and edge; none where it qualifies."""
+    reasons = []
+    for edge in ("rise", "fall"):
+        for row in switching(path, circuit, edge):
+            cell = row["cell"]
+            kind, state = state_of(described[cell], row["pin"], row["side"])
+            key = characterise.edge_key(state, row["rising"])
+            where = f"{row['instance']} ({cell} {key}) at {row['slew']:.4g} ns, {row['load']:.4g} pF, start {edge}"
+            if cell not in libraries:
+                raise RerunError(f"the PWL library holds no {cell}")
+            if key in libraries[cell].get("left_out", {}):
+                reasons.append(f"{where}: edge left out of the PWL library")
+                continue
+            if key not in libraries[cell]["edges"]:
+                raise RerunError(f"the PWL library of {cell} has no edge {key}")
+            entry = libraries[cell]["edges"][key]
+            reason = placement(row["slew"], row["load"], entry["slews"], None if kind == "hidden" else entry["loads"])
+            if reason:
+                reasons.append(f"{where}: {reason}")
+    return reasons
+
+
+# REPORT
+
+def spread(values):
+    """Median and worst of signed errors, the worst by size."""
+    if not values:
+        raise RerunError("no error to summarise")
+    return statistics.median(values), max(values, key=abs)
+
+
+def report(corner, records, qualified):
+    for record in records:
+        words = [f"{edge} OpenSTA {entry['sta_ps']:.1f} ps, ngspice {entry['ngspice_ps']:.1f} ps, ratio "
+                 f"{entry['ratio']:.3f}" for edge, entry in record["edges"].items()]
+        print(f"  {record['name']} {record['start']} to {record['end']}: {'; '.join(words)}")
+    stages = [dict(stage, path=record["name"], edge=edge) for record in records
+              for edge, entry in record["edges"].items() for stage in entry["stages"]]
+    for stage in stages:
+        stage["error"] = stage["dcalc_ps"] / stage["ngspice_ps"] - 1
+    median, high = spread([stage["error"] for stage in stages])
+    top = max(stages, key=lambda stage: abs(stage["error"]))
+    print(f"  stage delay, report_dcalc against ngspice, {len(stages)} stages: median {median:+.1%}, worst {high:+.1%} "
+          f"({top['path']} {top['edge']}, {top['instance']} {top['cell']} {top['input']}: {top['dcalc_ps']:.1f} against "
+          f"{top['ngspice_ps']:.1f} ps)")
+    median, high = spread([record["energy"]["error"] for record in records])
+    top = max(records, key=lambda record: abs(record["energy"]["error"]))
+    print(f"  path energy, report_power against ngspice over a cycle: median {median:+.1%}, worst {high:+.1%} "
+          f"({top['name']}: {top['energy']['sta_fj']:.1f} against {top['energy']['ngspice_fj']:.1f} fJ)")
+    passing = [name for name, reasons in qualified.items() if not reasons]
+    print(f"  qualifying paths at {corner}: {len(passing)} ({' '.join(passing) or 'none'})")
+    for name, reasons in qualified.items():
+        for reason in reasons:
+            print(f"  {name} does not qualify: {reason}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m halo_rail.rerun",
+                                     description="Rerun the ten worst paths of the time step in ngspice.")
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    parser.add_argument("--time", default="build/time", help="folder of the time step")
+    parser.add_argument("--lib", default="build/lib")
+    parser.add_argument("--pwl", default="build/pwl")
+    parser.add_argument("--arcs", default="build/arcs")
+    parser.add_argument("--cache", default="build/cache/paths")
+    parser.add_argument("--out", default="build/rerun")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+    netlist = kit.stdcell_path("spice", "sg13g2_stdcell.spice")
+    try:
+        described = {cell: arcs_step.load(args.arcs, cell) for cell in kit.CELLS}
+        for corner in args.corners:
+            folder = Path(args.out) / corner
+            study = Study(Path(args.time) / corner / "paths.json",
+                          Path(args.lib) / corner / f"halo_rail_{corner}.lib", netlist, spice.models(corner, netlist))
+            libraries = {cell: compress.load(Path(args.pwl) / corner / f"{cell}.json") for cell in kit.CELLS}
+            runner = spice.Runner(folder / "run", args.jobs, cache=args.cache)
+            records = study.run(runner)
+            qualified = {path["name"]: qualify(path, study.circuits[path["name"]], described, libraries)
+                         for path in study.paths}
+            for record in records:
+                record["qualifies"] = qualified[record["name"]]
+            print(f"rerun {corner}: {len(records)} paths at ideal supplies")
+            report(corner, records, qualified)
+            counted = sum(record["iterations"] for record in records)
+            print(f"  ngspice: {runner.runs} runs, {runner.hits} from the cache, CPU {runner.cpu:.1f} s; "
+                  f"{counted} transient iterations counted by the runs that made them, against a budget of "
+                  f"{ITERATION_BUDGET}")
+            (folder / "ideal.json").write_text(json.dumps(records, indent=1) + "\n")
+    except (RerunError, rewrite.RewriteError, spice.SpiceError, kit.KitError, arcs_step.ArcError,
+            compress.CompressError, measure.MeasureError, OSError) as error:
+        print(f"rerun: {error}", file=sys.stderr)
+        return 1
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"rerun: process CPU {own.ru_utime + own.ru_stime:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,319 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from halo_rail import kit, rewrite
+from halo_rail.rewrite import RewriteError
+
+CASES = Path(__file__).parent / "cases"
+WRITTEN = (CASES / "written_path.sp").read_text()
+INV, NAND = "sg13g2_inv_1", "sg13g2_nand2_1"
+VDD = 1.2
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return kit.read_netlists([INV, NAND])
+
+
+@pytest.fixture(scope="module")
+def header():
+    return kit.read_header((CASES / "header_tt.lib").read_text())
+
+
+def held_path():
+    return json.loads((CASES / "written_path.json").read_text())[0]
+
+
+def edited(old, new, text=WRITTEN):
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+def rewritten(cells, header, text=WRITTEN, path=None, alpha=0.62):
+    return rewrite.rewrite(rewrite.parse(text, "written_path.sp"), path or held_path(), cells, header, VDD, alpha)
+
+
+def nets_of(circuit, name):
+    return next(nets for instance, _, nets in circuit.instances if instance == name)
+
+
+def rendered(circuit):
+    return rewrite.deck(circuit, "ideal", ".include models.spice", 25, "path0_ideal.txt")
+
+
+def elements(deck, letters):
+    return [line.split() for line in deck.splitlines() if line and line[0].upper() in letters]
+
+
+# PARSE
+
+def test_parse_reads_the_written_deck():
+    written = rewrite.parse(WRITTEN)
+    assert written.title == "Path from a ^ to gt ^" and written.start == "a"
+    assert [(instance.name, instance.cell) for instance in written.instances] == [("u1", INV), ("u3", NAND), ("u2", NAND)]
+    assert written.instances[0].nodes == ["u1/Y", "u1/A", "u1/VDD", "u1/VSS"]
+    assert written.ties["u2/B"] == 0.0 and written.ties["u3/VDD"] == 1.2
+    assert ("u1/Y", "y[7]") in written.wires and ("u2/Y", "gt") in written.wires
+
+
+def test_merge_names_each_net_after_its_port():
+    nets = rewrite.merge(rewrite.parse(WRITTEN))
+    assert nets["u1/A"] == nets["a"] == "n_a"
+    assert nets["u1/Y"] == nets["u2/A"] == nets["u3/A"] == nets["y[7]"] == "n_y_7_"
+    assert nets["u2/Y"] == "n_gt"
+
+
+def test_merge_names_a_net_without_a_port_after_its_driver():
+    written = rewrite.Written(start="eq", wires=[("u4/A", "u5/Y")])
+    assert rewrite.merge(written, {"u5/Y"})["u4/A"] == "n_u5_Y"
+    assert rewrite.merge(written)["u4/A"] == "n_u4_A"
+    assert rewrite.merge(written)["eq"] == "n_eq"
+
+
+def test_merge_gives_a_tied_pin_no_net():
+    written = rewrite.Written(start="u1_B", ties={"u1/B": 0.0},
+                              instances=[rewrite.Instance("u1", NAND, ["u1/Y", "u1/A", "u1/B"], "stage1")])
+    nets = rewrite.merge(written)
+    assert "u1/B" not in nets and nets["u1_B"] == "n_u1_B"
+
+
+def test_merge_refuses_two_nets_of_one_name():
+    written = rewrite.Written(start="u1_A", instances=[rewrite.Instance("u1", INV, ["u1/A"], "stage1")])
+    with pytest.raises(RewriteError, match="named n_u1_A"):
+        rewrite.merge(written)
+
+
+# HELD PINS AND SUPPLIES
+
+def test_side_pin_takes_the_held_level_where_the_deck_ties_it_low(cells, header):
+    circuit = rewritten(cells, header)
+    assert nets_of(circuit, "u2") == ["n_gt", "n_y_7_", "vdd_i", "vdd_i", "vss_i"]
+    assert circuit.held["u2"] == {"B": 1}
+
+
+def test_side_pin_takes_the_held_level_where_the_deck_ties_it_high(cells, header):
+    path = held_path()
+    path["stages"][1]["side"] = {"B": 0}
+    circuit = rewritten(cells, header, edited("v1 u2/B 0 0.000", "v1 u2/B 0 1.200"), path)
+    assert nets_of(circuit, "u2")[2] == "vss_i"
+
+
+def test_held_pin_of_a_load_cell_goes_to_the_local_rail(cells, header):
+    circuit = rewritten(cells, header)
+    assert nets_of(circuit, "u3") == ["n_u3_Y", "n_y_7_", "vss_i", "vdd_i", "vss_i"]
+    path = held_path()
+    path["still"] = {"u3/B": 1}
+    assert nets_of(rewritten(cells, header, path=path), "u3")[2] == "vdd_i"
+
+
+def test_supplies_go_to_the_local_rails(cells, header):
+    circuit = rewritten(cells, header)
+    for name, cell, nets in circuit.instances:
+        ports = dict(zip(cells[cell].ports, nets))
+        assert (ports["VDD"], ports["VSS"]) == ("vdd_i", "vss_i"), name
+
+
+@pytest.mark.parametrize("level", [1.2011, 1.1989])
+def test_supply_tie_just_past_a_millivolt_fails(cells, header, level):
+    text = edited("v1 u1/VDD 0 1.200", f"v1 u1/VDD 0 {level}")
+    with pytest.raises(RewriteError, match="u1/VDD is not tied to 1.2 V"):
+        rewritten(cells, header, text)
+
+
+@pytest.mark.parametrize("level", [1.2009, 1.1991])
+def test_supply_tie_just_inside_a_millivolt_passes(cells, header, level):
+    rewritten(cells, header, edited("v1 u1/VDD 0 1.200", f"v1 u1/VDD 0 {level}"))
+
+
+# RENDERED DECK
+
+def test_only_the_ideal_supplies_return_to_ground(cells, header):
+    circuit = rewritten(cells, header)
+    sources = elements(rendered(circuit), "VI")
+    assert {words[0] for words in sources} == {"VDD", "VSS", "VIN"}
+    for words in sources:
+        if "0" in words[1:3]:
+            assert words[0] in ("VDD", "VSS"), words
+    assert next(words for words in sources if words[0] == "VDD")[1:3] == ["vdd_i", "0"]
+    assert next(words for words in sources if words[0] == "VSS")[1:3] == ["vss_i", "0"]
+    assert next(words for words in sources if words[0] == "VIN")[1:3] == ["n_a", "vss_i"]
+
+
+def test_port_loads_split_by_alpha(cells, header):
+    alpha = kit.alpha(cells[INV])
+    assert abs(alpha - 0.5) > 0.05
+    deck = rendered(rewritten(cells, header, alpha=alpha))
+    capacitors = {}
+    for words in elements(deck, "C"):
+        capacitors[(words[1], words[2])] = float(words[3])
+    for port, net in (("y[7]", "n_y_7_"), ("gt", "n_gt")):
+        load = held_path()["ports"][port] * 1e-12
+        cp, cn = capacitors[(net, "vdd_i")], capacitors[(net, "vss_i")]
+        assert cp + cn == pytest.approx(load, rel=1e-6)
+        assert cp / (cp + cn) == pytest.approx(alpha, rel=1e-6)
+    assert len(capacitors) == 4
+
+
+def test_port_loads_follow_an_alpha_that_is_not_the_inverter_one(cells, header):
+    circuit = rewritten(cells, header, alpha=0.62)
+    assert circuit.loads == [("gt", "n_gt", pytest.approx(0.62 * 0.0123e-12), pytest.approx(0.38 * 0.0123e-12)),
+                             ("y[7]", "n_y_7_", pytest.approx(0.62 * 0.02e-12), pytest.approx(0.38 * 0.02e-12))]
+
+
+def test_every_net_takes_the_prefix_and_loses_its_brackets(cells, header):
+    deck = rendered(rewritten(cells, header))
+    assert "[" not in deck and "]" not in deck
+    for words in elements(deck, "X"):
+        assert all(net.startswith("n_") or net in ("vdd_i", "vss_i") for net in words[1:-1]), words
+    probes = next(line for line in deck.splitlines() if line.startswith("wrdata"))
+    assert probes.split()[2:] == ["v(n_a)", "v(n_y_7_)", "v(n_gt)", "i(VDD)", "i(VSS)"]
+
+
+def test_unknown_variant_fails(cells, header):
+    with pytest.raises(RewriteError, match="no deck variant 'nokit'"):
+        rewrite.deck(rewritten(cells, header), "nokit", "", 25, "path0.txt")
+
+
+# START RAMP
+
+def edge_time(ramp, first, level):
+    (t0, v0), (t1, v1) = ramp[first], ramp[first + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def test_ramp_slews_are_those_of_the_first_stage(cells, header):
+    ramp = rewritten(cells, header).ramp
+    assert edge_time(ramp, 1, 0.8 * VDD) - edge_time(ramp, 1, 0.2 * VDD) == pytest.approx(0.05e-9)
+    assert edge_time(ramp, 3, 0.2 * VDD) - edge_time(ramp, 3, 0.8 * VDD) == pytest.approx(0.08e-9)
+
+
+def test_ramp_rises_first_and_falls_later(cells, header):
+    circuit = rewritten(cells, header)
+    times, volts = zip(*circuit.ramp)
+    assert list(volts) == [0.0, 0.0, VDD, VDD, 0.0]
+    assert all(earlier < later for earlier, later in zip(times, times[1:]))
+    assert circuit.rise_at == pytest.approx((times[1] + times[2]) / 2)
+    assert circuit.fall_at == pytest.approx((times[3] + times[4]) / 2)
+    assert circuit.stop - times[3] == pytest.approx(times[3] - times[1])
+
+
+@pytest.mark.parametrize("arrivals", [(0.07, 1.9), (1.9, 0.07)])
+def test_fall_comes_after_twice_the_longer_arrival(cells, header, arrivals):
+    path = held_path()
+    for edge, arrival in zip(("rise", "fall"), arrivals):
+        path["edges"][edge]["arrival"] = arrival
+    ramp = rewritten(cells, header, path=path).ramp
+    assert ramp[3][0] - ramp[2][0] > 2 * 1.9e-9
+    assert ramp[3][0] - ramp[1][0] < 2 * 1.9e-9 + 1e-9
+
+
+def test_vdd_comes_from_the_corner(cells, header):
+    written = rewrite.parse(WRITTEN.replace("1.200", "1.080"))
+    circuit = rewrite.rewrite(written, held_path(), cells, header, 1.08, 0.62)
+    assert circuit.ramp[2][1] == 1.08 and "VDD vdd_i 0 1.08" in rendered(circuit)
+
+
+# GARBLED DECKS
+
+GARBLED = {
+    "unparsed": (edited("R3 u1/Y u3/A 1.000e-04", "R3 u1/Y u3/A 1.000e-04\nL1 u1/Y u3/A 1n"), "unparsed line 53"),
+    "inner ends dropped": (edited(".ends\n\n.subckt stage3", "\n.subckt stage3"), "inside another that has no .ends"),
+    "truncated": (WRITTEN[:WRITTEN.rindex(".ends")], "no .ends"),
+    "second source": (edited("+)\n", "+)\nv2 b 0 pwl(0 0 1e-9 1.2)\n"), "line 17 is a second input source"),
+    "source to a rail": (edited("v1 a 0 pwl(", "v1 a vss pwl("), "returns to vss, not 0"),
+    "no source": (edited("v1 a 0 pwl(", "* v1 a 0 pwl("), "no input source"),
+    "no stage": (edited("xstage1 a u1/A stage1\nxstage2 u1/A u1/Y u2/A stage2\nxstage3 u2/A u2/Y gt stage3\n", ""),
+                 "no stage"),
+    "call nodes": (edited("xstage3 u2/A u2/Y gt stage3", "xstage3 u2/A u2/Y y[7] stage3"), "stage3 is called"),
+    "resistance": (edited("R2 u1/Y u2/A 1.000e-04", "R2 u1/Y u2/A 1.0e-4ohm"), "'1.0e-4ohm' is not a number"),
+    "tie": (edited("v1 u1/VDD 0 1.200", "v1 u1/VDD 0 1.2V"), "'1.2V' is not a number"),
+    "title": (edited("* Path from a ^ to gt ^", "* halo-rail path deck"), "line 1 is not a write_path_spice title"),
+    "empty": ("", "line 1 is not a write_path_spice title"),
+    "instance twice": (edited("v1 u2/B 0 0.000", "v1 u2/B 0 0.000\nxu3 u3/Y u3/A u3/B u3/VDD u3/VSS sg13g2_nand2_1"),
+                       "u3 stands in the deck twice"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_deck_fails(case):
+    text, match = GARBLED[case]
+    with pytest.raises(RewriteError, match=match):
+        rewrite.parse(text, "written_path.sp")
+
+
+# DECKS THAT DO NOT MATCH THE HELD PATH
+
+def no_loads(path):
+    path["loads"] = {}
+
+
+def held_wired_pin(path):
+    path["still"]["u3/A"] = 1
+
+
+def nothing_still(path):
+    path["still"] = {}
+
+
+def side_pin_of_no_port(path):
+    path["stages"][1]["side"]["C"] = 1
+
+
+def stage_not_in_deck(path):
+    path["stages"].append(dict(path["stages"][0], instance="u4"))
+
+
+def port_on_no_net(path):
+    path["ports"]["zz"] = 0.01
+
+
+def other_cell(path):
+    path["stages"][1]["cell"] = "sg13g2_nand3_1"
+
+
+def end_off_the_last_stage(path):
+    path["end"] = "y[7]"
+
+
+def load_cell_not_in_deck(path):
+    path["loads"]["u9"] = NAND
+    path["still"]["u9/B"] = 0
+
+
+def still_pin_not_in_deck(path):
+    path["still"]["u3/C"] = 0
+
+
+MISMATCHED = {
+    "load cell not listed": (no_loads, WRITTEN, "u3 is neither on the path nor a load cell"),
+    "held pin wired": (held_wired_pin, WRITTEN, "held pin u3/A is wired to a net"),
+    "tie not held": (nothing_still, WRITTEN, "the deck ties u3/B, which the held path does not hold"),
+    "side pin missing": (side_pin_of_no_port, WRITTEN, "the deck lacks u2/C"),
+    "stage missing": (stage_not_in_deck, WRITTEN, "the deck lacks u4"),
+    "port load": (port_on_no_net, WRITTEN, "port zz with its SDC load is on no net"),
+    "stage cell": (other_cell, WRITTEN, "u2 is a sg13g2_nand2_1 in the deck and a sg13g2_nand3_1"),
+    "end pin": (end_off_the_last_stage, WRITTEN, "end pin y\\[7\\] is not on the net"),
+    "load cell missing": (load_cell_not_in_deck, WRITTEN, "the deck lacks u9/B, u9"),
+    "still pin missing": (still_pin_not_in_deck, WRITTEN, "the deck lacks u3/C"),
+    "pin order": (None, edited("xu1 u1/Y u1/A", "xu1 u1/A u1/Y"), "u1 is connected to"),
+    "load output used": (None, edited("R1 u2/Y gt 1.000e-04", "R1 u2/Y gt 1.000e-04\nR2 u3/Y gt 1.000e-04"),
+                         "output of the load cell u3 reaches u3, u2"),
+    "input undriven": (None, edited("R2 u1/Y u2/A 1.000e-04\n", ""), "u2/A is on net n_u2_A, which nothing drives"),
+}
+
+
+@pytest.mark.parametrize("case", MISMATCHED)
+def test_deck_that_does_not_match_the_held_path_fails(cells, header, case):
+    change, text, match = MISMATCHED[case]
+    path = held_path()
+    if change:
+        change(path)
+    with pytest.raises(RewriteError, match=match):
+        rewritten(cells, header, text, path)
+
+
+def test_cell_missing_from_the_kit_netlist_fails(cells, header):
+    with pytest.raises(RewriteError, match="u3 is a sg13g2_nand2_1, which the kit netlist lacks"):
+        rewritten({INV: cells[INV]}, header)
