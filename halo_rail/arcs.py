@@ -6,6 +6,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from halo_rail import kit
+from halo_rail import tools
 
 
 SUPPLY_NODES = ("VDD", "VSS")
@@ -28,11 +29,7 @@ def evaluate(cell, vector):
         parent = {}
 
         def find(node):
-            parent.setdefault(node, node)
-            while parent[node] != node:
-                parent[node] = parent[parent[node]]
-                node = parent[node]
-            return node
+            return tools.root(parent, node)
 
         for device in cell.devices:
             gate = values.get(device.gate)

@@ -10,7 +10,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from halo_rail import arcs as arcs_step
-from halo_rail import characterise, compress, grid, kit, measure, spice, waveform
+from halo_rail import characterise, compress, grid, kit, measure, rerun, spice, waveform
 from halo_rail.table import TableError, bilinear, linear
 
 RELATIVE = 0.05
@@ -335,21 +335,6 @@ def stage_points(paths, described):
     return found
 
 
-def read_paths(path):
-    try:
-        paths = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise BenchError(f"can't read the paths of the time step: {error}") from None
-    except ValueError as error:
-        raise BenchError(f"{path} is not JSON: {error}") from None
-    if not isinstance(paths, list) or not paths:
-        raise BenchError(f"{path} holds no path")
-    for number, record in enumerate(paths):
-        if not isinstance(record, dict) or not {"name", "stages", "edges"} <= set(record):
-            raise BenchError(f"{path}: path record {number} lacks its name, stages or edges")
-    return paths
-
-
 def place(row):
     return f"{row['cell']} {row['edge']} when {row['when'] or '(none)'} at {row['slew_ns']:.4g} ns, {row['load_pf']:.4g} pF"
 
@@ -411,7 +396,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1))
     args = parser.parse_args(argv)
     try:
-        paths = read_paths(args.paths) if args.paths else None
+        paths = rerun.read_paths(args.paths) if args.paths else None
         bench = Bench(args.lib, args.header, args.netlist, args.cells, args.out, args.jobs, args.corner, args.alpha,
                       args.cache, args.pwl, args.alignment, scale=args.scale, paths=paths)
         rows, ipower = bench.run()
@@ -420,7 +405,7 @@ def main(argv=None):
             print(f"left out of the PWL library, not compared: {cell} {key}: {reason}")
         ipower_ratio = report_ipower(ipower)
     except (BenchError, TableError, kit.KitError, arcs_step.ArcError, spice.SpiceError, characterise.CharacteriseError,
-            OSError) as error:
+            rerun.RerunError, OSError) as error:
         print(f"unseen-point bench failed: {error}", file=sys.stderr)
         return 1
     Path(args.out).mkdir(parents=True, exist_ok=True)

@@ -170,11 +170,11 @@ def measure_path(path, circuit, data):
 def cycle_energy(path, circuit, time, supply):
     """Energy drawn from VDD over the cycle less the leakage of the two static states, against report_power's
     internal and switching power over one clock period."""
-    windows_ = windows(circuit)
+    halves = windows(circuit)
     drawn = -np.asarray(supply, float) * circuit.vdd
     total = 0.0
     leakage = 0.0
-    for begin, end in windows_.values():
+    for begin, end in halves.values():
         inside = (time >= begin) & (time <= end)
         total += np.trapezoid(drawn[inside], time[inside])
         leakage += float(np.interp(begin, time, drawn)) * (end - begin)

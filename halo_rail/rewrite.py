@@ -3,6 +3,7 @@ import re
 from dataclasses import dataclass, field
 
 from halo_rail import characterise, spice
+from halo_rail.tools import root
 
 RAILS = {"VDD": "vdd_i", "VSS": "vss_i"}
 LEVELS = {1: "vdd_i", 0: "vss_i"}
@@ -127,21 +128,13 @@ def merge(written, drivers=()):
     among the given pins, else after its first node. Names take an n_ prefix, because ngspice reads a vector such
     as v(eq) or v(gt) as a comparison."""
     parent = {}
-
-    def root(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
     for first, second in written.wires:
-        parent[root(first)] = root(second)
+        parent[root(parent, first)] = root(parent, second)
     nodes = set(parent) | {node for instance in written.instances for node in instance.nodes
                            if node not in written.ties} | {written.start}
     groups = {}
     for node in nodes:
-        groups.setdefault(root(node), []).append(node)
+        groups.setdefault(root(parent, node), []).append(node)
     found, used = {}, set(RAILS.values())
     for members in groups.values():
         ports = sorted(node for node in members if "/" not in node)

@@ -14,3 +14,12 @@ def cpu_line(step, tool, corners):
     children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     used = children.ru_utime + children.ru_stime
     return f"{step}: CPU {used + own.ru_utime + own.ru_stime:.1f} s ({tool} {used:.1f} s) at {corners} corners"
+
+
+def root(parent, node):
+    """Representative of node in a union-find forest held as {node: parent}, halving the path on the way."""
+    parent.setdefault(node, node)
+    while parent[node] != node:
+        parent[node] = parent[parent[node]]
+        node = parent[node]
+    return node

@@ -3,7 +3,10 @@ from pathlib import Path
 
 import pytest
 
+from halo_rail import kit
+
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+CASES = Path(__file__).resolve().parent / "cases"
 MISS = "study:miss:"
 BUDGET = "study:budget:"
 
@@ -38,3 +41,16 @@ def budgeted():
     """A budget that is not held passes only while its row stands in signoff/pending."""
     rows = listed_misses(PENDING.read_text(), BUDGET)
     return lambda name, ok, message: judge_miss(name, ok, message, rows, BUDGET)
+
+
+# WRITTEN PATH CASE
+# The cells and the tt header of the deck in tests/cases/written_path.sp.
+
+@pytest.fixture(scope="module")
+def cells():
+    return kit.read_netlists(["sg13g2_inv_1", "sg13g2_nand2_1"])
+
+
+@pytest.fixture(scope="module")
+def header():
+    return kit.read_header((CASES / "header_tt.lib").read_text())

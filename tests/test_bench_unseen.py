@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from halo_rail import arcs, bench_unseen, characterise, kit, liberty, waveform
+from halo_rail import arcs, bench_unseen, characterise, kit, liberty, rerun, waveform
 from halo_rail.bench_unseen import BenchError
 
 FJ = 1e-15
@@ -265,7 +265,7 @@ def described():
 
 
 def case_paths():
-    return bench_unseen.read_paths(CASES / "written_path.json")
+    return rerun.read_paths(CASES / "written_path.json")
 
 
 def test_stage_points_key_by_cell_and_input_edge(described):
@@ -294,23 +294,6 @@ def test_stage_whose_side_matches_no_arc_fails(described):
     paths[0]["stages"][1]["side"] = {"B": 0}
     with pytest.raises(BenchError, match="sg13g2_nand2_1 has 0 arcs of A with {'B': 0}"):
         bench_unseen.stage_points(paths, described)
-
-
-@pytest.mark.parametrize("text, match", [(None, "can't read the paths"), ("[{", "is not JSON"), ("[]", "holds no path"),
-                                         ("{}", "holds no path")])
-def test_read_paths_of_a_bad_file_fails(tmp_path, text, match):
-    path = tmp_path / "paths.json"
-    if text is not None:
-        path.write_text(text)
-    with pytest.raises(BenchError, match=match):
-        bench_unseen.read_paths(path)
-
-
-def test_read_paths_of_a_record_without_stages_fails(tmp_path):
-    path = tmp_path / "paths.json"
-    path.write_text('[{"name": "path0", "edges": {}}]')
-    with pytest.raises(BenchError, match="path record 0 lacks its name, stages or edges"):
-        bench_unseen.read_paths(path)
 
 
 def test_stage_missing_from_a_held_edge_fails(described):

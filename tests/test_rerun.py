@@ -17,16 +17,6 @@ LOADS = [0.0, 0.005, 0.015, 0.6]         # pF
 
 
 @pytest.fixture(scope="module")
-def cells():
-    return kit.read_netlists([INV, NAND])
-
-
-@pytest.fixture(scope="module")
-def header():
-    return kit.read_header((CASES / "header_tt.lib").read_text())
-
-
-@pytest.fixture(scope="module")
 def described(cells):
     return {name: arcs.describe(cell) for name, cell in cells.items()}
 

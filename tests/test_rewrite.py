@@ -12,16 +12,6 @@ INV, NAND = "sg13g2_inv_1", "sg13g2_nand2_1"
 VDD = 1.2
 
 
-@pytest.fixture(scope="module")
-def cells():
-    return kit.read_netlists([INV, NAND])
-
-
-@pytest.fixture(scope="module")
-def header():
-    return kit.read_header((CASES / "header_tt.lib").read_text())
-
-
 def held_path():
     return json.loads((CASES / "written_path.json").read_text())[0]
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from halo_rail import bench_unseen, characterise, grid, kit
+from halo_rail import bench_unseen, characterise, grid, kit, rerun
 
 BUILD = Path(os.environ.get("HALO_RAIL_BUILD", Path(__file__).resolve().parents[2] / "build"))
 CASES = Path(__file__).resolve().parents[1] / "cases"
@@ -38,7 +38,7 @@ def test_unseen_set_of_every_edge_visits_every_interval_of_its_axes(corner):
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_unseen_set_holds_the_grid_cell_of_every_path_stage(corner, tmp_path):
-    paths = bench_unseen.read_paths(BUILD / "time" / corner / "paths.json")
+    paths = rerun.read_paths(BUILD / "time" / corner / "paths.json")
     bench = bench_unseen.Bench(BUILD / "lib" / corner / f"halo_rail_{corner}.lib", None,
                                kit.stdcell_path("spice", "sg13g2_stdcell.spice"), kit.CELLS, tmp_path, 1, corner,
                                CASES / "alpha_widths.toml", tmp_path / "cache", BUILD / "pwl" / corner, paths=paths)
