@@ -586,7 +586,7 @@ Ideal reruns
    * - stage delay
      - 50 % crossing of the stage output less that of its input, against the report_dcalc delay of the stage's group for that edge
    * - path energy
-     - energy drawn from VDD over each half of the cycle, less the static current at the start of that half times its length, against report_power's internal and switching power of the path and load cells times the clock period, in which every path net switches twice
+     - energy drawn from VDD over each half of the cycle, less the static current at the start of that half times its length, against report_power's internal power of the path and load cells and switching power of the path cells, times the clock period, in which every path net switches twice. The switching power of load cells is left out, because their outputs float in the deck while OpenSTA charges their fanout in the design
    * - time origin
      - for every instance input on a path net and both edges, the deck input's 50 % crossing plus arrival(pin) − arrival(start) (DR-4), for the macro step
 

@@ -169,7 +169,8 @@ def measure_path(path, circuit, data):
 
 def cycle_energy(path, circuit, time, supply):
     """Energy drawn from VDD over the cycle less the leakage of the two static states, against report_power's
-    internal and switching power over one clock period."""
+    internal and switching power over one clock period. A load cell's output floats in the deck, while OpenSTA
+    charges its fanout in the design, so the switching power of load cells is left out and printed apart."""
     halves = windows(circuit)
     drawn = -np.asarray(supply, float) * circuit.vdd
     total = 0.0
@@ -178,10 +179,13 @@ def cycle_energy(path, circuit, time, supply):
         inside = (time >= begin) & (time <= end)
         total += np.trapezoid(drawn[inside], time[inside])
         leakage += float(np.interp(begin, time, drawn)) * (end - begin)
-    sta = sum(row["internal"] + row["switching"] for row in path["power"].values()) * path["period"] * 1e-9
+    period = path["period"] * 1e-9
+    sta = sum(row["internal"] + (0.0 if name in path["loads"] else row["switching"])
+              for name, row in path["power"].items()) * period
+    outside = sum(row["switching"] for name, row in path["power"].items() if name in path["loads"]) * period
     ngspice = total - leakage
     return {"ngspice_fj": ngspice * 1e15, "leakage_fj": leakage * 1e15, "sta_fj": sta * 1e15,
-            "error": sta / ngspice - 1}
+            "load_switching_fj": outside * 1e15, "error": sta / ngspice - 1}
 
 
 # TIME ORIGINS

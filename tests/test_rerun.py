@@ -232,6 +232,19 @@ def test_cycle_energy_less_a_constant_leakage(cells, header):
     assert energy["error"] == pytest.approx(16.0008 / 18.0 - 1, rel=1e-3)
 
 
+def test_cycle_energy_leaves_out_the_switching_of_load_cells(cells, header):
+    circuit = circuit_of(cells, header)
+    time = np.linspace(0.0, circuit.stop, 1901)
+    supply = -(1e-6 + triangle(time, 0.3e-9, 1e-3))
+    path = held_path()
+    before = rerun.cycle_energy(path, circuit, time, supply)
+    path["power"]["u3"]["switching"] = 5e-6
+    path["power"]["u2"]["switching"] = 7e-6
+    after = rerun.cycle_energy(path, circuit, time, supply)
+    assert after["load_switching_fj"] == pytest.approx(10.0) and before["load_switching_fj"] == 0.0
+    assert after["sta_fj"] - before["sta_fj"] == pytest.approx(10.0)
+
+
 def test_cycle_energy_less_the_leakage_of_each_state(cells, header):
     circuit = circuit_of(cells, header)
     time = np.linspace(0.0, circuit.stop, 1901)
