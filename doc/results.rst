@@ -7,8 +7,10 @@ The library holds all eight cells at tt, ss and ff, in Liberty and as a PWL libr
 - run I: commit a6f0ffa (H with the path study and the review cases) on all 8 cores
 - run J: commit a6f0ffa held to 2 cores with ``taskset -c 0,1``, so the build ran 2 ngspice workers
 - run F: ``pytest -s`` of the tests that print figures, in a clone of commit cc7b42f, whose characterisation code these tests exercise unchanged
+- run K: commit bbe84b4 (the deck rewrite, the ideal reruns and the path delay row) on all 8 cores
+- run L: commit c3f0ed9 held to 2 cores with ``taskset -c 0,1``. Between K and L only the sum of the path energy changed, and the refactors of commit a561520, so K's path energies are not quoted
 
-Runs H to J ended with ``SIGNOFF OPEN``: everything passed except one energy item of signoff arcs at ss, which stands open as a 'tool:' row (below). The lock check passed. The library is the same in runs H, I and J, so every signoff figure came out the same.
+Runs H to L ended with ``SIGNOFF OPEN``: everything passed except one energy item of signoff arcs at ss, which stands open as a 'tool:' row (below). The lock check passed. The library is the same in runs H to L, so every signoff figure came out the same. Runs K and L add the path_delay row, and the unseen-point bench of those runs also ran the grid cells of the path stages (below).
 
 Signoff per corner
 ------------------
@@ -198,6 +200,294 @@ Characterisation
      - 68 points in 19 processes (tt), 71 in 10 (ss), 114 in 27 (ff)
      - H
 
+Path reruns
+-----------
+
+The ten worst paths were rewritten and run in ngspice at ideal supplies at each corner, over a cycle that rises and then falls. OpenSTA is the held arrival at the end less that at the start, and ngspice is the 50 % crossing of the end pin less that of the start pin. The ratio is the error over 10 % of the ngspice delay, the figure that the path_delay row holds at 1. Every path starts at sel. Runs K and L gave the same delays to the last digit, and the signoff bench, which runs the same decks with signoff's header, gave the same worst ratios (0.8304 at tt, 0.8475 at ss, 0.6627 at ff).
+
+.. list-table:: Path delay at tt, runs K and L
+   :header-rows: 1
+
+   * - end
+     - OpenSTA rising (ps)
+     - ngspice rising (ps)
+     - ratio
+     - OpenSTA falling (ps)
+     - ngspice falling (ps)
+     - ratio
+   * - gt
+     - 755.8
+     - 727.7
+     - 0.387
+     - 999.6
+     - 938.7
+     - 0.649
+   * - eq
+     - 676.0
+     - 643.1
+     - 0.512
+     - 908.8
+     - 845.6
+     - 0.748
+   * - py
+     - 665.4
+     - 645.5
+     - 0.309
+     - 717.6
+     - 692.8
+     - 0.359
+   * - zero
+     - 589.1
+     - 579.7
+     - 0.162
+     - 717.4
+     - 667.5
+     - 0.748
+   * - pz
+     - 618.9
+     - 609.0
+     - 0.163
+     - 690.1
+     - 678.8
+     - 0.167
+   * - y[6]
+     - 295.3
+     - 280.6
+     - 0.522
+     - 314.7
+     - 290.6
+     - 0.830
+   * - y[5]
+     - 286.1
+     - 273.4
+     - 0.465
+     - 307.5
+     - 287.0
+     - 0.715
+   * - y[2]
+     - 278.6
+     - 267.5
+     - 0.418
+     - 300.8
+     - 283.0
+     - 0.628
+   * - y[7]
+     - 278.6
+     - 267.5
+     - 0.418
+     - 300.8
+     - 283.0
+     - 0.628
+   * - y[0]
+     - 278.5
+     - 268.0
+     - 0.392
+     - 300.4
+     - 284.5
+     - 0.559
+
+.. list-table:: Path delay at ss, runs K and L
+   :header-rows: 1
+
+   * - end
+     - OpenSTA rising (ps)
+     - ngspice rising (ps)
+     - ratio
+     - OpenSTA falling (ps)
+     - ngspice falling (ps)
+     - ratio
+   * - gt
+     - 1182.6
+     - 1140.8
+     - 0.366
+     - 1571.2
+     - 1483.2
+     - 0.593
+   * - eq
+     - 1056.3
+     - 1007.0
+     - 0.489
+     - 1422.7
+     - 1329.1
+     - 0.705
+   * - py
+     - 1037.7
+     - 1008.5
+     - 0.290
+     - 1124.4
+     - 1089.5
+     - 0.320
+   * - zero
+     - 916.1
+     - 905.2
+     - 0.120
+     - 1123.9
+     - 1050.9
+     - 0.694
+   * - pz
+     - 971.4
+     - 956.1
+     - 0.160
+     - 1079.2
+     - 1064.7
+     - 0.137
+   * - y[6]
+     - 449.5
+     - 428.1
+     - 0.502
+     - 485.1
+     - 447.2
+     - 0.847
+   * - y[5]
+     - 435.6
+     - 417.2
+     - 0.441
+     - 473.3
+     - 441.3
+     - 0.726
+   * - y[2]
+     - 424.7
+     - 408.4
+     - 0.401
+     - 463.0
+     - 435.0
+     - 0.643
+   * - y[7]
+     - 424.7
+     - 408.4
+     - 0.401
+     - 463.0
+     - 435.0
+     - 0.643
+   * - y[0]
+     - 424.5
+     - 408.9
+     - 0.381
+     - 462.4
+     - 437.2
+     - 0.578
+
+.. list-table:: Path delay at ff, runs K and L
+   :header-rows: 1
+
+   * - end
+     - OpenSTA rising (ps)
+     - ngspice rising (ps)
+     - ratio
+     - OpenSTA falling (ps)
+     - ngspice falling (ps)
+     - ratio
+   * - gt
+     - 640.5
+     - 614.6
+     - 0.422
+     - 486.3
+     - 464.8
+     - 0.463
+   * - eq
+     - 584.8
+     - 557.8
+     - 0.485
+     - 435.2
+     - 410.2
+     - 0.608
+   * - py
+     - 492.9
+     - 481.2
+     - 0.244
+     - 466.8
+     - 448.9
+     - 0.397
+   * - zero
+     - 492.6
+     - 470.2
+     - 0.478
+     - 416.0
+     - 407.3
+     - 0.214
+   * - pz
+     - 474.3
+     - 472.0
+     - 0.049
+     - 435.1
+     - 421.7
+     - 0.317
+   * - y[6]
+     - 233.8
+     - 219.3
+     - 0.663
+     - 225.4
+     - 212.9
+     - 0.589
+   * - y[5]
+     - 229.0
+     - 217.0
+     - 0.553
+     - 219.4
+     - 208.0
+     - 0.549
+   * - y[2]
+     - 224.1
+     - 214.1
+     - 0.466
+     - 214.2
+     - 204.0
+     - 0.498
+   * - y[7]
+     - 224.1
+     - 214.1
+     - 0.466
+     - 214.2
+     - 204.0
+     - 0.498
+   * - y[0]
+     - 223.9
+     - 215.2
+     - 0.402
+     - 214.1
+     - 204.5
+     - 0.471
+
+.. list-table:: Stage delay, path energy and qualifying paths, runs K and L (path energy run L)
+   :header-rows: 1
+
+   * - corner
+     - worst path delay ratio
+     - stage delay, median error
+     - stage delay, worst error
+     - path energy, median error
+     - path energy, worst error
+     - qualifying paths
+   * - tt
+     - 0.830 (y[6], falling start)
+     - +5.4 %
+     - +23.4 % (sg13g2_nor4_2 A on the path to zero, 134.8 against 109.3 ps)
+     - +3.1 %
+     - +3.6 % (to zero, 472.4 against 456.2 fJ)
+     - 7
+   * - ss
+     - 0.847 (y[6], falling start)
+     - +5.2 %
+     - +22.1 % (sg13g2_nor4_2 A on the path to zero, 209.7 against 171.7 ps)
+     - +2.9 %
+     - +3.4 % (to y[6], 312.4 against 302.2 fJ)
+     - 10
+   * - ff
+     - 0.663 (y[6], rising start)
+     - +5.1 %
+     - +23.0 % (sg13g2_nand3_1 C on the path to eq, 47.0 against 38.2 ps)
+     - +3.0 %
+     - +3.5 % (to y[6], 507.2 against 489.9 fJ)
+     - 10
+
+OpenSTA is slower than ngspice on every one of the 60 path edges, by 0.5 to 8.5 %. Its stage delays are a median 5 % long. The first stage shows one cause. sg13g2_buf_8 drives the S pins of 16 sg13g2_mux2_1, whose Liberty capacitance is the largest charge over the swing among the arc states of S (6.11 fF at tt), while the states that the deck holds draw 5.40 fF. Run alone in the characterisation deck at the SDC's 43.7 ps and OpenSTA's 97.7 fF, the stage takes 94.35 ps rising and 98.46 ps falling at tt, where the path run gives 85.17 and 90.66 ps, and a lumped 80 fF still gives 88.06 ps. The same stage in a small deck with its 16 receivers gives 85.06 and 90.71 ps. The first comparison stands as a listed miss (``study:miss:first_stage_lumped_tt_*``), and the second holds within 5 % or 2 ps (tests/built/test_paths.py in run L).
+
+Path energy is the supply energy of the cycle less leakage, against report_power's internal power of the path and load cells and the switching power of the path cells over one clock period. The switching power of load cells, 4.1 to 51.5 fJ a cycle, is left out, because their outputs float in the deck. A hand sum for the path to gt at tt, with the Liberty energy of every switching input at its slew and load and C·VDD² of every path net, gives 558.5 fJ against 536.6 fJ in ngspice (+4.1 %) and 548.3 fJ from report_power.
+
+At tt three paths do not qualify for the bounce bound, because sg13g2_nor4_2 A rising with B=C=D=0 is left out of the tt PWL library and lies on the paths to gt, eq and zero. Every path qualifies at ss and ff. No load cell keeps a path from qualifying.
+
+The grid cells that the 48 stage points of each corner use added 30 unseen points at tt, 35 at ss and 27 at ff to the energy and Ipower rows, where the walk did not visit them. Each held, and the worst figures of both rows stayed as in run H.
+
 Cost
 ----
 
@@ -265,9 +555,64 @@ About half of the sweep's ngspice CPU goes to the 63 creeping edges with their f
      - 930 s
      - 1913 s
 
+The ten ideal runs of a corner are held to 50,000 transient iterations, about 2 CPU-minutes at the 1.5 to 2.5 ms an iteration that runs K and L took. They took the counts below in both runs, and the same again in the signoff bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transient iterations, ten ideal runs
+     - rerun step ngspice CPU, run K (8 cores)
+     - path bench ngspice CPU, run K
+     - rerun step ngspice CPU, run L (2 cores)
+     - path bench ngspice CPU, run L
+   * - tt
+     - 18,780
+     - 34.2 s
+     - 40.6 s
+     - 40.9 s
+     - 37.6 s
+   * - ss
+     - 24,696
+     - 41.0 s
+     - 49.9 s
+     - 37.7 s
+     - 51.2 s
+   * - ff
+     - 15,815
+     - 28.5 s
+     - 35.2 s
+     - 26.4 s
+     - 39.4 s
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - run K (8 cores)
+     - run L (2 cores)
+   * - characterise step CPU, tt, ss, ff
+     - 576.7, 569.2, 810.9 s
+     - 689.0, 580.1, 782.9 s
+   * - unseen-point bench ngspice CPU, tt, ss, ff
+     - 168.4, 165.5, 171.6 s
+     - 166.9, 169.3, 151.0 s
+   * - signoff faults
+     - 250 s
+     - 282 s
+   * - pytest
+     - 67.9 s (828 tests)
+     - 70.5 s (824 tests)
+   * - tests/built
+     - 35.5 s (89 tests)
+     - 42.9 s (89 tests)
+   * - whole ``.ci/run``
+     - 882 s
+     - 1986 s
+
 CI must end within 20 minutes on 8 cores and within 50 minutes on 2 cores, and it did in every run. Run H shared the machine with a review that ran up to four ngspice processes, and its times are low only against run I, which ran alone.
 
 Open
 ----
 
-The deck rewrite, the reruns of the paths, the macro model and the report are not built, so no path delay, bounce or path energy figure exists yet. They stand in signoff/pending, together with the characterisation budget, the 'tool:' row of signoff's energy item at ss, the two edges left out of the PWL libraries, the about words of the locked rows, the later release, and the listed misses: the settling rule on the creeping net3 of sg13g2_mux2_1 at tt, the rising slope of the sg13g2_buf_8 case, the settled transitions of the slow-ramp points, the sg13g2_xor2_1 output that moves ahead of its DC level, the lost ramp-end breakpoint of a creeping run, and the 23 points of the review at ff.
+The 2 nH package reruns, the macro model and the report are not built, so no bounce figure exists yet. They stand in signoff/pending, together with the characterisation budget, the 'tool:' row of signoff's energy item at ss, the two edges left out of the PWL libraries, the about words of the locked rows, the later release, and the listed misses: the settling rule on the creeping net3 of sg13g2_mux2_1 at tt, the rising slope of the sg13g2_buf_8 case, the settled transitions of the slow-ramp points, the sg13g2_xor2_1 output that moves ahead of its DC level, the lost ramp-end breakpoint of a creeping run, the 23 points of the review at ff, and the first path stage alone at OpenSTA's lumped load.
