@@ -42,10 +42,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1))
     args = parser.parse_args(argv)
     netlist = Path(args.netlist).resolve()
-    if args.header:
-        models = f".include {Path(args.header).resolve()}\n.include {netlist}"
-    else:
-        models = spice.models(args.corner, netlist)
+    models = spice.models(args.corner, netlist, args.header)
     try:
         study = rerun.Study(args.paths, args.lib, netlist, models)
         runner = spice.Runner(Path(args.out) / "run", args.jobs, cache=args.cache)

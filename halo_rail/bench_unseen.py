@@ -196,10 +196,7 @@ class Bench:
             self.described[name] = arcs_step.describe(subckt)
         self.stages = stage_points(paths or [], self.described)
         self.from_paths = set()
-        if header_file:
-            models = f".include {Path(header_file).resolve()}\n.include {Path(netlist).resolve()}"
-        else:
-            models = f".lib cornerMOSlv.lib {kit.corner(corner).section}\n.include {Path(netlist).resolve()}"
+        models = spice.models(corner, Path(netlist).resolve(), header_file)
         self.context = {"vdd": self.header["nom_voltage"], "temp": self.header["nom_temperature"], "header": self.header,
                         "cells": info, "described": self.described, "models": lambda cell: models}
         self.runner = spice.Runner(Path(out) / "run", workers, cache=cache)

@@ -161,7 +161,7 @@ def measure_path(path, circuit, data):
                            "ngspice_ps": (times[end] - times[begin]) * 1e12, "dcalc_ps": stage["dcalc"][edge] * 1e3})
         record["edges"][edge] = {"sta_ps": held["arrival"] * 1e3, "ngspice_ps": ngspice,
                                  "ratio": ratio(held["arrival"] * 1e3, ngspice),
-                                 "pins": {pin: value for pin, value in times.items()}, "stages": stages}
+                                 "pins": dict(times), "stages": stages}
     record["energy"] = cycle_energy(path, circuit, time, data["i(vdd)"])
     record["origins"] = origins(path, circuit)
     return record
@@ -190,12 +190,13 @@ def cycle_energy(path, circuit, time, supply):
 
 # TIME ORIGINS
 
-def net_arrivals(path, circuit, edge):
-    """OpenSTA's held arrival (ns) on each path net, by deck net."""
+def net_events(path, circuit, edge):
+    """Edge, slew (ns) and held arrival (ns) of each path net on one edge of the cycle, by deck net."""
     held = path["edges"][edge]
-    found = {circuit.nets[path["start"]]: held["start_arrival"]}
+    found = {circuit.nets[path["start"]]: (edge, held["stages"][0]["slew"], held["start_arrival"])}
     for stage, entry in zip(path["stages"], held["stages"]):
-        found[circuit.nets[f"{stage['instance']}/{stage['output']}"]] = entry["arrival"]
+        found[circuit.nets[f"{stage['instance']}/{stage['output']}"]] = \
+            (entry["output_edge"], entry["output_slew"], entry["arrival"])
     return found
 
 
@@ -205,13 +206,13 @@ def origins(path, circuit):
     found = {}
     middles = {"rise": circuit.rise_at, "fall": circuit.fall_at}
     for edge in ("rise", "fall"):
-        arrivals = net_arrivals(path, circuit, edge)
+        events = net_events(path, circuit, edge)
         start = path["edges"][edge]["start_arrival"]
         for name, inputs in circuit.inputs.items():
             for port, net in inputs.items():
-                if net not in arrivals:
+                if net not in events:
                     raise RerunError(f"{name}/{port} is on net {net}, which has no held arrival")
-                found.setdefault(name, {}).setdefault(edge, {})[port] = middles[edge] + (arrivals[net] - start) * 1e-9
+                found.setdefault(name, {}).setdefault(edge, {})[port] = middles[edge] + (events[net][2] - start) * 1e-9
     return found
 
 
@@ -220,11 +221,9 @@ def origins(path, circuit):
 def switching(path, circuit, edge):
     """Every input that switches on one edge of the cycle: path stages at OpenSTA's slew and load, load cells at
     the slew of their net and no load, because their outputs float."""
-    held = path["edges"][edge]
-    net_edges = {circuit.nets[path["start"]]: (edge, held["stages"][0]["slew"])}
+    events = net_events(path, circuit, edge)
     rows, stages = [], set()
-    for stage, entry in zip(path["stages"], held["stages"]):
-        net_edges[circuit.nets[f"{stage['instance']}/{stage['output']}"]] = (entry["output_edge"], entry["output_slew"])
+    for stage, entry in zip(path["stages"], path["edges"][edge]["stages"]):
         rows.append({"instance": stage["instance"], "cell": stage["cell"], "pin": stage["input"],
                      "rising": entry["input_edge"] == "rise", "slew": entry["slew"], "load": entry["load"],
                      "side": stage["side"]})
@@ -234,7 +233,7 @@ def switching(path, circuit, edge):
         if name in stages:
             continue
         for port, net in inputs.items():
-            net_edge, slew = net_edges[net]
+            net_edge, slew, _ = events[net]
             rows.append({"instance": name, "cell": cells[name], "pin": port, "rising": net_edge == "rise",
                          "slew": slew, "load": 0.0, "side": circuit.held[name]})
     return rows

@@ -39,7 +39,10 @@ def render(template, folder=DECKS, **values):
     return environment.get_template(template).render(**values)
 
 
-def models(corner, netlist):
+def models(corner, netlist, header=None):
+    """Model lines of a deck: the corner's cornerMOSlv section, or a header file as signoff writes it."""
+    if header:
+        return f".include {Path(header).resolve()}\n.include {Path(netlist).resolve()}"
     return f".lib cornerMOSlv.lib {kit.corner(corner).section}\n.include {netlist}"
 
 
