@@ -10,7 +10,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from halo_rail import arcs as arcs_step
-from halo_rail import characterise, compress, grid, kit, measure, rerun, spice, waveform
+from halo_rail import characterise, compress, grid, kit, measure, rerun, spice, timestep, waveform
 from halo_rail.table import TableError, bilinear, linear
 
 RELATIVE = 0.05
@@ -245,7 +245,7 @@ class Bench:
                     for number, slew in enumerate(places):
                         table = linear(slews, values, slew) * energy_unit
                         points.append(characterise.make_point(self.context, cell, state, rising, slew, grid.HIDDEN_LOAD,
-                                                               characterise.estimate(None, slew, grid.HIDDEN_LOAD),
+                                                               timestep.estimate(None, slew, grid.HIDDEN_LOAD),
                                                                f"energy_{cell}_{key}_{number}.txt", number))
                         expected_values.append(table)
                 deck = characterise.edge_deck(self.context, cell, points, f"energy bench {cell} {key}")
@@ -402,7 +402,7 @@ def main(argv=None):
             print(f"left out of the PWL library, not compared: {cell} {key}: {reason}")
         ipower_ratio = report_ipower(ipower)
     except (BenchError, TableError, kit.KitError, arcs_step.ArcError, spice.SpiceError, characterise.CharacteriseError,
-            rerun.RerunError, OSError) as error:
+            timestep.StepError, rerun.RerunError, OSError) as error:
         print(f"unseen-point bench failed: {error}", file=sys.stderr)
         return 1
     Path(args.out).mkdir(parents=True, exist_ok=True)

@@ -11,27 +11,14 @@ from pathlib import Path
 import numpy as np
 
 from halo_rail import arcs as arcs_step
-from halo_rail import grid, kit, measure, spice
+from halo_rail import grid, kit, measure, spice, timestep
 
-START = 20e-12               # s, ramp start after the operating point
 PROBE_LOADS = [0.015, 0.6]   # pF
 REFERENCE = (0.1, 0.005)     # slew (ns) and load (pF) at which pin capacitance is read
-FIRST_DOUBLINGS = 2          # tail of a point's first run, unless a weak node makes it creep
-DENSE = 2                    # breakpoint spacing over the edge, in time steps
-EDGE_TRANSITIONS = 3         # expected output transitions after the ramp that the dense breakpoints cover
-NEAR_DOUBLINGS = 4           # tail right after the edge, with breakpoints PER_DOUBLING apart
-PER_DOUBLING = 1             # tail breakpoints per doubling
-PROBE_PER_DOUBLING = 8
-SPARE_DOUBLINGS = 4          # tail beyond the last window, counted from the end of the dense part
-RESOLUTION = 5               # least number of largest steps in one output transition
 MOTION = 0.02                # share of the output swing that counts as the output moving
-LEAD_MARGIN = 0.1            # of the ramp, ahead of the input level at which the output starts to move
-LEAD_SPACINGS = 30           # breakpoints over a slow ramp while the output is still
-GUARD_TRANSITIONS = 2        # output transitions ahead of the 50 % time that must lie under the dense breakpoints
 TRANSFER_STEPS = 200         # DC levels of a swept input over the supply
 RERUNS = 3
 HIDDEN_GROUP = 10            # hidden edges that share one ngspice process
-STOP_MARGIN = 1.001          # the run ends a little past its last window, off any tail breakpoint
 ITERATION_BUDGET = 8.0e6     # ngspice transient iterations of the eight cells at one corner
 
 
@@ -67,72 +54,6 @@ def ramp_of(slew_ns, header, rising):
     return slew_ns * 1e-9 * header["slew_derate_from_library"] / share
 
 
-# TIME STEP AND WINDOW
-
-def along_load(probe, load, index):
-    """Delay (index 0) or transition (index 1) of the probe, linear in load and extended from its end intervals."""
-    loads = sorted(probe)
-    values = [probe[value][index] for value in loads]
-    if load < loads[0]:
-        return values[0] - (values[1] - values[0]) / (loads[1] - loads[0]) * (loads[0] - load)
-    if load > loads[-1]:
-        return values[-1] + (values[-1] - values[-2]) / (loads[-1] - loads[-2]) * (load - loads[-1])
-    return float(np.interp(load, loads, values))
-
-
-def estimate(probe, slew_ns, load):
-    """Output transition expected at a point (seconds): from the probe at the fastest slew for an arc, and
-    from the input ramp alone for a hidden edge, whose internal nodes follow the input."""
-    if probe is None:
-        return max(10e-12, 0.25 * slew_ns * 1e-9)
-    return max(along_load(probe, load, 1), 3e-12, 0.05 * slew_ns * 1e-9)
-
-
-def expected_delay(probe, load):
-    return 0.0 if probe is None else max(along_load(probe, load, 0), 0.0)
-
-
-def timing(ramp, expected, delay=0.0):
-    """Window end, time step, and the end of the output edge (seconds)."""
-    window = START + ramp + delay + 6 * expected + 50e-12
-    return window, expected / 10, START + ramp + delay + EDGE_TRANSITIONS * expected
-
-
-def breakpoints(span, edge, step, doublings, fine=None, per_doubling=PER_DOUBLING, start=START, lead=None):
-    """Deck values that set the time step: dense breakpoints over the input ramp and the output edge, then a
-    geometric tail up to the given number of doublings of the window, all counted from the measured ramp's
-    start. fine = (start, spacing, count) adds a finer window, and without it that window repeats the first
-    dense breakpoints. lead = (length, spacing) puts sparser breakpoints over the start of the ramp, while
-    the output is still, and the dense ones begin after it."""
-    dense = DENSE * step
-    fine_start, fine_spacing, fine_count = fine or (start, dense, 1)
-    quiet, lead_spacing = lead or (0.0, dense)
-    if not 0 <= quiet < edge:
-        raise CharacteriseError(f"lead of {quiet:g} s does not lie inside the edge of {edge:g} s")
-    stop = measure.window_end(start, span, doublings) * STOP_MARGIN
-    tail = [start + edge * float(share) for share in tail_shares(per_doubling, doublings)]
-    if tail[-1] < stop:
-        raise CharacteriseError(f"tail breakpoints end at {tail[-1]:g} s, before the run at {stop:g} s")
-    # A pulse has corners at 0, 1, 2 and 3 spacings of each period. The period is four spacings, because a
-    # last corner that rounds to a hair before the next period's first one stops the run with a tiny step.
-    return {"dense": f"{dense:.4e}", "period": f"{4 * dense:.4e}", "count": max(1, math.ceil((edge - quiet) / (4 * dense))),
-            "fine_start": f"{fine_start:.6e}", "fine": f"{fine_spacing:.4e}", "fine_period": f"{4 * fine_spacing:.4e}",
-            "fine_count": fine_count, "lead": f"{lead_spacing:.4e}", "lead_period": f"{4 * lead_spacing:.4e}",
-            "lead_count": max(1, math.ceil(quiet / (4 * lead_spacing))), "lead_s": lead,
-            "tail": [f"{time:.6e}" for time in tail if time < stop * 1.5],
-            "tstep": f"{step:.4e}", "tstop": f"{stop:.9e}", "span_s": span, "edge_s": edge, "doublings": doublings,
-            "fine_s": fine, "per_doubling": per_doubling, "start": f"{start:.6e}", "start_s": start,
-            "dense_start": f"{start + quiet:.6e}", "dense_start_s": start + quiet}
-
-
-def tail_shares(per_doubling, doublings):
-    """Breakpoint times past the dense part, as multiples of its length."""
-    near = [2 ** (k / per_doubling) for k in range(1, per_doubling * NEAR_DOUBLINGS + 1)]
-    coarse = max(1, per_doubling // 2)
-    far = [2 ** (NEAR_DOUBLINGS + k / coarse) for k in range(1, coarse * (doublings + SPARE_DOUBLINGS - NEAR_DOUBLINGS) + 1)]
-    return [f"{share:.9g}" for share in near + far]
-
-
 def split_load(alpha, load):
     """Capacitance to VDD and to VSS, in farads, for a load in pF."""
     return {"cl": load * 1e-12, "cp": f"{alpha * load * 1e-12:.6e}", "cn": f"{(1 - alpha) * load * 1e-12:.6e}"}
@@ -152,10 +73,10 @@ def stimulus(context, state, rising, ramp, start):
     that the measured edge finds the nodes as that edge leaves them."""
     found = {}
     for name, (low, high) in levels(context, state, rising).items():
-        if start > START:
-            points = [(0, high), (START, high), (START + ramp, low), (start, low), (start + ramp, high)]
+        if start > timestep.START:
+            points = [(0, high), (timestep.START, high), (timestep.START + ramp, low), (start, low), (start + ramp, high)]
         else:
-            points = [(0, low), (START, low), (START + ramp, high)]
+            points = [(0, low), (timestep.START, low), (timestep.START + ramp, high)]
         found[name] = " ".join(f"{time:.6e} {value:g}" for time, value in points)
     return found
 
@@ -181,7 +102,7 @@ def edge_deck(context, cell, points, title):
     """One process for many points; each point carries its own pin, input levels, slew, load and window."""
     info = context["cells"][cell]
     return spice.render("edge.sp.j2", title=title, models=context["models"](cell), temp=context["temp"],
-                        vdd=context["vdd"], inputs=info["inputs"], start=START, ports=info["ports"], cell=cell,
+                        vdd=context["vdd"], inputs=info["inputs"], start=timestep.START, ports=info["ports"], cell=cell,
                         outputs=info["outputs"], points=points, nodes=internal_nodes(context["described"][cell]))
 
 
@@ -256,32 +177,19 @@ def make_point(context, cell, state, rising, slew, load, expected, file, i=0, j=
     doublings the edge chooses: its full tail if it creeps, else FIRST_DOUBLINGS. still is the share of the
     input ramp over which the output cannot move yet (from the DC transfer of the arc)."""
     ramp = ramp_of(slew, context["header"], rising)
-    window, step, edge_end = timing(ramp, expected, delay)
-    span = window - START
-    lead = leading(ramp, step, still)
+    window, step, edge_end = timestep.timing(ramp, expected, delay)
+    span = window - timestep.START
+    lead = timestep.leading(ramp, step, still)
 
     # The opposite edge runs one window ahead of the measured one where a node floats before it.
-    start = START + span if preconditioned(context["described"][cell], state, rising) else START
+    start = timestep.START + span if preconditioned(context["described"][cell], state, rising) else timestep.START
     full = measure.doublings_within(start, span)
     if doublings is None:
-        doublings = full if creeps(context["described"][cell], state, rising) else FIRST_DOUBLINGS
+        doublings = full if creeps(context["described"][cell], state, rising) else timestep.FIRST_DOUBLINGS
     doublings = min(doublings, full)
     return {"i": i, "j": j, "slew": slew, "window": start + span, "file": file, "pin": state["pin"],
             "pwl": stimulus(context, state, rising, ramp, start), **split_load(context["cells"][cell]["alpha"], load),
-            **breakpoints(span, edge_end - START, step, doublings, start=start, lead=lead)}
-
-
-def leading(ramp, step, still):
-    """Length and breakpoint spacing of the ramp's start while the output is still, or None where the dense
-    breakpoints cost no more. A slow ramp otherwise carries dense breakpoints from its first picosecond, and
-    ngspice restarts its step at every one."""
-    if still is None:
-        return None
-    spacing = ramp / LEAD_SPACINGS
-    quiet = ramp * (still - LEAD_MARGIN)
-    if spacing <= DENSE * step or quiet < 4 * spacing:
-        return None
-    return quiet, spacing
+            **timestep.breakpoints(span, edge_end - timestep.START, step, doublings, start=start, lead=lead)}
 
 
 def probe_point(context, cell, state, rising, slew, load, file):
@@ -290,15 +198,16 @@ def probe_point(context, cell, state, rising, slew, load, file):
     ramp = ramp_of(slew, context["header"], rising)
     span = ramp + 60e-12
     doublings = max(1, math.ceil(math.log2((span + load * 1e-12 * 1e5) / span)))
-    return {"file": file, "value": load, "pin": state["pin"], "pwl": stimulus(context, state, rising, ramp, START),
+    return {"file": file, "value": load, "pin": state["pin"],
+            "pwl": stimulus(context, state, rising, ramp, timestep.START),
             "arc": (state, rising),
             **split_load(context["cells"][cell]["alpha"], load),
-            **breakpoints(span, span, span / 50, doublings, per_doubling=PROBE_PER_DOUBLING)}
+            **timestep.breakpoints(span, span, span / 50, doublings, per_doubling=timestep.PROBE_PER_DOUBLING)}
 
 
 def point_list(context, cell, state, rising, slews, loads, probe, prefix, doublings=None, still=None):
-    return [make_point(context, cell, state, rising, slew, load, estimate(probe, slew, load), f"{prefix}_{i}_{j}.txt", i, j,
-                       doublings, expected_delay(probe, load), still)
+    return [make_point(context, cell, state, rising, slew, load, timestep.estimate(probe, slew, load),
+                       f"{prefix}_{i}_{j}.txt", i, j, doublings, timestep.expected_delay(probe, load), still)
             for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads))]
 
 
@@ -327,9 +236,10 @@ def measure_point(context, cell, kind, state, rising, point, data, baseline):
         out_rising = output_rising(state, rising)
         _, delay, transition = measure.delay_and_transition(time_axis, data[f"v({pin.lower()})"], data[f"v({output.lower()})"],
                                                             vdd, rising, out_rising, header)
-        if ahead_of_dense(point, t_in + delay, transition):
+        if timestep.ahead_of_dense(point, t_in + delay, transition):
             return {"widen": True}
-        if measure.largest_step(time_axis, t_in + delay - transition, t_in + delay + transition) > transition / RESOLUTION:
+        largest = measure.largest_step(time_axis, t_in + delay - transition, t_in + delay + transition)
+        if largest > transition / timestep.RESOLUTION:
             return {"refine": (t_in + delay, transition)}
         result.update(delay=delay, transition=transition)
     supply = -data["i(vdd)"]
@@ -369,12 +279,6 @@ def measure_point(context, cell, kind, state, rising, point, data, baseline):
     kept, kept_current, kept_voltage = measure.cut(time_axis, end, current, data[f"v({output.lower()})"])
     result["wave"] = (kept - t_in, kept_current, kept_voltage)
     return result
-
-
-def ahead_of_dense(point, middle, transition):
-    """Whether an output edge with this 50 % time and transition began among the sparse breakpoints of the
-    ramp's still start, where the DC transfer said that it could not."""
-    return bool(point["lead_s"]) and middle - GUARD_TRANSITIONS * transition < point["dense_start_s"]
 
 
 def from_time(data, start):
@@ -444,11 +348,11 @@ def settle(runner, jobs, deck_of, measure_one):
                     raise CharacteriseError(f"{origin[job.name]}: point {point['file']} still asks for {asked} "
                                             f"after {RERUNS} reruns")
                 if found is None:
-                    late.append(longer(point))
+                    late.append(timestep.longer(point))
                 elif "refine" in found:
-                    late.append(refined(point, *found["refine"]))
+                    late.append(timestep.refined(point, *found["refine"]))
                 else:
-                    late.append(widened(point))
+                    late.append(timestep.widened(point))
             if late:
                 rerun_points += len(late)
                 name = f"{origin[job.name]}_again{attempt + 1}"
@@ -461,38 +365,6 @@ def settle(runner, jobs, deck_of, measure_one):
         current = again
     reran = {origin[name] for name in origin if name != origin[name]}
     return results, (rerun_points, len(reran), runner.cpu - cpu)
-
-
-def longer(point):
-    full = measure.doublings_within(point["start_s"], point["span_s"])
-    if point["doublings"] >= full:
-        raise CharacteriseError(f"point {point['file']} ended before its charge settled, with the full tail")
-    return again(point, doublings=full)
-
-
-def refined(point, middle, transition):
-    """The same run with breakpoints 2 * RESOLUTION to a transition over the output edge, because ngspice
-    may take a whole interval in one step. A coarse run can overstate a fast transition, so a window may be
-    refined again while the measured transition shrinks."""
-    spacing = transition / (2 * RESOLUTION)
-    if point.get("fine_s") and spacing > 0.8 * point["fine_s"][1]:
-        raise CharacteriseError(f"point {point['file']} has a fine window and still too few steps over its output edge")
-    fine = (max(middle - 2 * transition, 0.0), spacing, math.ceil(transition / spacing))   # four spacings a period
-    return again(point, fine=fine)
-
-
-def widened(point):
-    if not point["lead_s"]:
-        raise CharacteriseError(f"point {point['file']} has dense breakpoints from the start of its ramp and still "
-                                f"an output edge ahead of them")
-    return again(point, lead=None)
-
-
-def again(point, **changed):
-    """The same point with its doublings, fine window or lead changed and its other breakpoints kept."""
-    kept = {"doublings": point["doublings"], "fine": point["fine_s"], "lead": point["lead_s"], **changed}
-    return dict(point, **breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]), kept["doublings"],
-                                     kept["fine"], point["per_doubling"], point["start_s"], kept["lead"]))
 
 
 def shared(groups, size=HIDDEN_GROUP):
@@ -612,7 +484,7 @@ class Characteriser:
             return self._measure(job.tag[0], kind, state, rising, point, data, baselines[job.tag[0]])
 
         found, self.reruns = settle(self.runner, jobs, deck_of, measure_one)
-        full = [job for job in jobs if job.tag[-1][0]["doublings"] > FIRST_DOUBLINGS]
+        full = [job for job in jobs if job.tag[-1][0]["doublings"] > timestep.FIRST_DOUBLINGS]
         self.creeping = (len({(job.tag[0], edge_key(*point["edge"][1:])) for job in full for point in job.tag[-1]}),
                          sum(job.cpu for job in full))
         results = {}
@@ -721,7 +593,7 @@ def main(argv=None):
     try:
         runs = Characteriser(args.corner, args.cells, args.kit, args.arcs, args.out, args.jobs)
         cpu, wall = runs.run()
-    except (kit.KitError, arcs_step.ArcError, spice.SpiceError, CharacteriseError, ValueError) as error:
+    except (kit.KitError, arcs_step.ArcError, spice.SpiceError, CharacteriseError, timestep.StepError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     own = resource.getrusage(resource.RUSAGE_SELF)

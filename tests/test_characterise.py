@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from halo_rail import arcs, characterise, grid, kit, measure, spice
+from halo_rail import arcs, characterise, grid, kit, measure, spice, timestep
 from halo_rail.characterise import CharacteriseError
 
 CASES = Path(__file__).parent / "cases"
@@ -183,7 +183,7 @@ def stack(tmp_path_factory):
             start, span = point["start_s"], point["span_s"]
             end = measure.window_end(start, span, settled[(job.name, point["file"])]["doublings"])
             doublings = math.ceil(math.log2(2 * (end - start) / span))
-            longer.append(dict(point, **characterise.breakpoints(span, point["edge_s"], float(point["tstep"]), doublings,
+            longer.append(dict(point, **timestep.breakpoints(span, point["edge_s"], float(point["tstep"]), doublings,
                                                                  start=start), end=end))
         deck = characterise.edge_deck(runs.context, NOR, longer, f"hidden {NOR} DR-9 doubled")
         doubled.append(spice.Job(f"dr9_doubled_{rising}", deck, [point["file"] for point in longer], tag=(rising, longer)))
@@ -204,9 +204,9 @@ def ipower_of(data, baseline, rising):
 
 def test_dr9_d_fall_starts_after_a_rise_and_the_rise_from_the_operating_point(stack):
     longer, data, _ = stack[1][(False, DR9_SLEWS[0])]
-    assert longer["start_s"] > characterise.START
+    assert longer["start_s"] > timestep.START
     assert measure.crossing(data["time"], data["v(d)"], 0.54, True) < longer["start_s"]
-    assert stack[1][(True, DR9_SLEWS[0])][0]["start_s"] == characterise.START
+    assert stack[1][(True, DR9_SLEWS[0])][0]["start_s"] == timestep.START
 
 
 @pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
@@ -223,7 +223,7 @@ def cycle_point(runs, state, period, slew):
     vdd = runs.context["vdd"]
     pin = state["pin"]
     ramp = characterise.ramp_of(slew, runs.header, True)
-    first = characterise.START
+    first = timestep.START
     times = [0, first]
     for number in range(4):
         times += [first + number * period / 2, first + number * period / 2 + ramp]
@@ -343,7 +343,7 @@ def weak(tmp_path_factory):
     for point in points:
         result = settled[("weak", point["file"])]
         end = measure.window_end(point["start_s"], point["span_s"], result["doublings"])
-        longer = dict(point, **characterise.breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]),
+        longer = dict(point, **timestep.breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]),
                                                         result["doublings"] + 1, point["fine_s"], start=point["start_s"]))
         again = spice.Job("weak_doubled", characterise.edge_deck(runs.context, MUX, [longer], "weak node doubled"),
                           [longer["file"]])
@@ -425,43 +425,43 @@ def test_ramp_covers_the_slew_between_the_thresholds():
 def test_estimate_between_and_beyond_the_probe_loads():
     probe = {0.015: (30e-12, 50e-12), 0.6: (1.1e-9, 1.8e-9)}
     slope = (1.8e-9 - 50e-12) / (0.6 - 0.015)
-    assert characterise.estimate(probe, 0.005, 0.3) == pytest.approx(50e-12 + slope * 0.285)
-    assert characterise.estimate(probe, 0.005, 1.2) == pytest.approx(1.8e-9 + slope * 0.6)
-    assert characterise.estimate(probe, 0.005, 0.0) == pytest.approx(max(50e-12 - slope * 0.015, 3e-12))
+    assert timestep.estimate(probe, 0.005, 0.3) == pytest.approx(50e-12 + slope * 0.285)
+    assert timestep.estimate(probe, 0.005, 1.2) == pytest.approx(1.8e-9 + slope * 0.6)
+    assert timestep.estimate(probe, 0.005, 0.0) == pytest.approx(max(50e-12 - slope * 0.015, 3e-12))
 
 
 def test_expected_delay_from_the_probe_and_none_for_a_hidden_edge():
     probe = {0.015: (30e-12, 50e-12), 0.6: (1.1e-9, 1.8e-9)}
     slope = (1.1e-9 - 30e-12) / (0.6 - 0.015)
-    assert characterise.expected_delay(probe, 0.3) == pytest.approx(30e-12 + slope * 0.285)
-    assert characterise.expected_delay(probe, 0.0) == pytest.approx(30e-12 - slope * 0.015)
-    assert characterise.expected_delay({0.015: (-5e-12, 5e-12), 0.6: (1e-9, 1e-9)}, 0.0) == 0.0
-    assert characterise.expected_delay(None, 0.3) == 0.0
+    assert timestep.expected_delay(probe, 0.3) == pytest.approx(30e-12 + slope * 0.285)
+    assert timestep.expected_delay(probe, 0.0) == pytest.approx(30e-12 - slope * 0.015)
+    assert timestep.expected_delay({0.015: (-5e-12, 5e-12), 0.6: (1e-9, 1e-9)}, 0.0) == 0.0
+    assert timestep.expected_delay(None, 0.3) == 0.0
 
 
 def test_window_and_edge_follow_ramp_delay_and_transition():
-    window, step, edge = characterise.timing(100e-12, 30e-12, 200e-12)
-    assert window == pytest.approx(characterise.START + 100e-12 + 200e-12 + 6 * 30e-12 + 50e-12)
+    window, step, edge = timestep.timing(100e-12, 30e-12, 200e-12)
+    assert window == pytest.approx(timestep.START + 100e-12 + 200e-12 + 6 * 30e-12 + 50e-12)
     assert step == pytest.approx(3e-12)
-    assert edge == pytest.approx(characterise.START + 100e-12 + 200e-12 + characterise.EDGE_TRANSITIONS * 30e-12)
+    assert edge == pytest.approx(timestep.START + 100e-12 + 200e-12 + timestep.EDGE_TRANSITIONS * 30e-12)
 
 
 def test_breakpoints_cover_the_edge_and_reach_the_last_doubling():
-    found = characterise.breakpoints(200e-12, 150e-12, 1e-12, 3)
-    assert float(found["dense"]) == pytest.approx(characterise.DENSE * 1e-12)
+    found = timestep.breakpoints(200e-12, 150e-12, 1e-12, 3)
+    assert float(found["dense"]) == pytest.approx(timestep.DENSE * 1e-12)
     assert float(found["period"]) == pytest.approx(4 * float(found["dense"]))
     assert float(found["period"]) * found["count"] >= 150e-12 > float(found["period"]) * (found["count"] - 1)
-    assert float(found["tstop"]) == pytest.approx((characterise.START + 200e-12 * 8) * characterise.STOP_MARGIN)
-    shares = [float(share) for share in characterise.tail_shares(characterise.PER_DOUBLING, measure.DOUBLINGS)]
+    assert float(found["tstop"]) == pytest.approx((timestep.START + 200e-12 * 8) * timestep.STOP_MARGIN)
+    shares = [float(share) for share in timestep.tail_shares(timestep.PER_DOUBLING, measure.DOUBLINGS)]
     assert all(later > earlier for earlier, later in zip(shares, shares[1:]))
-    assert characterise.START + 150e-12 * shares[-1] >= measure.window_end(characterise.START, 200e-12, measure.DOUBLINGS)
+    assert timestep.START + 150e-12 * shares[-1] >= measure.window_end(timestep.START, 200e-12, measure.DOUBLINGS)
 
 
 def test_tail_is_finer_near_the_edge():
-    shares = [float(share) for share in characterise.tail_shares(4, 8)]
+    shares = [float(share) for share in timestep.tail_shares(4, 8)]
     assert shares[0] == pytest.approx(2 ** 0.25)
-    assert shares[4 * characterise.NEAR_DOUBLINGS - 1] == pytest.approx(2 ** characterise.NEAR_DOUBLINGS)
-    assert shares[4 * characterise.NEAR_DOUBLINGS] == pytest.approx(2 ** (characterise.NEAR_DOUBLINGS + 0.5))
+    assert shares[4 * timestep.NEAR_DOUBLINGS - 1] == pytest.approx(2 ** timestep.NEAR_DOUBLINGS)
+    assert shares[4 * timestep.NEAR_DOUBLINGS] == pytest.approx(2 ** (timestep.NEAR_DOUBLINGS + 0.5))
 
 
 @pytest.mark.parametrize("pin, side, rising, creeps", [
@@ -528,8 +528,8 @@ class FakeRunner:
         return jobs
 
 
-def fake_point(file, doublings=characterise.FIRST_DOUBLINGS):
-    return {"file": file, **characterise.breakpoints(100e-12, 80e-12, 1e-12, doublings)}
+def fake_point(file, doublings=timestep.FIRST_DOUBLINGS):
+    return {"file": file, **timestep.breakpoints(100e-12, 80e-12, 1e-12, doublings)}
 
 
 def fake_jobs(*names):
@@ -562,7 +562,7 @@ def test_settle_reruns_only_the_point_that_did_not_settle(order):
     found, reruns, calls, runner = run_settle({name: answers[name] for name in order})
     assert found[("a", "a.txt")] == {"charge": 2.0} and found[("b", "b.txt")] == {"charge": 1.0}
     assert reruns[:2] == (1, 1)
-    assert calls["a.txt"][1]["doublings"] == measure.doublings_within(characterise.START, 100e-12)
+    assert calls["a.txt"][1]["doublings"] == measure.doublings_within(timestep.START, 100e-12)
     assert runner.ran[-1] == "a_again1"
 
 
@@ -570,7 +570,7 @@ def test_settle_refines_a_fast_edge_then_keeps_its_tail():
     found, _, calls, _ = run_settle({"a.txt": [{"refine": (300e-12, 20e-12)}, {"charge": 3.0}]})
     again = calls["a.txt"][1]
     assert again["fine_s"] == (pytest.approx(260e-12), pytest.approx(2e-12), 10)
-    assert again["doublings"] == characterise.FIRST_DOUBLINGS
+    assert again["doublings"] == timestep.FIRST_DOUBLINGS
     assert found[("a", "a.txt")] == {"charge": 3.0}
 
 
@@ -581,12 +581,12 @@ def test_settle_refines_again_while_the_transition_shrinks():
 
 
 def test_settle_fails_when_a_finer_window_does_not_help():
-    with pytest.raises(CharacteriseError, match="fine window"):
+    with pytest.raises(timestep.StepError, match="fine window"):
         run_settle({"a.txt": [{"refine": (300e-12, 20e-12)}, {"refine": (300e-12, 19e-12)}]})
 
 
 def test_settle_fails_when_the_full_tail_does_not_settle():
-    with pytest.raises(CharacteriseError, match="full tail"):
+    with pytest.raises(timestep.StepError, match="full tail"):
         run_settle({"a.txt": [None, None]})
 
 
@@ -597,7 +597,7 @@ def test_settle_fails_after_the_last_rerun():
 
 
 def lead_point(file):
-    return {"file": file, **characterise.breakpoints(3e-9, 2.5e-9, 10e-12, characterise.FIRST_DOUBLINGS,
+    return {"file": file, **timestep.breakpoints(3e-9, 2.5e-9, 10e-12, timestep.FIRST_DOUBLINGS,
                                                      lead=(1e-9, 100e-12))}
 
 
@@ -613,12 +613,12 @@ def test_settle_widens_a_point_whose_edge_began_among_the_sparse_breakpoints():
     assert found[("a", "a.txt")] == {"charge": 4.0} and reruns[:2] == (1, 1)
     again = calls[1]
     assert again["lead_s"] is None and again["dense_start_s"] == again["start_s"]
-    assert again["doublings"] == characterise.FIRST_DOUBLINGS
+    assert again["doublings"] == timestep.FIRST_DOUBLINGS
 
 
 def test_settle_fails_when_a_widened_point_still_asks_to_widen():
     job = spice.Job("a", "* deck", ["a.txt"], tag=("cell", [lead_point("a.txt")]))
-    with pytest.raises(CharacteriseError, match="from the start of its ramp"):
+    with pytest.raises(timestep.StepError, match="from the start of its ramp"):
         characterise.settle(FakeRunner(), [job], lambda job, points: "* deck", lambda job, point, data: {"widen": True})
 
 
@@ -667,31 +667,31 @@ def test_transfer_record_names_a_missing_column():
 
 def test_slow_ramp_leads_with_sparse_breakpoints_while_the_output_is_still():
     ramp, step = 4e-9, 10e-12
-    quiet, spacing = characterise.leading(ramp, step, 0.4)
-    assert quiet == pytest.approx(ramp * (0.4 - characterise.LEAD_MARGIN))
-    assert spacing == pytest.approx(ramp / characterise.LEAD_SPACINGS)
-    assert characterise.leading(ramp, step, None) is None
+    quiet, spacing = timestep.leading(ramp, step, 0.4)
+    assert quiet == pytest.approx(ramp * (0.4 - timestep.LEAD_MARGIN))
+    assert spacing == pytest.approx(ramp / timestep.LEAD_SPACINGS)
+    assert timestep.leading(ramp, step, None) is None
 
 
 def test_no_lead_where_the_sparse_spacing_is_no_sparser():
     ramp = 1e-9
-    just_under = ramp / characterise.LEAD_SPACINGS / characterise.DENSE * 1.001
-    just_over = ramp / characterise.LEAD_SPACINGS / characterise.DENSE * 0.999
-    assert characterise.leading(ramp, just_under, 0.45) is None
-    assert characterise.leading(ramp, just_over, 0.45) is not None
+    just_under = ramp / timestep.LEAD_SPACINGS / timestep.DENSE * 1.001
+    just_over = ramp / timestep.LEAD_SPACINGS / timestep.DENSE * 0.999
+    assert timestep.leading(ramp, just_under, 0.45) is None
+    assert timestep.leading(ramp, just_over, 0.45) is not None
 
 
 def test_no_lead_where_the_still_start_holds_under_one_period():
     ramp, step = 4e-9, 1e-12
-    least = characterise.LEAD_MARGIN + 4 / characterise.LEAD_SPACINGS
-    assert characterise.leading(ramp, step, least * 0.999) is None
-    assert characterise.leading(ramp, step, least * 1.001) is not None
+    least = timestep.LEAD_MARGIN + 4 / timestep.LEAD_SPACINGS
+    assert timestep.leading(ramp, step, least * 0.999) is None
+    assert timestep.leading(ramp, step, least * 1.001) is not None
 
 
 def test_breakpoints_lead_then_dense():
-    found = characterise.breakpoints(3e-9, 2.5e-9, 10e-12, 2, lead=(1e-9, 100e-12))
-    assert float(found["dense_start"]) == pytest.approx(characterise.START + 1e-9)
-    assert float(found["start"]) == pytest.approx(characterise.START)
+    found = timestep.breakpoints(3e-9, 2.5e-9, 10e-12, 2, lead=(1e-9, 100e-12))
+    assert float(found["dense_start"]) == pytest.approx(timestep.START + 1e-9)
+    assert float(found["start"]) == pytest.approx(timestep.START)
     assert float(found["lead"]) == pytest.approx(100e-12)
     assert 4 * 100e-12 * found["lead_count"] >= 1e-9 > 4 * 100e-12 * (found["lead_count"] - 1)
     dense = float(found["period"])
@@ -699,24 +699,24 @@ def test_breakpoints_lead_then_dense():
 
 
 def test_breakpoints_without_a_lead_repeat_the_first_dense_period():
-    found = characterise.breakpoints(3e-9, 2.5e-9, 10e-12, 2)
+    found = timestep.breakpoints(3e-9, 2.5e-9, 10e-12, 2)
     assert found["lead_s"] is None and found["lead_count"] == 1
     assert found["lead"] == found["dense"] and found["dense_start"] == found["start"]
 
 
 @pytest.mark.parametrize("quiet", [2.5e-9, -1e-12])
 def test_breakpoints_refuse_a_lead_outside_the_edge(quiet):
-    with pytest.raises(CharacteriseError, match="lead"):
-        characterise.breakpoints(3e-9, 2.5e-9, 10e-12, 2, lead=(quiet, 100e-12))
+    with pytest.raises(timestep.StepError, match="lead"):
+        timestep.breakpoints(3e-9, 2.5e-9, 10e-12, 2, lead=(quiet, 100e-12))
 
 
 def test_edge_ahead_of_the_dense_breakpoints_just_past_the_guard():
     point = lead_point("a.txt")
     start, transition = point["dense_start_s"], 50e-12
-    middle = start + characterise.GUARD_TRANSITIONS * transition
-    assert characterise.ahead_of_dense(point, middle * (1 - 1e-6), transition)
-    assert not characterise.ahead_of_dense(point, middle * (1 + 1e-6), transition)
-    assert not characterise.ahead_of_dense(dict(point, lead_s=None), start, transition)
+    middle = start + timestep.GUARD_TRANSITIONS * transition
+    assert timestep.ahead_of_dense(point, middle * (1 - 1e-6), transition)
+    assert not timestep.ahead_of_dense(point, middle * (1 + 1e-6), transition)
+    assert not timestep.ahead_of_dense(dict(point, lead_s=None), start, transition)
 
 
 # The still start against a transient: sg13g2_a21oi_2 B1 rising with A1=1 and A2=0 at the slowest slew,
@@ -805,7 +805,7 @@ def against_finer_step(prepared, cell, key, rising, corner, slew, load_index):
                                      probe, f"{key}_{rising}",
                                      still=characterise.still_share(bands[key], rising))
     point = points[0]
-    finer = dict(point, file=f"finer_{key}_{rising}.txt", **characterise.breakpoints(
+    finer = dict(point, file=f"finer_{key}_{rising}.txt", **timestep.breakpoints(
         point["span_s"], point["edge_s"], float(point["tstep"]) / 16, point["doublings"], start=point["start_s"]))
 
     def deck_of(job, points):
@@ -906,7 +906,7 @@ def test_supply_peak_of_a_creeping_run_against_the_same_point_run_short(prepared
     # Expected transition and delay as the unseen-point bench took them from the tt tables of a build
     expected, delay = 21.0e-12, 22.52e-12
     peaks = {}
-    for doublings in (None, characterise.FIRST_DOUBLINGS):
+    for doublings in (None, timestep.FIRST_DOUBLINGS):
         point = characterise.make_point(runs.context, NOR, state, True, slew, load, expected, f"ramp_end_{doublings}.txt",
                                         doublings=doublings, delay=delay)
         job = spice.Job(f"ramp_end_{doublings}", characterise.edge_deck(runs.context, NOR, [point], "ramp end"), [point["file"]])
@@ -914,7 +914,7 @@ def test_supply_peak_of_a_creeping_run_against_the_same_point_run_short(prepared
         data = job.results[point["file"]]
         early = data["time"] < point["start_s"] + 200e-12
         peaks[doublings] = (float(np.max(-data["i(vdd)"][early])), float(point["tstop"]))
-    (creeping, long_run), (short, short_run) = peaks[None], peaks[characterise.FIRST_DOUBLINGS]
+    (creeping, long_run), (short, short_run) = peaks[None], peaks[timestep.FIRST_DOUBLINGS]
     assert long_run > 1e-6 > short_run
     error = abs(creeping - short) / max(0.05 * short, 20e-6)
     print(f"{NOR} A rising at tt, {slew * 1e3:.2f} ps, {load * 1e3:.2f} fF: supply peak {creeping * 1e6:.1f} uA in the "
@@ -1001,10 +1001,10 @@ def test_arcs_start_from_the_operating_point_even_over_a_floating_node():
 def test_stimulus_runs_the_opposite_edge_one_window_ahead():
     context = {"vdd": TT_VDD}
     state = {"pin": "D", "side": {"A": 1}}
-    plain = characterise.stimulus(context, state, False, 10e-12, characterise.START)
-    assert plain["D"] == f"0.000000e+00 1.2 {characterise.START:.6e} 1.2 {characterise.START + 10e-12:.6e} 0"
+    plain = characterise.stimulus(context, state, False, 10e-12, timestep.START)
+    assert plain["D"] == f"0.000000e+00 1.2 {timestep.START:.6e} 1.2 {timestep.START + 10e-12:.6e} 0"
     first = characterise.stimulus(context, state, False, 10e-12, 200e-12)
-    assert first["D"].split() == ["0.000000e+00", "0", f"{characterise.START:.6e}", "0", f"{characterise.START + 10e-12:.6e}",
+    assert first["D"].split() == ["0.000000e+00", "0", f"{timestep.START:.6e}", "0", f"{timestep.START + 10e-12:.6e}",
                                   "1.2", "2.000000e-10", "1.2", "2.100000e-10", "0"]
     assert first["A"].split()[1::2] == ["1.2"] * 5
 
@@ -1020,7 +1020,7 @@ def test_make_point_gives_a_creeping_edge_its_full_tail(side, rising, full):
     state = {"pin": "D", "side": side, "sense": "hidden"}
     point = characterise.make_point(context, NOR, state, rising, 0.1, 0.005, 20e-12, "point.txt")
     most = measure.doublings_within(point["start_s"], point["span_s"])
-    assert point["doublings"] == (most if full else characterise.FIRST_DOUBLINGS)
+    assert point["doublings"] == (most if full else timestep.FIRST_DOUBLINGS)
     capped = characterise.make_point(context, NOR, state, rising, 0.1, 0.005, 20e-12, "point.txt", doublings=99)
     assert capped["doublings"] == most
 
