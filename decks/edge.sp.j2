@@ -52,7 +52,7 @@ alter @VLEAD[pulse] = [ 0 0 {{ point.start }} {{ point.lead }} {{ point.lead }} 
 alter @VDENSE[pulse] = [ 0 0 {{ point.dense_start }} {{ point.dense }} {{ point.dense }} {{ point.dense }} {{ point.period }} {{ point.count }} ]
 alter @VFINE[pulse] = [ 0 0 {{ point.fine_start }} {{ point.fine }} {{ point.fine }} {{ point.fine }} {{ point.fine_period }} {{ point.fine_count }} ]
 alter @VTAIL[pwl] = [ 0 0{% for time in point.tail %} {{ time }} 0{% endfor %} ]
-tran {{ point.tstep }} {{ point.tstop }} 0 {{ point.tstop }}
+tran {{ point.tstep }} {{ point.tstop }} 0 {{ point.tmax }}
 wrdata {{ point.file }} v({{ point.pin }}) {% for output in outputs %}v({{ output }}) i(VLP{{ output }}) i(VLN{{ output }}) {% endfor %}i(VDD) i(V{{ point.pin }}){% for node in nodes %} v({{ node }}){% endfor %}
 
 {% endfor %}

@@ -126,11 +126,11 @@ def bilinear_charge(edge, slew, load):
     return sum(weight * edge["charge"][i][j] for (i, j), weight in waveform.surrounding(edge, slew, load))
 
 
-def compare_ipower(edge, slew, load, wave, alignment="peak", scale="linear"):
+def compare_ipower(edge, slew, load, wave, alignment="peak", scale="linear", peaks="monotone"):
     """The library waveform interpolated at (slew, load) against a direct run's Ipower: charge and peak as
     ratios to their allowances, and both slopes with their relative errors (None where either current has no
     positive peak or a side of its pulse never falls to 20 % of the peak)."""
-    time, current, _ = waveform.interpolate(edge, slew, load, alignment, scale)
+    time, current, _ = waveform.interpolate(edge, slew, load, alignment, scale, peaks)
     direct_time, direct_current = wave[0], wave[1]
     model_charge, direct_charge = waveform.charge(time, current), waveform.charge(direct_time, direct_current)
     expected = bilinear_charge(edge, slew, load)
@@ -168,10 +168,12 @@ def library_edge(libraries, cell, key):
 
 class Bench:
     def __init__(self, lib, header_file, netlist, cells, out, workers, corner, widths, cache, pwl, alignment="peak",
-                 chosen=None, scale="linear", paths=None):
+                 chosen=None, scale="linear", paths=None, peaks="monotone", every_cell=False):
         text = Path(lib).read_text()
+        self.every_cell = every_cell
         self.alignment = alignment
         self.scale = scale
+        self.peaks = peaks
         self.chosen = chosen
         self.left_out = {}
         self.libraries = {}
@@ -220,8 +222,9 @@ class Bench:
                                                         f"{cell} {key}")
                     d_slews, d_loads, d_values = lookup(transition, (state["pin"], state["when"]), f"cell_{sense}",
                                                         f"{cell} {key}")
-                    places = self.places(cell, key) or grid.unseen_points(slews, loads)
-                    if self.chosen is None:
+                    walk = grid.every_cell if self.every_cell else grid.unseen_points
+                    places = self.places(cell, key) or walk(slews, loads)
+                    if self.chosen is None and not self.every_cell:
                         for slew, load in self.stages.get((cell, key), []):
                             middle = grid.cell_midpoint(slews, loads, slew, load)
                             if middle is not None and middle not in places:
@@ -303,7 +306,8 @@ class Bench:
                     continue
                 try:
                     ipower.append(dict(place, **compare_ipower(edge, point["slew"], point["cl"] * 1e12,
-                                                               measured["wave"], self.alignment, self.scale)))
+                                                               measured["wave"], self.alignment, self.scale,
+                                                               self.peaks)))
                 except (waveform.WaveformError, BenchError) as error:
                     raise BenchError(f"{cell} {key} at {point['slew']:.4g} ns, {point['cl'] * 1e12:.4g} pF: {error}") from None
         return rows, ipower
@@ -387,7 +391,11 @@ def main(argv=None):
     parser.add_argument("--alpha", required=True, help="TOML file of gate widths per cell (tests/cases/alpha_widths.toml)")
     parser.add_argument("--alignment", choices=waveform.ALIGNMENTS, default="peak")
     parser.add_argument("--scale", choices=waveform.SLEW_SCALES, default="linear", help="slew weights of the waveform blend")
+    parser.add_argument("--peaks", choices=waveform.PEAKS, default="monotone",
+                        help="peak of the interpolated waveform: the monotone cubic of the grid peaks, or the blend's own")
     parser.add_argument("--paths", help="paths.json of the time step, whose stages add the grid cells they use")
+    parser.add_argument("--every-cell", action="store_true",
+                        help="every grid cell of every arc edge at its midpoint in place of the walk, for a review")
     parser.add_argument("--cache", default="build/cache/direct", help="folder of cached ngspice results")
     parser.add_argument("--out", default="build/bench/unseen")
     parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1))
@@ -395,7 +403,8 @@ def main(argv=None):
     try:
         paths = rerun.read_paths(args.paths) if args.paths else None
         bench = Bench(args.lib, args.header, args.netlist, args.cells, args.out, args.jobs, args.corner, args.alpha,
-                      args.cache, args.pwl, args.alignment, scale=args.scale, paths=paths)
+                      args.cache, args.pwl, args.alignment, scale=args.scale, paths=paths, peaks=args.peaks,
+                      every_cell=args.every_cell)
         rows, ipower = bench.run()
         energy_ratio = report_energy(rows)
         for (cell, key), reason in sorted(bench.left_out.items()):
@@ -408,15 +417,15 @@ def main(argv=None):
     Path(args.out).mkdir(parents=True, exist_ok=True)
     (Path(args.out) / "energy.json").write_text(json.dumps(rows, indent=1) + "\n")
     (Path(args.out) / "ipower.json").write_text(json.dumps(ipower, indent=1) + "\n")
-    points, edge_count, rerun_cpu = bench.reruns
+    points, edge_count, rerun_cpu, corners = bench.reruns
     own = resource.getrusage(resource.RUSAGE_SELF)
     added = sum(row["source"] == "path" for row in rows)
     if args.paths:
         print(f"path stages: {sum(map(len, bench.stages.values()))} stage points of {len(bench.stages)} arc edges add "
               f"{added} grid cells off the walk")
     print(f"points: {len(rows)} compared, ngspice CPU {bench.runner.cpu:.1f} s, of which {rerun_cpu:.1f} s reran "
-          f"{points} points of {edge_count} edges for a longer tail or a finer output edge; bench process CPU "
-          f"{own.ru_utime + own.ru_stime:.1f} s")
+          f"{points} points of {edge_count} edges for a longer tail, a finer output edge, dense breakpoints or, "
+          f"{corners} of them, a lost input corner; bench process CPU {own.ru_utime + own.ru_stime:.1f} s")
     print(f"decks: {bench.runner.hits} from the cache in {args.cache}, {bench.runner.runs} run by ngspice, "
           f"{bench.runner.total_iterations / 1e6:.3f} M transient iterations counted by the runs that made them")
     print(f"energy_ratio = {energy_ratio:.4f}")

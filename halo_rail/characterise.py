@@ -225,6 +225,9 @@ def measure_point(context, cell, kind, state, rising, point, data, baseline):
     info = context["cells"][cell]
     vdd, header = context["vdd"], context["header"]
     pin, output = state["pin"], state["output"]
+    gap = timestep.lost_corner(data["time"], point)
+    if gap is not None:
+        return {"corner": gap}
     data = from_time(data, point["start_s"])
     time_axis = data["time"]
     before = vector_key(info["inputs"], dict(state["side"], **{pin: 0 if rising else 1}))
@@ -323,15 +326,17 @@ def leakage_record(context, described, vectors, results):
 
 def settle(runner, jobs, deck_of, measure_one):
     """Runs every job, then reruns each point that asked for more: the full tail when its charge had not
-    settled, a fine window over its output edge when the steps there were too coarse, and dense breakpoints
-    from the start of the ramp when its output edge began among the sparse ones.
+    settled, a fine window over its output edge when the steps there were too coarse, dense breakpoints
+    from the start of the ramp when its output edge began among the sparse ones, and a lower step limit
+    when no sample landed on a corner of its input ramp.
 
     jobs are spice.Job objects whose tag ends with their list of points; deck_of(job, points) renders the
     job's deck for other points, and measure_one(job, point, data) gives a result, None for an unsettled
-    charge, {"refine": (output 50 % time, transition)} or {"widen": True}.
-    Returns {(job name, point file): result} and the reruns as (points, jobs, CPU seconds)."""
+    charge, {"refine": (output 50 % time, transition)}, {"widen": True} or {"corner": gap in seconds}.
+    Returns {(job name, point file): result} and the reruns as (points, jobs, CPU seconds, points rerun
+    for a lost corner)."""
     runner.run(jobs)
-    results, cpu, rerun_points = {}, runner.cpu, 0
+    results, cpu, rerun_points, corners = {}, runner.cpu, 0, 0
     origin = {job.name: job.name for job in jobs}
     current = jobs
     for attempt in range(RERUNS + 1):
@@ -340,15 +345,19 @@ def settle(runner, jobs, deck_of, measure_one):
             late = []
             for point in job.tag[-1]:
                 found = measure_one(job, point, job.results[point["file"]])
-                if found is not None and not {"refine", "widen"} & set(found):
+                if found is not None and not {"refine", "widen", "corner"} & set(found):
                     results[(origin[job.name], point["file"])] = found
                     continue
                 if attempt == RERUNS:
-                    asked = "a longer tail" if found is None else "a finer edge" if "refine" in found else "dense breakpoints"
+                    asked = ("a longer tail" if found is None else "a finer edge" if "refine" in found
+                             else "its input corner" if "corner" in found else "dense breakpoints")
                     raise CharacteriseError(f"{origin[job.name]}: point {point['file']} still asks for {asked} "
                                             f"after {RERUNS} reruns")
                 if found is None:
                     late.append(timestep.longer(point))
+                elif "corner" in found:
+                    late.append(timestep.kept_corner(point, found["corner"]))
+                    corners += 1
                 elif "refine" in found:
                     late.append(timestep.refined(point, *found["refine"]))
                 else:
@@ -364,7 +373,22 @@ def settle(runner, jobs, deck_of, measure_one):
         runner.run(again)
         current = again
     reran = {origin[name] for name in origin if name != origin[name]}
-    return results, (rerun_points, len(reran), runner.cpu - cpu)
+    return results, (rerun_points, len(reran), runner.cpu - cpu, corners)
+
+
+def iteration_split(jobs, total):
+    """Transient iterations of a sweep's first runs by kind of edge and tail, and of its reruns, which are
+    the rest of total."""
+    split = {"arcs": 0, "creeping arcs": 0, "hidden": 0, "creeping hidden": 0}
+    for job in jobs:
+        kind = job.tag[-1][0]["edge"][0]
+        creeping = job.tag[-1][0]["doublings"] > timestep.FIRST_DOUBLINGS
+        split[f"creeping {kind}" if creeping else kind] += job.iterations
+    split["reruns"] = total - sum(split.values())
+    if split["reruns"] < 0:
+        raise CharacteriseError(f"the first runs of the sweep count {total - split['reruns']} transient iterations, "
+                                f"more than the {total} of the whole sweep")
+    return split
 
 
 def shared(groups, size=HIDDEN_GROUP):
@@ -387,7 +411,7 @@ class Characteriser:
         self.out = Path(out)
         self.runner = spice.Runner(self.out / "run" / corner, workers)
         self.slews = grid.slews(self.header["default_max_transition"])
-        self.reruns, self.creeping = (0, 0, 0.0), (0, 0.0)
+        self.reruns, self.creeping, self.split = (0, 0, 0.0, 0), (0, 0.0), {}
 
     def leakage(self):
         """Per cell, the baseline of each input vector (supply current, node voltages, how each node is
@@ -457,11 +481,12 @@ class Characteriser:
         for cell in self.cells:
             for kind, state, rising in edges(self.described[cell]):
                 key = edge_key(state, rising)
+                slews = grid.cell_slews(self.slews, cell)
                 if kind == "arcs":
-                    points = point_list(self.context, cell, state, rising, self.slews, axes[cell], probes[cell].get(key),
+                    points = point_list(self.context, cell, state, rising, slews, axes[cell], probes[cell].get(key),
                                         f"{cell}_{key}", still=still_share(bands[cell][state["key"]], rising))
                 else:
-                    points = point_list(self.context, cell, state, rising, self.slews, [grid.HIDDEN_LOAD], None,
+                    points = point_list(self.context, cell, state, rising, slews, [grid.HIDDEN_LOAD], None,
                                         f"{cell}_{key}")
                 for point in points:
                     point["edge"] = (kind, state, rising)
@@ -483,17 +508,19 @@ class Characteriser:
             kind, state, rising = point["edge"]
             return self._measure(job.tag[0], kind, state, rising, point, data, baselines[job.tag[0]])
 
+        before = self.runner.total_iterations
         found, self.reruns = settle(self.runner, jobs, deck_of, measure_one)
         full = [job for job in jobs if job.tag[-1][0]["doublings"] > timestep.FIRST_DOUBLINGS]
         self.creeping = (len({(job.tag[0], edge_key(*point["edge"][1:])) for job in full for point in job.tag[-1]}),
                          sum(job.cpu for job in full))
+        self.split = iteration_split(jobs, self.runner.total_iterations - before)
         results = {}
         for job in jobs:
             cell, points = job.tag
             for point in points:
                 kind, state, rising = point["edge"]
                 table = results.setdefault(cell, {}).setdefault(edge_key(state, rising), {
-                    "kind": kind, "state": state, "rising": rising, "slews": self.slews,
+                    "kind": kind, "state": state, "rising": rising, "slews": grid.cell_slews(self.slews, cell),
                     "loads": axes[cell] if kind == "arcs" else [grid.HIDDEN_LOAD], "points": {}})
                 table["points"][(point["i"], point["j"])] = found[(job.name, point["file"])]
         return results
@@ -513,13 +540,16 @@ class Characteriser:
         print(f"  transfer: ngspice CPU {self.runner.cpu:.1f} s", flush=True)
         axes, probes = self.probe()
         print(f"  load axes: ngspice CPU {self.runner.cpu:.1f} s", flush=True)
+        probed = self.runner.total_iterations
         results = self.sweep(baselines, axes, probes, bands)
-        points, job_count, rerun_cpu = self.reruns
+        points, job_count, rerun_cpu, corners = self.reruns
         creeping, creep_cpu = self.creeping
         print(f"  sweep: ngspice CPU {self.runner.cpu:.1f} s, of which {creep_cpu:.1f} s ran {creeping} creeping edges "
               f"(a node held through a threshold drop) with their full tail, and {rerun_cpu:.1f} s reran {points} points "
-              f"of {job_count} processes for a longer tail, a finer output edge or dense breakpoints over the whole ramp",
-              flush=True)
+              f"of {job_count} processes for a longer tail, a finer output edge, dense breakpoints over the whole ramp "
+              f"or, {corners} of them, a lower step limit that keeps a lost input corner", flush=True)
+        print(f"  transient iterations: {probed / 1e6:.3f} M in the load axes, "
+              + ", ".join(f"{count / 1e6:.3f} M {name}" for name, count in self.split.items()), flush=True)
         for cell in self.cells:
             self.write(cell, powers[cell], axes[cell], results[cell])
         return self.runner.cpu, time.time() - started
@@ -532,7 +562,8 @@ class Characteriser:
     def write(self, cell, powers, loads, tables):
         waves = self.out / "wave" / self.corner / cell
         waves.mkdir(parents=True, exist_ok=True)
-        record = {"cell": cell, "corner": self.corner, "vdd": self.context["vdd"], "slews": self.slews, "loads": loads,
+        record = {"cell": cell, "corner": self.corner, "vdd": self.context["vdd"], "slews": grid.cell_slews(self.slews, cell),
+                  "loads": loads,
                   "alpha": self.context["cells"][cell]["alpha"], "leakage": powers,
                   "edges": {}}
         for key, table in tables.items():

@@ -4,9 +4,10 @@ SLEWS = [0.005, 0.007, 0.01, 0.015, 0.02, 0.03, 0.04, 0.05, 0.1, 0.14, 0.2, 0.4,
 LOADS = [0.0, 0.002, 0.005, 0.015, 0.035, 0.07, 0.15, 0.3, 0.6]                                # pF
 
 # The peak of sg13g2_a21oi_2 B1 rising grows far from linearly in load between 5 and 150 fF, so that cell
-# gets load points there. Rising outputs of sg13g2_inv_1 and sg13g2_nor4_2 miss between 5 and 15 fF at ff
-# as well, off the unseen walk, and stand as listed cases.
+# gets load points there. At ff the peak of sg13g2_buf_8 A falling rises from 50 to about 62 ps and falls
+# after it, a bend that no interpolation between 50 and 100 ps can find, so that cell gets a slew point.
 CELL_LOADS = {"sg13g2_a21oi_2": [0.01, 0.025, 0.05, 0.1]}
+CELL_SLEWS = {"sg13g2_buf_8": [0.06]}
 HIDDEN_LOAD = 0.005                                                             # pF, one fanout
 CLEARANCE = 0.01                                                                # least distance of an unseen point from a grid line
 MAX_DOUBLINGS = 8
@@ -16,6 +17,11 @@ def slews(default_max_transition):
     if default_max_transition <= SLEWS[-1]:
         raise ValueError(f"default_max_transition {default_max_transition} ns is inside the slew axis")
     return SLEWS + [default_max_transition]
+
+
+def cell_slews(axis, cell):
+    """The slew axis of a cell: the common axis with the cell's own points."""
+    return sorted(set(axis) | set(CELL_SLEWS.get(cell, [])))
 
 
 def loads(cell):
@@ -68,6 +74,11 @@ def unseen_points(slew_axis, load_axis):
         if corner not in found:
             found.append(corner)
     return found
+
+
+def every_cell(slew_axis, load_axis):
+    """The midpoint of every grid cell, for a review of the interpolation beyond the walk."""
+    return [(slew, load) for slew in interval_midpoints(slew_axis) for load in interval_midpoints(load_axis)]
 
 
 def unseen_slews(slew_axis):

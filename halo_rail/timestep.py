@@ -17,6 +17,8 @@ LEAD_MARGIN = 0.1            # of the ramp, ahead of the input level at which th
 LEAD_SPACINGS = 30           # breakpoints over a slow ramp while the output is still
 GUARD_TRANSITIONS = 2        # output transitions ahead of the 50 % time that must lie under the dense breakpoints
 STOP_MARGIN = 1.001          # the run ends a little past its last window, off any tail breakpoint
+MERGE = 1e-10                # share of the step limit within which ngspice takes a pending breakpoint as reached
+CORNER_TOLERANCE = 1e-9      # relative distance of the sample that lands on an input corner
 
 
 class StepError(Exception):
@@ -56,12 +58,13 @@ def timing(ramp, expected, delay=0.0):
 
 # BREAKPOINTS
 
-def breakpoints(span, edge, step, doublings, fine=None, per_doubling=PER_DOUBLING, start=START, lead=None):
+def breakpoints(span, edge, step, doublings, fine=None, per_doubling=PER_DOUBLING, start=START, lead=None, limit=None):
     """Deck values that set the time step: dense breakpoints over the input ramp and the output edge, then a
     geometric tail up to the given number of doublings of the window, all counted from the measured ramp's
     start. fine = (start, spacing, count) adds a finer window, and without it that window repeats the first
     dense breakpoints. lead = (length, spacing) puts sparser breakpoints over the start of the ramp, while
-    the output is still, and the dense ones begin after it."""
+    the output is still, and the dense ones begin after it. The step limit is the run's length unless limit
+    is given."""
     dense = DENSE * step
     fine_start, fine_spacing, fine_count = fine or (start, dense, 1)
     quiet, lead_spacing = lead or (0.0, dense)
@@ -78,7 +81,8 @@ def breakpoints(span, edge, step, doublings, fine=None, per_doubling=PER_DOUBLIN
             "fine_count": fine_count, "lead": f"{lead_spacing:.4e}", "lead_period": f"{4 * lead_spacing:.4e}",
             "lead_count": max(1, math.ceil(quiet / (4 * lead_spacing))), "lead_s": lead,
             "tail": [f"{time:.6e}" for time in tail if time < stop * 1.5],
-            "tstep": f"{step:.4e}", "tstop": f"{stop:.9e}", "span_s": span, "edge_s": edge, "doublings": doublings,
+            "tstep": f"{step:.4e}", "tstop": f"{stop:.9e}", "tmax": f"{limit:.4e}" if limit else f"{stop:.9e}",
+            "limit_s": limit, "span_s": span, "edge_s": edge, "doublings": doublings,
             "fine_s": fine, "per_doubling": per_doubling, "start": f"{start:.6e}", "start_s": start,
             "dense_start": f"{start + quiet:.6e}", "dense_start_s": start + quiet}
 
@@ -133,12 +137,49 @@ def refined(point, middle, transition):
 def widened(point):
     if not point["lead_s"]:
         raise StepError(f"point {point['file']} has dense breakpoints from the start of its ramp and still "
-                                f"an output edge ahead of them")
+                        f"an output edge ahead of them")
     return again(point, lead=None)
 
 
+def kept_corner(point, gap):
+    """The same run with a step limit under which ngspice keeps an input corner that a sample came gap
+    seconds short of. A step that lands within MERGE of the step limit ahead of a pending breakpoint takes it
+    as reached, and a creeping run lifts the limit to its own length (57 us, so 5.7 fs), so the corner at
+    the end of a ramp could be lost among the dense breakpoints and one step of the gear method spanned it."""
+    limit = gap / (4 * MERGE)
+    if limit >= float(point["tmax"]):
+        raise StepError(f"point {point['file']} lost an input corner by {gap:.3g} s with a step limit of "
+                        f"{point['tmax']} s, which a lower limit would not mend")
+    return again(point, limit=limit)
+
+
+def input_corners(point):
+    """Times at which the switching input's ramps begin and end."""
+    try:
+        values = [float(word) for word in point["pwl"][point["pin"]].split()]
+    except (KeyError, ValueError):
+        raise StepError(f"point {point.get('file')} holds no PWL values for its pin") from None
+    if not values or len(values) % 2:
+        raise StepError(f"point {point.get('file')} holds {len(values)} PWL values for its pin, not pairs")
+    return sorted({time for time in values[0::2] if time > 0})
+
+
+def lost_corner(time, point):
+    """Distance from the nearest sample to the first input corner that no sample lands on, or None."""
+    time = np.asarray(time, float)
+    if time.ndim != 1 or time.size < 2:
+        raise StepError(f"point {point.get('file')} has no time axis to find its input corners on")
+    for corner in input_corners(point):
+        gap = float(np.min(np.abs(time - corner)))
+        if gap > CORNER_TOLERANCE * corner:
+            return gap
+    return None
+
+
 def again(point, **changed):
-    """The same point with its doublings, fine window or lead changed and its other breakpoints kept."""
-    kept = {"doublings": point["doublings"], "fine": point["fine_s"], "lead": point["lead_s"], **changed}
+    """The same point with its doublings, fine window, lead or step limit changed and its other breakpoints
+    kept."""
+    kept = {"doublings": point["doublings"], "fine": point["fine_s"], "lead": point["lead_s"],
+            "limit": point["limit_s"], **changed}
     return dict(point, **breakpoints(point["span_s"], point["edge_s"], float(point["tstep"]), kept["doublings"],
-                                     kept["fine"], point["per_doubling"], point["start_s"], kept["lead"]))
+                                     kept["fine"], point["per_doubling"], point["start_s"], kept["lead"], kept["limit"]))

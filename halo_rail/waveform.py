@@ -4,7 +4,9 @@ import numpy as np
 
 ALIGNMENTS = ("input", "peak", "charge")
 SLEW_SCALES = ("linear", "inverse")   # how the blend weighs the two slews around a point
+PEAKS = ("monotone", "blend")         # where the peak of an off-grid waveform comes from
 LEVELS = (0.2, 0.8)      # share of the peak between which a slope is taken
+SHARPNESS = 2            # power of the share of the peak that weighs the peak correction
 
 
 class WaveformError(Exception):
@@ -96,10 +98,15 @@ def surrounding(edge, slew, load, scale="linear"):
     return [((i, j), (1 - a) * (1 - b)), ((i + 1, j), a * (1 - b)), ((i, j + 1), (1 - a) * b), ((i + 1, j + 1), a * b)]
 
 
-def interpolate(edge, slew, load, alignment="peak", scale="linear"):
+def interpolate(edge, slew, load, alignment="peak", scale="linear", peaks="monotone"):
     """Ipower and output voltage at a slew (ns) and load (pF) inside the grid, from the surrounding grid
     waveforms of one edge of a PWL library. Returns time, current and voltage lists. The blend weighs the
-    slews on the given scale, and its charge is the bilinear charge of the grid waveforms in any case."""
+    slews on the given scale, and its charge is the bilinear charge of the grid waveforms in any case. With
+    peaks="monotone" the blend's peak is then moved to the monotone cubic interpolation of the grid peaks,
+    because the peak saturates in load and bends in slew between grid points, where a blend of the four
+    waveforms follows the chord."""
+    if peaks not in PEAKS:
+        raise WaveformError(f"unknown peak rule {peaks}; choose one of {', '.join(PEAKS)}")
     waves, wanted = [], 0.0
     for ((i, j), weight), (_, linear) in zip(surrounding(edge, slew, load, scale), surrounding(edge, slew, load)):
         point = edge["points"][i][j]
@@ -107,7 +114,91 @@ def interpolate(edge, slew, load, alignment="peak", scale="linear"):
         _, voltage = _checked(point["t"], point["v"])
         waves.append((time, current, voltage, weight))
         wanted += linear * charge(*_closed(time, current, voltage, weight)[:2])
-    return blend(waves, alignment, wanted)
+    time, current, voltage = blend(waves, alignment, wanted)
+    if peaks == "blend":
+        return time, current, voltage
+    return time, reshaped(time, current, peak_target(edge, slew, load)), voltage
+
+
+# PEAK BETWEEN GRID POINTS
+
+def monotone_slopes(axis, values):
+    """Slopes at the nodes of the shape-preserving cubic of Fritsch and Carlson: zero at a local extreme,
+    a weighted harmonic mean of the two chords inside, a three-point slope kept to the data's shape at the
+    ends."""
+    axis, values = np.asarray(axis, float), np.asarray(values, float)
+    if axis.ndim != 1 or axis.shape != values.shape or axis.size < 2:
+        raise WaveformError(f"a monotone cubic needs matching axis and value lists of two nodes or more, "
+                            f"got {axis.shape} and {values.shape}")
+    if np.any(np.diff(axis) <= 0) or not np.all(np.isfinite(values)):
+        raise WaveformError("a monotone cubic needs a rising axis and finite values")
+    widths = np.diff(axis)
+    chords = np.diff(values) / widths
+    if axis.size == 2:
+        return np.full(2, chords[0])
+    slopes = np.zeros_like(values)
+    for k in range(1, axis.size - 1):
+        if chords[k - 1] * chords[k] > 0:
+            left, right = 2 * widths[k] + widths[k - 1], widths[k] + 2 * widths[k - 1]
+            slopes[k] = (left + right) / (left / chords[k - 1] + right / chords[k])
+    slopes[0] = _end_slope(widths[0], widths[1], chords[0], chords[1])
+    slopes[-1] = _end_slope(widths[-1], widths[-2], chords[-1], chords[-2])
+    return slopes
+
+
+def _end_slope(width, next_width, chord, next_chord):
+    slope = ((2 * width + next_width) * chord - width * next_chord) / (width + next_width)
+    if np.sign(slope) != np.sign(chord):
+        return 0.0
+    if np.sign(chord) != np.sign(next_chord) and abs(slope) > 3 * abs(chord):
+        return 3 * chord
+    return float(slope)
+
+
+def monotone(axis, values, value):
+    """The shape-preserving cubic through (axis, values) at value, which must lie on the axis."""
+    axis = np.asarray(axis, float)
+    slopes = monotone_slopes(axis, values)
+    if not axis[0] <= value <= axis[-1]:
+        raise WaveformError(f"{value:g} lies outside the grid [{axis[0]:g}, {axis[-1]:g}]")
+    k = min(bisect.bisect_right(axis.tolist(), value) - 1, axis.size - 2)
+    width = axis[k + 1] - axis[k]
+    t = (value - axis[k]) / width
+    return float((2 * t ** 3 - 3 * t ** 2 + 1) * values[k] + (t ** 3 - 2 * t ** 2 + t) * width * slopes[k]
+                 + (3 * t ** 2 - 2 * t ** 3) * values[k + 1] + (t ** 3 - t ** 2) * width * slopes[k + 1])
+
+
+def peak_target(edge, slew, load):
+    """Peak current at (slew, load) from the peaks of the grid waveforms: the monotone cubic along the load
+    axis at every slew, then along the logarithm of the slew, in which the fastest edges' peaks follow a
+    power of the slew."""
+    weights(edge["slews"], slew)
+    tops = [[peak(point["t"], point["i"])[0] for point in row] for row in edge["points"]]
+    if len(edge["loads"]) == 1:
+        surrounding(edge, slew, load)
+        column = [row[0] for row in tops]
+    else:
+        weights(edge["loads"], load)
+        column = [monotone(edge["loads"], row, load) for row in tops]
+    return monotone(np.log(edge["slews"]), column, float(np.log(slew)))
+
+
+def reshaped(time, current, target):
+    """The current with its largest value moved to target and its charge kept. The change is weighed by the
+    share of the peak to the power SHARPNESS, so that it lies mostly around the peak, and a change in
+    proportion to the magnitude of the current restores the charge. A current with no positive peak, or a
+    target that is not positive, is left as it is."""
+    time, current = _checked(time, current)
+    index = int(np.argmax(current))
+    top = current[index]
+    if top <= 0 or target <= 0:
+        return current
+    share = (np.maximum(current, 0.0) / top) ** SHARPNESS
+    near, size = charge(time, current * share), charge(time, np.abs(current))
+    if not size > near:
+        raise WaveformError("the current has no charge outside its peak to keep the charge with")
+    change = target / top - 1
+    return current + change * (size * current * share - near * np.abs(current)) / (size - near)
 
 
 def blend(waves, alignment="peak", wanted=None):

@@ -74,16 +74,27 @@ def library_edge(heights):
 def test_ipower_of_a_matching_direct_run_is_exact():
     edge = library_edge([[1e-3, 1.2e-3], [0.8e-3, 1.0e-3]])
     direct = pulse(10e-12, 1e-3)     # the bilinear height at the middle of the grid
-    row = bench_unseen.compare_ipower(edge, 0.015, 0.005, direct + (np.zeros_like(direct[0]),))
+    row = bench_unseen.compare_ipower(edge, 0.015, 0.005, direct + (np.zeros_like(direct[0]),), peaks="blend")
     assert row["peak_ratio"] == pytest.approx(0.0, abs=1e-9)
     assert row["charge_ratio"] == pytest.approx(0.0, abs=1e-9)
     assert row["rise_slope_error"] == pytest.approx(0.0, abs=1e-9)
 
 
+def test_ipower_peak_of_the_monotone_rule_against_a_hand_value():
+    # Two points an axis, so the rule is the chord in load and in the logarithm of the slew: at the geometric
+    # middle of the slews and the middle of the loads it is the mean of the four heights, 1 mA
+    edge = library_edge([[1e-3, 1.2e-3], [0.8e-3, 1.0e-3]])
+    direct = pulse(10e-12, 1e-3)
+    row = bench_unseen.compare_ipower(edge, (0.01 * 0.02) ** 0.5, 0.005, direct + (np.zeros_like(direct[0]),))
+    assert row["peak_ua"] == pytest.approx(1000.0, rel=1e-9) and row["peak_ratio"] == pytest.approx(0.0, abs=1e-9)
+    # The charge stays bilinear in the slew itself, a share of sqrt(2) - 1 of the way from 10 to 20 ps
+    assert row["charge_fc"] == pytest.approx(10.0 * (1.1 - 0.2 * (2 ** 0.5 - 1)), rel=1e-9)
+
+
 def test_ipower_peak_just_past_its_allowance_is_a_miss():
     edge = library_edge([[1e-3, 1.2e-3], [0.8e-3, 1.0e-3]])
     time, current = pulse(10e-12, 1e-3 / 1.051)
-    row = bench_unseen.compare_ipower(edge, 0.015, 0.005, (time, current, np.zeros_like(time)))
+    row = bench_unseen.compare_ipower(edge, 0.015, 0.005, (time, current, np.zeros_like(time)), peaks="blend")
     assert row["peak_ratio"] == pytest.approx(1.02, rel=1e-3) and row["ratio"] >= row["peak_ratio"]
 
 
@@ -92,7 +103,7 @@ def test_ipower_slope_errors_keep_their_side():
     edge = library_edge([[1e-3, 1.2e-3], [0.8e-3, 1.0e-3]])
     time = np.linspace(-20e-12, 100e-12, 241)
     current = np.interp(time, [0.0, 5e-12, 20e-12], [0.0, 1e-3, 0.0])
-    row = bench_unseen.compare_ipower(edge, 0.015, 0.005, (time, current, np.zeros_like(time)))
+    row = bench_unseen.compare_ipower(edge, 0.015, 0.005, (time, current, np.zeros_like(time)), peaks="blend")
     assert row["rise_slope_error"] == pytest.approx((1 / 10) / (1 / 5) - 1, rel=1e-6)
     assert row["fall_slope_error"] == pytest.approx((1 / 10) / (1 / 15) - 1, rel=1e-6)
 

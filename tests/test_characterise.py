@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from halo_rail import arcs, characterise, grid, kit, measure, spice, timestep
+from halo_rail import arcs, characterise, grid, kit, measure, spice, timestep, waveform
 from halo_rail.characterise import CharacteriseError
 
 CASES = Path(__file__).parent / "cases"
@@ -235,7 +235,7 @@ def cycle_point(runs, state, period, slew):
             "dense": "1e-12", "period": "4e-12", "count": 1, "dense_start": f"{first:.6e}", "fine_start": f"{first:.6e}",
             "fine": "1e-12", "fine_period": "4e-12", "fine_count": 1, "lead": "1e-12", "lead_period": "4e-12",
             "lead_count": 1, "tail": [f"{stop * 1.5:.6e}"], "tstep": "1e-12",
-            "tstop": f"{stop:.6e}", "begin": first + period * 0.75, "end": first + period * 1.75}
+            "tstop": f"{stop:.6e}", "tmax": f"{stop:.6e}", "begin": first + period * 0.75, "end": first + period * 1.75}
 
 
 # Hidden states whose node floats before one of the edges: the DR-9 stack of sg13g2_nor4_2, and the node
@@ -553,7 +553,7 @@ def run_settle(answers):
 def test_settle_keeps_a_point_that_settled_first_time():
     found, reruns, calls, runner = run_settle({"a.txt": [{"charge": 1.0}]})
     assert found == {("a", "a.txt"): {"charge": 1.0}}
-    assert reruns == (0, 0, 0.0) and runner.ran == ["a"]
+    assert reruns == (0, 0, 0.0, 0) and runner.ran == ["a"]
 
 
 @pytest.mark.parametrize("order", [("a.txt", "b.txt"), ("b.txt", "a.txt")])
@@ -893,34 +893,106 @@ def test_internal_energy_at_the_heaviest_load_against_a_finer_step(prepared, nam
 
 
 # RAMP END OF A CREEPING RUN
-# A creeping edge runs for microseconds with the step limit lifted to the run's length, and ngspice then drops
-# a breakpoint that comes within 5e-5 of that limit after a pending one. The corner at the end of the input
-# ramp can be lost among the dense breakpoints, and one step then spans it. The same point run to two
-# doublings keeps the corner. As for the finer-step cases, a tenth of the bound is held.
+# A creeping edge runs for microseconds with the step limit lifted to the run's length, and ngspice takes a
+# pending breakpoint as reached when a step lands within 1e-10 of that limit ahead of it. The corner at the
+# end of the input ramp was lost that way among the dense breakpoints, and one step spanned it. The same point
+# run to two doublings keeps the corner and is the reference. As for the finer-step cases, a tenth of the
+# bound is held.
 
-def test_supply_peak_of_a_creeping_run_against_the_same_point_run_short(prepared, listed):
-    runs, baseline, bands, axes, probes = prepared(NOR, "tt")
-    state = next(state for state in runs.described[NOR]["arcs"] if state["key"] == "A.B0.C0.D0")
-    slew, load = math.sqrt(0.01 * 0.015), math.sqrt(0.002 * 0.005)
+def creeping_point(prepared, cell, corner, key, rising, slew, load, expected=None, delay=None):
+    """The point's first run as the sweep makes it with the point as the sweep settles it, and the same point
+    run to two doublings, each as (point, data, settled result, reruns). Without expected and delay the
+    point takes them from the probe, as the sweep does."""
+    runs, baseline, bands, _, probes = prepared(cell, corner)
+    state = next(state for state in runs.described[cell]["arcs"] if state["key"] == key)
 
-    # Expected transition and delay as the unseen-point bench took them from the tt tables of a build
-    expected, delay = 21.0e-12, 22.52e-12
-    peaks = {}
+    def deck_of(job, points):
+        return characterise.edge_deck(runs.context, cell, points, "ramp end")
+
+    def measure_one(job, point, data):
+        return characterise.measure_point(runs.context, cell, "arcs", state, rising, point, data, baseline)
+
+    found = {}
     for doublings in (None, timestep.FIRST_DOUBLINGS):
-        point = characterise.make_point(runs.context, NOR, state, True, slew, load, expected, f"ramp_end_{doublings}.txt",
-                                        doublings=doublings, delay=delay)
-        job = spice.Job(f"ramp_end_{doublings}", characterise.edge_deck(runs.context, NOR, [point], "ramp end"), [point["file"]])
-        runs.runner.run([job])
-        data = job.results[point["file"]]
-        early = data["time"] < point["start_s"] + 200e-12
-        peaks[doublings] = (float(np.max(-data["i(vdd)"][early])), float(point["tstop"]))
-    (creeping, long_run), (short, short_run) = peaks[None], peaks[timestep.FIRST_DOUBLINGS]
-    assert long_run > 1e-6 > short_run
+        name = f"ramp_end_{key}_{doublings}"
+        if expected is None:
+            (point,) = characterise.point_list(runs.context, cell, state, rising, [slew], [load],
+                                               probes[characterise.edge_key(state, rising)], name, doublings,
+                                               characterise.still_share(bands[key], rising))
+        else:
+            point = characterise.make_point(runs.context, cell, state, rising, slew, load, expected, f"{name}.txt",
+                                            doublings=doublings, delay=delay)
+        job = spice.Job(name, deck_of(None, [point]), [point["file"]], tag=([point],))
+        if doublings is None:
+            settled, reruns = characterise.settle(runs.runner, [job], deck_of, measure_one)
+            found[doublings] = (point, job.results[point["file"]], settled[(job.name, point["file"])], reruns)
+        else:
+            runs.runner.run([job])
+            found[doublings] = (point, job.results[point["file"]], None, None)
+    return runs, found
+
+
+def supply_peak(data, point):
+    early = data["time"] < point["start_s"] + 200e-12
+    return float(np.max(-data["i(vdd)"][early]))
+
+
+@pytest.fixture(scope="module")
+def nor4_ramp_end(prepared):
+    # Expected transition and delay as the unseen-point bench took them from the tt tables of a build
+    return creeping_point(prepared, NOR, "tt", "A.B0.C0.D0", True, math.sqrt(0.01 * 0.015), math.sqrt(0.002 * 0.005),
+                          21.0e-12, 22.52e-12)
+
+
+@pytest.fixture(scope="module")
+def mux2_ramp_start(prepared):
+    # A grid point of the tt sweep that lost a corner of its input ramp: A0 falling at 20 ps into no load
+    return creeping_point(prepared, "sg13g2_mux2_1", "tt", "A0.A11.S0", False, 0.02, 0.0)
+
+
+def test_creeping_run_of_mux2_1_keeps_its_input_corners_after_the_rerun(mux2_ramp_start):
+    runs, found = mux2_ramp_start
+    point, data, settled, reruns = found[None]
+    short_point, short_data, _, _ = found[timestep.FIRST_DOUBLINGS]
+    gap = timestep.lost_corner(data["time"], point)
+    assert gap is not None and reruns[3] == 1
+    kept = timestep.kept_corner(point, gap)
+    job = spice.Job("kept_corner_mux2", characterise.edge_deck(runs.context, "sg13g2_mux2_1", [kept], "kept"), [kept["file"]])
+    runs.runner.run([job])
+    assert timestep.lost_corner(job.results[kept["file"]]["time"], kept) is None
+    assert timestep.lost_corner(short_data["time"], short_point) is None
+    peak, expected = waveform.peak(*settled["wave"][:2])[0], supply_peak(short_data, short_point)
+    error = abs(peak - expected) / max(0.05 * expected, 20e-6)
+    print(f"sg13g2_mux2_1 A0 falling at tt, 20 ps, 0 fF: lost a corner by {gap:.3g} s; settled Ipower peak "
+          f"{peak * 1e6:.1f} uA against {expected * 1e6:.1f} uA, {error:.2f} of the Ipower peak bound")
+    assert error <= 0.1
+
+
+def test_creeping_run_that_lost_its_ramp_end_gave_the_wrong_peak(nor4_ramp_end):
+    runs, found = nor4_ramp_end
+    point, data, _, _ = found[None]
+    short_point, short_data, _, _ = found[timestep.FIRST_DOUBLINGS]
+    assert float(point["tstop"]) > 1e-6 > float(short_point["tstop"])
+    assert timestep.lost_corner(data["time"], point) > 1e-15
+    assert timestep.lost_corner(short_data["time"], short_point) is None
+    creeping, short = supply_peak(data, point), supply_peak(short_data, short_point)
     error = abs(creeping - short) / max(0.05 * short, 20e-6)
-    print(f"{NOR} A rising at tt, {slew * 1e3:.2f} ps, {load * 1e3:.2f} fF: supply peak {creeping * 1e6:.1f} uA in the "
-          f"{long_run * 1e6:.0f} us run, {short * 1e6:.1f} uA in the {short_run * 1e9:.2f} ns run, ratio {error:.2f}")
-    listed("ramp_end_nor4_a_rise_tt", error <= 0.1,
-           f"supply peak {creeping * 1e6:.1f} uA against {short * 1e6:.1f} uA, {error:.2f} of the Ipower peak bound")
+    print(f"{NOR} A rising at tt: first run {creeping * 1e6:.1f} uA, two doublings {short * 1e6:.1f} uA, "
+          f"{error:.2f} of the Ipower peak bound")
+    assert error > 0.5
+
+
+def test_creeping_run_keeps_its_ramp_end_after_the_rerun(nor4_ramp_end):
+    runs, found = nor4_ramp_end
+    _, _, settled, reruns = found[None]
+    short_point, short_data, _, _ = found[timestep.FIRST_DOUBLINGS]
+    assert reruns[3] == 1
+    # Ipower is the supply current less the DC current of each vector, some nanoamperes here
+    peak, expected = waveform.peak(*settled["wave"][:2])[0], supply_peak(short_data, short_point)
+    error = abs(peak - expected) / max(0.05 * expected, 20e-6)
+    print(f"{NOR} A rising at tt, settled: Ipower peak {peak * 1e6:.1f} uA against {expected * 1e6:.1f} uA, "
+          f"{error:.2f} of the Ipower peak bound")
+    assert error <= 0.1
 
 
 # HIDDEN EDGES IN SHARED PROCESSES
@@ -1068,3 +1140,27 @@ def test_budget_holds_on_its_limit_and_not_just_past_it():
 def test_budget_names_every_corner_over_it_in_either_order(order):
     totals = dict(zip(order, [7_990_000, 8_100_000]))
     assert characterise.over_budget(totals) == {order[1]: 8_100_000}
+
+
+# WHERE THE ITERATIONS GO
+
+def split_job(kind, doublings, iterations):
+    job = spice.Job("a", "* deck", ["a.txt"], tag=("sg13g2_nand2_1", [{"edge": (kind, {}, True), "doublings": doublings}]))
+    job.iterations = iterations
+    return job
+
+
+def test_iteration_split_books_first_runs_by_kind_and_tail_and_the_rest_to_reruns():
+    jobs = [split_job("arcs", timestep.FIRST_DOUBLINGS, 100), split_job("arcs", 12, 40), split_job("hidden", 2, 7),
+            split_job("hidden", 9, 3), split_job("arcs", 2, 50)]
+    assert characterise.iteration_split(jobs, 230) == {"arcs": 150, "creeping arcs": 40, "hidden": 7, "creeping hidden": 3,
+                                                       "reruns": 30}
+
+
+def test_iteration_split_without_reruns_books_none():
+    assert characterise.iteration_split([split_job("arcs", 2, 100)], 100)["reruns"] == 0
+
+
+def test_iteration_split_of_first_runs_past_the_total_fails():
+    with pytest.raises(CharacteriseError, match="more than the 99"):
+        characterise.iteration_split([split_job("arcs", 2, 100)], 99)

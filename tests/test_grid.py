@@ -191,6 +191,28 @@ def test_diagonal_walk_visits_every_interval_in_order(steps):
         assert all(0 <= later - earlier <= 1 for earlier, later in zip(walk, walk[1:]))
 
 
+def test_every_cell_holds_each_grid_cell_midpoint_once_and_the_walk():
+    slews, loads = [0.005, 0.1, 2.0, 2.5074], [0.0, 0.005, 0.6, 1.2]
+    cells = grid.every_cell(slews, loads)
+    assert len(cells) == len(set(cells)) == 3 * 3
+    assert covered(cells, slews, loads) == ({0, 1, 2}, {0, 1, 2})
+    assert (math.sqrt(2.0 * 2.5074), math.sqrt(0.6 * 1.2)) in cells
+    assert set(grid.unseen_points(slews, loads)) <= set(cells)
+
+
+def test_every_cell_of_an_axis_without_an_interval_fails():
+    with pytest.raises(ValueError, match="no interval"):
+        grid.every_cell([0.005], [0.0, 0.005])
+
+
+def test_cell_slews_add_the_cell_points_to_the_common_axis():
+    axis = grid.slews(TT_MAX_TRANSITION)
+    assert grid.cell_slews(axis, "sg13g2_inv_1") == axis
+    found = grid.cell_slews(axis, "sg13g2_buf_8")
+    assert found == sorted(found) and set(found) - set(axis) == {0.06} and len(found) == len(axis) + 1
+    assert all(clear_of_every_line(middle, found) for middle in grid.interval_midpoints(found))
+
+
 def test_unseen_slews_are_every_interval_midpoint():
     slews = grid.slews(TT_MAX_TRANSITION)
     unseen = grid.unseen_slews(slews)

@@ -121,7 +121,7 @@ def test_a_grid_point_gives_its_own_waveform(alignment):
 @pytest.mark.parametrize("slew, load", [(0.03, 0.02), (0.013, 0.004)])
 def test_off_grid_in_both_axes_blends_the_four_corners(slew, load):
     # The peaks share one time, so the peak alignment warps nothing and the blend is bilinear
-    time, current, voltage = waveform.interpolate(edge(), slew, load)
+    time, current, voltage = waveform.interpolate(edge(), slew, load, peaks="blend")
     charges = [[0.5 * HEIGHTS[i][j] * ENDS[i][j] for j in range(3)] for i in range(3)]
     assert waveform.peak(time, current)[0] == pytest.approx(bilinear(HEIGHTS, slew, load), rel=1e-3)
     assert waveform.charge(time, current) == pytest.approx(bilinear(charges, slew, load), rel=1e-9)
@@ -146,7 +146,7 @@ def test_peak_alignment_places_the_peak_at_the_blended_time():
 
 def test_input_alignment_keeps_each_peak_in_place():
     tops = [[8e-12, 12e-12, 20e-12], [12e-12, 18e-12, 30e-12], [20e-12, 30e-12, 45e-12]]
-    time, current, _ = waveform.interpolate(edge(tops), 0.03, 0.02, "input")
+    time, current, _ = waveform.interpolate(edge(tops), 0.03, 0.02, "input", peaks="blend")
     # Two pulses apart in time blend lower than either weighted peak would suggest
     assert waveform.peak(time, current)[0] < bilinear(HEIGHTS, 0.03, 0.02)
 
@@ -154,8 +154,12 @@ def test_input_alignment_keeps_each_peak_in_place():
 def test_hidden_edge_interpolates_in_slew_alone():
     table = edge()
     hidden = {"slews": SLEWS, "loads": [0.005], "points": [[row[1]] for row in table["points"]]}
-    time, current, _ = waveform.interpolate(hidden, 0.03, 0.005)
+    time, current, _ = waveform.interpolate(hidden, 0.03, 0.005, peaks="blend")
     assert waveform.peak(time, current)[0] == pytest.approx(0.5 * (HEIGHTS[1][1] + HEIGHTS[2][1]), rel=1e-3)
+    # Two slews, so the monotone cubic is the chord in the logarithm of the slew
+    share = np.log(0.03 / 0.02) / np.log(0.04 / 0.02)
+    time, current, _ = waveform.interpolate(hidden, 0.03, 0.005)
+    assert waveform.peak(time, current)[0] == pytest.approx((1 - share) * HEIGHTS[1][1] + share * HEIGHTS[2][1], rel=1e-9)
 
 
 def test_hidden_edge_at_another_load_fails():
@@ -209,7 +213,7 @@ def test_inverse_slew_weight_against_a_hand_value(slew):
 
 @pytest.mark.parametrize("slew, load", [(0.03, 0.02), (0.013, 0.004)])
 def test_inverse_slew_blend_keeps_the_bilinear_charge_and_takes_the_inverse_peak(slew, load):
-    time, current, _ = waveform.interpolate(edge(), slew, load, "peak", "inverse")
+    time, current, _ = waveform.interpolate(edge(), slew, load, "peak", "inverse", "blend")
     charges = [[0.5 * HEIGHTS[i][j] * ENDS[i][j] for j in range(3)] for i in range(3)]
     assert waveform.charge(time, current) == pytest.approx(bilinear(charges, slew, load), rel=1e-9)
     i, a = waveform.weights(SLEWS, slew, "inverse")
@@ -232,3 +236,116 @@ def test_inverse_slew_weight_of_an_axis_from_zero_fails():
 def test_unknown_slew_scale_fails():
     with pytest.raises(waveform.WaveformError, match="unknown slew scale nokit"):
         waveform.interpolate(edge(), 0.03, 0.02, "peak", "nokit")
+
+
+# PEAK BETWEEN GRID POINTS
+
+def test_monotone_cubic_against_a_hand_value():
+    # Chords 2 and 0.5; inner slope 9 / (5 / 2 + 4 / 0.5); the last end slope turns against its chord, so 0
+    assert waveform.monotone_slopes([0.0, 1.0, 3.0], [0.0, 2.0, 3.0]) == pytest.approx([2.5, 9 / 10.5, 0.0])
+    assert waveform.monotone([0.0, 1.0, 3.0], [0.0, 2.0, 3.0], 2.0) == pytest.approx(1 + 0.25 * 9 / 10.5 + 1.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("value", [0.3, 1.7, 2.9])
+def test_monotone_cubic_keeps_a_line(value):
+    axis = [0.0, 0.5, 2.0, 3.0]
+    assert waveform.monotone(axis, [1.0 - 2.0 * x for x in axis], value) == pytest.approx(1.0 - 2.0 * value, rel=1e-12)
+
+
+def test_monotone_cubic_never_overshoots_a_step():
+    axis, values = [0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 1.0, 1.0]
+    found = [waveform.monotone(axis, values, value) for value in np.linspace(0.0, 3.0, 61)]
+    assert min(found) >= 0.0 and max(found) <= 1.0
+    assert all(later >= earlier for earlier, later in zip(found, found[1:]))
+
+
+def test_monotone_cubic_is_flat_at_a_local_extreme():
+    assert waveform.monotone_slopes([0.0, 1.0, 2.0], [0.0, 1.0, 0.5])[1] == 0.0
+
+
+def test_monotone_cubic_of_two_nodes_is_the_chord():
+    assert waveform.monotone([1.0, 3.0], [2.0, 6.0], 2.5) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("axis, values, match", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0], "matching"),
+    ([0.0], [0.0], "two nodes"),
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 2.0], "rising axis"),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 2.0], "finite"),
+])
+def test_monotone_cubic_of_a_garbled_table_fails(axis, values, match):
+    with pytest.raises(WaveformError, match=match):
+        waveform.monotone(axis, values, 0.5)
+
+
+@pytest.mark.parametrize("value", [-0.1, 2.1])
+def test_monotone_cubic_outside_the_axis_fails(value):
+    with pytest.raises(WaveformError, match="outside the grid"):
+        waveform.monotone([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], value)
+
+
+def planar_edge(slews, loads):
+    """Triangles whose peaks are 1 mA - 0.2 mA ln(slew / 10 ps) + 20 mA/pF load - 3 mA/pF ln(slew / 10 ps) load,
+    so that every corner of the table differs and the cubic of each axis is exact."""
+    def height(slew, load):
+        return 1e-3 - 0.2e-3 * np.log(slew / 0.01) + 20e-3 * load - 3e-3 * np.log(slew / 0.01) * load
+    points = [[point(*triangle(0.0, 10e-12, 40e-12 + 1e-9 * load, height(slew, load))) for load in loads] for slew in slews]
+    return {"slews": slews, "loads": loads, "points": points}, height
+
+
+@pytest.mark.parametrize("slew, load", [(0.013, 0.004), (0.06, 0.05), (0.013, 0.05), (0.06, 0.004)])
+def test_peak_target_off_the_grid_in_both_axes_and_in_the_last_interval(slew, load):
+    table, height = planar_edge([0.01, 0.02, 0.04, 0.08], [0.0, 0.01, 0.03, 0.06])
+    assert waveform.peak_target(table, slew, load) == pytest.approx(height(slew, load), rel=1e-9)
+    corners = [waveform.peak(row[j]["t"], row[j]["i"])[0] for row in (table["points"][0], table["points"][-1]) for j in (0, -1)]
+    assert len(set(np.round(corners, 12))) == 4
+
+
+def test_peak_target_of_a_saturating_load_lies_above_the_chord():
+    # The peak rises fast to 5 fF and saturates after it, as the rising outputs of sg13g2_inv_1 do at ff
+    loads, tops = [0.0, 0.002, 0.005, 0.015, 0.035], [14e-6, 78e-6, 137e-6, 246e-6, 270e-6]
+    table = {"slews": [0.04, 0.05], "loads": loads,
+             "points": [[point(*triangle(0.0, 10e-12, 40e-12, top)) for top in tops] for _ in range(2)]}
+    chord = np.interp(0.00866, loads, tops)
+    assert chord + 5e-6 < waveform.peak_target(table, 0.045, 0.00866) < tops[3]
+
+
+def test_interpolated_peak_is_the_target_and_the_charge_the_bilinear_one():
+    tops = [[8e-12, 12e-12, 20e-12], [12e-12, 18e-12, 30e-12], [20e-12, 30e-12, 45e-12]]
+    table = edge(tops)
+    time, current, _ = waveform.interpolate(table, 0.03, 0.02)
+    charges = [[0.5 * HEIGHTS[i][j] * ENDS[i][j] for j in range(3)] for i in range(3)]
+    assert waveform.peak(time, current)[0] == pytest.approx(waveform.peak_target(table, 0.03, 0.02), rel=1e-9)
+    assert waveform.charge(time, current) == pytest.approx(bilinear(charges, 0.03, 0.02), rel=0.005)
+
+
+def test_unknown_peak_rule_fails():
+    with pytest.raises(WaveformError, match="unknown peak rule nokit"):
+        waveform.interpolate(edge(), 0.03, 0.02, "peak", "linear", "nokit")
+
+
+@pytest.mark.parametrize("share", [1.2, 0.9])
+def test_reshaped_peak_meets_the_target_and_keeps_the_charge(share):
+    time, current = triangle(0.0, 10e-12, 40e-12, 1e-3)
+    changed = waveform.reshaped(time, current, share * 1e-3)
+    assert waveform.peak(time, changed) == pytest.approx((share * 1e-3, 10e-12), rel=1e-9)
+    assert waveform.charge(time, changed) == pytest.approx(waveform.charge(time, current), rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(1e-3, 2e-3), (2e-3, 1e-3)])
+def test_reshaped_moves_the_larger_pulse_in_either_order(first, second):
+    time, one = triangle(0.0, 10e-12, 20e-12, first)
+    _, two = triangle(100e-12, 110e-12, 120e-12, second)
+    changed = waveform.reshaped(time, one + two, 2.4e-3)
+    assert waveform.peak(time, changed) == pytest.approx((2.4e-3, 10e-12 if first > second else 110e-12), rel=1e-9)
+
+
+@pytest.mark.parametrize("height, target", [(-1e-3, 1e-3), (1e-3, 0.0), (1e-3, -1e-4)])
+def test_reshaped_leaves_a_current_without_a_positive_peak_or_target(height, target):
+    time, current = triangle(0.0, 10e-12, 40e-12, height)
+    assert np.array_equal(waveform.reshaped(time, current, target), current)
+
+
+def test_reshaped_refuses_a_current_with_nothing_outside_its_peak():
+    with pytest.raises(WaveformError, match="outside its peak"):
+        waveform.reshaped([0.0, 1e-12], [1e-3, 1e-3], 2e-3)

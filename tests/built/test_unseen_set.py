@@ -58,3 +58,22 @@ def test_unseen_set_holds_the_grid_cell_of_every_path_stage(corner, tmp_path):
             stages += 1
     print(f"{corner}: {stages} stage points of {len(bench.stages)} arc edges lie in grid cells that the bench runs")
     assert stages > 0
+
+
+def test_review_runs_every_grid_cell_of_every_arc_edge_and_every_slew_of_a_hidden_one(tmp_path):
+    bench = bench_unseen.Bench(BUILD / "lib" / "tt" / "halo_rail_tt.lib", None,
+                               kit.stdcell_path("spice", "sg13g2_stdcell.spice"), ["sg13g2_buf_8", "sg13g2_nand2_1"],
+                               tmp_path, 1, "tt", CASES / "alpha_widths.toml", tmp_path / "cache", BUILD / "pwl" / "tt",
+                               every_cell=True)
+    for job in bench.jobs():
+        cell, kind, state, rising, _, points = job.tag
+        record = json.loads((BUILD / "char" / "tt" / f"{cell}.json").read_text())
+        slews, loads = record["slews"], record["edges"][characterise.edge_key(state, rising)]["loads"]
+        places = [(point["slew"], point["cl"] * 1e12) for point in points]
+        if kind == "arcs":
+            expected = grid.every_cell(slews, loads)
+            assert len(places) == len(expected) == (len(slews) - 1) * (len(loads) - 1)
+            assert [value for place in places for value in place] == pytest.approx(
+                [value for place in expected for value in place], rel=1e-9)
+        else:
+            assert [slew for slew, _ in places] == pytest.approx(grid.unseen_slews(slews))
