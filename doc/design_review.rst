@@ -269,25 +269,25 @@ The unseen points changed from five grid cells per arc edge and three slews per 
    * - U-1
      - The walk holds at ff, but 17 of the 7,578 midpoints that it does not visit miss the Ipower peak bound, and so does one random point. The worst is sg13g2_inv_1 A rising at 44.7 ps and 8.66 fF, 190.6 against 218.5 µA (ratio 1.39). On sg13g2_inv_1 at ff the walk enters the 5 to 15 fF load interval only at slews of 15 to 20 ps, and on sg13g2_buf_8 it enters the 50 to 100 ps slew interval only at 150 to 300 fF.
      - high
-     - None in this change. A check of every grid cell would cost about 480 CPU-s of ngspice at ff (5.65 M iterations) and 340 s at tt and ss, which the CI time on two cores does not hold beside the rest.
-     - The 18 points as cases in tests/cases/ipower_peaks.toml, run by tests/built/test_ipower_peaks.py and listed (``study:miss:ipower_peak_review_ff_*``).
+     - Fixed in the repair that followed. The peak of the interpolated current follows the monotone cubic of the grid peaks, along the load axis and then along the logarithm of the slew, and the blend is reshaped around its peak with its charge kept (method notes, Peak between grid points). sg13g2_buf_8 gains a slew point at 60 ps (U-3). The review runs in the repository as ``python -m halo_rail.bench_unseen --every-cell``, but not in CI, for the reason given here.
+     - The review of every grid-cell midpoint at tt, ss and ff (run M in the Results notes): no point past 1, worst 0.57, 0.65 and 0.75. The 18 points stay as cases in tests/cases/ipower_peaks.toml, run by tests/built/test_ipower_peaks.py in CI, and all hold (worst 0.96, on the grid slew of 50 ps). tests/test_waveform.py tests the cubic and the reshape, and tests/built/test_unseen_set.py the review's point set.
    * - U-2
      - The load points of sg13g2_a21oi_2 alone do not hold the other rising outputs. At ff sg13g2_inv_1 A rising misses at 8.66 fF even at the grid slews (176.9 against 208.8 µA at 50 ps, ratio 1.59, and 1.15 at 40 ps) and holds at the grid loads, and so do sg13g2_nor4_2 B and C rising (1.30 at 40 ps and 8.66 fF).
      - high
-     - None in this change. A load point at 10 fF for every cell, or for sg13g2_inv_1 and sg13g2_nor4_2, is the first candidate, at about 7 % of a cell's runs each.
-     - As U-1, with the points on the grid lines.
+     - Fixed by the monotone cubic of U-1, which takes the saturation in load from the neighbouring chords. No load point was added.
+     - As U-1, with the points on the grid lines: sg13g2_inv_1 A rising at 50 ps and 8.66 fF gives 189.6 against 208.8 µA (0.96), at 40 ps 0.47, and sg13g2_nor4_2 C rising at 40 ps 0.44.
    * - U-3
      - The 50 to 100 ps slew interval is too wide for sg13g2_buf_8 A falling at ff: 911.0 against 978.7 µA at 70.7 ps and the grid load of 2 fF (1.38), holding at the grid slews. sg13g2_nor4_2 A rising at 70.7 ps and 22.9 fF misses (1.20) although it holds on the four grid lines around it.
      - high
-     - None in this change. A slew point near 70 ps is the first candidate.
-     - As U-1.
+     - sg13g2_buf_8 gains a slew point at 60 ps, because its peak at ff rises from 50 to about 62 ps and falls after it, which no interpolation between 50 and 100 ps can find (982, 1010, 983 and 850 µA at 2 fF and 50, 60, 70 and 100 ps). sg13g2_nor4_2 A rising at 70.7 ps and 22.9 fF holds with the cubic of U-1 (0.64).
+     - As U-1: sg13g2_buf_8 A falling at 70.7 ps holds at 1, 2, 3.16, 5 and 8.66 fF (worst 0.63), and at 65.2 ps and 0.39 fF (0.12). tests/test_grid.py tests the cell's slew axis.
    * - U-4
      - sg13g2_nor4_2 A rising (B=C=D=0) is left out of the tt PWL library for a fault of the direct run. At 12.20, 12.23, 12.25 and 12.30 ps and 3.16 fF the direct runs give 160.8, 160.7, 160.6 and 160.3 µA against 158.6 µA from the library, and only at the walk's 12.247 ps does the lost ramp-end breakpoint give 179.5 µA. The arc then has no waveform at tt, the corner of the bounce row.
      - medium
-     - None in this change. Aligning the dense breakpoints on the ramp end stopped a run with "timestep too small" (method notes, Peaks between the grid slews). Taking the waveform from a run of two doublings and the tail charge from the long run is the next candidate.
-     - tests/test_characterise.py: the creeping run against the same point run short, listed (``study:miss:ramp_end_nor4_a_rise_tt``); the left-out edge by name (``study:pwl:tt/sg13g2_nor4_2/A.B0.C0.D0.rise``).
+     - Fixed in the repair that followed. ngspice takes a pending breakpoint as reached when a step lands within 10⁻¹⁰ of the step limit ahead of it. Every run is checked for a sample on each corner of its switching input, and a point without one runs again with its step limit lowered under the gap (method notes, Time step). The edge is back in the tt PWL library, and all ten paths qualify at tt.
+     - tests/test_characterise.py: the nor4_2 point's first deck loses the ramp end and misses the peak by 0.94 of the bound, and the settled point gives the short run's peak; sg13g2_mux2_1 A0 falling at 20 ps into no load, a grid point of the tt sweep, keeps both corners after its rerun. tests/test_timestep.py tests the corner check and the lowered limit.
    * - U-5
      - Characterisation takes 8.708 M transient iterations at tt, 7.608 M at ss and 9.828 M at ff, against 8.0 M a corner, and the fixes that U-2 and U-3 suggest add more.
      - low
-     - None in this change. The count and where it goes stand in ``study:budget:characterise``.
-     - tests/built/test_budget.py, listed.
+     - None. The characterise step prints the count of each corner with its split into the load axes, first runs of plain and creeping arcs and hidden edges, and reruns. The slew point of U-3 and the reruns of U-4 add about 0.03 to 0.06 M a corner. The count and where it goes stand in ``study:budget:characterise``.
+     - tests/built/test_budget.py, listed; tests/test_characterise.py tests the split.

@@ -117,12 +117,15 @@ Grid
    * - output load, sg13g2_a21oi_2 only
      - 0 0.002 0.005 0.01 0.015 0.025 0.035 0.05 0.07 0.1 0.15 0.3 0.6, then doubled
      - pF
+   * - input slew, sg13g2_buf_8 only
+     - the common axis with 0.06 added
+     - ns
 
 The load axis of a cell is extended by a probe at the fastest slew. Every arc edge runs at 15 fF and 0.6 pF, then at twice the largest load, until the output transition of every arc passes default_max_transition. More than eight doublings stop the step. At tt the axis ends at 1.2 pF for the single-stage cells, at 2.4 pF for sg13g2_a21oi_2 and sg13g2_nor4_2, and at 9.6 pF for sg13g2_buf_8. Hidden edges run at every slew into one 5 fF load, because the output does not move.
 
 The probe run is long enough for the weakest driver (a 100 kΩ pull into the load), and its breakpoints follow a geometric series of eight to a doubling, so that the edges of 1 ns and more at the largest loads of sg13g2_buf_8 are sampled as finely as the short ones.
 
-The grid holds the eight cases of Table 1 in section 3 of the report (loads of 15 fF and 150 fF, input edges of 0.1 ns and 2 ns). The slew axis starts at 5 ps to cover the fastest stages, such as sg13g2_inv_1 into one input (DR-8 of the design review). The load axis starts at zero because the load cells of a path deck have floating outputs. Every other point was added for the Ipower row, as the Waveform interpolation section below describes: 7 ps, 0.14 ns and 2 fF on the first grid, then 15, 30 and 40 ps for every cell and 10, 25, 50 and 100 fF for sg13g2_a21oi_2.
+The grid holds the eight cases of Table 1 in section 3 of the report (loads of 15 fF and 150 fF, input edges of 0.1 ns and 2 ns). The slew axis starts at 5 ps to cover the fastest stages, such as sg13g2_inv_1 into one input (DR-8 of the design review). The load axis starts at zero because the load cells of a path deck have floating outputs. Every other point was added for the Ipower row, as the Waveform interpolation section below describes: 7 ps, 0.14 ns and 2 fF on the first grid, then 15, 30 and 40 ps for every cell and 10, 25, 50 and 100 fF for sg13g2_a21oi_2, and last 60 ps for sg13g2_buf_8.
 
 Unseen points
 ~~~~~~~~~~~~~
@@ -177,6 +180,8 @@ A dense spacing one and a half or two times as wide, or one capped at a fiftieth
 We looked at a matching cut after the output edge, where the rest of the ramp is quiet too, on the tt tables. The output lags the end of its DC transfer by several transitions at slow slews, and for each of the six ends that we tried so many points would have needed a rerun that the count of breakpoints grew.
 
 A pulse has four corners to a period, so that no corner of one period rounds to a hair before the first of the next, which stopped a run with "timestep too small".
+
+ngspice takes a pending breakpoint as reached when a step lands within 10⁻¹⁰ of the step limit ahead of it, and a creeping run lifts that limit to its own length. In the 57 µs run of sg13g2_nor4_2 A rising (B=C=D=0) at tt, 12.25 ps and 3.16 fF, a step landed 2.81 fs short of the end of the input ramp, the corner was lost among the dense breakpoints, and one step of the Gear method spanned it. The supply peak came out at 179.5 µA, against 160.7 µA in the same point run to two doublings. On that deck the corner was lost with a limit of 30 µs and kept with 26 µs, and ``.option minbreak`` changed nothing. Every run is therefore checked for a sample on each corner of its switching input's ramps, within 10⁻⁹ of the corner's time, and a point without one is run again with its step limit lowered to a quarter of the gap over 10⁻¹⁰ (halo_rail/timestep.py). Only that point's deck changes, so the counts of every other run stay as they were. The full build reran 10 points at tt, 3 at ss and 22 at ff this way, and the unseen-point bench reruns its own direct runs the same way. tests/test_characterise.py runs the nor4_2 point as the sweep makes it, which loses the corner and misses the peak by 0.94 of the Ipower peak bound, and as the sweep settles it, which gives the short run's peak within a hundredth of the bound. It also shows that sg13g2_mux2_1 A0 falling (A1=1, S=0) at 20 ps into no load, a grid point of the tt sweep, lost a corner by 4.3 fs and keeps both after the rerun.
 
 A point runs first to two doublings of its window. An edge whose new vector holds a node through a threshold drop runs to its full tail at once, because its charge creeps for microseconds. A point whose charge has not settled at the end of its run is run again with the full tail. We ran the creeping edges at tt to two doublings first as well, with the full tail only for the points that had not settled. 1583 of their 3718 points ran again, and the transient iterations of the step rose by 21 % (8.73 M against 7.24 M), because the full tail costs a creeping point about a fifth more than two doublings while a rerun costs the whole point. The full tail at once was kept. A point whose largest step over its output edge (50 % crossing ± one transition) exceeds a fifth of the transition is run again with the fine window, because the 5 % floor on the expected transition leaves fast outputs under slow inputs too coarse (sg13g2_mux2_1 S falling with A0=1, A1=0 at 2.5 ns and 0 pF gave 22.6 ps against 19.9 ps converged). Such a window may be made finer again while the measured transition shrinks, and a point that still asks for more after three reruns fails the step. A largest step of a fifth of the transition still leaves up to 1.4 % of a sharp output's transition under a slow ramp, against a run with 16 times the breakpoints. Which points the test sends back depends on where the breakpoints fall, and the sparse start of slow ramps changed that set, so eight such points of sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8 lie 0.12 to 0.28 of the arcs bound off the denser run (``study:miss:refine_*``). The characterise step prints the CPU time of these reruns apart from the rest.
 
@@ -365,11 +370,45 @@ We tried these variants on the same direct runs, reading the worst peak ratio an
      - 0.43, 0 past
      - 0.92, 0 past
 
-Weights in 1/slew fix the edges whose peak follows the input edge but break those whose peak follows the output, and a test of where the peak lies against the input ramp did not tell the two apart. Weights in log(load) move charge as well as peak, and the charge correction then pulls the peak down. The kept grid has slew points at 15, 30 and 40 ps for every cell, and load points at 10, 25, 50 and 100 fF for sg13g2_a21oi_2 alone, because every load miss on the walk was on that cell and load points cost about 7 % of a cell's runs each. All eleven cases of the draws now hold (the largest ratio is 0.76, sg13g2_a21oi_2 B1 rising at ff, 26.7 ps and 8.65 fF). The one point past 1 at tt, sg13g2_nor4_2 A rising (B=C=D=0) at 12.25 ps and 3.16 fF, is a fault of the direct run rather than of the library: it lost the breakpoint at the end of its input ramp, and the same point run to two doublings gives 160.7 µA against the library's 158.6 µA (``study:miss:ramp_end_nor4_a_rise_tt``). The edge is left out of the tt PWL library, as the Ipower row requires. ngspice drops a breakpoint that comes within 5·10⁻⁵ of the maximum step after a pending one, and a creeping run lifts that step to its own length (57 µs here). Dense breakpoints shrunk until one fell on the end of the ramp put two breakpoints 4·10⁻²¹ s apart instead and stopped sg13g2_mux2_1 with "timestep too small", so that change was not kept.
+Weights in 1/slew fix the edges whose peak follows the input edge but break those whose peak follows the output, and a test of where the peak lies against the input ramp did not tell the two apart. Weights in log(load) move charge as well as peak, and the charge correction then pulls the peak down. The kept grid has slew points at 15, 30 and 40 ps for every cell, and load points at 10, 25, 50 and 100 fF for sg13g2_a21oi_2 alone, because every load miss on the walk was on that cell and load points cost about 7 % of a cell's runs each. All eleven cases of the draws now hold (the largest ratio is 0.76, sg13g2_a21oi_2 B1 rising at ff, 26.7 ps and 8.65 fF). The one point past 1 at tt, sg13g2_nor4_2 A rising (B=C=D=0) at 12.25 ps and 3.16 fF, was a fault of the direct run rather than of the library: it lost the corner at the end of its input ramp, as the Time step section describes, and the same point run to two doublings gives 160.7 µA against the library's 158.6 µA. Dense breakpoints shrunk until one fell on the end of the ramp put two breakpoints 4·10⁻²¹ s apart instead and stopped sg13g2_mux2_1 with "timestep too small", so that change was not kept, and the rerun with a lower step limit replaced it.
 
-The walk is not every grid cell. A review ran the midpoint of every cell that the walk does not visit, and at ff 17 of 7,578 missed the peak bound, on sg13g2_inv_1 and sg13g2_nor4_2 rising outputs between 5 and 15 fF and on sg13g2_buf_8 A falling between 50 and 100 ps (rows U-1 to U-3 of the design review). They stand as listed cases in tests/cases/ipower_peaks.toml.
+Peak between grid points
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-The rising and falling slopes of the current, each taken between 20 and 80 % of the peak on its own side, are printed by the bench without a bound, because the plan bounds them on the current through the package with the macro model. On sg13g2_buf_8 with A falling at 150 fF between the 0.1 and 0.2 ns slews, where the input alignment gave a falling dI/dt 17.5 % low in the plan, the kept variant gives the falling side 4.3 % low and the rising side 12.2 % low (tests/test_ipower_case.py). The rising side stands on the pending list as ``study:miss:buf8_fall_rise_slope``.
+The walk is not every grid cell. A review ran the midpoint of every cell that the walk does not visit, and at ff 17 of 7,578 missed the peak bound, on sg13g2_inv_1 and sg13g2_nor4_2 rising outputs between 5 and 15 fF and on sg13g2_buf_8 A falling between 50 and 100 ps (rows U-1 to U-3 of the design review). sg13g2_inv_1 A rising at 44.7 ps and 8.66 fF gave 190.6 µA against 218.5 µA. Its grid peaks at 50 ps are 77.9, 136.6, 246.0 and 269.7 µA at 2, 5, 15 and 35 fF, so the peak rises steeply to about 10 fF and saturates after it, and the blend of the 5 and 15 fF waveforms follows the chord between them.
+
+The blend's peak is therefore moved to a target taken from the peaks of the grid waveforms of the edge: the monotone cubic of Fritsch and Carlson along the load axis at every slew, then along the logarithm of the slew. The cubic takes the bend from the neighbouring chords, never overshoots the data and gives a line back as a line. The blend is then reshaped around its peak: the current gains change × share², with share the current over its peak (zero where the current is negative), and a change in proportion to the magnitude of the current keeps the charge. The peak stays where the blend put it, and the charge stays the bilinear charge of the grid waveforms. At a grid point the target is the point's own peak, and nothing changes. ``--peaks blend`` keeps the blend's own peak.
+
+We compared the rules on the midpoint of every grid cell of every arc edge and the midpoint of every slew interval of every hidden edge, with the direct runs of the unseen-point bench. The rows marked probe were run by scripts outside the repository on the library of commit 3908336, whose tables are those of b38fee7. The kept rule was run with ``python -m halo_rail.bench_unseen --every-cell`` on the build of the change (run M in the Results notes). Each cell gives the worst peak ratio and the points past 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - peak rule
+     - tt
+     - ss
+     - ff
+   * - the blend's own peak (bilinear in effect), probe
+     - 0.88, 0 past
+     - 0.75, 0 past
+     - 1.39, 17 past
+   * - monotone cubic of the grid peaks, probe
+     - 0.59, 0 past
+     - 0.65, 0 past
+     - 1.03, 1 past
+   * - the same with a slew point at 60 ps for sg13g2_buf_8 (kept)
+     - 0.57, 0 past
+     - 0.65, 0 past
+     - 0.75, 0 past
+
+The point past 1 was sg13g2_buf_8 A falling at ff, 70.7 ps and 3.16 fF, 961.4 µA against 1013.5 µA. Its peak rises from 50 to about 62 ps and falls after it (982, 1010, 983, 931 and 850 µA at 2 fF and 50, 60, 70, 80 and 100 ps in direct runs), a bend that no rule between the grid slews of 50 and 100 ps can find. That cell therefore gained a slew point at 60 ps, which costs it one run in 17.
+
+On the arc points at ff we also tried other targets, judged on the target alone. The chord is the blend's own peak (1.40). The cubic along the logarithm of the peak in slew gave 1.04, the same as the kept one. A hinge that extends the chords of the neighbouring intervals and takes the lower of the two in a concave stretch gave 2.21 with 96 points past 1, because the bend in load is smooth, and the mean of the hinge and the chord gave 1.14. That mean in slew alone, with the cubic in load, gave 0.85 at ff but 1.14 at ss (sg13g2_buf_8 A falling at 5.9 ps and 102 fF). Interpolating the peak in C divided by the output transition, which follows the load's current C·dV/dt, failed where that quantity does not rise with load, on 40 % of the ff arc points. Taking the load current αC·dV/dt apart from the cell current and adding it back at the target load, with dV/dt from the output voltage kept beside each waveform, gave 5.56 at ff, because the derivative of the compressed voltage is too rough at the heaviest loads.
+
+sg13g2_nor4_2 D rising (A=B=C=0) at ff and sg13g2_nor4_2 A rising (B=C=D=0) at tt, which were left out of their libraries, hold with the kept rule (0.64 and 0.47 at the worst midpoint), and both are back in the PWL library. All 34 cases of the draws and the reviews in tests/cases/ipower_peaks.toml stay there as cases.
+
+The rising and falling slopes of the current, each taken between 20 and 80 % of the peak on its own side, are printed by the bench without a bound, because the plan bounds them on the current through the package with the macro model. On sg13g2_buf_8 with A falling at 150 fF between the 0.1 and 0.2 ns slews, where the input alignment gave a falling dI/dt 17.5 % low in the plan and the blend's own peak gave the rising side 12.2 % low and the falling side 4.3 % low, the kept rule gives the rising side 1.8 % low and the falling side 2.4 % low (tests/test_ipower_case.py). Over the ff midpoints the median slope error of the arcs moved from 3.6 to 3.2 % on the rising side and from 17.6 to 17.4 % on the falling side (probe). A weight of share⁴ or share⁸ in place of share² gave the same peaks and slopes no better.
 
 Liberty
 -------
