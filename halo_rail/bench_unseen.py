@@ -18,6 +18,7 @@ ABSOLUTE = 2e-15          # J
 CHARGE_ABSOLUTE = 2e-15   # C
 PEAK_ABSOLUTE = 20e-6     # A
 BILINEAR = 0.005          # interpolated charge against the bilinear charge of the grid waveforms
+BILINEAR_FLOOR = 1e-18    # C, the same where the grid charges nearly cancel
 
 
 class BenchError(Exception):
@@ -134,8 +135,9 @@ def compare_ipower(edge, slew, load, wave, alignment="peak", scale="linear", pea
     direct_time, direct_current = wave[0], wave[1]
     model_charge, direct_charge = waveform.charge(time, current), waveform.charge(direct_time, direct_current)
     expected = bilinear_charge(edge, slew, load)
-    if abs(model_charge - expected) > BILINEAR * abs(expected):
-        raise BenchError(f"the interpolated charge {model_charge * 1e15:.4g} fC is more than {BILINEAR:.1%} from the "
+    if abs(model_charge - expected) > max(BILINEAR * abs(expected), BILINEAR_FLOOR):
+        raise BenchError(f"the interpolated charge {model_charge * 1e15:.4g} fC is more than {BILINEAR:.1%} or "
+                         f"{BILINEAR_FLOOR * 1e15:g} fC from the "
                          f"bilinear charge {expected * 1e15:.4g} fC of the grid waveforms at {slew:.4g} ns, {load:.4g} pF")
     model_peak, direct_peak = waveform.peak(time, current)[0], waveform.peak(direct_time, direct_current)[0]
     row = {"charge_fc": model_charge * 1e15, "ngspice_charge_fc": direct_charge * 1e15,

@@ -4,9 +4,11 @@ SLEWS = [0.005, 0.007, 0.01, 0.015, 0.02, 0.03, 0.04, 0.05, 0.1, 0.14, 0.2, 0.4,
 LOADS = [0.0, 0.002, 0.005, 0.015, 0.035, 0.07, 0.15, 0.3, 0.6]                                # pF
 
 # The peak of sg13g2_a21oi_2 B1 rising grows far from linearly in load between 5 and 150 fF, so that cell
-# gets load points there. At ff the peak of sg13g2_buf_8 A falling rises from 50 to about 62 ps and falls
-# after it, a bend that no interpolation between 50 and 100 ps can find, so that cell gets a slew point.
-CELL_LOADS = {"sg13g2_a21oi_2": [0.01, 0.025, 0.05, 0.1]}
+# gets load points there. The rising outputs of sg13g2_inv_1 and sg13g2_nor4_2 bend as sharply between 5 and
+# 15 fF at ff, where the monotone cubic of the peaks still missed, so they get a load point at 10 fF. At ff
+# the peak of sg13g2_buf_8 A falling rises from 50 to about 62 ps and falls after it, a bend that no
+# interpolation between 50 and 100 ps can find, so that cell gets a slew point.
+CELL_LOADS = {"sg13g2_a21oi_2": [0.01, 0.025, 0.05, 0.1], "sg13g2_inv_1": [0.01], "sg13g2_nor4_2": [0.01]}
 CELL_SLEWS = {"sg13g2_buf_8": [0.06]}
 HIDDEN_LOAD = 0.005                                                             # pF, one fanout
 CLEARANCE = 0.01                                                                # least distance of an unseen point from a grid line

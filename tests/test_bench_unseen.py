@@ -115,6 +115,19 @@ def test_ipower_refuses_a_charge_table_that_is_not_the_waveforms():
         bench_unseen.compare_ipower(edge, 0.015, 0.005, pulse(10e-12, 1e-3) + (np.zeros(241),))
 
 
+@pytest.mark.parametrize("share, fails", [(0.9, False), (1.1, True)])
+def test_charge_check_of_grid_charges_that_nearly_cancel_has_a_floor(share, fails):
+    # Pulses of a few nanoamperes carry some 1e-20 C, so 0.5 % of their charge is far under the floor
+    edge = library_edge([[2e-9, 2.4e-9], [1.6e-9, 2e-9]])
+    edge["charge"][1][1] += 4 * share * bench_unseen.BILINEAR_FLOOR   # a quarter of the weight at the middle
+    direct = pulse(10e-12, 2e-9)
+    if fails:
+        with pytest.raises(BenchError, match="bilinear charge"):
+            bench_unseen.compare_ipower(edge, 0.015, 0.005, direct + (np.zeros(241),))
+    else:
+        assert bench_unseen.compare_ipower(edge, 0.015, 0.005, direct + (np.zeros(241),))["peak_ratio"] < 1
+
+
 def test_ipower_of_a_direct_run_with_a_repeated_time_fails():
     edge = library_edge([[1e-3, 1.2e-3], [0.8e-3, 1.0e-3]])
     time, current = pulse(10e-12, 1e-3)

@@ -111,7 +111,7 @@ def test_inv_1_internal_energy_small_against_c_vdd_squared(inverter, key):
 def test_inv_1_load_axis_closes_one_doubling_past_the_base(inverter):
     limit = inverter["runs"].header["default_max_transition"] * 1e-9
     probes = inverter["probes"][INV].values()
-    assert inverter["axes"][INV] == grid.LOADS + [1.2]
+    assert inverter["axes"][INV] == grid.loads(INV) + [1.2]
     assert min(probe[0.6][1] for probe in probes) <= limit < min(probe[1.2][1] for probe in probes)
 
 

@@ -50,7 +50,13 @@ def test_load_axis_holds_the_report_cases():
 
 def test_a21oi_2_gains_load_points_under_150_ff():
     assert grid.loads("sg13g2_a21oi_2") == [0.0, 0.002, 0.005, 0.01, 0.015, 0.025, 0.035, 0.05, 0.07, 0.1, 0.15, 0.3, 0.6]
-    assert grid.loads("sg13g2_inv_1") == grid.LOADS
+    assert grid.loads("sg13g2_nand3_1") == grid.LOADS
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_inv_1", "sg13g2_nor4_2"])
+def test_rising_outputs_that_bend_at_ff_gain_10_ff(cell):
+    assert grid.loads(cell) == sorted(grid.LOADS + [0.01])
+    assert all(clear_of_every_line(middle, grid.loads(cell)) for middle in grid.interval_midpoints(grid.loads(cell)))
 
 
 # LOAD DOUBLING

@@ -379,3 +379,50 @@ load = 0.00866025
 library_ua = 257.7
 ngspice_ua = 283.8
 ratio = 1.302
+
+# A review of the monotone peak rule (commit 1903f1e) at ff, on dense probes around the bends of the peak
+# surface after a random draw of 468 points a corner had found no miss. Figures of that review's runs.
+
+[[case]]
+name = "review2_ff_inv1_a_rise_48p8ps_7p70ff"
+corner = "ff"
+cell = "sg13g2_inv_1"
+edge = "A.any.rise"
+slew = 0.0488
+load = 0.0077
+library_ua = 179.00
+ngspice_ua = 199.23
+ratio = 1.012
+
+[[case]]
+name = "review2_ff_inv1_a_rise_49p4ps_7p80ff"
+corner = "ff"
+cell = "sg13g2_inv_1"
+edge = "A.any.rise"
+slew = 0.0494
+load = 0.0078
+library_ua = 178.95
+ngspice_ua = 199.20
+ratio = 1.012
+
+[[case]]
+name = "review2_ff_nor4_d_rise_58p8ps_13p00ff"
+corner = "ff"
+cell = "sg13g2_nor4_2"
+edge = "D.A0.B0.C0.rise"
+slew = 0.0588
+load = 0.013
+library_ua = 293.59
+ngspice_ua = 272.18
+ratio = 1.071
+
+[[case]]
+name = "review2_ff_nor4_d_rise_59p0ps_13p00ff"
+corner = "ff"
+cell = "sg13g2_nor4_2"
+edge = "D.A0.B0.C0.rise"
+slew = 0.059
+load = 0.013
+library_ua = 293.00
+ngspice_ua = 271.84
+ratio = 1.058
