@@ -40,6 +40,8 @@ RTAIL tail 0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Sixteen digits, so that a sample a hair short of an input corner is told from one on it
+set numdgt=15
 {% for point in points %}
 {% for output in outputs %}
 alter CP{{ output }} = {{ point.cp }}

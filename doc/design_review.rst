@@ -289,5 +289,45 @@ The unseen points changed from five grid cells per arc edge and three slews per 
    * - U-5
      - Characterisation takes 8.708 M transient iterations at tt, 7.608 M at ss and 9.828 M at ff, against 8.0 M a corner, and the fixes that U-2 and U-3 suggest add more.
      - low
-     - None. The characterise step prints the count of each corner with its split into the load axes, first runs of plain and creeping arcs and hidden edges, and reruns. The slew point of U-3 and the reruns of U-4 add about 0.03 to 0.06 M a corner. The count and where it goes stand in ``study:budget:characterise``.
+     - None. The characterise step prints the count of each corner with its split into the load axes, first runs of plain and creeping arcs and hidden edges, and reruns. The repair adds 0.18, 0.15 and 0.23 M at tt, ss and ff (the 10 fF points of V-1 and V-2, the slew point of U-3 and the reruns of U-4), so the counts are 8.884, 7.756 and 10.060 M. The count and where it goes stand in ``study:budget:characterise``.
      - tests/built/test_budget.py, listed; tests/test_characterise.py tests the split.
+
+Review of the repair of the unseen points
+-----------------------------------------
+
+The repair moved the peak of the interpolated current to the monotone cubic of the grid peaks, gave sg13g2_buf_8 a slew point at 60 ps and reran every point that lost a corner of its input ramp. One reviewer was given the specification, the plan and commit 1903f1e with its build. It ran a random draw of 468 off-grid points a corner (seed 7919: three points on every arc edge and three slews on every hidden edge, log-uniform in slew and in load plus 1 fF), then about 32,000 points of dense probes around the bends of the peak surface, next to grid lines, in the first and last intervals and on sg13g2_buf_8 between 40 and 200 ps. The draw found no miss: worst energy 0.095, 0.082 and 0.145, Ipower charge 0.124, 0.126 and 0.177, Ipower peak 0.188, 0.141 and 0.388 at tt, ss and ff, and 4, 1 and 1 points reran for a lost input corner. Every corner check of the draw either had a sample on the corner or was rerun. The probes found the rows below. The figures come from the reviewer's runs with its own cache.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - V-1
+     - sg13g2_inv_1 A rising at ff misses the peak bound beside the grid slew of 50 ps: 179.0 against 199.2 µA at 48.8 ps and 7.7 fF (1.012), and 45 of 456 probe points in 48.1 to 49.4 ps and 7.5 to 7.9 fF. The cubic had improved the edge (the blend gives 1.42 to 1.53 there) without mending it.
+     - high
+     - sg13g2_inv_1 gains a load point at 10 fF. On a ff build of the cell with it, the same probes give at most 0.42.
+     - Two of the points as cases in tests/cases/ipower_peaks.toml (tests/built/test_ipower_peaks.py); the review of every grid-cell midpoint (run Q in the Results notes).
+   * - V-2
+     - sg13g2_nor4_2 D rising (A=B=C=0) at ff: 293.6 against 272.2 µA at 58.8 ps and 13.0 fF (1.071), and 46 of 594 probe points in 56 to 62 ps and 12 to 13.8 fF, where the peak bends along a diagonal of slew and load and the cubic overshoots beside it. The blend passes at those points but misses at 28 others nearby (worst 1.067).
+     - high
+     - sg13g2_nor4_2 gains a load point at 10 fF. On a ff build of the cell with it, the same probes give at most 0.88.
+     - As V-1.
+   * - V-3
+     - The bench stops on its check that the interpolated charge is within 0.5 % of the bilinear charge of the grid waveforms where those charges nearly cancel: sg13g2_nor4_2 C rising at ss, 19.58 ps and 0.03 fF, −0.000147 against −0.000143 fC. A scan of the library alone found such points on 14 arc edges, a few in 36,000 an edge, and none on the walk. The fault is older than the repair.
+     - low
+     - The check gains a floor of 0.001 fC, a two-thousandth of the charge allowance.
+     - tests/test_bench_unseen.py: a charge table off by just inside and just past the floor.
+   * - V-4
+     - Moving the peak by 0.2 to 2 % can carry a shoulder or a valley of the current across the 80 % or 20 % level at which a slope is taken, so the printed slope error jumps: sg13g2_nor4_2 D falling at tt, 15.45 ps and 32.3 fF, rising side +2.5 % to +400 %; sg13g2_xor2_1 B falling at ff, 5.9 ps and 2.36 pF, falling side −2.1 % to −99.9 %. Medians barely move (tt rising side 2.8 against 3.1 %, falling side 10.6 against 11.3 %, on arc points over 20 µA).
+     - low
+     - None in this change. The slope carries no bound on the raw current, and the plan bounds it on the current through the package network, where the rail element smooths such shoulders. That row must judge these two points.
+     - None yet; the slope row of the path study (``study:step:macro``).
+   * - V-5
+     - The corner check took a sample within 10⁻⁹ of a corner's time as a sample on it, because the edge deck wrote 9 digits. In 29 % of the reviewer's 4,280 checks the window in which ngspice loses a corner (10⁻¹⁰ of the step limit, 4·10⁻²⁰ s in a run of 0.4 ns) was narrower than that, so a corner lost there would have passed as kept. None was lost that way in the draw, and the chance is about one in a million corners, but nothing ruled it out.
+     - low
+     - The edge deck writes 16 digits and the check allows 10⁻¹³ of the corner's time, under every run's loss window.
+     - tests/test_timestep.py: a sample just inside and just past the tolerance; the corner reruns of the full build (run P in the Results notes).

@@ -117,6 +117,9 @@ Grid
    * - output load, sg13g2_a21oi_2 only
      - 0 0.002 0.005 0.01 0.015 0.025 0.035 0.05 0.07 0.1 0.15 0.3 0.6, then doubled
      - pF
+   * - output load, sg13g2_inv_1 and sg13g2_nor4_2
+     - the common axis with 0.01 added
+     - pF
    * - input slew, sg13g2_buf_8 only
      - the common axis with 0.06 added
      - ns
@@ -125,14 +128,14 @@ The load axis of a cell is extended by a probe at the fastest slew. Every arc ed
 
 The probe run is long enough for the weakest driver (a 100 kΩ pull into the load), and its breakpoints follow a geometric series of eight to a doubling, so that the edges of 1 ns and more at the largest loads of sg13g2_buf_8 are sampled as finely as the short ones.
 
-The grid holds the eight cases of Table 1 in section 3 of the report (loads of 15 fF and 150 fF, input edges of 0.1 ns and 2 ns). The slew axis starts at 5 ps to cover the fastest stages, such as sg13g2_inv_1 into one input (DR-8 of the design review). The load axis starts at zero because the load cells of a path deck have floating outputs. Every other point was added for the Ipower row, as the Waveform interpolation section below describes: 7 ps, 0.14 ns and 2 fF on the first grid, then 15, 30 and 40 ps for every cell and 10, 25, 50 and 100 fF for sg13g2_a21oi_2, and last 60 ps for sg13g2_buf_8.
+The grid holds the eight cases of Table 1 in section 3 of the report (loads of 15 fF and 150 fF, input edges of 0.1 ns and 2 ns). The slew axis starts at 5 ps to cover the fastest stages, such as sg13g2_inv_1 into one input (DR-8 of the design review). The load axis starts at zero because the load cells of a path deck have floating outputs. Every other point was added for the Ipower row, as the Waveform interpolation section below describes: 7 ps, 0.14 ns and 2 fF on the first grid, then 15, 30 and 40 ps for every cell and 10, 25, 50 and 100 fF for sg13g2_a21oi_2, and last 60 ps for sg13g2_buf_8 and 10 fF for sg13g2_inv_1 and sg13g2_nor4_2.
 
 Unseen points
 ~~~~~~~~~~~~~
 
 Each arc edge is checked at unseen points that together lie in every interval of both of its axes. With S slew intervals and L load intervals, the points walk along the diagonal of the grid in max(S, L) steps. Step k lies in slew interval round(k (S − 1) / (max(S, L) − 1)) and in load interval round(k (L − 1) / (max(S, L) − 1)), so the longer axis is visited once per interval and the shorter one at least once. The last slew interval at the first load interval, where short-circuit energy is largest, and the first slew interval at the last load interval are added. Each point is the geometric midpoint of its interval, or the arithmetic midpoint where the interval starts at zero. Each hidden edge is checked at the midpoint of every slew interval into 5 fF. No table entry is made from an unseen point, and no point lies within 1 % of a grid line.
 
-At each corner this gives 17 points to each arc edge (15 slew intervals, and 9 to 15 load intervals) and 15 to each hidden edge, 2,444 direct runs in all, against 572 for the five diagonal and corner cells and three slews that the set held before. They run as one ngspice process per edge, 176 a corner. tests/built checks that the set of every edge of the built library visits every interval of its axes.
+At each corner this gives 17 points to each arc edge (15 slew intervals, and 9 to 15 load intervals), 18 to those of sg13g2_buf_8 (16 slew intervals) and 15 to each hidden edge, 2,446 direct runs in all, against 572 for the five diagonal and corner cells and three slews that the set held before. They run as one ngspice process per edge, 176 a corner. tests/built checks that the set of every edge of the built library visits every interval of its axes.
 
 Runs
 ----
@@ -181,7 +184,7 @@ We looked at a matching cut after the output edge, where the rest of the ramp is
 
 A pulse has four corners to a period, so that no corner of one period rounds to a hair before the first of the next, which stopped a run with "timestep too small".
 
-ngspice takes a pending breakpoint as reached when a step lands within 10⁻¹⁰ of the step limit ahead of it, and a creeping run lifts that limit to its own length. In the 57 µs run of sg13g2_nor4_2 A rising (B=C=D=0) at tt, 12.25 ps and 3.16 fF, a step landed 2.81 fs short of the end of the input ramp, the corner was lost among the dense breakpoints, and one step of the Gear method spanned it. The supply peak came out at 179.5 µA, against 160.7 µA in the same point run to two doublings. On that deck the corner was lost with a limit of 30 µs and kept with 26 µs, and ``.option minbreak`` changed nothing. Every run is therefore checked for a sample on each corner of its switching input's ramps, within 10⁻⁹ of the corner's time, and a point without one is run again with its step limit lowered to a quarter of the gap over 10⁻¹⁰ (halo_rail/timestep.py). Only that point's deck changes, so the counts of every other run stay as they were. The full build reran 10 points at tt, 3 at ss and 22 at ff this way, and the unseen-point bench reruns its own direct runs the same way. tests/test_characterise.py runs the nor4_2 point as the sweep makes it, which loses the corner and misses the peak by 0.94 of the Ipower peak bound, and as the sweep settles it, which gives the short run's peak within a hundredth of the bound. It also shows that sg13g2_mux2_1 A0 falling (A1=1, S=0) at 20 ps into no load, a grid point of the tt sweep, lost a corner by 4.3 fs and keeps both after the rerun.
+ngspice takes a pending breakpoint as reached when a step lands within 10⁻¹⁰ of the step limit ahead of it, and a creeping run lifts that limit to its own length. In the 57 µs run of sg13g2_nor4_2 A rising (B=C=D=0) at tt, 12.25 ps and 3.16 fF, a step landed 2.81 fs short of the end of the input ramp, the corner was lost among the dense breakpoints, and one step of the Gear method spanned it. The supply peak came out at 179.5 µA, against 160.7 µA in the same point run to two doublings. On that deck the corner was lost with a limit of 30 µs and kept with 26 µs, and ``.option minbreak`` changed nothing. Every run is therefore checked for a sample on each corner of its switching input's ramps, within 10⁻¹³ of the corner's time, and a point without one is run again with its step limit lowered to a quarter of the gap over 10⁻¹⁰ (halo_rail/timestep.py). The edge deck writes its columns with 16 digits for this, because with the default of 9 a step that lands within 10⁻⁹ of the corner's time cannot be told from one on it, and in runs of a few nanoseconds that is as wide as the window in which ngspice loses the corner. Only that point's deck changes, so the counts of every other run stay as they were. The full build reran 10 points at tt, 3 at ss and 22 at ff this way, and the unseen-point bench reruns its own direct runs the same way. tests/test_characterise.py runs the nor4_2 point as the sweep makes it, which loses the corner and misses the peak by 0.94 of the Ipower peak bound, and as the sweep settles it, which gives the short run's peak within a hundredth of the bound. It also shows that sg13g2_mux2_1 A0 falling (A1=1, S=0) at 20 ps into no load, a grid point of the tt sweep, lost a corner by 4.3 fs and keeps both after the rerun.
 
 A point runs first to two doublings of its window. An edge whose new vector holds a node through a threshold drop runs to its full tail at once, because its charge creeps for microseconds. A point whose charge has not settled at the end of its run is run again with the full tail. We ran the creeping edges at tt to two doublings first as well, with the full tail only for the points that had not settled. 1583 of their 3718 points ran again, and the transient iterations of the step rose by 21 % (8.73 M against 7.24 M), because the full tail costs a creeping point about a fifth more than two doublings while a rerun costs the whole point. The full tail at once was kept. A point whose largest step over its output edge (50 % crossing ± one transition) exceeds a fifth of the transition is run again with the fine window, because the 5 % floor on the expected transition leaves fast outputs under slow inputs too coarse (sg13g2_mux2_1 S falling with A0=1, A1=0 at 2.5 ns and 0 pF gave 22.6 ps against 19.9 ps converged). Such a window may be made finer again while the measured transition shrinks, and a point that still asks for more after three reruns fails the step. A largest step of a fifth of the transition still leaves up to 1.4 % of a sharp output's transition under a slow ramp, against a run with 16 times the breakpoints. Which points the test sends back depends on where the breakpoints fall, and the sparse start of slow ramps changed that set, so eight such points of sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8 lie 0.12 to 0.28 of the arcs bound off the denser run (``study:miss:refine_*``). The characterise step prints the CPU time of these reruns apart from the rest.
 
@@ -379,7 +382,7 @@ The walk is not every grid cell. A review ran the midpoint of every cell that th
 
 The blend's peak is therefore moved to a target taken from the peaks of the grid waveforms of the edge: the monotone cubic of Fritsch and Carlson along the load axis at every slew, then along the logarithm of the slew. The cubic takes the bend from the neighbouring chords, never overshoots the data and gives a line back as a line. The blend is then reshaped around its peak: the current gains change × share², with share the current over its peak (zero where the current is negative), and a change in proportion to the magnitude of the current keeps the charge. The peak stays where the blend put it, and the charge stays the bilinear charge of the grid waveforms. At a grid point the target is the point's own peak, and nothing changes. ``--peaks blend`` keeps the blend's own peak.
 
-We compared the rules on the midpoint of every grid cell of every arc edge and the midpoint of every slew interval of every hidden edge, with the direct runs of the unseen-point bench. The rows marked probe were run by scripts outside the repository on the library of commit 3908336, whose tables are those of b38fee7. The kept rule was run with ``python -m halo_rail.bench_unseen --every-cell`` on the build of the change (run M in the Results notes). Each cell gives the worst peak ratio and the points past 1.
+We compared the rules on the midpoint of every grid cell of every arc edge and the midpoint of every slew interval of every hidden edge, with the direct runs of the unseen-point bench. The rows marked probe were run by scripts outside the repository on the library of commit 3908336, whose tables are those of b38fee7. The last two rows were run with ``python -m halo_rail.bench_unseen --every-cell`` on the builds of the change (runs M and Q in the Results notes). Each cell gives the worst peak ratio and the points past 1.
 
 .. list-table::
    :header-rows: 1
@@ -397,12 +400,18 @@ We compared the rules on the midpoint of every grid cell of every arc edge and t
      - 0.59, 0 past
      - 0.65, 0 past
      - 1.03, 1 past
-   * - the same with a slew point at 60 ps for sg13g2_buf_8 (kept)
+   * - the same with a slew point at 60 ps for sg13g2_buf_8
      - 0.57, 0 past
      - 0.65, 0 past
      - 0.75, 0 past
+   * - the same with load points at 10 fF for sg13g2_inv_1 and sg13g2_nor4_2 (kept)
+     - 0.57, 0 past
+     - 0.65, 0 past
+     - 0.72, 0 past
 
 The point past 1 was sg13g2_buf_8 A falling at ff, 70.7 ps and 3.16 fF, 961.4 µA against 1013.5 µA. Its peak rises from 50 to about 62 ps and falls after it (982, 1010, 983, 931 and 850 µA at 2 fF and 50, 60, 70, 80 and 100 ps in direct runs), a bend that no rule between the grid slews of 50 and 100 ps can find. That cell therefore gained a slew point at 60 ps, which costs it one run in 17.
+
+The midpoints do not show every bend. A reviewer's probes between them at ff then found sg13g2_inv_1 A rising at 48.8 ps and 7.7 fF at 179.0 against 199.2 µA (1.01), beside the grid slew of 50 ps, and sg13g2_nor4_2 D rising at 58.8 ps and 13.0 fF at 293.6 against 272.2 µA (1.07), where the peak bends along a diagonal of slew and load and the cubic overshoots beside it (rows V-1 and V-2 of the design review). Both cells therefore gained a load point at 10 fF, which costs sg13g2_inv_1 about 12 % of its transient iterations and sg13g2_nor4_2 about 7 %. On a ff build of the two cells the same probes then gave at most 0.42 and 0.88.
 
 On the arc points at ff we also tried other targets, judged on the target alone. The chord is the blend's own peak (1.40). The cubic along the logarithm of the peak in slew gave 1.04, the same as the kept one. A hinge that extends the chords of the neighbouring intervals and takes the lower of the two in a concave stretch gave 2.21 with 96 points past 1, because the bend in load is smooth, and the mean of the hinge and the chord gave 1.14. That mean in slew alone, with the cubic in load, gave 0.85 at ff but 1.14 at ss (sg13g2_buf_8 A falling at 5.9 ps and 102 fF). Interpolating the peak in C divided by the output transition, which follows the load's current C·dV/dt, failed where that quantity does not rise with load, on 40 % of the ff arc points. Taking the load current αC·dV/dt apart from the cell current and adding it back at the target load, with dV/dt from the output voltage kept beside each waveform, gave 5.56 at ff, because the derivative of the compressed voltage is too rough at the heaviest loads.
 

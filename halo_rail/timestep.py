@@ -18,7 +18,7 @@ LEAD_SPACINGS = 30           # breakpoints over a slow ramp while the output is 
 GUARD_TRANSITIONS = 2        # output transitions ahead of the 50 % time that must lie under the dense breakpoints
 STOP_MARGIN = 1.001          # the run ends a little past its last window, off any tail breakpoint
 MERGE = 1e-10                # share of the step limit within which ngspice takes a pending breakpoint as reached
-CORNER_TOLERANCE = 1e-9      # relative distance of the sample that lands on an input corner
+CORNER_TOLERANCE = 1e-13     # relative distance of the sample that lands on an input corner
 
 
 class StepError(Exception):
@@ -143,9 +143,8 @@ def widened(point):
 
 def kept_corner(point, gap):
     """The same run with a step limit under which ngspice keeps an input corner that a sample came gap
-    seconds short of. A step that lands within MERGE of the step limit ahead of a pending breakpoint takes it
-    as reached, and a creeping run lifts the limit to its own length (57 us, so 5.7 fs), so the corner at
-    the end of a ramp could be lost among the dense breakpoints and one step of the gear method spanned it."""
+    seconds short of. ngspice takes a pending breakpoint as reached when a step lands within MERGE of the step
+    limit ahead of it, and a creeping run lifts the limit to its own length."""
     limit = gap / (4 * MERGE)
     if limit >= float(point["tmax"]):
         raise StepError(f"point {point['file']} lost an input corner by {gap:.3g} s with a step limit of "
