@@ -289,7 +289,7 @@ The unseen points changed from five grid cells per arc edge and three slews per 
    * - U-5
      - Characterisation takes 8.708 M transient iterations at tt, 7.608 M at ss and 9.828 M at ff, against 8.0 M a corner, and the fixes that U-2 and U-3 suggest add more.
      - low
-     - None. The characterise step prints the count of each corner with its split into the load axes, first runs of plain and creeping arcs and hidden edges, and reruns. The repair adds 0.18, 0.15 and 0.23 M at tt, ss and ff (the 10 fF points of V-1 and V-2, the slew point of U-3 and the reruns of U-4), so the counts are 8.884, 7.756 and 10.060 M. The count and where it goes stand in ``study:budget:characterise``.
+     - None. The characterise step prints the count of each corner with its split into the load axes, first runs of plain and creeping arcs and hidden edges, and reruns. The repair adds 0.18, 0.15 and 0.23 M at tt, ss and ff (the 10 fF points of V-1 and V-2, the slew point of U-3 and the reruns of U-4), so the counts are 8.883, 7.756 and 10.059 M. The count and where it goes stand in ``study:budget:characterise``.
      - tests/built/test_budget.py, listed; tests/test_characterise.py tests the split.
 
 Review of the repair of the unseen points

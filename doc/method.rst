@@ -184,7 +184,7 @@ We looked at a matching cut after the output edge, where the rest of the ramp is
 
 A pulse has four corners to a period, so that no corner of one period rounds to a hair before the first of the next, which stopped a run with "timestep too small".
 
-ngspice takes a pending breakpoint as reached when a step lands within 10⁻¹⁰ of the step limit ahead of it, and a creeping run lifts that limit to its own length. In the 57 µs run of sg13g2_nor4_2 A rising (B=C=D=0) at tt, 12.25 ps and 3.16 fF, a step landed 2.81 fs short of the end of the input ramp, the corner was lost among the dense breakpoints, and one step of the Gear method spanned it. The supply peak came out at 179.5 µA, against 160.7 µA in the same point run to two doublings. On that deck the corner was lost with a limit of 30 µs and kept with 26 µs, and ``.option minbreak`` changed nothing. Every run is therefore checked for a sample on each corner of its switching input's ramps, within 10⁻¹³ of the corner's time, and a point without one is run again with its step limit lowered to a quarter of the gap over 10⁻¹⁰ (halo_rail/timestep.py). The edge deck writes its columns with 16 digits for this, because with the default of 9 a step that lands within 10⁻⁹ of the corner's time cannot be told from one on it, and in runs of a few nanoseconds that is as wide as the window in which ngspice loses the corner. Only that point's deck changes, so the counts of every other run stay as they were. The full build reran 10 points at tt, 3 at ss and 22 at ff this way, and the unseen-point bench reruns its own direct runs the same way. tests/test_characterise.py runs the nor4_2 point as the sweep makes it, which loses the corner and misses the peak by 0.94 of the Ipower peak bound, and as the sweep settles it, which gives the short run's peak within a hundredth of the bound. It also shows that sg13g2_mux2_1 A0 falling (A1=1, S=0) at 20 ps into no load, a grid point of the tt sweep, lost a corner by 4.3 fs and keeps both after the rerun.
+ngspice takes a pending breakpoint as reached when a step lands within 10⁻¹⁰ of the step limit ahead of it, and a creeping run lifts that limit to its own length. In the 57 µs run of sg13g2_nor4_2 A rising (B=C=D=0) at tt, 12.25 ps and 3.16 fF, a step landed 2.81 fs short of the end of the input ramp, the corner was lost among the dense breakpoints, and one step of the Gear method spanned it. The supply peak came out at 179.5 µA, against 160.7 µA in the same point run to two doublings. On that deck the corner was lost with a limit of 30 µs and kept with 26 µs, and ``.option minbreak`` changed nothing. Every run is therefore checked for a sample on each corner of its switching input's ramps, within 10⁻¹³ of the corner's time, and a point without one is run again with its step limit lowered to a quarter of the gap over 10⁻¹⁰ (halo_rail/timestep.py). The edge deck writes its columns with 16 digits for this, because with the default of 9 a step that lands within 10⁻⁹ of the corner's time cannot be told from one on it, and in runs of a few nanoseconds that is as wide as the window in which ngspice loses the corner. Only that point's deck changes, so the counts of every other run stay as they were. The build of run P in the Results notes reran 10 points at tt, 3 at ss and 24 at ff this way, and the unseen-point bench reruns its own direct runs the same way. tests/test_characterise.py runs the nor4_2 point as the sweep makes it, which loses the corner and misses the peak by 0.94 of the Ipower peak bound, and as the sweep settles it, which gives the short run's peak within a hundredth of the bound. It also shows that sg13g2_mux2_1 A0 falling (A1=1, S=0) at 20 ps into no load, a grid point of the tt sweep, lost a corner by 4.3 fs and keeps both after the rerun.
 
 A point runs first to two doublings of its window. An edge whose new vector holds a node through a threshold drop runs to its full tail at once, because its charge creeps for microseconds. A point whose charge has not settled at the end of its run is run again with the full tail. We ran the creeping edges at tt to two doublings first as well, with the full tail only for the points that had not settled. 1583 of their 3718 points ran again, and the transient iterations of the step rose by 21 % (8.73 M against 7.24 M), because the full tail costs a creeping point about a fifth more than two doublings while a rerun costs the whole point. The full tail at once was kept. A point whose largest step over its output edge (50 % crossing ± one transition) exceeds a fifth of the transition is run again with the fine window, because the 5 % floor on the expected transition leaves fast outputs under slow inputs too coarse (sg13g2_mux2_1 S falling with A0=1, A1=0 at 2.5 ns and 0 pF gave 22.6 ps against 19.9 ps converged). Such a window may be made finer again while the measured transition shrinks, and a point that still asks for more after three reruns fails the step. A largest step of a fifth of the transition still leaves up to 1.4 % of a sharp output's transition under a slow ramp, against a run with 16 times the breakpoints. Which points the test sends back depends on where the breakpoints fall, and the sparse start of slow ramps changed that set, so eight such points of sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8 lie 0.12 to 0.28 of the arcs bound off the denser run (``study:miss:refine_*``). The characterise step prints the CPU time of these reruns apart from the rest.
 
@@ -413,9 +413,9 @@ The point past 1 was sg13g2_buf_8 A falling at ff, 70.7 ps and 3.16 fF, 961.4 µ
 
 The midpoints do not show every bend. A reviewer's probes between them at ff then found sg13g2_inv_1 A rising at 48.8 ps and 7.7 fF at 179.0 against 199.2 µA (1.01), beside the grid slew of 50 ps, and sg13g2_nor4_2 D rising at 58.8 ps and 13.0 fF at 293.6 against 272.2 µA (1.07), where the peak bends along a diagonal of slew and load and the cubic overshoots beside it (rows V-1 and V-2 of the design review). Both cells therefore gained a load point at 10 fF, which costs sg13g2_inv_1 about 12 % of its transient iterations and sg13g2_nor4_2 about 7 %. On a ff build of the two cells the same probes then gave at most 0.42 and 0.88.
 
-On the arc points at ff we also tried other targets, judged on the target alone. The chord is the blend's own peak (1.40). The cubic along the logarithm of the peak in slew gave 1.04, the same as the kept one. A hinge that extends the chords of the neighbouring intervals and takes the lower of the two in a concave stretch gave 2.21 with 96 points past 1, because the bend in load is smooth, and the mean of the hinge and the chord gave 1.14. That mean in slew alone, with the cubic in load, gave 0.85 at ff but 1.14 at ss (sg13g2_buf_8 A falling at 5.9 ps and 102 fF). Interpolating the peak in C divided by the output transition, which follows the load's current C·dV/dt, failed where that quantity does not rise with load, on 40 % of the ff arc points. Taking the load current αC·dV/dt apart from the cell current and adding it back at the target load, with dV/dt from the output voltage kept beside each waveform, gave 5.56 at ff, because the derivative of the compressed voltage is too rough at the heaviest loads.
+On the arc points at ff we also tried other targets, judged on the target alone. The chord is the blend's own peak (1.40). The cubic along the logarithm of the peak in slew gave 1.04, against 1.03 for the cubic of the peak itself. A hinge that extends the chords of the neighbouring intervals and takes the lower of the two in a concave stretch gave 2.21 with 96 points past 1, because the bend in load is smooth, and the mean of the hinge and the chord gave 1.14. That mean in slew alone, with the cubic in load, gave 0.85 at ff but 1.14 at ss (sg13g2_buf_8 A falling at 5.9 ps and 102 fF). Interpolating the peak in C divided by the output transition, which follows the load's current C·dV/dt, failed where that quantity does not rise with load, on 40 % of the ff arc points. Taking the load current αC·dV/dt apart from the cell current and adding it back at the target load, with dV/dt from the output voltage kept beside each waveform, gave 5.56 at ff, because the derivative of the compressed voltage is too rough at the heaviest loads.
 
-sg13g2_nor4_2 D rising (A=B=C=0) at ff and sg13g2_nor4_2 A rising (B=C=D=0) at tt, which were left out of their libraries, hold with the kept rule (0.64 and 0.47 at the worst midpoint), and both are back in the PWL library. All 34 cases of the draws and the reviews in tests/cases/ipower_peaks.toml stay there as cases.
+sg13g2_nor4_2 D rising (A=B=C=0) at ff and sg13g2_nor4_2 A rising (B=C=D=0) at tt, which were left out of their libraries, hold with the monotone rule (0.64 in run M and 0.47 in the probe at the worst midpoint), and both are back in the PWL library. All 38 cases of the draws and the reviews in tests/cases/ipower_peaks.toml stay there as cases.
 
 The rising and falling slopes of the current, each taken between 20 and 80 % of the peak on its own side, are printed by the bench without a bound, because the plan bounds them on the current through the package with the macro model. On sg13g2_buf_8 with A falling at 150 fF between the 0.1 and 0.2 ns slews, where the input alignment gave a falling dI/dt 17.5 % low in the plan and the blend's own peak gave the rising side 12.2 % low and the falling side 4.3 % low, the kept rule gives the rising side 1.8 % low and the falling side 2.4 % low (tests/test_ipower_case.py). Over the ff midpoints the median slope error of the arcs moved from 3.6 to 3.2 % on the rising side and from 17.6 to 17.4 % on the falling side (probe). A weight of share⁴ or share⁸ in place of share² gave the same peaks and slopes no better.
 

@@ -1,16 +1,23 @@
 Results
 =======
 
-The library holds all eight cells at tt, ss and ff, in Liberty and as a PWL library of Ipower waveforms, and the path study maps and times its design at each corner. Every figure below names the run that made it. The runs are ``.ci/run`` on a clean clone with an empty HOME, on 2026-12-20, with the shared folder beside the clone, so signoff compared the lock, unless the list says otherwise:
+The library holds all eight cells at tt, ss and ff, in Liberty and as a PWL library of Ipower waveforms, and the path study maps and times its design at each corner. Every figure below names the run that made it. The runs are ``.ci/run`` on a clean clone with an empty HOME, on 2026-12-20 and 21, with the shared folder beside the clone, so signoff compared the lock, unless the list says otherwise:
 
+- run P: commit 62ce841 (the repair of the unseen points: the monotone peak, the lost input corner with a time axis of 16 digits, the slew point of sg13g2_buf_8 at 60 ps and the 10 fF points of sg13g2_inv_1 and sg13g2_nor4_2) on all 8 cores
+- run R: commit 62ce841 held to 2 cores with ``taskset -c 0,1``, so the build ran 2 ngspice workers
+- run O: commit ff44703 (P before the time axis of 16 digits) on all 8 cores. It gave every signoff figure of run P to the digits printed, and total counts within 0.012 % of them
+- run N: commit d8d3445 (the repair before the 10 fF points) on all 8 cores
+- run M: ``python -m halo_rail.bench_unseen --every-cell`` at tt, ss and ff on the build of the working tree that became commit 1903f1e (the repair before the 10 fF points), 8 workers
+- run Q: the same review on the build of run P, 6 workers beside run R
+- run S: the random draw of the reviewer of the repair (seed 7919, 468 points a corner), rerun by its script outside the repository on the build of run O, and the cases of tests/built/test_ipower_peaks.py run with ``pytest -s`` on the same build
 - run H: commit 07ae825 (the unseen set in every interval and the grid of 15 slews) on all 8 cores, while a review ran up to four ngspice processes beside it
 - run I: commit a6f0ffa (H with the path study and the review cases) on all 8 cores
-- run J: commit a6f0ffa held to 2 cores with ``taskset -c 0,1``, so the build ran 2 ngspice workers
+- run J: commit a6f0ffa held to 2 cores with ``taskset -c 0,1``
 - run F: ``pytest -s`` of the tests that print figures, in a clone of commit cc7b42f, whose characterisation code these tests exercise unchanged
 - run K: commit bbe84b4 (the deck rewrite, the ideal reruns and the path delay row) on all 8 cores
 - run L: commit c3f0ed9 held to 2 cores with ``taskset -c 0,1``. Between K and L only the sum of the path energy changed, and the refactors of commit a561520, so K's path energies are not quoted
 
-Runs H to L ended with ``SIGNOFF OPEN``: everything passed except one energy item of signoff arcs at ss, which stands open as a 'tool:' row (below). The lock check passed. The library is the same in runs H to L, so every signoff figure came out the same. Runs K and L add the path_delay row, and the unseen-point bench of those runs also ran the grid cells of the path stages (below).
+Runs N, O, P and R ended with ``SIGNOFF OPEN``, as runs H to L did: everything passed except one energy item of signoff arcs at ss, which stands open as a 'tool:' row (below). The lock check passed, against the lock that now holds the path_delay row. Runs P and R built the same library, and the tables below come from run P unless they say otherwise. Figures of runs H to L that the repair changed are replaced here, and those that it did not change keep their runs.
 
 Signoff per corner
 ------------------
@@ -28,41 +35,91 @@ Signoff per corner
      - 286 of 286
      - 280 of 280
    * - worst delay or slew item with one ngspice value, and its share of the bound
-     - sg13g2_inv_1 A to Y falling delay between grid points (1600 ps, 10 fF): 273.4 against 282.9 ps (0.67)
-     - sg13g2_nor4_2 C to Y falling slew (A=B=D=0) between grid points (550 ps, 10 fF): 138.1 against 141.1 ps (0.43)
-     - sg13g2_inv_1 A to Y falling slew between grid points (550 ps, 25 fF): 149.4 against 154.0 ps (0.60)
+     - sg13g2_nand2_1 A to Y rising delay (B=1) between grid points (950 ps, 25 fF): 343.5 against 354.5 ps (0.62)
+     - sg13g2_nand2_1 A to Y rising delay (B=1) between grid points (1600 ps, 3.5 fF): 255.1 against 260.2 ps (0.39)
+     - sg13g2_nand2_1 A to Y rising delay (B=1) between grid points (1600 ps, 110 fF): 668.5 against 688.9 ps (0.59)
    * - capacitance, leakage and energy items of signoff arcs (factor 1.35)
      - 71 of 71
      - 69 of 70, one open as a 'tool:' row
      - 68 of 68
    * - median error against the kit's tables, plain netlists (25 %)
-     - 3.03 %
-     - 2.63 %
-     - 3.28 %
+     - 3.11 %
+     - 2.74 %
+     - 3.34 %
    * - internal energy at unseen points, worst ratio (1)
      - 0.143, sg13g2_mux2_1 S falling (A0=A1=0), a hidden edge, at 12.2 ps: 7.064 fJ in the table, 7.350 fJ in ngspice
      - 0.114, sg13g2_a21oi_2 A2 falling (A1=B1=0), a hidden edge, at 24.5 ps: 3.470 against 3.243 fJ
      - 0.501, sg13g2_xor2_1 B rising (A=0) at 2.24 ns and 1.70 pF: 22.52 against 23.52 fJ
    * - Ipower at unseen points, worst ratio (1)
-     - 0.676
-     - 0.427
-     - 0.916
+     - 0.391
+     - 0.297
+     - 0.472
    * - worst Ipower peak (5 % or 20 µA)
-     - sg13g2_a21oi_2 A2 falling (A1=1, B1=0) at 70.7 ps and 59.2 fF: 155.5 µA from the library, 142.0 µA in ngspice
-     - sg13g2_nor4_2 A falling (B=C=D=0) at 5.9 ps and 0.85 pF: 448.6 against 439.2 µA
-     - sg13g2_a21oi_2 B1 rising (A1=A2=0) at 5.9 ps and 1 fF: 140.7 against 159.1 µA
+     - sg13g2_mux2_1 S rising (A0=A1=1), a hidden edge, at 70.7 ps: 55.77 µA from the library, 47.95 µA in ngspice
+     - sg13g2_a21oi_2 B1 rising (A1=1, A2=0) at 70.7 ps and 3.16 fF: 60.00 against 54.07 µA
+     - sg13g2_xor2_1 A falling (B=0) at 70.7 ps and 8.66 fF: 222.2 against 212.7 µA
    * - worst Ipower charge (5 % or 2 fC), as a ratio
      - 0.141, sg13g2_mux2_1 S rising (A0=0, A1=1) at 0.118 ns and 0.10 pF
      - 0.162, sg13g2_xor2_1 B rising (A=0) at 0.167 ns and 0.10 pF
-     - 0.175, sg13g2_nor4_2 B rising (A=C=D=0) at 34.6 ps and 49.5 fF
+     - 0.159, sg13g2_nor4_2 B rising (A=C=D=0) at 44.7 ps and 49.5 fF
    * - direct runs of the unseen-point bench (energy and Ipower rows), and ngspice processes
-     - 2,444 in 175
-     - 2,444 in 176
-     - 2,444 in 176
+     - 2,478 in 177
+     - 2,480 in 176
+     - 2,474 in 176
+   * - path delay, worst ratio (1)
+     - 0.830
+     - 0.848
+     - 0.663
 
-Every row above comes from run H. The bench compared every arc edge at 17 points and every hidden edge at 15 slews. At tt it left out the 17 points of sg13g2_nor4_2 A rising (B=C=D=0), and at ff those of sg13g2_nor4_2 D rising (A=B=C=0), which the PWL libraries leave out with their pending rows. Worst delay or slew items are taken over the items where ngspice gave one value; where signoff ran several side states it gives a range, and the table must lie at the slowest one. The eleven peak cases of the random draws all hold now (tests/built/test_ipower_peaks.py in run I, largest ratio 0.760). The 23 points of the review at ff miss as listed.
+Every row above comes from run P. The bench compared every arc edge at its walk, which visits every slew and load interval (17 points on most edges), every hidden edge at every slew interval, and the grid cells of the path stages (32, 34 and 28 cells off the walk). No edge is left out of a PWL library. Worst delay or slew items are taken over the items where ngspice gave one value; where signoff ran several side states it gives a range, and the table must lie at the slowest one. The 38 peak cases of the draws and reviews hold (below).
 
 The open item is ``sg13g2_a21oi_2/ss/energy/B1``. Signoff starts each hidden edge from the operating point of its old vector, and gives 0.85 fJ for B1 rising plus falling with A1=A2=1, against a table of 0.005 fJ. The cycle test, which stands in for it, in run F gives −0.005 fJ at a 10 ns period and 0.413 fJ at 1 µs (method notes, Opposite edge first).
+
+Reviews of the unseen points
+----------------------------
+
+The walk does not visit every grid cell, so the unseen-point bench was also run with ``--every-cell`` at the midpoint of every grid cell of every arc edge and every slew interval of every hidden edge. No point passes 1 in run Q, and the review of the build of run O gave every figure of run Q as well. Run M, before the 10 fF points, held every midpoint too, and a reviewer's probes then found misses of sg13g2_inv_1 and sg13g2_nor4_2 between the midpoints (design review rows V-1 and V-2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - points, run Q (run M)
+     - 9,714 (9,564)
+     - 8,932 (8,782)
+     - 10,346 (10,196)
+   * - worst Ipower peak, run Q
+     - 0.572, sg13g2_a21oi_2 B1 rising (A1=1, A2=0) at 0.283 ns and 59.2 fF: 232.2 against 220.7 µA
+     - 0.652, sg13g2_buf_8 A falling at 0.167 ns and 3.16 fF: 332.3 against 345.4 µA
+     - 0.716, sg13g2_nor4_2 A rising (B=C=D=0) at 70.7 ps and 22.9 fF: 356.8 against 371.1 µA
+   * - worst Ipower peak, run M
+     - 0.572, the same point
+     - 0.652, the same point
+     - 0.751, sg13g2_inv_1 A rising at 44.7 ps and 8.66 fF: 203.5 against 218.5 µA
+   * - worst Ipower charge, run Q
+     - 0.190, sg13g2_nor4_2 A rising at 1.55 ns and 0.10 pF
+     - 0.162, sg13g2_xor2_1 B rising (A=0) at 0.167 ns and 0.10 pF
+     - 0.258, sg13g2_nor4_2 A falling at 0.92 ns and 22.9 fF
+   * - worst internal energy, run Q
+     - 0.218, sg13g2_nor4_2 A rising at 2.24 ns and 0.10 pF: 7.21 against 6.77 fJ
+     - 0.116, sg13g2_mux2_1 S falling (A0=1, A1=0) at 0.92 ns and 0.42 pF: 12.45 against 12.22 fJ
+     - 0.524, sg13g2_mux2_1 A0 rising (A1=1, S=0) at 0.92 ns and 1.70 pF: 11.78 against 12.82 fJ
+   * - points rerun for a lost input corner, run Q
+     - 9
+     - 4
+     - 4
+   * - ngspice CPU of the review, run Q
+     - 526 s
+     - 408 s
+     - 534 s
+
+Before the repair, on the library of b38fee7, the same review missed at 17 midpoints at ff (worst 1.39) and held at tt and ss (0.88 and 0.75), as the method notes (Peak between grid points) record with the rules that were tried. The random draw of run S found no miss: worst internal energy 0.095, 0.082 and 0.145, Ipower charge 0.124, 0.126 and 0.177 and Ipower peak 0.188, 0.141 and 0.388 at tt, ss and ff (the last sg13g2_a21oi_2 B1 rising with A1=1, A2=0 at 24.5 ps and 7.3 fF, 339.7 against 347.5 µA), with 4, 1 and 1 points rerun for a lost input corner. The worst figures are those that the reviewer had on commit 1903f1e, because none of them lies on the two cells that gained a load point.
+
+The 38 cases of tests/cases/ipower_peaks.toml, which hold every point that missed in a draw or a review, all hold in tests/built/test_ipower_peaks.py in run P, and in run S, which printed their figures. The worst are the two points of sg13g2_nor4_2 D rising of row V-2 (0.74 and 0.73), and the points of sg13g2_inv_1 A rising near 8.66 fF now give 0.08 to 0.36, where they gave up to 1.59 before the repair.
 
 Planted faults
 --------------
@@ -76,26 +133,26 @@ Planted faults
      - run
    * - hidden_rise_fall_swap
      - internal energy ratio 4.03 to 6.78 over the three corners (must exceed 1)
-     - H
+     - P
    * - alpha_swap
      - Ipower ratio 10.27 to 10.38 over the three corners
-     - H
+     - P
    * - a21oi_rise_fall_swap
-     - Ipower ratio 18.2 to 36.5 over the three corners
-     - H
+     - Ipower ratio 17.96 to 36.22 over the three corners
+     - P
    * - nor4_length
      - caught by signoff arcs at tt, first by the capacitance of sg13g2_nor4_2 A (9.35 fF against 5.0 to 6.6 fF in ngspice)
-     - H
+     - P
    * - no_precondition
      - the cycle test fails
-     - H
+     - P
 
-The five fault builds took 221 s in run H.
+The five fault builds took 193 s in run P.
 
 PWL library
 -----------
 
-The compress step keeps each waveform within 1 % of its peak current, 0.5 % of its charge and 0.5 % of VDD in its output voltage. In run H:
+The compress step keeps each waveform within 1 % of its peak current, 0.5 % of its charge and 0.5 % of VDD in its output voltage. In run P:
 
 .. list-table::
    :header-rows: 1
@@ -108,30 +165,30 @@ The compress step keeps each waveform within 1 % of its peak current, 0.5 % of i
      - size of the eight files (bytes)
      - written at full precision
    * - tt
-     - 10,832
-     - 9, 33, 292
-     - 422,408 of 2,564,829
+     - 11,194
+     - 9, 34, 295
+     - 441,131 of 2,669,480
      - 6.1
-     - 17,550,748
-     - 4
+     - 18,357,205
+     - 6
    * - ss
-     - 10,176
+     - 10,360
      - 10, 33, 305
-     - 381,289 of 2,289,597
+     - 389,011 of 2,337,400
      - 6.0
-     - 15,972,684
-     - 7
+     - 16,345,834
+     - 8
    * - ff
-     - 11,488
-     - 10, 34, 301
-     - 448,830 of 2,829,873
+     - 11,868
+     - 10, 34, 302
+     - 465,501 of 2,944,755
      - 6.3
-     - 18,698,389
-     - 1
+     - 19,430,529
+     - 3
 
 A waveform is written at full precision where rounding to six digits alone breaks its charge bound, because its charge nearly cancels. No waveform keeps every sample.
 
-The slopes of the current at the unseen points carry no bound at this step, because the plan bounds them on the current through the package. The bench of run H printed them as below (median error of the library against ngspice, each side taken between 20 and 80 % of the peak, and the points past 5 %). Hidden currents are small and often of both signs, and at 210 to 255 hidden points a corner no slope was measured, because the current has no positive peak or a side of its pulse stays above 20 % of the peak.
+The slopes of the current at the unseen points carry no bound at this step, because the plan bounds them on the current through the package. The bench of run P printed them as below (median error of the library against ngspice, each side taken between 20 and 80 % of the peak, and the points past 5 %). Hidden currents are small and often of both signs, and at 210 to 255 hidden points a corner no slope was measured, because the current has no positive peak or a side of its pulse stays above 20 % of the peak. Against run H the rising side of the arcs moved from 3.6, 4.8 and 2.5 % to 3.2, 4.5 and 2.4 %, and the falling side from 20.5, 21.3 and 19.6 % to 19.6, 19.8 and 18.8 %.
 
 .. list-table::
    :header-rows: 1
@@ -142,20 +199,20 @@ The slopes of the current at the unseen points carry no bound at this step, beca
      - hidden, rising side
      - hidden, falling side
    * - tt
-     - 3.6 %, 375 of 867
-     - 20.5 %, 702 of 867
-     - 29.6 %, 1139 of 1315
-     - 11.7 %, 962 of 1315
+     - 3.2 %, 389 of 918
+     - 19.6 %, 725 of 918
+     - 25.7 %, 1057 of 1315
+     - 14.1 %, 1075 of 1315
    * - ss
-     - 4.8 %, 435 of 884
-     - 21.3 %, 718 of 884
-     - 30.6 %, 1145 of 1305
-     - 9.3 %, 899 of 1305
+     - 4.5 %, 437 of 920
+     - 19.8 %, 716 of 920
+     - 26.0 %, 1061 of 1305
+     - 13.3 %, 1056 of 1305
    * - ff
-     - 2.5 %, 315 of 867
-     - 19.6 %, 698 of 867
-     - 32.3 %, 1156 of 1350
-     - 15.0 %, 1042 of 1350
+     - 2.4 %, 322 of 914
+     - 18.8 %, 723 of 914
+     - 25.0 %, 1078 of 1350
+     - 14.5 %, 1122 of 1350
 
 Characterisation
 ----------------
@@ -185,8 +242,8 @@ Characterisation
      - 13.840 against 13.910 fC (5 ps), 13.289 against 13.316 fC (0.1 ns), 17.787 against 17.819 fC (2 ns); listed miss
      - F
    * - sg13g2_buf_8 A falling at 0.141 ns and 150 fF, interpolated from 0.1 and 0.2 ns, slopes against ngspice
-     - rising side 20.74 against 23.61 mA/ns (−12.2 %, listed miss), falling side 14.23 against 14.88 mA/ns (−4.3 %); the library itself has a slew point at 0.14 ns
-     - F
+     - rising side 23.18 against 23.61 mA/ns (−1.8 %), falling side 14.52 against 14.88 mA/ns (−2.4 %), with the monotone peak; the blend's own peak gave −12.2 % and −4.3 % in run F; the library itself has a slew point at 0.14 ns
+     - ``pytest -s`` in the working tree of commit 1903f1e
    * - settled transitions of eight slow-ramp points against 16 times the breakpoints
      - 0.12 to 0.28 of the arcs bound, at most 58.25 against 57.46 ps (sg13g2_xor2_1 A rising, B=0, ff, 2.0 ns, 2 fF); listed misses, every point by name in signoff/pending
      - F
@@ -194,11 +251,11 @@ Characterisation
      - 2.32 % of the supply at ss (0.1 ns, 0 fF) and 2.19 % at ff (0.05 ns), against 2 %; listed miss
      - F
    * - sg13g2_nor4_2 A rising (B=C=D=0) at tt, 12.25 ps and 3.16 fF, supply peak of the creeping run against the same point run to two doublings
-     - 179.5 against 160.7 µA, 0.94 of the Ipower peak bound; listed miss
-     - pytest of the working tree before commit 07ae825
-   * - points that the sweep ran again for a longer tail, a finer output edge or dense breakpoints over the whole ramp
-     - 68 points in 19 processes (tt), 71 in 10 (ss), 114 in 27 (ff)
-     - H
+     - the first deck lost the end of its input ramp by 2.81 fs: 179.5 against 160.7 µA, 0.94 of the Ipower peak bound; the point as the sweep settles it, rerun with a lower step limit: 160.7 µA, under 0.01 of the bound; sg13g2_mux2_1 A0 falling (A1=1, S=0) at 20 ps into no load lost a corner by 4.3 fs and keeps both after its rerun
+     - ``pytest -s`` in the working tree of commit 1903f1e
+   * - points that the sweep ran again for a longer tail, a finer output edge, dense breakpoints over the whole ramp or a lost input corner
+     - 78 points in 23 processes (tt), 74 in 12 (ss), 138 in 32 (ff), of which 10, 3 and 24 had lost a corner of their input ramp
+     - P
 
 Path reruns
 -----------
@@ -491,71 +548,81 @@ The grid cells that the 48 stage points of each corner use added 30 unseen point
 Cost
 ----
 
-The characterisation budget is held on ngspice's own count of transient iterations, which every run now prints with rusage and which a cached result carries with it. The eight cells took the counts below in every run, and the count does not move with the load of the machine, while the CPU time of the same work did (run I took up to 43 % more CPU at ss than run H). The budget is 8.0 M a corner, so tt and ff are over it, and ``study:budget:characterise`` stays open with where the iterations go.
+The characterisation budget is held on ngspice's own count of transient iterations, which every run prints with rusage and which a cached result carries with it. The eight cells took the counts below in runs P and R alike, and the count does not move with the load of the machine, while the CPU time of the same work does. The budget is 8.0 M a corner, so tt and ff are over it, and ``study:budget:characterise`` stays open with where the iterations go. The characterise step now prints that split itself.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - transient iterations
-     - most in
-     - CPU, run H (8 cores)
-     - CPU, run I (8 cores)
-     - CPU, run J (2 cores)
+     - load axes
+     - first runs, plain arcs
+     - first runs, creeping arcs
+     - first runs, hidden (plain and creeping)
+     - reruns
+     - CPU, run P (8 cores)
+     - CPU, run R (2 cores)
    * - tt
-     - 8.708 M
-     - sg13g2_a21oi_2, 2.068 M
-     - 733.9 s
-     - 807.4 s
-     - 699.6 s
+     - 8.883 M
+     - 0.189 M
+     - 3.618 M
+     - 3.790 M
+     - 0.662 and 0.528 M
+     - 0.097 M
+     - 883.6 s
+     - 585.7 s
    * - ss
-     - 7.608 M
-     - sg13g2_a21oi_2, 1.801 M
-     - 462.4 s
-     - 663.4 s
-     - 573.1 s
+     - 7.756 M
+     - 0.129 M
+     - 3.113 M
+     - 3.250 M
+     - 0.665 and 0.522 M
+     - 0.076 M
+     - 690.8 s
+     - 588.3 s
    * - ff
-     - 9.828 M
-     - sg13g2_a21oi_2, 2.334 M
-     - 725.1 s
-     - 792.3 s
-     - 740.7 s
+     - 10.059 M
+     - 0.240 M
+     - 4.096 M
+     - 4.291 M
+     - 0.664 and 0.543 M
+     - 0.225 M
+     - 601.4 s
+     - 647.5 s
 
-About half of the sweep's ngspice CPU goes to the 63 creeping edges with their full tail (403 of 772 s at tt in run I). The grid of 15 slews and the load points of sg13g2_a21oi_2 raised the count by about a quarter (method notes, Peaks between the grid slews).
+The repair added 0.175, 0.148 and 0.231 M to the counts of commit b38fee7 (8.708, 7.608 and 9.828 M, which the move of the breakpoints into their own module left the same to the last digit at every corner and in every cell). Of that, the 10 fF points took 0.121, 0.107 and 0.138 M in sg13g2_nor4_2 and 0.029, 0.025 and 0.032 M in sg13g2_inv_1, the 60 ps slew point 0.017, 0.014 and 0.019 M in sg13g2_buf_8, and the points rerun for a lost input corner the rest. sg13g2_a21oi_2 takes the most at every corner (2.070, 1.801 and 2.346 M).
 
 .. list-table::
    :header-rows: 1
 
    * - item
-     - run H (8 cores)
-     - run I (8 cores)
-     - run J (2 cores)
+     - run P (8 cores)
+     - run R (2 cores)
    * - compress step CPU, three corners
-     - 47.8 s
-     - 64.2 s
-     - 63.6 s
-   * - unseen-point bench CPU (ngspice and its own process), tt, ss, ff; 2,444 direct runs and about 1.7 M transient iterations a corner
-     - 174.3, 168.7, 177.4 s
-     - 217.1, 212.5, 220.9 s
-     - 201.5, 196.9, 176.0 s
+     - 64.0 s
+     - 49.1 s
+   * - unseen-point bench CPU (ngspice and its own process), tt, ss, ff; about 2,480 direct runs and 1.7 to 1.8 M transient iterations a corner
+     - 177.1, 174.3, 187.7 s
+     - 157.6, 167.2, 184.1 s
    * - map and time steps, three corners (budget one CPU-minute)
-     -
-     - 2.5 s and 8.6 s
-     - 1.8 s and 8.0 s
+     - 2.6 s and 8.7 s
+     - 1.7 s and 7.2 s
    * - signoff faults
-     - 221 s
-     - 262 s
-     - 332 s
+     - 193 s
+     - 292 s
    * - pytest
-     - 70.6 s (610 tests)
-     - 80.9 s (659 tests)
-     - 89.7 s (659 tests)
+     - 74.4 s (886 tests)
+     - 83.3 s (886 tests)
+   * - tests/built
+     - 47.2 s (94 tests)
+     - 35.1 s (94 tests)
    * - whole ``.ci/run``
-     - 858 s
-     - 930 s
-     - 1913 s
+     - 911 s
+     - 1875 s
 
-The ten ideal runs of a corner are held to 50,000 transient iterations, about 2 CPU-minutes at the 1.5 to 2.5 ms an iteration that runs K and L took. They took the counts below in both runs, and the same again in the signoff bench.
+Run O took 924 s and run N 847 s on 8 cores. The CPU time of the characterise step moved by up to 27 % between runs O and P at one corner for the same count of iterations. The reviews with ``--every-cell`` cost 5.8 to 7.5 M transient iterations a corner in run M (413 to 479 ngspice CPU-s), which is why CI does not run them.
+
+The ten ideal runs of a corner are held to 50,000 transient iterations, about 2 CPU-minutes at the 1.5 to 2.5 ms an iteration that runs K and L took. They took the counts below in both runs, and the same again in the signoff bench and in runs N, P and R, whose path decks did not change.
 
 .. list-table::
    :header-rows: 1
@@ -610,9 +677,9 @@ The ten ideal runs of a corner are held to 50,000 transient iterations, about 2 
      - 882 s
      - 1986 s
 
-CI must end within 20 minutes on 8 cores and within 50 minutes on 2 cores, and it did in every run. Run H shared the machine with a review that ran up to four ngspice processes, and its times are low only against run I, which ran alone.
+CI must end within 20 minutes on 8 cores and within 50 minutes on 2 cores, and it did in every run. Run H shared the machine with a review that ran up to four ngspice processes beside it, and its times are low only against run I, which ran alone. Run R shared the machine with the review of run Q, which was held to the other six cores.
 
 Open
 ----
 
-The 2 nH package reruns, the macro model and the report are not built, so no bounce figure exists yet. They stand in signoff/pending, together with the characterisation budget, the 'tool:' row of signoff's energy item at ss, the two edges left out of the PWL libraries, the about words of the locked rows, the later release, and the listed misses: the settling rule on the creeping net3 of sg13g2_mux2_1 at tt, the rising slope of the sg13g2_buf_8 case, the settled transitions of the slow-ramp points, the sg13g2_xor2_1 output that moves ahead of its DC level, the lost ramp-end breakpoint of a creeping run, the 23 points of the review at ff, and the first path stage alone at OpenSTA's lumped load.
+The 2 nH package reruns, the macro model and the report are not built, so no bounce figure exists yet. They stand in signoff/pending, together with the characterisation budget, the 'tool:' row of signoff's energy item at ss, the later release, and the listed misses: the settling rule on the creeping net3 of sg13g2_mux2_1 at tt, the settled transitions of the slow-ramp points, the sg13g2_xor2_1 output that moves ahead of its DC level, and the first path stage alone at OpenSTA's lumped load. The repair took off the list the two edges left out of the PWL libraries, the about words of the locked rows, the rising slope of the sg13g2_buf_8 case, the lost ramp end of a creeping run and the 23 points of the review at ff.
