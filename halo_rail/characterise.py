@@ -376,14 +376,18 @@ def settle(runner, jobs, deck_of, measure_one):
     return results, (rerun_points, len(reran), runner.cpu - cpu, corners)
 
 
+def full_tail(job):
+    """Whether a job's first run goes to the full tail, as the points of a creeping edge do."""
+    return job.tag[-1][0]["doublings"] > timestep.FIRST_DOUBLINGS
+
+
 def iteration_split(jobs, total):
     """Transient iterations of a sweep's first runs by kind of edge and tail, and of its reruns, which are
     the rest of total."""
     split = {"arcs": 0, "creeping arcs": 0, "hidden": 0, "creeping hidden": 0}
     for job in jobs:
         kind = job.tag[-1][0]["edge"][0]
-        creeping = job.tag[-1][0]["doublings"] > timestep.FIRST_DOUBLINGS
-        split[f"creeping {kind}" if creeping else kind] += job.iterations
+        split[f"creeping {kind}" if full_tail(job) else kind] += job.iterations
     split["reruns"] = total - sum(split.values())
     if split["reruns"] < 0:
         raise CharacteriseError(f"the first runs of the sweep count {total - split['reruns']} transient iterations, "
@@ -478,15 +482,16 @@ class Characteriser:
         its own, and the hidden edges of a cell share processes, HIDDEN_GROUP at a time, because each
         process spends about 0.13 s loading the models."""
         jobs, hidden = [], {}
+        slews = {cell: grid.cell_slews(self.slews, cell) for cell in self.cells}
         for cell in self.cells:
             for kind, state, rising in edges(self.described[cell]):
                 key = edge_key(state, rising)
-                slews = grid.cell_slews(self.slews, cell)
                 if kind == "arcs":
-                    points = point_list(self.context, cell, state, rising, slews, axes[cell], probes[cell].get(key),
-                                        f"{cell}_{key}", still=still_share(bands[cell][state["key"]], rising))
+                    points = point_list(self.context, cell, state, rising, slews[cell], axes[cell],
+                                        probes[cell].get(key), f"{cell}_{key}",
+                                        still=still_share(bands[cell][state["key"]], rising))
                 else:
-                    points = point_list(self.context, cell, state, rising, slews, [grid.HIDDEN_LOAD], None,
+                    points = point_list(self.context, cell, state, rising, slews[cell], [grid.HIDDEN_LOAD], None,
                                         f"{cell}_{key}")
                 for point in points:
                     point["edge"] = (kind, state, rising)
@@ -510,7 +515,7 @@ class Characteriser:
 
         before = self.runner.total_iterations
         found, self.reruns = settle(self.runner, jobs, deck_of, measure_one)
-        full = [job for job in jobs if job.tag[-1][0]["doublings"] > timestep.FIRST_DOUBLINGS]
+        full = [job for job in jobs if full_tail(job)]
         self.creeping = (len({(job.tag[0], edge_key(*point["edge"][1:])) for job in full for point in job.tag[-1]}),
                          sum(job.cpu for job in full))
         self.split = iteration_split(jobs, self.runner.total_iterations - before)
@@ -520,7 +525,7 @@ class Characteriser:
             for point in points:
                 kind, state, rising = point["edge"]
                 table = results.setdefault(cell, {}).setdefault(edge_key(state, rising), {
-                    "kind": kind, "state": state, "rising": rising, "slews": grid.cell_slews(self.slews, cell),
+                    "kind": kind, "state": state, "rising": rising, "slews": slews[cell],
                     "loads": axes[cell] if kind == "arcs" else [grid.HIDDEN_LOAD], "points": {}})
                 table["points"][(point["i"], point["j"])] = found[(job.name, point["file"])]
         return results

@@ -159,11 +159,8 @@ def monotone(axis, values, value):
     """The shape-preserving cubic through (axis, values) at value, which must lie on the axis."""
     axis = np.asarray(axis, float)
     slopes = monotone_slopes(axis, values)
-    if not axis[0] <= value <= axis[-1]:
-        raise WaveformError(f"{value:g} lies outside the grid [{axis[0]:g}, {axis[-1]:g}]")
-    k = min(bisect.bisect_right(axis.tolist(), value) - 1, axis.size - 2)
+    k, t = weights(axis.tolist(), value)
     width = axis[k + 1] - axis[k]
-    t = (value - axis[k]) / width
     return float((2 * t ** 3 - 3 * t ** 2 + 1) * values[k] + (t ** 3 - 2 * t ** 2 + t) * width * slopes[k]
                  + (3 * t ** 2 - 2 * t ** 3) * values[k + 1] + (t ** 3 - t ** 2) * width * slopes[k + 1])
 
@@ -172,13 +169,11 @@ def peak_target(edge, slew, load):
     """Peak current at (slew, load) from the peaks of the grid waveforms: the monotone cubic along the load
     axis at every slew, then along the logarithm of the slew, in which the fastest edges' peaks follow a
     power of the slew."""
-    weights(edge["slews"], slew)
     tops = [[peak(point["t"], point["i"])[0] for point in row] for row in edge["points"]]
     if len(edge["loads"]) == 1:
         surrounding(edge, slew, load)
         column = [row[0] for row in tops]
     else:
-        weights(edge["loads"], load)
         column = [monotone(edge["loads"], row, load) for row in tops]
     return monotone(np.log(edge["slews"]), column, float(np.log(slew)))
 
