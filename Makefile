@@ -5,6 +5,9 @@ CORNERS ?= tt ss ff
 CELLS ?= sg13g2_nand3_1 sg13g2_a21oi_2 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_nor4_2 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1
 CHARACTERISE ?= $(CELLS)
 JOBS ?= $(shell nproc)
+DESIGN ?= designs/csp.v
+TOP ?= csp
+SDC ?= designs/csp.sdc
 BUILD := build
 COMPRESS = $(PYTHON) -m halo_rail.compress --char $(BUILD)/char --wave $(BUILD)/wave --out $(BUILD)/pwl --pending signoff/pending
 
@@ -50,9 +53,9 @@ pwl: $(VENV)/done
 # Yosys maps the design with every corner's library, the tt netlist is timed at every corner, and the ten
 # worst paths of each corner are rerun in ngspice at ideal supplies.
 study: $(VENV)/done
-	$(PYTHON) -m halo_rail.map --design designs/csp.v --top csp --lib $(BUILD)/lib --corners $(CORNERS) --out $(BUILD)/map
-	$(PYTHON) -m halo_rail.time --corners $(CORNERS) --lib $(BUILD)/lib --arcs $(BUILD)/arcs --netlist $(BUILD)/map/tt/csp.v \
-	  --sdc designs/csp.sdc --top csp --out $(BUILD)/time
+	$(PYTHON) -m halo_rail.map --design $(DESIGN) --top $(TOP) --lib $(BUILD)/lib --corners $(CORNERS) --out $(BUILD)/map
+	$(PYTHON) -m halo_rail.time --corners $(CORNERS) --lib $(BUILD)/lib --arcs $(BUILD)/arcs \
+	  --netlist $(BUILD)/map/tt/$(TOP).v --sdc $(SDC) --top $(TOP) --out $(BUILD)/time
 	$(PYTHON) -m halo_rail.rerun --corners $(CORNERS) --time $(BUILD)/time --lib $(BUILD)/lib --pwl $(BUILD)/pwl \
 	  --arcs $(BUILD)/arcs --cache $(BUILD)/cache/paths --out $(BUILD)/rerun --jobs $(JOBS)
 

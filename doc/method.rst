@@ -521,12 +521,18 @@ designs/csp.v is a compare, select and parity slice of three 8-bit operands. A s
 Mapping
 ~~~~~~~
 
-``python -m halo_rail.map`` runs Yosys with yosys/map.ys.j2 on the merged library of each corner: ``synth -noabc``, then ``abc -liberty`` with a script for combinational logic (strash, fraig, dc2, dch and the &nf mapper), because the default script runs scorr, which warns on every combinational design (P-3 of the design review). A second Yosys session per corner reads every per-cell file with ``read_liberty -lib``, because ABC cannot map with a library of one cell. Every line that Yosys prints is scanned, and a warning or an error fails the step with that line. A mapped instance of a cell that the library does not hold fails the step. The tt netlist is the one that is timed at every corner, and the ss and ff maps show that Yosys maps with those libraries too. At every corner the design maps to 96 cells: 3 sg13g2_a21oi_2, 1 sg13g2_buf_8, 21 sg13g2_inv_1, 16 sg13g2_mux2_1, 23 sg13g2_nand2_1, 7 sg13g2_nand3_1, 3 sg13g2_nor4_2 and 22 sg13g2_xor2_1.
+``python -m halo_rail.map`` runs Yosys with yosys/map.ys.j2 on the merged library of each corner: ``synth -flatten -noabc``, then ``abc -liberty`` with a script for combinational logic (strash, fraig, dc2, dch and the &nf mapper), because the default script runs scorr, which warns on every combinational design (P-3 of the design review). A second Yosys session per corner reads every per-cell file with ``read_liberty -lib``, because ABC cannot map with a library of one cell. Every line that Yosys prints is scanned, and a warning or an error fails the step with that line. The design is flattened before mapping, so a user's modules never reach the netlist, and a cell that is instantiated by name inside a module keeps its hierarchical name as an escaped identifier (``\low.u_eq``). A mapped instance of a cell that the library does not hold fails the step. The tt netlist is the one that is timed at every corner, and the ss and ff maps show that Yosys maps with those libraries too. At every corner the design maps to 96 cells: 3 sg13g2_a21oi_2, 1 sg13g2_buf_8, 21 sg13g2_inv_1, 16 sg13g2_mux2_1, 23 sg13g2_nand2_1, 7 sg13g2_nand3_1, 3 sg13g2_nor4_2 and 22 sg13g2_xor2_1.
 
 Timing and sensitisation
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m halo_rail.time`` runs OpenSTA with the scripts under tcl/ at tt, ss and ff. It reads the merged Liberty of the corner, the tt netlist and the SDC, takes the worst slack of every output, and keeps the ten outputs of least slack (ties by name). The worst path to each is reported with its pins, edges, arrivals, slews and loads.
+``python -m halo_rail.time`` runs OpenSTA with the scripts under tcl/ at tt, ss and ff. It reads the merged Liberty of the corner, the tt netlist and the SDC, and lists the worst paths to every output with ``find_timing_paths -unique_paths_to_endpoint``. OpenSTA lists the same pins once for each timing group along them (an sg13g2_xor2_1 pin has three), so the step keeps each pin sequence once and asks again with four times the count, up to 2,560 per endpoint, starting from 40, until every endpoint has ten distinct paths or has listed all that it has. The ten paths are chosen as follows:
+
+- the worst path to each endpoint, in order of slack (ties by name), up to ten;
+- where the design has fewer than ten endpoints, the next worst paths to any endpoint through other pins, in order of slack, as ``report_checks -group_path_count 10 -endpoint_path_count 10 -unique_paths_to_endpoint`` would give them;
+- where the design has fewer than ten distinct paths, all of them, and the step says how many.
+
+A port wired straight to an output passes no cell and is not a path of the study. Each chosen path is reported again through its own pins with its edges, arrivals, slews and loads, and a report that leaves those pins fails the step. A path where an input of one of its cells, off the path, lies on a net of the same path (reconvergent fanout, such as a NAND that sees both the start and an inverter of it) is left out and printed with that pin, because case analysis can't hold a pin that the path itself switches, and the next path in the order above takes its place. The step prints how many paths each endpoint gave and which study cells the paths hold. For designs/csp.v, whose 21 outputs give one path each, this is the choice of the earlier rule, and tests/built/test_study.py holds that every study cell lies on one of its paths at every corner.
 
 Each stage is then sensitised (P-1). Its input and output edges give a sense, and of the ``when`` states of that pin with that sense, the one with the largest delay at the stage's input slew and output load is taken, the delay being the larger of the rise and fall tables so that both edges of the cycle count. The path is timed again in a session of its own, with every side pin of every stage held by ``set_case_analysis`` at the level of its state, from a rising and from a falling start through the same pins. The step fails a path whose held report leaves those pins, or a stage whose held edge is not the one that its state gives. For each path and start edge the step writes:
 
@@ -534,6 +540,7 @@ Each stage is then sensitised (P-1). Its input and output edges give a sense, an
 - report_dcalc of every stage arc under the case analysis, with the delay of the state's group picked from it
 - the write_path_spice deck, with a subcircuit file that holds each cell's ``.subckt`` line and ``.ends`` only, because write_path_spice takes the last word of an X line as the subcircuit and the kit's lines end in ``m=1``
 - report_power of the path cells and the load cells (cells on a path net off the path), with every input still, the start port and the path pins switching twice a period, and every pin that the deck holds at activity 0 and the duty of its level (P-4). The deck ties the other inputs of load cells low.
+- each load cell's pins on path nets, with the path pin of the same net, so that the rewrite can place a load cell that write_path_spice leaves out. A load cell with pins on two path nets has both as load pins and switches on both.
 
 report_dcalc prints every timing group of a pin, whatever the case analysis, in the reverse of the order of the Liberty file, so the step takes the group of the state by its place in the file. The sum of the stage delays so found equals the held arrival within 1 ps on every path (tests/built/test_study.py).
 
@@ -612,9 +619,13 @@ The deck that write_path_spice writes cannot be run as it stands, so ``halo_rail
 - Every held pin, of path cells and load cells alike, and every supply pin is tied to the shared rails vdd_i and vss_i, and the start ramp returns to vss_i, so that no source returns to node 0 except the supplies (P-2). In the ideal variant vdd_i and vss_i are ideal sources.
 - Each output port on a path net gets the pin and wire capacitance that the SDC sets on it, as OpenSTA reports it, split as Cp = α·C to vdd_i and Cn = (1 − α)·C to vss_i with the α of sg13g2_inv_1, which stands for the receiving gate (DR-3).
 - The kit's netlist and the corner's cornerMOSlv section are included, and the nodes that the wires join become one net each. Nets are named after the port on them, else after their driving pin, with an ``n_`` prefix, because ngspice reads a vector such as v(eq) or v(gt) as a comparison.
+- Every load cell that the time step lists and the deck lacks is added at its held pins, each load pin on the net of its path pin and its output open. write_path_spice writes no load cell on the start net, whose cells switch with the start edge and draw from the same rails. This holds in every variant.
+- A load pin is joined to the net of its path pin even where write_path_spice ties it low, which it does to the second pin of a load cell that sits on two path nets.
 - The start pin is driven by a straight ramp whose 20 to 80 % time is the SDC's input transition, rising at 0.1 ns and falling half a cycle later. Half a cycle is twice the longer held arrival of the path, plus 0.5 ns and the ramp, rounded up to 0.1 ns, so that both edges settle before the next one.
 
 A pin that the deck ties but the held path does not hold, a held pin that the deck wires to a net, an input on a net that nothing drives, a load cell whose output reaches another cell, and a port load on no net of the deck each fail the step with the pin named. The same rewrite will give the package and macro variants.
+
+Gmin stepping fails on the operating point of some decks, where a node floats between two off devices (the node between N3 and N4 of sg13g2_xor2_1 with both inputs low, on the b paths of tests/cases/cmp8.v). ngspice then takes source stepping, and the runner accepts the operating point only where the log says that source stepping completed. A failed source stepping, or a gmin failure without it, still fails the run.
 
 The ``tran`` step is limited to 5 ps. On the path to gt at tt, a limit of 2 ps moved the delay from the start to any path pin by 0.93 ps at most and the cycle energy by 0.03 %, and 10 ps moved the crossings by up to 3.5 ps, while 5 ps took 43 % of the transient iterations of 2 ps (2,779 against 6,398).
 
@@ -643,7 +654,7 @@ The path delay bench (``python -m halo_rail.bench_paths``) runs the same decks w
 Qualifying rule
 ~~~~~~~~~~~~~~~
 
-A path qualifies for the bounce bound when every input that switches on either edge lies inside the grid of the waveform that the macro model will use, and not within 1 % of a grid value in both axes. Path stages are placed at OpenSTA's held input slew and load. Load cells are placed at the slew of their net and zero load, because their outputs float, so at an off-grid slew they qualify (R-1). A hidden edge has no load axis, because its output does not move, and is judged on its slew alone. An edge that the PWL library leaves out disqualifies its path. The step prints the qualifying paths of each corner and, for every other path, the instance, its edge, slew and load, and the reason.
+A path qualifies for the bounce bound when every input that switches on either edge lies inside the grid of the waveform that the macro model will use, and not within 1 % of a grid value in both axes. Path stages are placed at OpenSTA's held input slew and load. Load cells are placed at the slew of their net and zero load, because their outputs float, so at an off-grid slew they qualify (R-1). A hidden edge has no load axis, because its output does not move, and is judged on its slew alone. A load cell with two inputs on path nets disqualifies its path, because no characterised edge switches two inputs of one cell. An edge that the PWL library leaves out disqualifies its path. The step prints the qualifying paths of each corner and, for every other path, the instance, its edge, slew and load, and the reason.
 
 The grid cell that each path stage uses, for both start edges, adds its midpoint to the unseen points of that arc edge in the energy and Ipower rows, where the walk does not already visit it (C-2). The bench takes the stages from build/time/CORNER/paths.json and prints how many cells they add.
 

@@ -40,6 +40,10 @@ def run_yosys(script, folder, name):
                           capture_output=True, text=True, env=environment)
     printed = (done.stdout + done.stderr).splitlines()
     if done.returncode != 0:
+        unknown = next((line.strip() for line in printed if "is not part of the design" in line), None)
+        if unknown is not None:
+            raise MapError(f"Yosys stops on a cell that neither the design nor the library holds: {unknown}; "
+                           f"instantiate only cells of the library, or describe that logic for Yosys to map")
         tail = "; ".join(line.strip() for line in printed[-3:])
         raise MapError(f"yosys failed on {path.name} (exit {done.returncode}): {tail}")
     scan(printed, "yosys")
@@ -72,7 +76,8 @@ def check_cells(found, cells):
     """Every instance must be a cell of our library."""
     foreign = sorted({cell for cell in found.values() if cell not in cells})
     if foreign:
-        raise MapError(f"the mapped netlist holds cells that the library does not: {', '.join(foreign)}")
+        raise MapError(f"the mapped netlist holds cells that the library does not: {', '.join(foreign)}; "
+                       f"instantiate only cells of the library, or describe that logic for Yosys to map")
     counts = {}
     for cell in found.values():
         counts[cell] = counts.get(cell, 0) + 1
@@ -113,7 +118,7 @@ def main(argv=None):
             listed = ", ".join(f"{count} {cell}" for cell, count in sorted(counts.items()))
             print(f"map {corner}: {sum(counts.values())} cells ({listed})")
     except (MapError, OSError) as error:
-        print(f"map: {error}", file=sys.stderr)
+        print(f"map: design {args.top} ({args.design}): {error}", file=sys.stderr)
         return 1
     print(cpu_line("map", "Yosys", len(args.corners)))
     return 0

@@ -16,7 +16,7 @@ LEVEL_SHARE = 0.1         # of vdd, how near a rail a path pin must start and en
 ITERATION_BUDGET = 50000  # ngspice transient iterations of the ten ideal runs of one corner
 
 
-RECORD = ("name", "start", "end", "stages", "edges", "loads", "still", "ports", "period", "power")
+RECORD = ("name", "start", "end", "stages", "edges", "loads", "load_pins", "still", "ports", "period", "power")
 EDGE = ("arrival", "start_arrival", "stages", "deck")
 
 
@@ -235,7 +235,7 @@ def switching(path, circuit, edge):
         for port, net in inputs.items():
             net_edge, slew, _ = events[net]
             rows.append({"instance": name, "cell": cells[name], "pin": port, "rising": net_edge == "rise",
-                         "slew": slew, "load": 0.0, "side": circuit.held[name]})
+                         "slew": slew, "load": 0.0, "side": circuit.held[name], "switching": sorted(inputs)})
     return rows
 
 
@@ -268,6 +268,11 @@ def qualify(path, circuit, described, libraries):
     for edge in ("rise", "fall"):
         for row in switching(path, circuit, edge):
             cell = row["cell"]
+            if len(row.get("switching", [])) > 1:
+                reasons.append(f"{row['instance']} ({cell}) pin {row['pin']}, start {edge}: its inputs "
+                               f"{', '.join(row['switching'])} all lie on path nets, and no characterised edge "
+                               f"switches two inputs of a cell")
+                continue
             kind, state = state_of(described[cell], row["pin"], row["side"])
             key = characterise.edge_key(state, row["rising"])
             where = f"{row['instance']} ({cell} {key}) at {row['slew']:.4g} ns, {row['load']:.4g} pF, start {edge}"

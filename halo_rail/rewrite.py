@@ -1,6 +1,6 @@
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from halo_rail import characterise, spice
 from halo_rail.tools import root
@@ -121,6 +121,41 @@ def _number(word, name, number):
         raise RewriteError(f"{name}: line {number}: {word!r} is not a number") from None
 
 
+# LOAD CELLS THE DECK LACKS
+
+def complete(written, path, cells, vdd):
+    """The written deck with every load cell that the time step lists and the deck lacks, at its held pins, each load
+    pin wired to the node of the path pin on its net and its outputs left open. write_path_spice writes no load cell
+    on the start net, whose cells switch with the start edge on the same rails."""
+    present = {instance.name for instance in written.instances}
+    stages = {stage["instance"] for stage in path["stages"]}
+    nodes = {node for instance in written.instances for node in instance.nodes} | {written.start} | \
+        {node for wire in written.wires for node in wire}
+    added = replace(written, instances=list(written.instances), ties=dict(written.ties), wires=list(written.wires))
+    for name, cell in sorted(path["loads"].items()):
+        if name in present or name in stages:
+            continue
+        if cell not in cells:
+            raise RewriteError(f"{path['name']}: the load cell {name} is a {cell}, which the kit netlist lacks")
+        subckt = cells[cell]
+        pins = [f"{name}/{port}" for port in subckt.ports]
+        for port, pin in zip(subckt.ports, pins):
+            if port in RAILS:
+                added.ties[pin] = vdd if port == "VDD" else 0.0
+            elif pin in path["still"]:
+                added.ties[pin] = vdd * path["still"][pin]
+            elif pin in path["load_pins"]:
+                if path["load_pins"][pin] not in nodes:
+                    raise RewriteError(f"{path['name']}: the load pin {pin} joins {path['load_pins'][pin]}, which the "
+                                       f"deck lacks")
+                added.wires.append((pin, path["load_pins"][pin]))
+            elif port not in subckt.outputs:
+                raise RewriteError(f"{path['name']}: the input {pin} of the load cell {name} is neither held nor on a "
+                                   f"path net")
+        added.instances.append(Instance(name, cell, pins, "added"))
+    return added
+
+
 # NETS
 
 def merge(written, drivers=()):
@@ -173,6 +208,7 @@ def rewrite(written, path, cells, header, vdd, alpha):
     the SDC port loads split by alpha, and a ramp up and down on the start pin.
 
     cells holds the kit's subcircuit of each cell; alpha is that of the cell that stands for the receiver."""
+    written = complete(written, path, cells, vdd)
     stages = {stage["instance"]: stage for stage in path["stages"]}
     loads = path["loads"]
     nets = merge(written, {node for instance in written.instances if instance.cell in cells
@@ -208,6 +244,13 @@ def rewrite(written, path, cells, header, vdd, alpha):
                     raise RewriteError(f"{path['name']}: the held pin {node} is wired to a net in the deck")
                 connected.append(LEVELS[held[node]])
                 levels[instance.name][port] = held[node]
+            elif instance.name in loads and node in path["load_pins"]:
+                # write_path_spice ties low a load pin off the net that it writes the cell under
+                joined = path["load_pins"][node]
+                if joined not in nets:
+                    raise RewriteError(f"{path['name']}: the load pin {node} joins {joined}, which the deck lacks")
+                connected.append(nets[joined])
+                inputs[instance.name][port] = nets[joined]
             elif node in written.ties:
                 raise RewriteError(f"{path['name']}: the deck ties {node}, which the held path does not hold")
             else:

@@ -10,8 +10,7 @@ from liberty.parser import parse_liberty
 
 from halo_rail import arcs as arcs_step
 from halo_rail import kit
-from halo_rail.bench_unseen import BenchError, read_tables
-from halo_rail.table import TableError, bilinear
+from halo_rail.table import TableError, bilinear, read_tables
 from halo_rail.tools import alarm, cpu_line
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "tcl"
@@ -21,6 +20,7 @@ ARC = re.compile(r"^(?P<from>\S+) (?P<from_edge>[\^v]) -> (?P<to>\S+) (?P<to_edg
 DELAY = re.compile(r"^Delay = (?P<value>-?\d\S*)$")
 STUDY = ["sg13g2_nand3_1", "sg13g2_a21oi_2", "sg13g2_xor2_1", "sg13g2_mux2_1", "sg13g2_nor4_2", "sg13g2_buf_8"]
 PATHS = 10
+QUERY_LIMIT = 2560  # paths asked of OpenSTA to one endpoint, at most
 EDGES = {"^": "rise", "v": "fall"}
 
 
@@ -41,10 +41,17 @@ def run_sta(script, settings, folder, name):
                           text=True, stdin=subprocess.DEVNULL)
     printed = (done.stdout + done.stderr).splitlines()
     (Path(folder) / f"{name}.log").write_text("\n".join(printed) + "\n")
+    sdc = Path(settings.get("sdc", "")).name
+    refused = [line.split(None, 2)[2:] for line in printed if line.split()[:2] == ["halo", "sdc"]]
+    if refused:
+        raise TimeError(f"OpenSTA can't read the SDC {sdc}: {' '.join(refused[0]) or 'no message'}; correct that "
+                        f"line of the SDC")
     if done.returncode != 0:
         raise TimeError(f"sta failed on {path.name} (exit {done.returncode}): {'; '.join(printed[-3:])}")
     found = alarm(printed)
     if found is not None:
+        if sdc and sdc in found:
+            raise TimeError(f"OpenSTA warns on the SDC: {found}; correct that line of the SDC")
         raise TimeError(f"sta printed, running {path.name}: {found}")
     return printed
 
@@ -75,28 +82,88 @@ def sections(printed, kind):
 
 # ENDPOINTS AND PATHS
 
-def endpoint_slacks(printed):
-    slacks = {}
+def candidates(printed):
+    """Paths that OpenSTA listed to each endpoint, worst first, as {endpoint: [(slack, pins), ...]}, with a pin
+    sequence that comes back under another timing group kept once, and the count of lines each endpoint gave. A
+    port wired straight to an output passes no cell and is left out."""
+    found, returned = {}, {}
     for line in printed:
         words = line.split()
-        if words[:2] != ["halo", "endpoint"]:
+        if words[:2] != ["halo", "candidate"]:
             continue
-        if len(words) != 4:
-            raise TimeError(f"unparsed endpoint line: {line.strip()}")
         try:
-            slacks[words[2]] = float(words[3])
+            if len(words) < 6:
+                raise ValueError
+            endpoint, slack, pins = words[2], float(words[3]), tuple(words[4:])
         except ValueError:
-            raise TimeError(f"unparsed endpoint line: {line.strip()}") from None
-    if not slacks:
-        raise TimeError("OpenSTA gave no endpoint")
-    return slacks
+            raise TimeError(f"unparsed candidate line: {line.strip()}") from None
+        if pins[-1] != endpoint:
+            raise TimeError(f"a path to {endpoint} ends at {pins[-1]}")
+        listed = found.setdefault(endpoint, [])
+        if listed and slack < listed[-1][0]:
+            raise TimeError(f"OpenSTA listed the paths to {endpoint} out of slack order")
+        returned[endpoint] = returned.get(endpoint, 0) + 1
+        if len(pins) > 2 and pins not in [known for _, known in listed]:
+            listed.append((slack, pins))
+    return {endpoint: paths for endpoint, paths in found.items() if paths}, returned
 
 
-def least_slack(slacks, count=PATHS):
-    """The endpoints of least slack, ties broken by name."""
-    if len(slacks) < count:
-        raise TimeError(f"the design has {len(slacks)} timed endpoints, fewer than {count}")
-    return sorted(slacks, key=lambda name: (slacks[name], name))[:count]
+def gather(query, count=PATHS, first=4 * PATHS, limit=QUERY_LIMIT):
+    """Ask OpenSTA for more paths to each endpoint until every endpoint has count distinct ones or has given all
+    it has. query(asked) returns the printed lines of one session."""
+    asked = first
+    while True:
+        found, returned = candidates(query(asked))
+        if not found:
+            raise TimeError("OpenSTA found no timed path to any output; give the inputs set_input_delay and the "
+                            "outputs set_output_delay against one clock in the SDC")
+        short = sorted(endpoint for endpoint, paths in found.items()
+                       if len(paths) < count and returned[endpoint] >= asked)
+        if not short:
+            return found
+        if asked >= limit:
+            raise TimeError(f"the first {limit} paths that OpenSTA lists to {short[0]} hold only "
+                            f"{len(found[short[0]])} pin sequences, fewer than {count}")
+        asked = min(4 * asked, limit)
+
+
+def choose(found, count=PATHS):
+    """The worst path to each endpoint, by slack, then the next worst paths to any endpoint through other pins,
+    by slack, until count. Ties go by endpoint name and then by OpenSTA's order. count=None gives them all in
+    that order."""
+    firsts = sorted((paths[0][0], endpoint, 0) for endpoint, paths in found.items())
+    rest = sorted((slack, endpoint, rank) for endpoint, paths in found.items()
+                  for rank, (slack, _) in enumerate(paths) if rank > 0)
+    chosen = (firsts + rest)[:count]
+    for _, endpoint, rank in chosen:
+        start = found[endpoint][rank][1][0]
+        if "/" in start:
+            raise TimeError(f"the path to {endpoint} starts at {start}, not at an input port; the study takes "
+                            f"combinational designs, so give it one without registers")
+    return [{"endpoint": endpoint, "rank": rank, "slack": slack, "pins": list(found[endpoint][rank][1])}
+            for slack, endpoint, rank in chosen]
+
+
+def reconvergent(printed, name, pins):
+    """Inputs of the path's cells, off the path, that lie on a net of the path. Case analysis can't hold such a pin
+    while the path switches its net."""
+    nets, found = {}, []
+    for line in printed:
+        words = line.split()
+        if words[:3] != ["halo", "net", name]:
+            continue
+        if len(words) != 5:
+            raise TimeError(f"unparsed net line: {line.strip()}")
+        nets[words[3]] = words[4]
+    inner = pins[1:-1]
+    missing = [pin for pin in inner if pin not in nets]
+    if missing:
+        raise TimeError(f"{name}: OpenSTA gave no net of {', '.join(missing)}")
+    path_nets = {nets[pin] for pin in inner}
+    for pin, net in sorted(nets.items()):
+        if pin not in inner and net in path_nets:
+            found.append(f"{pin} on {net}")
+    return found
 
 
 def path_points(lines):
@@ -251,6 +318,28 @@ def power_rows(lines):
     return found
 
 
+# LOAD PINS
+
+def load_pins(printed, loads):
+    """{load pin: path pin on its net} of the load cells, each of which must have one."""
+    found = {}
+    for line in printed:
+        words = line.split()
+        if words[:2] != ["halo", "load_pin"]:
+            continue
+        if len(words) != 4 or "/" not in words[2]:
+            raise TimeError(f"unparsed load pin line: {line.strip()}")
+        found[words[2]] = words[3]
+    owners = {pin.rsplit("/", 1)[0] for pin in found}
+    bare = sorted(set(loads) - owners)
+    if bare:
+        raise TimeError(f"OpenSTA gave no load pin of the load cell {', '.join(bare)}")
+    stray = sorted(owners - set(loads))
+    if stray:
+        raise TimeError(f"OpenSTA gave load pins of {', '.join(stray)}, which is no load cell")
+    return found
+
+
 # PORT LOADS AND CLOCK
 
 def port_loads(printed):
@@ -288,9 +377,12 @@ class Timer:
     def __init__(self, corner, lib_dir, arcs_dir, netlist, sdc, top, out):
         self.corner = corner
         self.lib = Path(lib_dir) / corner / f"halo_rail_{corner}.lib"
-        for path in (self.lib, Path(netlist), Path(sdc)):
-            if not Path(path).exists():
-                raise TimeError(f"{path} is missing")
+        if not self.lib.exists():
+            raise TimeError(f"{self.lib} is missing; build the library of {corner} first (make lib)")
+        if not Path(netlist).exists():
+            raise TimeError(f"{netlist} is missing; map the design first (make study runs the map step)")
+        if not Path(sdc).exists():
+            raise TimeError(f"the SDC {sdc} is missing; give make study the design's own SDC (SDC=FILE)")
         self.library = parse_liberty(self.lib.read_text())
         self.arcs_dir = arcs_dir
         self.described, self.tables = {}, {}
@@ -307,23 +399,43 @@ class Timer:
     def cell(self, name):
         if name not in self.described:
             self.described[name] = arcs_step.load(self.arcs_dir, name)
-            try:
-                self.tables[name] = read_tables(self.library, name)[2]
-            except BenchError as error:
-                raise TimeError(str(error)) from None
+            self.tables[name] = read_tables(self.library, name)[2]
         return self.described[name], self.tables[name]
 
     def run(self):
-        slacks = endpoint_slacks(run_sta("endpoints.tcl", self.settings, self.folder, "endpoints"))
-        chosen = least_slack(slacks)
-        reports = sections(run_sta("paths.tcl", dict(self.settings, endpoints=chosen), self.folder, "paths"), "path")
+        found = gather(lambda asked: run_sta("endpoints.tcl", dict(self.settings, count=asked), self.folder,
+                                             "endpoints"))
+        queue = choose(found, None)
         write_ports(self.ports, kit.CELLS)
-        paths = []
-        for number, endpoint in enumerate(chosen):
-            if (endpoint,) not in reports:
-                raise TimeError(f"OpenSTA reported no path to {endpoint}")
-            points = path_points(reports[(endpoint,)])
-            paths.append(self.hold(number, points, slacks[endpoint]))
+        paths, self.skipped, batch = [], [], 0
+        while queue and len(paths) < PATHS:
+            taken, queue = queue[:PATHS - len(paths)], queue[PATHS - len(paths):]
+            listed = []
+            for number, entry in enumerate(taken):
+                pins = entry["pins"]
+                listed += [f"query{number}", pins[0], pins[1:-1], pins[-1]]
+            printed = run_sta("paths.tcl", dict(self.settings, paths=listed), self.folder, f"paths{batch}")
+            reports = sections(printed, "path")
+            batch += 1
+            for number, entry in enumerate(taken):
+                query = f"query{number}"
+                if (query,) not in reports:
+                    raise TimeError(f"OpenSTA reported no path to {entry['endpoint']} through {' '.join(entry['pins'])}")
+                points = path_points(reports[(query,)])
+                if [point["pin"] for point in points] != entry["pins"]:
+                    raise TimeError(f"OpenSTA reported the path to {entry['endpoint']} through other pins than it "
+                                    f"listed")
+                crossing = reconvergent(printed, query, entry["pins"])
+                if crossing:
+                    self.skipped.append((entry, crossing))
+                    continue
+                paths.append(self.hold(len(paths), points, entry["slack"]))
+                paths[-1]["endpoint_rank"] = entry["rank"]
+        self.found = found
+        if not paths:
+            raise TimeError(f"each of the {len(self.skipped)} paths has a side input on a net of its own path, which "
+                            f"case analysis can't hold; give the design a path whose side inputs come from other "
+                            f"inputs")
         return paths
 
     def hold(self, number, points, slack):
@@ -365,6 +477,7 @@ class Timer:
         path["power"] = power_rows(sections(printed, "power").get((), []))
         path["loads"] = {words[2]: words[3] for words in map(str.split, printed) if words[:2] == ["halo", "load"]}
         path["still"] = {words[2]: int(words[3]) for words in map(str.split, printed) if words[:2] == ["halo", "still"]}
+        path["load_pins"] = load_pins(printed, path["loads"])
         path["ports"] = port_loads(printed)
         path["period"] = clock_period(printed)
         missing = (set(instances) | set(path["loads"])) - set(path["power"])
@@ -411,17 +524,31 @@ def other(edge):
     return "fall" if edge == "rise" else "rise"
 
 
-def report(corner, paths):
-    seen = set()
+def report(corner, paths, found, skipped=()):
+    """Each path with its cells and held arrivals, how many paths each endpoint gave, the paths left out and the
+    study cells on the paths."""
+    given = {}
+    for path in paths:
+        given[path["end"]] = given.get(path["end"], 0) + 1
+    for entry, crossing in skipped:
+        print(f"  left out, the path to {entry['endpoint']} from {entry['pins'][0]} (slack {entry['slack']:.3f} ns): "
+              f"a side input lies on a net of the path ({', '.join(crossing)}), which case analysis can't hold")
+    if len(paths) < PATHS:
+        held = " that case analysis can hold" if skipped else ""
+        print(f"  the design has {len(paths)} distinct paths{held}, fewer than {PATHS}; all of them are taken")
+    listed = ", ".join(f"{endpoint} {given.get(endpoint, 0)}" for endpoint in sorted(found, key=lambda name: (
+        found[name][0][0], name)))
+    print(f"  paths from each endpoint: {listed}")
     for path in paths:
         cells = [stage["cell"].replace("sg13g2_", "") for stage in path["stages"]]
-        seen.update(stage["cell"] for stage in path["stages"])
         print(f"  {path['name']}: {path['start']} to {path['end']}, {' '.join(cells)}; held arrival "
               f"{path['edges']['rise']['arrival'] * 1e3:.1f} ps rising, {path['edges']['fall']['arrival'] * 1e3:.1f} ps "
               f"falling (slack {path['slack']:.3f} ns)")
-    missing = [cell for cell in STUDY if cell not in seen]
-    if missing:
-        raise TimeError(f"at {corner} no path runs through {', '.join(missing)}")
+    seen = {stage["cell"] for path in paths for stage in path["stages"]}
+    held = [cell for cell in STUDY if cell in seen]
+    print(f"  study cells on the paths at {corner}: {' '.join(held) or 'none'}; on no path: "
+          f"{' '.join(cell for cell in STUDY if cell not in seen) or 'none'}")
+    return held
 
 
 def main(argv=None):
@@ -441,10 +568,10 @@ def main(argv=None):
             paths = timer.run()
             sdf = write_sdf(timer)
             print(f"time {corner}: {len(paths)} paths, SDF {sdf.name} read back")
-            report(corner, paths)
+            report(corner, paths, timer.found, timer.skipped)
             (timer.folder / "paths.json").write_text(json.dumps(paths, indent=1) + "\n")
     except (TimeError, TableError, arcs_step.ArcError, kit.KitError, OSError) as error:
-        print(f"time: {error}", file=sys.stderr)
+        print(f"time: design {args.top}: {error}", file=sys.stderr)
         return 1
     print(cpu_line("time", "OpenSTA", len(args.corners)))
     return 0

@@ -1,8 +1,14 @@
 source [file join [file dirname [info script]] design.tcl]
 
-# WORST SLACK OF EVERY OUTPUT
+# WORST PATHS TO EVERY OUTPUT
+# OpenSTA lists a path once for each timing group along it, so the same pins can come back several times.
 foreach port [all_outputs] {
-  foreach end [find_timing_paths -to $port -group_path_count 1 -endpoint_path_count 1] {
-    puts "halo endpoint [get_full_name $port] [format %.9g [get_property $end slack]]"
+  foreach end [find_timing_paths -to $port -group_path_count $halo(count) -endpoint_path_count $halo(count) \
+                 -unique_paths_to_endpoint] {
+    set pins {}
+    foreach point [get_property $end points] {
+      lappend pins [get_full_name [get_property $point pin]]
+    }
+    puts "halo candidate [get_full_name $port] [format %.9g [get_property $end slack]] [join $pins { }]"
   }
 }

@@ -31,15 +31,18 @@ foreach {from to} $halo(through) {
 }
 
 # LOAD CELLS
-# Cells on a path net off the path. The deck that write_path_spice writes ties their other inputs low.
+# Cells on a path net off the path, each load pin with the path pin of its net, and their other inputs held low
+# as the deck that write_path_spice writes ties them. That deck holds no load cell of the start net, and where a
+# load cell has pins on two path nets it ties low the one off the net that it writes the cell under.
 set path_pins [concat $halo(start) $halo(through) $halo(end)]
 set loads {}
 set still {}
 set nets {}
 foreach pin $halo(through) {
   set net [get_full_name [get_nets -of_objects [get_pins $pin]]]
-  if {[lsearch -exact $nets $net] < 0} {
+  if {![info exists path_pin($net)]} {
     lappend nets $net
+    set path_pin($net) $pin
   }
 }
 foreach net $nets {
@@ -49,12 +52,20 @@ foreach net $nets {
       continue
     }
     set instance [get_full_name [get_cells -of_objects $load]]
+    if {[lsearch -exact $halo(instances) $instance] >= 0} {
+      continue
+    }
+    puts "halo load_pin $name $path_pin($net)"
     if {[lsearch -exact $loads $instance] < 0} {
       lappend loads $instance
     }
     foreach other [get_pins -of_objects [get_cells $instance] -filter "direction == input"] {
       set other_name [get_full_name $other]
-      if {$other_name != $name && [lsearch -exact $path_pins $other_name] < 0 && [lsearch -exact $still $other_name] < 0} {
+      set other_net [get_nets -quiet -of_objects $other]
+      if {$other_net != "" && [info exists path_pin([get_full_name $other_net])]} {
+        continue
+      }
+      if {[lsearch -exact $still $other_name] < 0} {
         lappend still $other_name 0
         puts "halo still $other_name 0"
       }

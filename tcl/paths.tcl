@@ -1,9 +1,23 @@
 source [file join [file dirname [info script]] design.tcl]
 
-# WORST PATH TO EACH CHOSEN ENDPOINT
-foreach port $halo(endpoints) {
-  puts "halo path $port"
-  report_checks -to [get_ports $port] -group_path_count 1 -endpoint_path_count 1 -format full \
-    -fields {slew cap input_pins} -digits 6
+# EACH CHOSEN PATH THROUGH ITS OWN PINS
+foreach {name start through end} $halo(paths) {
+  set args [list -from [get_ports $start]]
+  foreach pin $through {
+    lappend args -through [get_pins $pin]
+  }
+  lappend args -to [get_ports $end]
+  puts "halo path $name"
+  report_checks {*}$args -group_path_count 1 -endpoint_path_count 1 -format full -fields {slew cap input_pins} \
+    -digits 6
   puts "halo end"
+
+  # NET OF EVERY PATH PIN AND OF EVERY INPUT OF THE PATH CELLS
+  foreach pin $through {
+    set object [get_pins $pin]
+    set pins [concat [list $object] [get_pins -of_objects [get_cells -of_objects $object] -filter "direction == input"]]
+    foreach each $pins {
+      puts "halo net $name [get_full_name $each] [get_full_name [get_nets -of_objects $each]]"
+    }
+  }
 }

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from halo_rail import kit
 from halo_rail import map as mapping
 from halo_rail.map import MapError
 
@@ -84,3 +85,26 @@ def test_garbled_design_fails_in_yosys(tmp_path):
     design.write_text("module csp (input a, output y);\n  assign y = ~a\nendmodule\n")
     with pytest.raises(MapError, match="yosys failed on map.ys"):
         mapping.map_corner(design, "csp", lib, "tt", ["sg13g2_inv_1"], tmp_path / "map")
+
+
+# HIERARCHY
+# ABC maps with no small library of our own writing, so the kit's shipped typical Liberty stands in for ours here.
+# Only Yosys reads it.
+
+def kit_library(tmp_path, cells):
+    shipped = kit.stdcell_path("lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+    folder = tmp_path / "lib" / "tt"
+    folder.mkdir(parents=True)
+    for name in ["halo_rail_tt"] + cells:
+        (folder / f"{name}.lib").symlink_to(shipped)
+    return tmp_path / "lib"
+
+
+def test_two_levels_of_modules_are_flattened_before_mapping(tmp_path):
+    cells = ["sg13g2_inv_1", "sg13g2_nand2_1"]
+    counts = mapping.map_corner(CASES / "two_levels.v", "two_levels", kit_library(tmp_path, cells), "tt", cells,
+                                tmp_path / "map")
+    found = mapping.instances((tmp_path / "map" / "tt" / "two_levels.v").read_text())
+    assert found["\\core.left.last"] == found["\\core.right.last"] == "sg13g2_inv_1"
+    assert counts == {"sg13g2_inv_1": 2, "sg13g2_nand2_1": 2}
+    assert (tmp_path / "map" / "tt" / "two_levels.v").read_text().count("module ") == 1

@@ -270,6 +270,20 @@ def test_origins_add_the_held_arrival_past_the_start(cells, header):
         assert found[name]["fall"]["A"] == pytest.approx(fall_at + 0.04e-9), name
 
 
+def start_loads(path):
+    path["loads"].update(u4=NAND)
+    path["load_pins"].update({"u4/A": "u1/A"})
+    path["still"]["u4/B"] = 0
+    return path
+
+
+def test_origin_of_a_load_cell_on_the_start_net_is_the_start_crossing(cells, header):
+    path = start_loads(held_path())
+    found = rerun.origins(path, circuit_of(cells, header, path))
+    assert found["u4"]["rise"]["A"] == pytest.approx(found["u1"]["rise"]["A"])
+    assert found["u4"]["fall"]["A"] == pytest.approx(found["u1"]["fall"]["A"])
+
+
 def test_origin_of_an_input_on_a_net_without_an_arrival_fails(cells, header):
     circuit = circuit_of(cells, header)
     circuit.inputs["u3"]["B"] = "n_u3_Y"
@@ -299,6 +313,13 @@ def test_switching_holds_the_load_cell_at_no_load(cells, header):
     assert rows[2]["side"] == {"B": 0} and rows[1]["side"] == {"B": 1}
 
 
+def test_switching_holds_a_load_cell_of_the_start_net_at_the_start_slew(cells, header):
+    path = start_loads(held_path())
+    rows = rerun.switching(path, circuit_of(cells, header, path), "fall")
+    assert ("u4", "A", False, 0.08, 0.0) in [(row["instance"], row["pin"], row["rising"], row["slew"], row["load"])
+                                             for row in rows]
+
+
 def test_path_off_the_grid_qualifies(cells, header, described):
     assert rerun.qualify(held_path(), circuit_of(cells, header), described, libraries(ALL_KEYS)) == []
 
@@ -312,6 +333,19 @@ def test_load_cell_on_an_arc_edge_qualifies_at_no_load(cells, header, described)
     assert [reason.split(" at ")[0] for reason in reasons] == ["u3 (sg13g2_nand2_1 A.B1.fall)",
                                                                "u3 (sg13g2_nand2_1 A.B1.rise)"]
     assert all(reason.endswith("load outside the grid (0.001 to 0.6 pF)") for reason in reasons)
+
+
+def test_load_cell_with_two_inputs_on_path_nets_gives_its_reason(cells, header, described):
+    path = held_path()
+    path["still"] = {}
+    path["load_pins"]["u3/B"] = "u1/A"
+    written = rewrite.parse((CASES / "written_path.sp").read_text().replace(
+        "R1 a u1/A 1.000e-04\n", "R1 a u1/A 1.000e-04\nR2 a u3/B 1.000e-04\n"), "written_path.sp")
+    circuit = rewrite.rewrite(written, path, cells, header, VDD, 0.62)
+    reasons = rerun.qualify(path, circuit, described, libraries(ALL_KEYS))
+    assert len(reasons) == 4
+    assert reasons[0] == ("u3 (sg13g2_nand2_1) pin A, start rise: its inputs A, B all lie on path nets, and no "
+                          "characterised edge switches two inputs of a cell")
 
 
 def test_path_stage_on_a_grid_point_gives_its_reason(cells, header, described):

@@ -117,6 +117,74 @@ def test_supply_tie_just_inside_a_millivolt_passes(cells, header, level):
     rewritten(cells, header, edited("v1 u1/VDD 0 1.200", f"v1 u1/VDD 0 {level}"))
 
 
+# LOAD CELLS THE DECK LACKS
+# The start port a also drives sg13g2_nand2_1 u4 (B held low) and sg13g2_inv_1 u5, and y[7] drives sg13g2_inv_1
+# u6, none of which the written deck holds.
+
+def start_loads(path):
+    path["loads"].update(u4=NAND, u5=INV)
+    path["load_pins"].update({"u4/A": "u1/A", "u5/A": "u1/A"})
+    path["still"]["u4/B"] = 0
+
+
+def test_load_cells_of_the_start_net_are_added_at_their_held_pins(cells, header):
+    path = held_path()
+    start_loads(path)
+    circuit = rewritten(cells, header, path=path)
+    assert nets_of(circuit, "u4") == ["n_u4_Y", "n_a", "vss_i", "vdd_i", "vss_i"]
+    assert nets_of(circuit, "u5") == ["n_u5_Y", "n_a", "vdd_i", "vss_i"]
+    assert circuit.inputs["u4"] == {"A": "n_a"} and circuit.inputs["u5"] == {"A": "n_a"}
+    assert circuit.held["u4"] == {"B": 0} and circuit.held["u5"] == {}
+    assert nets_of(circuit, "u3") == ["n_u3_Y", "n_y_7_", "vss_i", "vdd_i", "vss_i"]
+    lines = [words for words in elements(rendered(circuit), "X") if words[0] in ("Xu4", "Xu5")]
+    assert lines == [["Xu4", "n_u4_Y", "n_a", "vss_i", "vdd_i", "vss_i", NAND], ["Xu5", "n_u5_Y", "n_a", "vdd_i", "vss_i", INV]]
+
+
+def test_a_load_cell_held_high_is_added_on_the_supply(cells, header):
+    path = held_path()
+    start_loads(path)
+    path["still"]["u4/B"] = 1
+    assert nets_of(rewritten(cells, header, path=path), "u4")[2] == "vdd_i"
+
+
+def test_a_load_cell_of_an_inner_net_that_the_deck_lacks_is_added(cells, header):
+    path = held_path()
+    path["loads"]["u6"] = INV
+    path["load_pins"]["u6/A"] = "u1/Y"
+    circuit = rewritten(cells, header, path=path)
+    assert nets_of(circuit, "u6") == ["n_u6_Y", "n_y_7_", "vdd_i", "vss_i"]
+
+
+def test_the_written_deck_is_left_as_it_was(cells, header):
+    written = rewrite.parse(WRITTEN)
+    path = held_path()
+    start_loads(path)
+    completed = rewrite.complete(written, path, cells, VDD)
+    assert [instance.name for instance in completed.instances] == ["u1", "u3", "u2", "u4", "u5"]
+    assert [instance.name for instance in written.instances] == ["u1", "u3", "u2"]
+    assert "u4/B" not in written.ties and completed.ties["u4/B"] == 0.0 and completed.ties["u5/VDD"] == VDD
+
+
+def test_a_load_pin_that_the_deck_ties_low_takes_its_path_net(cells, header):
+    """write_path_spice writes a load cell with pins on two path nets under one of them, ties the other pin low and
+    still wires it to its own net."""
+    text = edited("R1 a u1/A 1.000e-04\n", "R1 a u1/A 1.000e-04\nR2 a u3/B 1.000e-04\n")
+    path = held_path()
+    path["still"] = {}
+    path["load_pins"]["u3/B"] = "u1/A"
+    circuit = rewritten(cells, header, text, path)
+    assert nets_of(circuit, "u3") == ["n_u3_Y", "n_y_7_", "n_a", "vdd_i", "vss_i"]
+    assert circuit.inputs["u3"] == {"A": "n_y_7_", "B": "n_a"} and circuit.held["u3"] == {}
+
+
+def test_an_added_load_cell_of_a_cell_the_kit_lacks_fails(cells, header):
+    path = held_path()
+    path["loads"]["u4"] = "sg13g2_nokit_1"
+    path["load_pins"]["u4/A"] = "u1/A"
+    with pytest.raises(RewriteError, match="the load cell u4 is a sg13g2_nokit_1, which the kit netlist lacks"):
+        rewritten(cells, header, path=path)
+
+
 # RENDERED DECK
 
 def test_only_the_ideal_supplies_return_to_ground(cells, header):
@@ -267,9 +335,14 @@ def end_off_the_last_stage(path):
     path["end"] = "y[7]"
 
 
-def load_cell_not_in_deck(path):
+def load_cell_without_a_load_pin(path):
     path["loads"]["u9"] = NAND
     path["still"]["u9/B"] = 0
+
+
+def load_pin_on_no_deck_node(path):
+    start_loads(path)
+    path["load_pins"]["u4/A"] = "u7/A"
 
 
 def still_pin_not_in_deck(path):
@@ -285,7 +358,9 @@ MISMATCHED = {
     "port load": (port_on_no_net, WRITTEN, "port zz with its SDC load is on no net"),
     "stage cell": (other_cell, WRITTEN, "u2 is a sg13g2_nand2_1 in the deck and a sg13g2_nand3_1"),
     "end pin": (end_off_the_last_stage, WRITTEN, "end pin y\\[7\\] is not on the net"),
-    "load cell missing": (load_cell_not_in_deck, WRITTEN, "the deck lacks u9/B, u9"),
+    "load cell without a load pin": (load_cell_without_a_load_pin, WRITTEN,
+                                     "the input u9/A of the load cell u9 is neither held nor on a path net"),
+    "load pin on no deck node": (load_pin_on_no_deck_node, WRITTEN, "the load pin u4/A joins u7/A, which the deck lacks"),
     "still pin missing": (still_pin_not_in_deck, WRITTEN, "the deck lacks u3/C"),
     "pin order": (None, edited("xu1 u1/Y u1/A", "xu1 u1/A u1/Y"), "u1 is connected to"),
     "load output used": (None, edited("R1 u2/Y gt 1.000e-04", "R1 u2/Y gt 1.000e-04\nR2 u3/Y gt 1.000e-04"),

@@ -22,45 +22,173 @@ REPORT = """\
 """
 
 
-# ENDPOINTS
+# ENDPOINTS AND PATHS
 
-def slack_lines(slacks):
-    return [f"halo endpoint {name} {slack}" for name, slack in slacks.items()]
+def candidate_lines(paths):
+    """One candidate line per (endpoint, slack, start) of OpenSTA's listing, through pins named after the start."""
+    return [f"halo candidate {endpoint} {slack} {start} u_{start}/A u_{start}/Y {endpoint}"
+            for endpoint, slack, start in paths]
+
+
+def chosen(found):
+    return [(entry["endpoint"], entry["slack"], entry["pins"][0]) for entry in timing.choose(found)]
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_least_slack_takes_the_ten_smallest_in_either_order(order):
-    names = [f"y[{index}]" for index in range(14)]
-    slacks = {name: 1.0 + 0.01 * index for index, name in enumerate(names)}
-    slacks = dict(list(slacks.items())[::order])
-    chosen = timing.least_slack(timing.endpoint_slacks(slack_lines(slacks)))
-    assert chosen == names[:10]
+def test_ten_or_more_endpoints_give_the_worst_path_of_each_of_the_ten_least_slack(order):
+    listing = []
+    for index in range(14):
+        listing += [(f"y[{index}]", 1.0 + 0.01 * index, "a"), (f"y[{index}]", 1.05 + 0.01 * index, "b")]
+    found, _ = timing.candidates(candidate_lines(listing[::order] if order == 1 else
+                                                 [row for pair in zip(listing[-2::-2], listing[::-2]) for row in pair]))
+    assert chosen(found) == [(f"y[{index}]", 1.0 + 0.01 * index, "a") for index in range(10)]
 
 
-def test_least_slack_breaks_a_tie_by_name():
-    slacks = {f"z{index:02d}": 0.5 for index in range(12)}
-    assert timing.least_slack(slacks) == [f"z{index:02d}" for index in range(10)]
+def test_a_tie_in_slack_goes_by_endpoint_name():
+    found, _ = timing.candidates(candidate_lines([(f"z{index:02d}", 0.5, "a") for index in range(12)][::-1]))
+    assert [endpoint for endpoint, _, _ in chosen(found)] == [f"z{index:02d}" for index in range(10)]
 
 
-def test_least_slack_of_a_negative_slack_comes_first():
-    slacks = {f"y{index}": 1.0 for index in range(10)} | {"gt": -0.071}
-    assert timing.least_slack(slacks)[0] == "gt"
+def test_a_negative_slack_comes_first():
+    found, _ = timing.candidates(candidate_lines([(f"y{index}", 1.0, "a") for index in range(10)] + [("gt", -0.071, "a")]))
+    assert chosen(found)[0] == ("gt", -0.071, "a")
 
 
-def test_fewer_than_ten_endpoints_fail():
-    with pytest.raises(TimeError, match="9 timed endpoints, fewer than 10"):
-        timing.least_slack({f"y{index}": 1.0 for index in range(9)})
+@pytest.mark.parametrize("order", [1, -1])
+def test_fewer_than_ten_endpoints_give_ten_paths_worst_of_each_first(order):
+    listing = {"eq": [0.2, 0.25, 0.9, 0.95], "gt": [0.3, 0.31, 0.32, 0.8], "ne": [0.5, 0.6], "par": [0.1, 0.7, 0.75]}
+    lines = [(endpoint, slack, f"s{rank}") for endpoint, slacks in listing.items() for rank, slack in enumerate(slacks)]
+    endpoints = list(listing)[::order]
+    found, _ = timing.candidates(candidate_lines([row for row in lines if row[0] in endpoints[:2]] +
+                                                 [row for row in lines if row[0] in endpoints[2:]]))
+    assert chosen(found) == [("par", 0.1, "s0"), ("eq", 0.2, "s0"), ("gt", 0.3, "s0"), ("ne", 0.5, "s0"),
+                             ("eq", 0.25, "s1"), ("gt", 0.31, "s1"), ("gt", 0.32, "s2"), ("ne", 0.6, "s1"),
+                             ("par", 0.7, "s1"), ("par", 0.75, "s2")]
 
 
-@pytest.mark.parametrize("line", ["halo endpoint y[0]", "halo endpoint y[0] nokit", "halo endpoint y[0] 1.0 2.0"])
-def test_garbled_endpoint_line_fails(line):
-    with pytest.raises(TimeError, match="unparsed endpoint line"):
-        timing.endpoint_slacks([line])
+def test_fewer_than_ten_distinct_paths_give_what_the_design_has():
+    found, _ = timing.candidates(candidate_lines([("y", 0.4, "a"), ("y", 0.5, "b"), ("z", 0.3, "a")]))
+    assert chosen(found) == [("z", 0.3, "a"), ("y", 0.4, "a"), ("y", 0.5, "b")]
 
 
-def test_no_endpoint_fails():
-    with pytest.raises(TimeError, match="no endpoint"):
-        timing.endpoint_slacks(["Warning-free output", "halo end"])
+def test_a_pin_sequence_under_another_timing_group_is_kept_once():
+    found, returned = timing.candidates(candidate_lines([("y", 0.4, "a"), ("y", 0.41, "a"), ("y", 0.5, "b")]))
+    assert found == {"y": [(0.4, ("a", "u_a/A", "u_a/Y", "y")), (0.5, ("b", "u_b/A", "u_b/Y", "y"))]}
+    assert returned == {"y": 3}
+
+
+def test_a_listing_out_of_slack_order_fails():
+    with pytest.raises(TimeError, match="out of slack order"):
+        timing.candidates(candidate_lines([("y", 0.5, "a"), ("y", 0.4, "b")]))
+
+
+def test_a_port_wired_to_an_output_is_no_path():
+    found, returned = timing.candidates(["halo candidate y 0.2 a y"] + candidate_lines([("y", 0.5, "b")]) +
+                                        ["halo candidate z 0.1 c z"])
+    assert found == {"y": [(0.5, ("b", "u_b/A", "u_b/Y", "y"))]} and returned == {"y": 2, "z": 1}
+
+
+@pytest.mark.parametrize("line", ["halo candidate y 0.5 a", "halo candidate y nokit a u/A u/Y y", "halo candidate y"])
+def test_garbled_candidate_line_fails(line):
+    with pytest.raises(TimeError, match="unparsed candidate line"):
+        timing.candidates([line])
+
+
+def test_a_path_that_ends_off_its_endpoint_fails():
+    with pytest.raises(TimeError, match="a path to y ends at z"):
+        timing.candidates(["halo candidate y 0.5 a u/A u/Y z"])
+
+
+def test_a_path_from_a_register_fails_with_what_to_do():
+    found, _ = timing.candidates(["halo candidate y 0.5 r/CLK r/Q u/A u/Y y"])
+    with pytest.raises(TimeError, match="starts at r/CLK, not at an input port.*without registers"):
+        timing.choose(found)
+
+
+def test_choose_with_no_count_gives_every_path_in_its_order():
+    found, _ = timing.candidates(candidate_lines([("y", 0.4, "a"), ("y", 0.5, "b"), ("z", 0.3, "a"), ("z", 0.6, "c")]))
+    assert chosen(found) == [("z", 0.3, "a"), ("y", 0.4, "a"), ("y", 0.5, "b"), ("z", 0.6, "c")]
+    assert [entry["rank"] for entry in timing.choose(found, None)] == [0, 0, 1, 1]
+    assert len(timing.choose(found, 3)) == 3
+
+
+# SIDE INPUTS ON A NET OF THE PATH
+# u3 is a sg13g2_nand2_1 whose B is the path pin; its A is the start net in the first case.
+
+PINS = ["a", "u1/A", "u1/Y", "u3/B", "u3/Y", "z"]
+
+
+def net_lines(a_net):
+    return ["halo net query0 u1/A a", "halo net query0 u1/A a", "halo net query0 u1/Y n1", "halo net query0 u3/B n1",
+            f"halo net query0 u3/A {a_net}", "halo net query0 u3/B n1", "halo net query0 u3/Y z",
+            "halo net query0 u3/A nokit", "halo net query1 u3/A a"]
+
+
+def test_a_side_input_on_the_start_net_is_found():
+    assert timing.reconvergent(net_lines("a")[:-2], "query0", PINS) == ["u3/A on a"]
+
+
+def test_a_side_input_off_the_path_nets_is_not():
+    assert timing.reconvergent(net_lines("n2")[:-2] + net_lines("a")[-1:], "query0", PINS) == []
+
+
+def test_the_last_net_line_of_a_pin_stands():
+    assert timing.reconvergent(net_lines("n2"), "query0", PINS) == []
+    assert timing.reconvergent(net_lines("n2")[:-2] + ["halo net query0 u3/A n1"], "query0", PINS) == ["u3/A on n1"]
+
+
+def test_a_path_pin_without_a_net_fails():
+    with pytest.raises(TimeError, match="query0: OpenSTA gave no net of u3/Y"):
+        timing.reconvergent([line for line in net_lines("a") if "u3/Y" not in line], "query0", PINS)
+
+
+def test_garbled_net_line_fails():
+    with pytest.raises(TimeError, match="unparsed net line"):
+        timing.reconvergent(["halo net query0 u1/A"], "query0", PINS)
+
+
+class Listing:
+    """OpenSTA's listing as a query: each endpoint gives its rows up to the count asked, with every distinct path
+    repeated under eight timing groups."""
+
+    def __init__(self, distinct):
+        self.distinct = distinct
+        self.asked = []
+
+    def __call__(self, asked):
+        self.asked.append(asked)
+        rows = []
+        for endpoint, count in self.distinct.items():
+            listing = [(endpoint, 0.1 * rank, f"s{rank}") for rank in range(count) for _ in range(8)]
+            rows += listing[:asked]
+        return candidate_lines(rows)
+
+
+def test_gather_asks_again_until_each_endpoint_has_ten_distinct_paths():
+    query = Listing({"y": 30, "z": 2})
+    found = timing.gather(query)
+    assert query.asked == [40, 160]
+    assert len(found["y"]) == 20 and len(found["z"]) == 2
+
+
+def test_gather_stops_where_every_endpoint_gave_all_it_has():
+    query = Listing({"y": 3, "z": 1})
+    assert [len(paths) for paths in timing.gather(query).values()] == [3, 1]
+    assert query.asked == [40]
+
+
+def test_gather_past_its_limit_fails():
+    with pytest.raises(TimeError, match="the first 64 paths that OpenSTA lists to y hold only 8 pin sequences"):
+        timing.gather(Listing({"y": 1000}), count=10, first=16, limit=64)
+
+
+def test_gather_just_inside_its_limit_passes():
+    assert len(timing.gather(Listing({"y": 1000}), count=10, first=16, limit=80)["y"]) == 10
+
+
+def test_gather_of_no_path_fails_with_what_to_do():
+    with pytest.raises(TimeError, match="no timed path to any output; give the inputs set_input_delay"):
+        timing.gather(lambda asked: ["halo end"])
 
 
 # PATH REPORTS
@@ -279,14 +407,26 @@ def study_path(cells):
             "edges": {"rise": {"arrival": 0.7}, "fall": {"arrival": 0.9}}}
 
 
-def test_paths_through_every_study_cell_pass(capsys):
-    timing.report("tt", [study_path(timing.STUDY[:3]), study_path(timing.STUDY[3:])])
-    assert "path0: sel to gt" in capsys.readouterr().out
+def test_report_names_the_study_cells_on_the_paths_and_on_none(capsys):
+    held = timing.report("tt", [study_path(timing.STUDY[:2]), study_path(["sg13g2_inv_1", "sg13g2_nor4_2"])],
+                         {"gt": [(0.5, ())]})
+    out = capsys.readouterr().out
+    assert held == ["sg13g2_nand3_1", "sg13g2_a21oi_2", "sg13g2_nor4_2"]
+    assert "study cells on the paths at tt: sg13g2_nand3_1 sg13g2_a21oi_2 sg13g2_nor4_2; on no path: sg13g2_xor2_1 " \
+           "sg13g2_mux2_1 sg13g2_buf_8" in out
 
 
-def test_a_study_cell_on_no_path_fails_by_name():
-    with pytest.raises(TimeError, match="at tt no path runs through sg13g2_nor4_2"):
-        timing.report("tt", [study_path([cell for cell in timing.STUDY if cell != "sg13g2_nor4_2"])])
+def test_report_counts_the_paths_of_each_endpoint(capsys):
+    paths = [dict(study_path(["sg13g2_inv_1"]), end=end) for end in ("gt", "eq", "gt")]
+    timing.report("tt", paths, {"eq": [(0.4, ())], "gt": [(0.3, ())], "ne": [(0.9, ())]})
+    out = capsys.readouterr().out
+    assert "paths from each endpoint: gt 2, eq 1, ne 0" in out
+    assert "the design has 3 distinct paths, fewer than 10" in out
+
+
+def test_report_of_ten_paths_says_nothing_of_fewer(capsys):
+    timing.report("tt", [study_path(["sg13g2_inv_1"])] * 10, {"gt": [(0.5, ())]})
+    assert "fewer than" not in capsys.readouterr().out
 
 
 # PORT LOADS AND CLOCK

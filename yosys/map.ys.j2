@@ -4,7 +4,7 @@ read_liberty -lib {{ merged }}
 # DESIGN
 read_verilog {{ design }}
 hierarchy -check -top {{ top }}
-synth -top {{ top }} -noabc
+synth -top {{ top }} -flatten -noabc
 
 # MAPPING
 # The default ABC script runs scorr, which warns on every combinational design.

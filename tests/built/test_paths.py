@@ -8,8 +8,7 @@ from liberty.parser import parse_liberty
 
 from halo_rail import arcs as arcs_step
 from halo_rail import bench_unseen, grid, kit, measure, rerun, rewrite, spice
-from halo_rail.bench_unseen import read_tables
-from halo_rail.table import bilinear, linear
+from halo_rail.table import bilinear, linear, read_tables
 
 BUILD = Path(os.environ.get("HALO_RAIL_BUILD", Path(__file__).resolve().parents[2] / "build"))
 CASES = Path(__file__).resolve().parents[1] / "cases"

@@ -10,8 +10,7 @@ from liberty.parser import parse_liberty
 from halo_rail import kit
 from halo_rail import map as mapping
 from halo_rail import time as timing
-from halo_rail.bench_unseen import read_tables
-from halo_rail.table import bilinear, linear
+from halo_rail.table import bilinear, linear, read_tables
 
 BUILD = Path(os.environ.get("HALO_RAIL_BUILD", Path(__file__).resolve().parents[2] / "build"))
 CASES = Path(__file__).resolve().parents[1] / "cases"
@@ -41,11 +40,20 @@ def test_report_dcalc_stages_add_up_to_the_held_arrival(corner):
 
 # THE TEN PATHS
 
-def test_paths_at_tt_hold_every_study_cell_and_the_senses_the_study_needs():
+# The time step takes any design's paths as they come, and designs/csp.v is drawn so that each study cell lies on
+# one of its ten worst paths at every corner.
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_paths_of_the_design_hold_every_study_cell(corner):
+    found = paths(corner)
+    assert len(found) == 10 and len({path["end"] for path in found}) == 10
+    cells = {stage["cell"] for path in found for stage in path["stages"]}
+    assert set(timing.STUDY) <= cells, f"at {corner} no path runs through {set(timing.STUDY) - cells}"
+
+
+def test_paths_at_tt_hold_the_senses_the_study_needs():
     found = paths("tt")
-    assert len(found) == 10
     stages = [stage for path in found for stage in path["stages"]]
-    assert set(timing.STUDY) <= {stage["cell"] for stage in stages}
     xor = {stage["sense"] for stage in stages if stage["cell"] == "sg13g2_xor2_1"}
     assert xor == {"positive", "negative"}
     assert any(stage["cell"] == "sg13g2_mux2_1" and stage["input"] == "S" for stage in stages)

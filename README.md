@@ -13,7 +13,18 @@ On a fresh machine, from the repository's root:
 | `make` | makes a virtual environment in `.venv`, characterises the cells at tt, ss and ff and writes `build/lib/CORNER/halo_rail_CORNER.lib` (and one file per cell beside it) and the PWL library of Ipower waveforms in `build/pwl/CORNER/`, then maps the design in `designs/` with Yosys, times its ten worst paths in OpenSTA (`build/map/`, `build/time/CORNER/paths.json`) and reruns each path in ngspice at ideal supplies (`build/rerun/CORNER/ideal.json`) |
 | `make test` | runs pytest, builds the library and the path study, runs the tests in `tests/built` on them and runs `signoff run signoff/halo-rail.toml` once, whole |
 
-The characterise step prints, for each cell and corner, the ngspice transient iterations that its runs took, which is the count that the characterisation budget is held on. `make study` maps, times and reruns the design again on the libraries in `build/lib`; it always times the netlist mapped with the tt library, so tt must be among the corners. The rerun step prints, for each corner, OpenSTA's and ngspice's delay of every path on both edges, the median and worst error of the report_dcalc stage delays and of the report_power path energy, the paths that qualify for the bounce bound, and the ngspice transient iterations of the ten runs. `make pwl` rewrites the PWL library from the kept waveforms without ngspice. `python -m halo_rail.bench_unseen --every-cell` runs the unseen-point bench at the midpoint of every grid cell in place of its walk, as a review of the interpolation that CI does not run (about 2.5 minutes a corner on 8 cores). `make CORNERS=tt` builds one corner, `CHARACTERISE="CELL ..."` runs ngspice for some cells only and rewrites the library from the measurements of the others, and `JOBS=N` sets the number of ngspice workers (default: the core count).
+The characterise step prints, for each cell and corner, the ngspice transient iterations that its runs took, which is the count that the characterisation budget is held on. `make study` maps, times and reruns the design again on the libraries in `build/lib` (designs/csp.v unless DESIGN, TOP and SDC name another, as below); it always times the netlist mapped with the tt library, so tt must be among the corners. The rerun step prints, for each corner, OpenSTA's and ngspice's delay of every path on both edges, the median and worst error of the report_dcalc stage delays and of the report_power path energy, the paths that qualify for the bounce bound, and the ngspice transient iterations of the ten runs. `make pwl` rewrites the PWL library from the kept waveforms without ngspice. `python -m halo_rail.bench_unseen --every-cell` runs the unseen-point bench at the midpoint of every grid cell in place of its walk, as a review of the interpolation that CI does not run (about 2.5 minutes a corner on 8 cores). `make CORNERS=tt` builds one corner, `CHARACTERISE="CELL ..."` runs ngspice for some cells only and rewrites the library from the measurements of the others, and `JOBS=N` sets the number of ngspice workers (default: the core count).
+
+## A design of your own
+
+`make study` takes a combinational design, its top module and its SDC, and writes over the study of the project's own design in `build/map`, `build/time` and `build/rerun`. The library must be built first (`make lib`). For example, the eight-bit comparator that the tests use:
+
+```
+make lib
+make study DESIGN=tests/cases/cmp8.v TOP=cmp8 SDC=tests/cases/cmp8.sdc CORNERS=tt
+```
+
+The design may hold modules of its own, which Yosys flattens, and cells of the library instantiated by name. The SDC must give one clock, input delays and output delays, because the study times paths from input ports to output ports. With fewer than ten outputs the time step takes the next worst paths through other pins once every output has its worst, and with fewer than ten distinct paths it takes all of them and says how many. A design that cannot be studied (no constrained path, a cell that the library lacks, an SDC that OpenSTA can't read, a path from a register) stops the step with one line that names the design and what to change. `make test` studies the project's own design again before sign-off.
 
 ## Tools
 
