@@ -1,7 +1,9 @@
 * halo-rail {{ title }}
 {{ models }}
 .temp {{ temp }}
-.option klu method=gear reltol=1e-4
+* Pivot threshold raised from 1e-3 to 1e-2. Held inputs can leave nodes floating (N3 to N4 of sg13g2_xor2_1 with
+* both inputs low), and with the default KLU fails every stepping method on the operating point.
+.option klu method=gear reltol=1e-4 pivrel=1e-2
 
 * SUPPLIES
 {% if variant == "ideal" %}

@@ -331,3 +331,83 @@ The repair moved the peak of the interpolated current to the monotone cubic of t
      - low
      - The edge deck writes 16 digits and the check allows 10⁻¹³ of the corner's time, under every run's loss window.
      - tests/test_timestep.py: a sample just inside and just past the tolerance; the corner reruns of the full build (run P in the Results notes).
+
+Review of the path study on a user's design
+-------------------------------------------
+
+The path study was tried as a new user would, on three small combinational designs that are not in the project, with the libraries of a clean build of commit b38fee7. None got through, and rows W-1 to W-4 are those failures. Rows W-5 and W-6 came up while the fix was built, on tests/cases/reconvergent.v and tests/cases/cmp8.v. One reviewer was then given the specification, the plan and commit f4a5692 with its build, wrote 14 small designs and 9 SDCs of its own and ran them through map, time and the ideal rerun at tt. Rows W-7 to W-13 are its findings, and W-6 was revised after it. Five of its designs (the two adders, the generate loop, the netlist constants and the SDC constant) were rerun on the fixes, and every path delay of the last three held within 10 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - W-1
+     - A hierarchical netlist (a top module that instantiates small gate modules) stops the map step with "the mapped netlist holds cells that the library does not", naming the user's own modules, because the Yosys script never flattens.
+     - high
+     - ``synth -flatten`` before ABC. A cell instantiated by name inside a module keeps its hierarchical name as an escaped identifier.
+     - tests/test_map.py: two levels of modules map to one flat module of library cells. tests/built/test_user_design.py: tests/cases/cmp8.v (two levels) maps at tt and keeps ``\low.u_eq`` and ``\high.u_ne``.
+   * - W-2
+     - A design with seven outputs stops the time step with "the design has 7 timed endpoints, fewer than 10".
+     - high
+     - After the worst path to each endpoint, the next worst paths to any endpoint through other pins are taken by slack, as ``report_checks -group_path_count 10 -endpoint_path_count 10 -unique_paths_to_endpoint`` orders them, with a pin sequence that OpenSTA lists under several timing groups kept once. A design with fewer than ten distinct paths gives what it has and says how many. The step prints how many paths each endpoint gave.
+     - tests/test_time.py: four endpoints give ten paths in either order of listing, three distinct paths give three, a repeated pin sequence is kept once, and the query grows until each endpoint has ten or has given all, with a case just past its limit. tests/built/test_user_design.py: tests/cases/cmp8.v gives ten distinct paths from four outputs, and tests/cases/p4.v gives its three.
+   * - W-3
+     - Eleven outputs, flattened by hand, 90 cells: the time step times all ten paths and then fails with "at tt no path runs through sg13g2_buf_8", a rule that holds for designs/csp.v alone.
+     - high
+     - The time step prints which study cells the paths hold. The rule is a test of designs/csp.v.
+     - tests/built/test_study.py: every study cell lies on one of the ten paths of designs/csp.v at tt, ss and ff. tests/test_time.py: the printed list names the cells on the paths and on none.
+   * - W-4
+     - The same design with that check taken out stops the rerun with "path0: the deck lacks _137_/B, _137_/C, _099_/B, _137_, _099_, _080_". The start port drives four cells, the time step lists the three off the path as load cells, and write_path_spice writes no load cell on the start net.
+     - high
+     - The time step prints each load pin with the path pin of its net, and the rewrite adds every listed load cell that the deck lacks at its held pins, each load pin on its path net, in every variant. A load that the time step lists and the deck lacks is never an error.
+     - tests/test_rewrite.py: load cells of the start net and of an inner net added to the written deck fixture, held low and high. tests/test_rerun.py: a load cell of the start net takes the start's time origin and slew. tests/built/test_user_design.py: in tests/cases/cmp8.v every path from ``inv`` gains the start net's cells that write_path_spice leaves out, and all ten paths hold their delay within 10 % at tt (Results notes, run T).
+   * - W-5
+     - Reconvergent fanout, in tests/cases/reconvergent.v. A path whose cell has a side input on a net of the same path (u5 = NAND of a and the inverter of a) is held by case analysis at a level that its own start switches, and write_path_spice both ties that pin and wires it to the start net. A load cell on two path nets is written once, with its second pin tied low and wired to its net, and the rerun stopped with "the held pin u3/B is wired to a net in the deck".
+     - medium
+     - Such a path is left out and printed with the pin, and the next path takes its place. A load pin joins its path net wherever write_path_spice ties it. A load cell with two inputs on path nets disqualifies its path for the bounce bound, because no characterised edge switches two inputs of one cell.
+     - tests/test_time.py: a side input on the start net is found, one off the path nets is not. tests/test_rewrite.py and tests/test_rerun.py: a load pin that the deck ties low takes its net and gives the reason. tests/built/test_user_design.py: the two paths of tests/cases/reconvergent.v are left out, and the path to y keeps both NANDs switching on both inputs.
+   * - W-6
+     - Four decks of tests/cases/cmp8.v (the paths from b[0], b[1], b[2] and b[4]) stopped the rerun with "Warning: Dynamic gmin stepping failed", because five sg13g2_xor2_1 with both inputs low leave the node between N3 and N4 floating. ngspice then found the operating point by source stepping. The first fix accepted that where the log said so, and the review found a deck of its own that printed singular-matrix warnings on the way (W-7), and one where source stepping failed as well.
+     - medium
+     - The first fix is withdrawn, and the runner again fails a run on any of these messages. The path deck sets KLU's pivot threshold to 1e-2, with which every deck of the tests and of the review reaches its operating point by gmin stepping (31 decks). The ten tt decks of designs/csp.v give the same transient iterations and waveforms within 10⁻¹⁰ V.
+     - tests/test_rewrite.py: five sg13g2_xor2_1 in a chain, with A held low, reach the operating point in the path deck and fail without the threshold. tests/built/test_user_design.py: the decks of tests/cases/cmp8.v run.
+   * - W-7
+     - A seven-output adder (its own design) stopped the rerun with "Warning: singular matrix: check node x_28_.net5", printed during gmin stepping ahead of "Source stepping completed".
+     - high
+     - As W-6.
+     - As W-6.
+   * - W-8
+     - Cells named inside a generate loop (``m.slice[0].u.u_inv``) stopped the time step with "report_power gave no row", because report_power escapes the brackets, and then the rewrite, because write_path_spice escapes them in the deck's nodes.
+     - medium
+     - report_power rows and written decks are read with the escapes taken out. The deck names each instance in letters, digits and underscores, and two instances that would share a name fail.
+     - tests/test_time.py and tests/test_rewrite.py: escaped names read back plain, an instance with brackets named plainly in the deck, a clash of names. tests/built/test_user_design.py: tests/cases/generate.v through map, time and rerun.
+   * - W-9
+     - A design with a register passed the map step, whose check counts only instances, and then stopped the time step with "Error: 171 ... syntax error" on the always block that write_verilog left.
+     - medium
+     - The map step lists every Yosys cell that ABC left unmapped and refuses the design in one line that names it and asks for a combinational design.
+     - tests/test_map.py: a listing with one flip-flop and with four cells. tests/built/test_user_design.py: a register refused at map.
+   * - W-10
+     - A load cell input tied to 1'b1 in the netlist was held low in the deck and in report_power, so the load cell never switched where the design has it invert every cycle. Both sides agreed (path energy −1.5 %), so no figure showed it. An SDC ``set_case_analysis`` on a port failed the time step with OpenSTA's warning 1521, because sensitisation set a don't-care pin against it.
+     - medium
+     - Every input of the path cells carries the constant that OpenSTA simulates from the netlist and the SDC, and sensitisation takes only the states that agree with it. Held inputs of load cells take the same constant, read before the path's own case analysis, and low where there is none.
+     - tests/test_time.py: the slowest state that agrees with one and with two constants, a constant of another instance, constants that no state agrees with. tests/built/test_user_design.py: tests/cases/constants.v and tests/cases/fanout.v with tests/cases/fanout_case.sdc.
+   * - W-11
+     - Eleven outputs, where the worst path to sum[1] was left out under W-5: the step took a second path to another endpoint and the eleventh endpoint instead of the next path to sum[1] (b[0] to sum[1], slack 0.870 ns), which case analysis can hold.
+     - low
+     - A left-out path gives its place to the next path of its own endpoint, which then ranks among the worst paths of the endpoints, and the chosen paths are held only once the choice is final.
+     - tests/test_time.py: eleven endpoints with the first path to one left out, and an endpoint whose every path is left out.
+   * - W-12
+     - On the adder designs of W-7 and W-11 the ideal reruns miss the path delay bound on falling starts: worst ratio 1.079 on the seven-output design and 1.577 on the eleven-output one (the path to eq, OpenSTA 425.5 ps against 367.5 ps). The stage behind the worst is sg13g2_xor2_1 B falling with A held high, 181.7 ps in report_dcalc against 137.3 ps in ngspice at an input slew of 135.9 ps from OpenSTA. The rerun step exited 0 and printed only ratios.
+     - medium
+     - The rerun step prints the path edges that miss 10 % of ngspice, worst first, and the README says that signoff holds the bound on designs/csp.v alone. The cause is not found. OpenSTA charges each load pin at its Liberty capacitance, the largest over its arc states, where the deck holds load cells in one state, as the first stage of designs/csp.v shows (``study:miss:first_stage_lumped_tt_*``), but that has not been measured on these stages. Open.
+     - tests/test_rerun.py: the misses listed worst first in either order, and none. The two designs are the reviewer's and are not in the project.
+   * - W-13
+     - Two outputs on one net count as two distinct paths, so a design gives the same circuit twice (the reviewer's design with ``assign y2 = y1``, 148.8 ps against 148.6 ps on both).
+     - low
+     - None. OpenSTA times the two ports as two endpoints with their own output delays and loads, and the rerun of each is a correct run of that port.
+     - None.

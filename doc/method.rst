@@ -521,7 +521,7 @@ designs/csp.v is a compare, select and parity slice of three 8-bit operands. A s
 Mapping
 ~~~~~~~
 
-``python -m halo_rail.map`` runs Yosys with yosys/map.ys.j2 on the merged library of each corner: ``synth -flatten -noabc``, then ``abc -liberty`` with a script for combinational logic (strash, fraig, dc2, dch and the &nf mapper), because the default script runs scorr, which warns on every combinational design (P-3 of the design review). A second Yosys session per corner reads every per-cell file with ``read_liberty -lib``, because ABC cannot map with a library of one cell. Every line that Yosys prints is scanned, and a warning or an error fails the step with that line. The design is flattened before mapping, so a user's modules never reach the netlist, and a cell that is instantiated by name inside a module keeps its hierarchical name as an escaped identifier (``\low.u_eq``). A mapped instance of a cell that the library does not hold fails the step. The tt netlist is the one that is timed at every corner, and the ss and ff maps show that Yosys maps with those libraries too. At every corner the design maps to 96 cells: 3 sg13g2_a21oi_2, 1 sg13g2_buf_8, 21 sg13g2_inv_1, 16 sg13g2_mux2_1, 23 sg13g2_nand2_1, 7 sg13g2_nand3_1, 3 sg13g2_nor4_2 and 22 sg13g2_xor2_1.
+``python -m halo_rail.map`` runs Yosys with yosys/map.ys.j2 on the merged library of each corner: ``synth -flatten -noabc``, then ``abc -liberty`` with a script for combinational logic (strash, fraig, dc2, dch and the &nf mapper), because the default script runs scorr, which warns on every combinational design (P-3 of the design review). A second Yosys session per corner reads every per-cell file with ``read_liberty -lib``, because ABC cannot map with a library of one cell. Every line that Yosys prints is scanned, and a warning or an error fails the step with that line. The design is flattened before mapping, so a user's modules never reach the netlist, and a cell that is instantiated by name inside a module keeps its hierarchical name as an escaped identifier (``\low.u_eq``). A mapped instance of a cell that the library does not hold fails the step, and so does any Yosys cell that ABC left unmapped, such as the flip-flop of a register, because the study times combinational paths from port to port. The tt netlist is the one that is timed at every corner, and the ss and ff maps show that Yosys maps with those libraries too. At every corner the design maps to 96 cells: 3 sg13g2_a21oi_2, 1 sg13g2_buf_8, 21 sg13g2_inv_1, 16 sg13g2_mux2_1, 23 sg13g2_nand2_1, 7 sg13g2_nand3_1, 3 sg13g2_nor4_2 and 22 sg13g2_xor2_1.
 
 Timing and sensitisation
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -532,15 +532,15 @@ Timing and sensitisation
 - where the design has fewer than ten endpoints, the next worst paths to any endpoint through other pins, in order of slack, as ``report_checks -group_path_count 10 -endpoint_path_count 10 -unique_paths_to_endpoint`` would give them;
 - where the design has fewer than ten distinct paths, all of them, and the step says how many.
 
-A port wired straight to an output passes no cell and is not a path of the study. Each chosen path is reported again through its own pins with its edges, arrivals, slews and loads, and a report that leaves those pins fails the step. A path where an input of one of its cells, off the path, lies on a net of the same path (reconvergent fanout, such as a NAND that sees both the start and an inverter of it) is left out and printed with that pin, because case analysis can't hold a pin that the path itself switches, and the next path in the order above takes its place. The step prints how many paths each endpoint gave and which study cells the paths hold. For designs/csp.v, whose 21 outputs give one path each, this is the choice of the earlier rule, and tests/built/test_study.py holds that every study cell lies on one of its paths at every corner.
+A port wired straight to an output passes no cell and is not a path of the study. Each chosen path is reported again through its own pins with its edges, arrivals, slews and loads, and a report that leaves those pins fails the step. A path where an input of one of its cells, off the path, lies on a net of the same path (reconvergent fanout, such as a NAND that sees both the start and an inverter of it) is left out and printed with that pin, because case analysis can't hold a pin that the path itself switches. The next path to the same endpoint then takes its place in the order above. A constant that the netlist ties to a pin or that the SDC sets with ``set_case_analysis`` is read from OpenSTA for every input of the path cells, and sensitisation takes only the states that agree with it. The step prints how many paths each endpoint gave and which study cells the paths hold. For designs/csp.v, whose 21 outputs give one path each, this is the choice of the earlier rule, and tests/built/test_study.py holds that every study cell lies on one of its paths at every corner.
 
 Each stage is then sensitised (P-1). Its input and output edges give a sense, and of the ``when`` states of that pin with that sense, the one with the largest delay at the stage's input slew and output load is taken, the delay being the larger of the rise and fall tables so that both edges of the cycle count. The path is timed again in a session of its own, with every side pin of every stage held by ``set_case_analysis`` at the level of its state, from a rising and from a falling start through the same pins. The step fails a path whose held report leaves those pins, or a stage whose held edge is not the one that its state gives. For each path and start edge the step writes:
 
 - the stages, with instance, cell, pins, edges, arrival, slew, load and the held side vector (build/time/CORNER/paths.json)
 - report_dcalc of every stage arc under the case analysis, with the delay of the state's group picked from it
 - the write_path_spice deck, with a subcircuit file that holds each cell's ``.subckt`` line and ``.ends`` only, because write_path_spice takes the last word of an X line as the subcircuit and the kit's lines end in ``m=1``
-- report_power of the path cells and the load cells (cells on a path net off the path), with every input still, the start port and the path pins switching twice a period, and every pin that the deck holds at activity 0 and the duty of its level (P-4). The deck ties the other inputs of load cells low.
-- each load cell's pins on path nets, with the path pin of the same net, so that the rewrite can place a load cell that write_path_spice leaves out. A load cell with pins on two path nets has both as load pins and switches on both.
+- report_power of the path cells and the load cells (cells on a path net off the path), with every input still, the start port and the path pins switching twice a period, and every pin that the deck holds at activity 0 and the duty of its level (P-4).
+- each load cell's pins on path nets, with the path pin of the same net, so that the rewrite can place a load cell that write_path_spice leaves out. A load cell with pins on two path nets has both as load pins and switches on both. Its other inputs are held at the constant that the netlist or the SDC gives them, read before the case analysis of the path, and low where there is none.
 
 report_dcalc prints every timing group of a pin, whatever the case analysis, in the reverse of the order of the Liberty file, so the step takes the group of the state by its place in the file. The sum of the stage delays so found equals the held arrival within 1 ps on every path (tests/built/test_study.py).
 
@@ -625,7 +625,7 @@ The deck that write_path_spice writes cannot be run as it stands, so ``halo_rail
 
 A pin that the deck ties but the held path does not hold, a held pin that the deck wires to a net, an input on a net that nothing drives, a load cell whose output reaches another cell, and a port load on no net of the deck each fail the step with the pin named. The same rewrite will give the package and macro variants.
 
-Gmin stepping fails on the operating point of some decks, where a node floats between two off devices (the node between N3 and N4 of sg13g2_xor2_1 with both inputs low, on the b paths of tests/cases/cmp8.v). ngspice then takes source stepping, and the runner accepts the operating point only where the log says that source stepping completed. A failed source stepping, or a gmin failure without it, still fails the run.
+The path deck sets KLU's pivot threshold to 1e-2 (the default is 1e-3). Held inputs can leave a node floating between two off devices, such as the node between N3 and N4 of sg13g2_xor2_1 with both inputs low, and on such decks (the paths from b in tests/cases/cmp8.v) gmin stepping, and on some source stepping too, failed with the default. The runner fails a run on either message. With the higher threshold every path deck of the tests and of the review below reaches its operating point by gmin stepping, and the ten tt decks of designs/csp.v give the same waveforms within 10⁻¹⁰ V and the same transient iterations.
 
 The ``tran`` step is limited to 5 ps. On the path to gt at tt, a limit of 2 ps moved the delay from the start to any path pin by 0.93 ps at most and the cycle energy by 0.03 %, and 10 ps moved the crossings by up to 3.5 ps, while 5 ps took 43 % of the transient iterations of 2 ps (2,779 against 6,398).
 
@@ -648,6 +648,8 @@ Ideal reruns
      - energy drawn from VDD over each half of the cycle, less the static current at the start of that half times its length, against report_power's internal power of the path and load cells and switching power of the path cells, times the clock period, in which every path net switches twice. The switching power of load cells is left out, because their outputs float in the deck while OpenSTA charges their fanout in the design
    * - time origin
      - for every instance input on a path net and both edges, the deck input's 50 % crossing plus arrival(pin) − arrival(start) (DR-4), for the macro step
+
+The step prints every path and edge whose delay misses 10 % of ngspice, or none. The bound is held by signoff on designs/csp.v alone, so on a user's design that line is where a miss shows.
 
 The path delay bench (``python -m halo_rail.bench_paths``) runs the same decks with the header and netlist that signoff gives it and prints ``delay_ratio``, the worst error over 10 % of the ngspice delay across the ten paths and both edges. The signoff row path_delay holds it at 1 at tt, ss and ff (C-4). Each path and edge is printed with its error, and a miss by name.
 

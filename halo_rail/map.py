@@ -93,13 +93,27 @@ def map_corner(design, top, lib_dir, corner, cells, out):
     folder = Path(out) / corner
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{top}.v"
-    netlist.unlink(missing_ok=True)
+    internal = folder / "internal.txt"
+    for path in (netlist, internal):
+        path.unlink(missing_ok=True)
     run_yosys(render("map.ys.j2", SCRIPTS, merged=merged.resolve(), design=Path(design).resolve(), top=top,
-                     netlist=netlist.resolve()), folder, "map")
+                     netlist=netlist.resolve(), internal=internal.resolve()), folder, "map")
     run_yosys(render("read.ys.j2", SCRIPTS, libraries=[path.resolve() for path in singles]), folder, "read")
-    if not netlist.exists():
-        raise MapError(f"yosys wrote no {netlist}")
+    for path in (netlist, internal):
+        if not path.exists():
+            raise MapError(f"yosys wrote no {path}")
+    check_internal(internal.read_text())
     return check_cells(instances(netlist.read_text()), cells)
+
+
+def check_internal(listing):
+    """Yosys cells that no library cell took, such as the flip-flops of a register, which the study can't time.
+    The listing holds one MODULE/CELL a line."""
+    left = sorted({line.split("/", 1)[-1] for line in listing.split()})
+    if left:
+        raise MapError(f"the mapped design keeps cells that no library cell took ({len(left)}: {', '.join(left[:3])}"
+                       f"{', ...' if len(left) > 3 else ''}); the study takes combinational designs, so give it one "
+                       f"without registers or latches")
 
 
 def main(argv=None):

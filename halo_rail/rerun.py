@@ -304,6 +304,10 @@ def report(corner, records, qualified):
         words = [f"{edge} OpenSTA {entry['sta_ps']:.1f} ps, ngspice {entry['ngspice_ps']:.1f} ps, ratio "
                  f"{entry['ratio']:.3f}" for edge, entry in record["edges"].items()]
         print(f"  {record['name']} {record['start']} to {record['end']}: {'; '.join(words)}")
+    misses = sorted(((entry["ratio"], record["name"], edge) for record in records
+                     for edge, entry in record["edges"].items() if entry["ratio"] > 1), reverse=True)
+    print(f"  path delays past {RELATIVE:.0%} of ngspice at {corner}: "
+          f"{', '.join(f'{name} start {edge} (ratio {ratio:.3f})' for ratio, name, edge in misses) or 'none'}")
     stages = [dict(stage, path=record["name"], edge=edge) for record in records
               for edge, entry in record["edges"].items() for stage in entry["stages"]]
     for stage in stages:

@@ -55,7 +55,8 @@ def parse(text, name="deck"):
     if not text.startswith("* Path from"):
         raise RewriteError(f"{name}: line 1 is not a write_path_spice title: {text.splitlines()[:1]}")
     for number, line in logical_lines(text):
-        words = line.split()
+        # write_path_spice escapes the brackets of a name that a generate loop gave
+        words = line.replace("\\", "").split()
         if number == 1:
             if not line.startswith("* Path from"):
                 raise RewriteError(f"{name}: line 1 is not a write_path_spice title: {line.strip()!r}")
@@ -314,9 +315,14 @@ def check_drivers(path, written, nets, instances, cells):
 def deck(circuit, variant, models, temp, file):
     if variant not in VARIANTS:
         raise RewriteError(f"no deck variant {variant!r}")
+    instances = [(re.sub(r"[^A-Za-z0-9_]", "_", name), cell, nets) for name, cell, nets in circuit.instances]
+    names = [name for name, _, _ in instances]
+    doubled = sorted({name for name in names if names.count(name) > 1})
+    if doubled:
+        raise RewriteError(f"two instances take the name X{doubled[0]} in the deck")
     ramp = " ".join(f"{time:.6e} {volts:g}" for time, volts in circuit.ramp)
     return spice.render("path.sp.j2", title=f"{circuit.title}, {variant}", models=models, temp=temp, vdd=circuit.vdd,
-                        variant=variant, start=circuit.start, ramp=ramp, instances=circuit.instances,
+                        variant=variant, start=circuit.start, ramp=ramp, instances=instances,
                         loads=circuit.loads, step=f"{MAX_STEP / 2:.3e}", stop=f"{circuit.stop:.6e}",
                         max_step=f"{MAX_STEP:.3e}", file=file,
                         probes=list(dict.fromkeys(net for _, net in circuit.probes)))

@@ -20,10 +20,7 @@ from halo_rail import kit
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|undefined parameter|could not find|is not a valid|failed!|"
-                    r"too (few|many) parameters|singular matrix|gmin stepping failed|source stepping failed",
-                    re.I | re.M)
-GMIN = re.compile(r"gmin stepping failed", re.I)
-SOURCE_STEPPED = re.compile(r"^\s*Note: Source stepping completed\s*$", re.I | re.M)
+                    r"too (few|many) parameters|singular matrix|gmin stepping failed", re.I | re.M)
 CACHE_FORMAT = "halo-rail ngspice cache 2"
 TRAN = re.compile(r"^\s*tran\s", re.I | re.M)
 ITERATIONS = re.compile(r"^\s*Transient iterations\s*=\s*(\S+)\s*$", re.M)
@@ -34,16 +31,6 @@ OSDI = re.compile(r"^\s*osdi\s+(\"[^\"]*\"|'[^']*'|\S+)", re.I)
 
 class SpiceError(Exception):
     pass
-
-
-def log_errors(log):
-    """Lines of an ngspice log that fail its run. Gmin stepping fails on some path decks whose operating point
-    holds floating nodes (the net between two off NMOS of sg13g2_xor2_1 with both inputs low), and ngspice then
-    takes source stepping, so its failure stands only where source stepping did not complete."""
-    bad = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
-    if SOURCE_STEPPED.search(log):
-        bad = [line for line in bad if not GMIN.search(line)]
-    return bad
 
 
 def render(template, folder=DECKS, **values):
@@ -257,7 +244,7 @@ class Runner:
             code = process.returncode = os.waitstatus_to_exitcode(status)
             job.cpu = usage.ru_utime + usage.ru_stime
             log = log_path.read_text()
-            bad = log_errors(log)
+            bad = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
             if code != 0 or bad:
                 raise SpiceError(f"ngspice failed on {job.name} (exit {code}): "
                                  f"{'; '.join(bad[:3]) or log.strip().splitlines()[-1:]}; see {log_path}")

@@ -127,14 +127,16 @@ def gather(query, count=PATHS, first=4 * PATHS, limit=QUERY_LIMIT):
         asked = min(4 * asked, limit)
 
 
-def choose(found, count=PATHS):
+def choose(found, count=PATHS, excluded=()):
     """The worst path to each endpoint, by slack, then the next worst paths to any endpoint through other pins,
-    by slack, until count. Ties go by endpoint name and then by OpenSTA's order. count=None gives them all in
-    that order."""
-    firsts = sorted((paths[0][0], endpoint, 0) for endpoint, paths in found.items())
-    rest = sorted((slack, endpoint, rank) for endpoint, paths in found.items()
-                  for rank, (slack, _) in enumerate(paths) if rank > 0)
-    chosen = (firsts + rest)[:count]
+    by slack, until count. Ties go by endpoint name and then by OpenSTA's order. A path whose pins are excluded is
+    passed over, so that the next path to its endpoint takes its place. count=None gives them all in that order."""
+    firsts, rest = [], []
+    for endpoint, paths in found.items():
+        ranks = [rank for rank, (_, pins) in enumerate(paths) if pins not in excluded]
+        for place, rank in enumerate(ranks):
+            (rest if place else firsts).append((paths[rank][0], endpoint, rank))
+    chosen = (sorted(firsts) + sorted(rest))[:count]
     for _, endpoint, rank in chosen:
         start = found[endpoint][rank][1][0]
         if "/" in start:
@@ -144,26 +146,29 @@ def choose(found, count=PATHS):
             for slack, endpoint, rank in chosen]
 
 
-def reconvergent(printed, name, pins):
-    """Inputs of the path's cells, off the path, that lie on a net of the path. Case analysis can't hold such a pin
-    while the path switches its net."""
-    nets, found = {}, []
+def path_inputs(printed, name, pins):
+    """{pin: (net, constant)} of the path pins and of every input of the path's cells, with the constant 0 or 1 that
+    the netlist or the SDC gives a pin, else None."""
+    found = {}
     for line in printed:
         words = line.split()
         if words[:3] != ["halo", "net", name]:
             continue
-        if len(words) != 5:
+        if len(words) != 6 or words[5] not in ("0", "1", "X"):
             raise TimeError(f"unparsed net line: {line.strip()}")
-        nets[words[3]] = words[4]
-    inner = pins[1:-1]
-    missing = [pin for pin in inner if pin not in nets]
+        found[words[3]] = (words[4], None if words[5] == "X" else int(words[5]))
+    missing = [pin for pin in pins[1:-1] if pin not in found]
     if missing:
         raise TimeError(f"{name}: OpenSTA gave no net of {', '.join(missing)}")
-    path_nets = {nets[pin] for pin in inner}
-    for pin, net in sorted(nets.items()):
-        if pin not in inner and net in path_nets:
-            found.append(f"{pin} on {net}")
     return found
+
+
+def reconvergent(inputs, pins):
+    """Inputs of the path's cells, off the path, that lie on a net of the path. Case analysis can't hold such a pin
+    while the path switches its net."""
+    inner = pins[1:-1]
+    path_nets = {inputs[pin][0] for pin in inner}
+    return [f"{pin} on {net}" for pin, (net, _) in sorted(inputs.items()) if pin not in inner and net in path_nets]
 
 
 def path_points(lines):
@@ -204,15 +209,23 @@ def stages(points):
 
 # SENSITISATION
 
-def sensitise(stage, described, tables):
-    """The when state of the stage's pin that gives its edge pair and is the slowest of that sense at the stage's
-    slew and load, over both edges of the cycle."""
+def sensitise(stage, described, tables, constants=None):
+    """The when state of the stage's pin that gives its edge pair, agrees with the constants that the netlist or
+    the SDC gives its side pins ({pin: level}), and is the slowest of that sense at the stage's slew and load, over
+    both edges of the cycle."""
     sense = "positive" if stage["input_edge"] == stage["output_edge"] else "negative"
     candidates = [state for state in described["arcs"]
                   if state["pin"] == stage["input"] and state["output"] == stage["output"] and state["sense"] == sense]
     if not candidates:
         raise TimeError(f"{stage['instance']} ({stage['cell']}): no state of {stage['input']} gives {stage['output']} "
                         f"{stage['output_edge']} on {stage['input']} {stage['input_edge']}")
+    fixed = {pin: level for pin, level in (constants or {}).items() if pin.rsplit("/", 1)[0] == stage["instance"]}
+    candidates = [state for state in candidates
+                  if all(fixed.get(f"{stage['instance']}/{pin}", int(level)) == int(level)
+                         for pin, level in state["side"].items())]
+    if not candidates:
+        raise TimeError(f"{stage['instance']} ({stage['cell']}): no state of {stage['input']} with that edge agrees "
+                        f"with the constants {fixed} of its side pins")
     best, slowest = None, None
     for state in candidates:
         key = (stage["input"], state["when"])
@@ -312,7 +325,8 @@ def power_rows(lines):
             continue
         if abs(internal + switching + leakage - total) > 1e-6 * max(abs(total), 1e-18):
             raise TimeError(f"report_power row of {words[4]} does not add up: {line.strip()}")
-        found[words[4]] = {"internal": internal, "switching": switching, "leakage": leakage}
+        # report_power escapes the brackets of a name that a generate loop gave
+        found[words[4].replace("\\", "")] = {"internal": internal, "switching": switching, "leakage": leakage}
     if not found:
         raise TimeError("report_power printed no instance row")
     return found
@@ -405,46 +419,57 @@ class Timer:
     def run(self):
         found = gather(lambda asked: run_sta("endpoints.tcl", dict(self.settings, count=asked), self.folder,
                                              "endpoints"))
-        queue = choose(found, None)
         write_ports(self.ports, kit.CELLS)
-        paths, self.skipped, batch = [], [], 0
-        while queue and len(paths) < PATHS:
-            taken, queue = queue[:PATHS - len(paths)], queue[PATHS - len(paths):]
+
+        # REPORT UNTIL THE CHOSEN PATHS CAN ALL BE HELD
+        reported, skipped, batch = {}, {}, 0
+        while True:
+            fresh = [entry for entry in choose(found, PATHS, skipped) if tuple(entry["pins"]) not in reported]
+            if not fresh:
+                break
             listed = []
-            for number, entry in enumerate(taken):
+            for number, entry in enumerate(fresh):
                 pins = entry["pins"]
                 listed += [f"query{number}", pins[0], pins[1:-1], pins[-1]]
             printed = run_sta("paths.tcl", dict(self.settings, paths=listed), self.folder, f"paths{batch}")
             reports = sections(printed, "path")
             batch += 1
-            for number, entry in enumerate(taken):
-                query = f"query{number}"
+            for number, entry in enumerate(fresh):
+                query, pins = f"query{number}", tuple(entry["pins"])
                 if (query,) not in reports:
-                    raise TimeError(f"OpenSTA reported no path to {entry['endpoint']} through {' '.join(entry['pins'])}")
+                    raise TimeError(f"OpenSTA reported no path to {entry['endpoint']} through {' '.join(pins)}")
                 points = path_points(reports[(query,)])
-                if [point["pin"] for point in points] != entry["pins"]:
+                if tuple(point["pin"] for point in points) != pins:
                     raise TimeError(f"OpenSTA reported the path to {entry['endpoint']} through other pins than it "
                                     f"listed")
-                crossing = reconvergent(printed, query, entry["pins"])
+                inputs = path_inputs(printed, query, entry["pins"])
+                crossing = reconvergent(inputs, entry["pins"])
                 if crossing:
-                    self.skipped.append((entry, crossing))
-                    continue
-                paths.append(self.hold(len(paths), points, entry["slack"]))
-                paths[-1]["endpoint_rank"] = entry["rank"]
-        self.found = found
-        if not paths:
-            raise TimeError(f"each of the {len(self.skipped)} paths has a side input on a net of its own path, which "
+                    skipped[pins] = (entry, crossing)
+                else:
+                    reported[pins] = (points, {pin: level for pin, (_, level) in inputs.items() if level is not None})
+        self.found, self.skipped = found, list(skipped.values())
+
+        # HOLD THE CHOSEN PATHS
+        chosen = choose(found, PATHS, skipped)
+        if not chosen:
+            raise TimeError(f"each of the {len(skipped)} paths has a side input on a net of its own path, which "
                             f"case analysis can't hold; give the design a path whose side inputs come from other "
                             f"inputs")
+        paths = []
+        for number, entry in enumerate(chosen):
+            points, constants = reported[tuple(entry["pins"])]
+            paths.append(self.hold(number, points, entry["slack"], constants))
+            paths[-1]["endpoint_rank"] = entry["rank"]
         return paths
 
-    def hold(self, number, points, slack):
+    def hold(self, number, points, slack, constants=None):
         """Sensitise every stage, then time the path again with the side pins held, for both start edges."""
         found = stages(points)
         held, through, switching, instances = [], [], [], []
         for stage in found:
             described, tables = self.cell(stage["cell"])
-            state = sensitise(stage, described, tables)
+            state = sensitise(stage, described, tables, constants or {})
             stage.update(when=state["when"], side={pin: int(level) for pin, level in state["side"].items()},
                          sense=state["sense"])
             held += held_pins(stage, state)

@@ -1,39 +1,10 @@
 source [file join [file dirname [info script]] design.tcl]
 
-# SIDE PINS HELD
-foreach {pin level} $halo(held) {
-  set_case_analysis $level [get_pins $pin]
-}
-
-# BOTH START EDGES THROUGH THE SAME PINS
-set through {}
-set through_names {}
-foreach pin $halo(through) {
-  lappend through -through [get_pins $pin]
-  lappend through_names -through $pin
-}
-foreach edge {rise fall} {
-  set args [concat -${edge}_from [get_ports $halo(start)] $through -to [get_ports $halo(end)]]
-  puts "halo held $edge"
-  report_checks {*}$args -group_path_count 1 -endpoint_path_count 1 -format full -fields {slew cap input_pins} \
-    -digits 6
-  puts "halo end"
-  write_path_spice -path_args [concat -${edge}_from $halo(start) $through_names -to $halo(end)] \
-    -spice_file $halo(spice)_$edge -lib_subckt_file $halo(ports) -model_file $halo(models) \
-    -power VDD -ground VSS -simulator ngspice
-}
-
-# STAGE DELAYS
-foreach {from to} $halo(through) {
-  puts "halo dcalc $from $to"
-  report_dcalc -from [get_pins $from] -to [get_pins $to] -digits 6
-  puts "halo end"
-}
-
 # LOAD CELLS
-# Cells on a path net off the path, each load pin with the path pin of its net, and their other inputs held low
-# as the deck that write_path_spice writes ties them. That deck holds no load cell of the start net, and where a
-# load cell has pins on two path nets it ties low the one off the net that it writes the cell under.
+# Cells on a path net off the path, each load pin with the path pin of its net. Their other inputs take the
+# constant that the netlist or the SDC gives them, else low as write_path_spice ties them, and are read before the
+# case analysis below. write_path_spice writes no load cell on the start net, and ties low the second pin of a load
+# cell on two path nets.
 set path_pins [concat $halo(start) $halo(through) $halo(end)]
 set loads {}
 set still {}
@@ -66,14 +37,48 @@ foreach net $nets {
         continue
       }
       if {[lsearch -exact $still $other_name] < 0} {
-        lappend still $other_name 0
-        puts "halo still $other_name 0"
+        set level [sta::pin_sim_logic_value $other]
+        if {$level != 1} {
+          set level 0
+        }
+        lappend still $other_name $level
+        puts "halo still $other_name $level"
       }
     }
   }
 }
 foreach instance $loads {
   puts "halo load $instance [get_property [get_cells $instance] ref_name]"
+}
+
+# SIDE PINS HELD
+foreach {pin level} $halo(held) {
+  set_case_analysis $level [get_pins $pin]
+}
+
+# BOTH START EDGES THROUGH THE SAME PINS
+set through {}
+set through_names {}
+foreach pin $halo(through) {
+  lappend through -through [get_pins $pin]
+  lappend through_names -through $pin
+}
+foreach edge {rise fall} {
+  set args [concat -${edge}_from [get_ports $halo(start)] $through -to [get_ports $halo(end)]]
+  puts "halo held $edge"
+  report_checks {*}$args -group_path_count 1 -endpoint_path_count 1 -format full -fields {slew cap input_pins} \
+    -digits 6
+  puts "halo end"
+  write_path_spice -path_args [concat -${edge}_from $halo(start) $through_names -to $halo(end)] \
+    -spice_file $halo(spice)_$edge -lib_subckt_file $halo(ports) -model_file $halo(models) \
+    -power VDD -ground VSS -simulator ngspice
+}
+
+# STAGE DELAYS
+foreach {from to} $halo(through) {
+  puts "halo dcalc $from $to"
+  report_dcalc -from [get_pins $from] -to [get_pins $to] -digits 6
+  puts "halo end"
 }
 
 # PORT LOADS

@@ -12,12 +12,13 @@ foreach {name start through end} $halo(paths) {
     -digits 6
   puts "halo end"
 
-  # NET OF EVERY PATH PIN AND OF EVERY INPUT OF THE PATH CELLS
+  # NET AND CONSTANT OF EVERY PATH PIN AND OF EVERY INPUT OF THE PATH CELLS
+  # The constant is the level that the netlist or the SDC gives the pin (X where there is none).
   foreach pin $through {
     set object [get_pins $pin]
     set pins [concat [list $object] [get_pins -of_objects [get_cells -of_objects $object] -filter "direction == input"]]
     foreach each $pins {
-      puts "halo net $name [get_full_name $each] [get_full_name [get_nets -of_objects $each]]"
+      puts "halo net $name [get_full_name $each] [get_full_name [get_nets -of_objects $each]] [sta::pin_sim_logic_value $each]"
     }
   }
 }

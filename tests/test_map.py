@@ -108,3 +108,17 @@ def test_two_levels_of_modules_are_flattened_before_mapping(tmp_path):
     assert found["\\core.left.last"] == found["\\core.right.last"] == "sg13g2_inv_1"
     assert counts == {"sg13g2_inv_1": 2, "sg13g2_nand2_1": 2}
     assert (tmp_path / "map" / "tt" / "two_levels.v").read_text().count("module ") == 1
+
+
+# CELLS NO LIBRARY CELL TOOK
+
+def test_an_empty_listing_passes():
+    mapping.check_internal("")
+
+
+@pytest.mark.parametrize("listing, count", [("reg1/$auto$ff.cc:337:slice$78\n", 1),
+                                            ("top/$auto$ff.cc:337:slice$78\ntop/$auto$ff.cc:337:slice$79\n"
+                                             "top/$auto$dlatch.cc:12$80\ntop/$auto$ff.cc:337:slice$81\n", 4)])
+def test_a_flip_flop_left_after_mapping_fails_with_what_to_do(listing, count):
+    with pytest.raises(MapError, match=rf"keeps cells that no library cell took \({count}: .*without registers"):
+        mapping.check_internal(listing)

@@ -446,6 +446,21 @@ def test_report_names_the_worst_stage_in_either_order(order, capsys):
     assert "path1 does not qualify: u1: slew outside the grid" in printed
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_lists_the_path_delays_past_the_bound_worst_first(order, capsys):
+    records = [record("path0", [0.05], 0.1), record("path1", [0.05], 0.1), record("path2", [0.05], 0.1)]
+    for item, ratio in zip(records, (1.001, 0.999, 1.577)):
+        item["edges"]["rise"]["ratio"] = ratio
+    rerun.report("tt", records[::order], {"path0": [], "path1": [], "path2": []})
+    assert ("path delays past 10% of ngspice at tt: path2 start rise (ratio 1.577), path0 start rise (ratio 1.001)\n"
+            in capsys.readouterr().out)
+
+
+def test_report_of_no_path_past_the_bound_says_none(capsys):
+    rerun.report("tt", [record("path0", [0.05], 0.1)], {"path0": []})
+    assert "path delays past 10% of ngspice at tt: none" in capsys.readouterr().out
+
+
 def test_report_leaves_the_records_alone(capsys):
     records = [record("path0", [0.05], 0.1)]
     kept = copy.deepcopy(records)

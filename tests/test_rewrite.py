@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from halo_rail import kit, rewrite
+from halo_rail import kit, rewrite, spice
 from halo_rail.rewrite import RewriteError
 
 CASES = Path(__file__).parent / "cases"
@@ -46,6 +46,30 @@ def test_parse_reads_the_written_deck():
     assert written.instances[0].nodes == ["u1/Y", "u1/A", "u1/VDD", "u1/VSS"]
     assert written.ties["u2/B"] == 0.0 and written.ties["u3/VDD"] == 1.2
     assert ("u1/Y", "y[7]") in written.wires and ("u2/Y", "gt") in written.wires
+
+
+def test_parse_reads_names_whose_brackets_write_path_spice_escaped():
+    text = WRITTEN.replace("u3", "m.s\\[0\\].u3")
+    written = rewrite.parse(text)
+    assert [instance.name for instance in written.instances] == ["u1", "m.s[0].u3", "u2"]
+    assert ("u1/Y", "m.s[0].u3/A") in written.wires and written.ties["m.s[0].u3/B"] == 0.0
+
+
+def test_deck_names_an_instance_with_brackets_in_plain_characters(cells, header):
+    path = held_path()
+    path["loads"] = {"m.s[0].u3": NAND}
+    path["load_pins"] = {"m.s[0].u3/A": "u1/Y"}
+    path["still"] = {"m.s[0].u3/B": 0}
+    deck = rendered(rewritten(cells, header, WRITTEN.replace("u3", "m.s\\[0\\].u3"), path))
+    assert [words[0] for words in elements(deck, "X")] == ["Xu1", "Xm_s_0__u3", "Xu2"]
+
+
+def test_two_instances_of_one_deck_name_fail(cells, header):
+    circuit = rewritten(cells, header)
+    circuit.instances.append(("u/1", INV, circuit.instances[0][2]))
+    circuit.instances.append(("u.1", INV, circuit.instances[0][2]))
+    with pytest.raises(RewriteError, match="two instances take the name Xu_1"):
+        rendered(circuit)
 
 
 def test_merge_names_each_net_after_its_port():
@@ -382,3 +406,31 @@ def test_deck_that_does_not_match_the_held_path_fails(cells, header, case):
 def test_cell_missing_from_the_kit_netlist_fails(cells, header):
     with pytest.raises(RewriteError, match="u3 is a sg13g2_nand2_1, which the kit netlist lacks"):
         rewritten({INV: cells[INV]}, header)
+
+
+# OPERATING POINT WITH FLOATING NODES
+# Five sg13g2_xor2_1 in a chain with A held low and the start low leave the node between N3 and N4 of each
+# floating. With KLU's default pivot threshold every stepping method fails on it.
+
+def xor_chain():
+    instances = [(f"u{index}", "sg13g2_xor2_1", [f"n_{index}", "vss_i", f"n_{index - 1}", "vdd_i", "vss_i"])
+                 for index in range(1, 6)]
+    ramp = [(0.0, 0.0), (0.1e-9, 0.0), (0.15e-9, VDD), (1.0e-9, VDD), (1.05e-9, 0.0)]
+    return rewrite.Circuit("xor chain", "n_0", instances, [], [("a", "n_0"), ("u5/X", "n_5")], ramp, 0.125e-9,
+                           1.025e-9, 2.0e-9, VDD)
+
+
+def test_a_chain_of_xor2_with_floating_nodes_reaches_its_operating_point(tmp_path):
+    netlist = kit.stdcell_path("spice", "sg13g2_stdcell.spice")
+    deck = rewrite.deck(xor_chain(), "ideal", spice.models("tt", netlist), 25, "chain.txt")
+    (job,) = spice.Runner(tmp_path / "run", 1).run([spice.Job("chain", deck, ["chain.txt"])])
+    end = job.results["chain.txt"]["v(n_5)"]
+    assert end[0] < 0.01 and max(end) > 0.99 * VDD
+
+
+def test_the_same_chain_without_the_pivot_threshold_fails(tmp_path):
+    netlist = kit.stdcell_path("spice", "sg13g2_stdcell.spice")
+    deck = rewrite.deck(xor_chain(), "ideal", spice.models("tt", netlist), 25, "chain.txt")
+    assert deck.count(" pivrel=1e-2") == 1
+    with pytest.raises(spice.SpiceError, match="gmin stepping failed"):
+        spice.Runner(tmp_path / "run", 1).run([spice.Job("chain", deck.replace(" pivrel=1e-2", ""), ["chain.txt"])])

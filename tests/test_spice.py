@@ -135,35 +135,6 @@ def test_error_in_the_log_fails_a_run_that_exits_cleanly(runner):
         runner.run([spice.Job("vector", UNKNOWN_VECTOR, ["vector.txt"])])
 
 
-# OPERATING POINT BY SOURCE STEPPING
-
-GMIN_FAILED = """Note: Starting dynamic gmin stepping
-Warning: Dynamic gmin stepping failed
-Note: Starting true gmin stepping
-Warning: True gmin stepping failed
-Note: Starting source stepping
-"""
-
-
-def test_gmin_stepping_that_source_stepping_completes_stands():
-    assert spice.log_errors(GMIN_FAILED + "Note: Source stepping completed\n\nCircuit: * path\n") == []
-
-
-def test_gmin_stepping_alone_fails():
-    assert spice.log_errors(GMIN_FAILED + "Circuit: * path\n") == ["Warning: Dynamic gmin stepping failed",
-                                                                    "Warning: True gmin stepping failed"]
-
-
-def test_source_stepping_that_fails_fails():
-    assert spice.log_errors(GMIN_FAILED + "Warning: source stepping failed\n") == [
-        "Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed", "Warning: source stepping failed"]
-
-
-def test_completed_source_stepping_leaves_other_errors():
-    assert spice.log_errors(GMIN_FAILED + "Note: Source stepping completed\nError: no such vector v(nokit)\n") == [
-        "Error: no such vector v(nokit)"]
-
-
 def test_run_that_leaves_no_wrdata_names_the_file_and_the_log(runner):
     with pytest.raises(SpiceError, match=r"missing\.txt.*missing\.out"):
         runner.run([spice.Job("missing", DIVIDER, ["missing.txt"])])

@@ -112,39 +112,60 @@ def test_choose_with_no_count_gives_every_path_in_its_order():
     assert len(timing.choose(found, 3)) == 3
 
 
+def test_a_left_out_path_gives_its_place_to_the_next_path_of_its_endpoint():
+    # Eleven endpoints; the worst path to y[1] is left out, and its next path still beats the eleventh endpoint
+    listing = [(f"y[{index}]", 0.80 + 0.01 * index, "a") for index in range(11)] + [("y[1]", 0.812, "b")]
+    found, _ = timing.candidates(candidate_lines(sorted(listing, key=lambda row: (row[0], row[1]))))
+    left_out = {("a", "u_a/A", "u_a/Y", "y[1]")}
+    taken = [(entry["endpoint"], entry["slack"], entry["pins"][0]) for entry in timing.choose(found, 10, left_out)]
+    assert ("y[1]", 0.812, "b") in taken and ("y[10]", 0.9, "a") not in taken
+    assert [endpoint for endpoint, _, _ in taken] == [f"y[{index}]" for index in range(10)]
+    assert timing.choose(found, 10, left_out)[1]["rank"] == 1
+
+
+def test_an_endpoint_whose_every_path_is_left_out_gives_none():
+    found, _ = timing.candidates(candidate_lines([("y", 0.5, "a"), ("z", 0.6, "a")]))
+    assert chosen(found) == [("y", 0.5, "a"), ("z", 0.6, "a")]
+    assert [entry["endpoint"] for entry in timing.choose(found, 10, {("a", "u_a/A", "u_a/Y", "y")})] == ["z"]
+
+
 # SIDE INPUTS ON A NET OF THE PATH
 # u3 is a sg13g2_nand2_1 whose B is the path pin; its A is the start net in the first case.
 
 PINS = ["a", "u1/A", "u1/Y", "u3/B", "u3/Y", "z"]
 
 
-def net_lines(a_net):
-    return ["halo net query0 u1/A a", "halo net query0 u1/A a", "halo net query0 u1/Y n1", "halo net query0 u3/B n1",
-            f"halo net query0 u3/A {a_net}", "halo net query0 u3/B n1", "halo net query0 u3/Y z",
-            "halo net query0 u3/A nokit", "halo net query1 u3/A a"]
+def net_lines(a_net, a_level="X"):
+    return ["halo net query0 u1/A a X", "halo net query0 u1/A a X", "halo net query0 u1/Y n1 X",
+            "halo net query0 u3/B n1 X", f"halo net query0 u3/A {a_net} {a_level}", "halo net query0 u3/B n1 X",
+            "halo net query0 u3/Y z X", "halo net query1 u3/A a X"]
 
 
 def test_a_side_input_on_the_start_net_is_found():
-    assert timing.reconvergent(net_lines("a")[:-2], "query0", PINS) == ["u3/A on a"]
+    inputs = timing.path_inputs(net_lines("a"), "query0", PINS)
+    assert timing.reconvergent(inputs, PINS) == ["u3/A on a"]
 
 
 def test_a_side_input_off_the_path_nets_is_not():
-    assert timing.reconvergent(net_lines("n2")[:-2] + net_lines("a")[-1:], "query0", PINS) == []
+    inputs = timing.path_inputs(net_lines("n2"), "query0", PINS)
+    assert timing.reconvergent(inputs, PINS) == []
+    assert inputs["u3/A"] == ("n2", None) and "query1" not in str(inputs)
 
 
-def test_the_last_net_line_of_a_pin_stands():
-    assert timing.reconvergent(net_lines("n2"), "query0", PINS) == []
-    assert timing.reconvergent(net_lines("n2")[:-2] + ["halo net query0 u3/A n1"], "query0", PINS) == ["u3/A on n1"]
+@pytest.mark.parametrize("level", [0, 1])
+def test_a_constant_of_the_netlist_or_the_sdc_is_read(level):
+    assert timing.path_inputs(net_lines("n2", str(level)), "query0", PINS)["u3/A"] == ("n2", level)
 
 
 def test_a_path_pin_without_a_net_fails():
     with pytest.raises(TimeError, match="query0: OpenSTA gave no net of u3/Y"):
-        timing.reconvergent([line for line in net_lines("a") if "u3/Y" not in line], "query0", PINS)
+        timing.path_inputs([line for line in net_lines("a") if "u3/Y" not in line], "query0", PINS)
 
 
-def test_garbled_net_line_fails():
+@pytest.mark.parametrize("line", ["halo net query0 u1/A a", "halo net query0 u1/A a 2", "halo net query0 u1/A a X X"])
+def test_garbled_net_line_fails(line):
     with pytest.raises(TimeError, match="unparsed net line"):
-        timing.reconvergent(["halo net query0 u1/A"], "query0", PINS)
+        timing.path_inputs([line], "query0", PINS)
 
 
 class Listing:
@@ -285,6 +306,33 @@ def test_slowest_over_both_edges_counts_the_return_edge():
     assert state["when"] == "!A1&A2"
 
 
+A21OI_TABLES = {("B1", when): {"cell_rise": flat(rise), "cell_fall": flat(fall)}
+                for when, (rise, fall) in {"!A1&!A2": (0.040, 0.030), "!A1&A2": (0.046, 0.029),
+                                           "A1&!A2": (0.055, 0.030)}.items()}
+
+
+def a21oi_stage():
+    return dict(stage("fall", "rise", "B1"), cell="sg13g2_a21oi_2", output="Y")
+
+
+def test_a_constant_side_pin_takes_the_slowest_state_that_agrees_with_it():
+    # A1&!A2 is the slowest, but the netlist ties A1 low
+    state = timing.sensitise(a21oi_stage(), {"arcs": A21OI}, A21OI_TABLES, {"_162_/A1": 0})
+    assert state["when"] == "!A1&A2"
+    state = timing.sensitise(a21oi_stage(), {"arcs": A21OI}, A21OI_TABLES, {"_162_/A1": 0, "_162_/A2": 0})
+    assert state["when"] == "!A1&!A2"
+
+
+def test_a_constant_of_another_instance_changes_nothing():
+    state = timing.sensitise(a21oi_stage(), {"arcs": A21OI}, A21OI_TABLES, {"_163_/A1": 0, "_1620/A2": 0})
+    assert state["when"] == "A1&!A2"
+
+
+def test_constants_that_no_state_agrees_with_fail():
+    with pytest.raises(TimeError, match="no state of B1 with that edge agrees with the constants"):
+        timing.sensitise(a21oi_stage(), {"arcs": A21OI}, A21OI_TABLES, {"_162_/A1": 1, "_162_/A2": 1})
+
+
 def test_edge_pair_that_no_state_gives_fails():
     with pytest.raises(TimeError, match="no state of A gives X rise on A rise"):
         timing.sensitise(stage("rise", "rise"), {"arcs": XOR["arcs"][1:]}, xor_tables((0.05, 0.06), (0.07, 0.08)))
@@ -364,6 +412,11 @@ def test_power_rows_by_instance():
     rows = timing.power_rows(POWER)
     assert rows["u_sel"] == {"internal": 3.229597860e-05, "switching": 7.037581236e-05, "leakage": 6.614264692e-10}
     assert rows["_093_"]["internal"] == 0.0
+
+
+def test_power_row_of_a_name_with_escaped_brackets_keys_by_the_plain_name():
+    rows = timing.power_rows(POWER[:3] + [" 1.0e-06 2.0e-06 3.0e-10 3.0003e-06 m.slice\\[0\\].u.u_inv"])
+    assert list(rows) == ["m.slice[0].u.u_inv"]
 
 
 def test_power_row_that_does_not_add_up_fails():

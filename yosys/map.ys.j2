@@ -10,6 +10,7 @@ synth -top {{ top }} -flatten -noabc
 # The default ABC script runs scorr, which warns on every combinational design.
 abc -liberty {{ merged }} -script +strash;fraig;dc2;dch,-f;&get,-n;&nf;&put
 opt_clean
+tee -q -o {{ internal }} select -list t:$* t:$scopeinfo %d
 check -assert
 stat -liberty {{ merged }}
 write_verilog -noattr {{ netlist }}

@@ -194,3 +194,62 @@ def test_load_cells_on_two_path_nets_switch_on_both(reconverging, capsys):
     assert "path0 does not qualify: u3 (sg13g2_nand2_1) pin A, start rise: its inputs A, B all lie on path nets" in out
     records = json.loads((folder / "rerun" / "tt" / "ideal.json").read_text())
     assert rerun.worst([entry for record in records for entry in record["edges"].values()])["ratio"] <= 1.0
+
+
+# NAMES, CONSTANTS AND REGISTERS
+
+def run_study(folder, design, top, sdc=CASES / "cmp8.sdc"):
+    """Map, time and rerun a design at tt into a folder of its own, and return its paths and records."""
+    common = ["--corners", "tt", "--lib", str(BUILD / "lib")]
+    assert mapping.main(["--design", str(design), "--top", top, *common, "--out", str(folder / "map")]) == 0
+    assert timing.main([*common, "--arcs", str(BUILD / "arcs"), "--netlist", str(folder / "map" / "tt" / f"{top}.v"),
+                        "--sdc", str(sdc), "--top", top, "--out", str(folder / "time")]) == 0
+    assert rerun.main(["--corners", "tt", "--time", str(folder / "time"), "--lib", str(BUILD / "lib"),
+                       "--pwl", str(BUILD / "pwl"), "--arcs", str(BUILD / "arcs"), "--cache", str(BUILD / "cache" / "paths"),
+                       "--out", str(folder / "rerun"), "--jobs", "2"]) == 0
+    return (json.loads((folder / "time" / "tt" / "paths.json").read_text()),
+            json.loads((folder / "rerun" / "tt" / "ideal.json").read_text()))
+
+
+def test_names_that_a_generate_loop_gave_run_through(tmp_path):
+    paths, records = run_study(tmp_path, CASES / "generate.v", "generate_top")
+    assert len(paths) == 8
+    assert {stage["instance"] for path in paths for stage in path["stages"]} == {
+        f"m.slice[{index}].u.u_{kind}" for index in range(4) for kind in ("nand", "inv")}
+    assert rerun.worst([entry for record in records for entry in record["edges"].values()])["ratio"] <= 1.0
+    study_decks = rerun.Study(tmp_path / "time" / "tt" / "paths.json", BUILD / "lib" / "tt" / "halo_rail_tt.lib",
+                              kit.stdcell_path("spice", "sg13g2_stdcell.spice"), "* models")
+    deck = study_decks.jobs()[0].deck
+    cells = deck.split("* CELLS")[1].split("* PORT LOADS")[0]
+    assert "Xm_slice_0__u_u_nand " in cells and "[" not in cells and "\\" not in cells
+
+
+def test_a_constant_of_the_netlist_holds_its_level(tmp_path):
+    paths, records = run_study(tmp_path, CASES / "constants.v", "constants")
+    by_end = {(path["start"], path["end"]): path for path in paths}
+    assert by_end[("a", "y")]["still"] == {"u3/B": 1}
+    assert [stage["side"] for stage in by_end[("a", "z")]["stages"]] == [{"B": 0}, {"B": 1}, {}]
+    assert rerun.worst([entry for record in records for entry in record["edges"].values()])["ratio"] <= 1.0
+
+
+def test_a_constant_of_the_sdc_holds_its_level(tmp_path):
+    paths, records = run_study(tmp_path, CASES / "fanout.v", "fanout", CASES / "fanout_case.sdc")
+    through_s = next(path for path in paths if path["stages"][0]["input"] == "S")
+    assert through_s["stages"][0]["side"] == {"A0": 1, "A1": 0}
+    assert through_s["still"]["u2/B"] == 1 and through_s["still"]["u4/A2"] == 1
+    loads = {pin.rsplit("/", 1)[0] for pin in through_s["load_pins"]}
+    assert loads == {"u1", "u2", "u4"}
+    assert rerun.worst([entry for record in records for entry in record["edges"].values()])["ratio"] <= 1.0
+
+
+def test_a_register_is_refused_at_the_map_step(tmp_path, capsys):
+    design = tmp_path / "register.v"
+    design.write_text("// A register between two inverters.\nmodule register (input clk, input a, output y);\n"
+                      "    reg q;\n    always @(posedge clk) q <= ~a;\n    assign y = ~q;\nendmodule\n")
+    code = mapping.main(["--design", str(design), "--top", "register", "--corners", "tt", "--lib", str(BUILD / "lib"),
+                         "--out", str(tmp_path / "map")])
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert code == 1 and len(lines) == 1
+    assert lines[0].startswith(f"map: design register ({design}): the mapped design keeps cells that no library cell "
+                               f"took (1: ")
+    assert lines[0].endswith("the study takes combinational designs, so give it one without registers or latches")

@@ -24,7 +24,7 @@ make lib
 make study DESIGN=tests/cases/cmp8.v TOP=cmp8 SDC=tests/cases/cmp8.sdc CORNERS=tt
 ```
 
-The design may hold modules of its own, which Yosys flattens, and cells of the library instantiated by name. The SDC must give one clock, input delays and output delays, because the study times paths from input ports to output ports. With fewer than ten outputs the time step takes the next worst paths through other pins once every output has its worst, and with fewer than ten distinct paths it takes all of them and says how many. A design that cannot be studied (no constrained path, a cell that the library lacks, an SDC that OpenSTA can't read, a path from a register) stops the step with one line that names the design and what to change. `make test` studies the project's own design again before sign-off.
+The design may hold modules of its own, which Yosys flattens, and cells of the library instantiated by name. The SDC must give one clock, input delays and output delays, because the study times paths from input ports to output ports, and it may hold pins at a level with `set_case_analysis`. With fewer than ten outputs the time step takes the next worst paths through other pins once every output has its worst, and with fewer than ten distinct paths it takes all of them and says how many. A path whose cell has a side input on a net of the same path is left out with the pin named, because case analysis can't hold it. A design that cannot be studied (no constrained path, a cell that the library lacks, a register, an SDC that OpenSTA can't read) stops the step with one line that names the design and what to change. Signoff holds the path delay bound on the project's own design only, so for a user's design the rerun step prints the paths whose delay misses 10 % of ngspice. `make test` studies the project's own design again before sign-off.
 
 ## Tools
 
