@@ -404,7 +404,7 @@ The path study was tried as a new user would, on three small combinational desig
    * - W-12
      - On the adder designs of W-7 and W-11 the ideal reruns miss the path delay bound on falling starts: worst ratio 1.079 on the seven-output design and 1.577 on the eleven-output one (the path to eq, OpenSTA 425.5 ps against 367.5 ps). The stage behind the worst is sg13g2_xor2_1 B falling with A held high, 181.7 ps in report_dcalc against 137.3 ps in ngspice at an input slew of 135.9 ps from OpenSTA. The rerun step exited 0 and printed only ratios.
      - medium
-     - The rerun step prints the path edges that miss 10 % of ngspice, worst first, and the README says that signoff holds the bound on designs/csp.v alone. The cause is not found. OpenSTA charges each load pin at its Liberty capacitance, the largest over its arc states, where the deck holds load cells in one state, as the first stage of designs/csp.v shows (``study:miss:first_stage_lumped_tt_*``), but that has not been measured on these stages. Open.
+     - The rerun step prints the path edges that miss 10 % of ngspice, worst first, and the README says that signoff holds the bound on designs/csp.v alone. The cause was measured on the eleven-output deck: OpenSTA propagates the worst output slew over every timing group of a pin pair, whatever ``when`` and the case analysis say. The stage before (sg13g2_xor2_1 A falling with B held low) gives its input 135.9 ps, which is the fall_transition of the B=1 state (136.0 ps at 43.7 ps and 20.6 fF), where the held B=0 state gives 77.8 ps and ngspice 70.6 ps. report_dcalc picks the delay of the held group, but the next stage sees the slowest state's slew. No fix in this change. Open, and the next step is a held view of each cell that carries only its held state's groups.
      - tests/test_rerun.py: the misses listed worst first in either order, and none. The two designs are the reviewer's and are not in the project.
    * - W-13
      - Two outputs on one net count as two distinct paths, so a design gives the same circuit twice (the reviewer's design with ``assign y2 = y1``, 148.8 ps against 148.6 ps on both).

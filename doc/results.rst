@@ -3,6 +3,9 @@ Results
 
 The library holds all eight cells at tt, ss and ff, in Liberty and as a PWL library of Ipower waveforms, and the path study maps and times its design at each corner. Every figure below names the run that made it. The runs are ``.ci/run`` on a clean clone with an empty HOME, on 2026-12-20 and 21, with the shared folder beside the clone, so signoff compared the lock, unless the list says otherwise:
 
+- run U: commit aee3a2b (the path study on a user's design, after its review) on all 8 cores, while the working tree beside it ran the study of designs/csp.v and the reviewer's designs
+- run V: ``pytest -s tests/built/test_user_design.py`` on the build of run U, whose path decks of tests/cases/cmp8.v it took from the cache
+- run T: commit f4a5692 (the path study on a user's design, before its review) on all 8 cores, while the reviewer ran its designs on two of them
 - run P: commit 62ce841 (the repair of the unseen points: the monotone peak, the lost input corner with a time axis of 16 digits, the slew point of sg13g2_buf_8 at 60 ps and the 10 fF points of sg13g2_inv_1 and sg13g2_nor4_2) on all 8 cores
 - run R: commit 62ce841 held to 2 cores with ``taskset -c 0,1``, so the build ran 2 ngspice workers
 - run O: commit ff44703 (P before the time axis of 16 digits) on all 8 cores. It gave every signoff figure of run P to the digits printed, and total counts within 0.012 % of them
@@ -17,7 +20,7 @@ The library holds all eight cells at tt, ss and ff, in Liberty and as a PWL libr
 - run K: commit bbe84b4 (the deck rewrite, the ideal reruns and the path delay row) on all 8 cores
 - run L: commit c3f0ed9 held to 2 cores with ``taskset -c 0,1``. Between K and L only the sum of the path energy changed, and the refactors of commit a561520, so K's path energies are not quoted
 
-Runs N, O, P and R ended with ``SIGNOFF OPEN``, as runs H to L did: everything passed except one energy item of signoff arcs at ss, which stands open as a 'tool:' row (below). The lock check passed, against the lock that now holds the path_delay row. Runs P and R built the same library, and the tables below come from run P unless they say otherwise. Figures of runs H to L that the repair changed are replaced here, and those that it did not change keep their runs.
+Runs N, O, P, R, T and U ended with ``SIGNOFF OPEN``, as runs H to L did: everything passed except one energy item of signoff arcs at ss, which stands open as a 'tool:' row (below). The lock check passed, against the lock that now holds the path_delay row. Runs P and R built the same library, and the tables below come from run P unless they say otherwise. Figures of runs H to L that the repair changed are replaced here, and those that it did not change keep their runs.
 
 Signoff per corner
 ------------------
@@ -545,6 +548,108 @@ At tt three paths do not qualify for the bounce bound, because sg13g2_nor4_2 A r
 
 The grid cells that the 48 stage points of each corner use added 30 unseen points at tt, 35 at ss and 27 at ff to the energy and Ipower rows, where the walk did not visit them. Each held, and the worst figures of both rows stayed as in run H.
 
+A user's design
+---------------
+
+tests/cases/cmp8.v is an eight-bit compare with a conditional complement, written as two levels of modules (a bit cell, a nibble and the top) with two cells named inside the nibble. It has four outputs, and its start port ``inv`` drives an XOR in every bit. At tt it maps to 68 cells (19 sg13g2_inv_1, 25 sg13g2_nand2_1, 5 sg13g2_nand3_1, 2 sg13g2_nor4_2 and 17 sg13g2_xor2_1) with the SDC of designs/csp.v. Its four outputs give ten paths: par gives seven and gt, ne and ne_low one each. Every path from ``inv`` gains, in its deck, the cells of the start net that write_path_spice leaves out. Run V gave the delays below, and no path misses 10 % of ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 14 14 8 14 14 8
+
+   * - start
+     - end
+     - OpenSTA rising (ps)
+     - ngspice rising (ps)
+     - ratio
+     - OpenSTA falling (ps)
+     - ngspice falling (ps)
+     - ratio
+   * - inv
+     - par
+     - 690.2
+     - 642.8
+     - 0.738
+     - 794.1
+     - 789.7
+     - 0.056
+   * - inv
+     - gt
+     - 577.9
+     - 548.8
+     - 0.531
+     - 685.3
+     - 655.0
+     - 0.462
+   * - inv
+     - ne
+     - 555.8
+     - 534.3
+     - 0.404
+     - 664.9
+     - 649.3
+     - 0.240
+   * - inv
+     - ne_low
+     - 451.3
+     - 426.3
+     - 0.586
+     - 537.4
+     - 516.4
+     - 0.407
+   * - inv
+     - par
+     - 677.5
+     - 630.4
+     - 0.748
+     - 788.0
+     - 786.9
+     - 0.013
+   * - b[0]
+     - par
+     - 729.9
+     - 728.8
+     - 0.015
+     - 627.3
+     - 575.1
+     - 0.909
+   * - b[4]
+     - par
+     - 723.7
+     - 726.2
+     - 0.033
+     - 614.6
+     - 564.6
+     - 0.885
+   * - b[1]
+     - par
+     - 696.0
+     - 679.2
+     - 0.247
+     - 618.9
+     - 589.6
+     - 0.498
+   * - b[2]
+     - par
+     - 704.0
+     - 691.2
+     - 0.186
+     - 612.7
+     - 580.8
+     - 0.549
+   * - inv
+     - par
+     - 695.4
+     - 676.1
+     - 0.285
+     - 629.2
+     - 598.0
+     - 0.521
+
+The worst ratio is 0.909, on the falling start from b[0]. OpenSTA is slower than ngspice on 19 of the 20 edges. Stage delays are a median 5.0 % long and at worst 32.8 % (sg13g2_inv_1 on the path from inv, 44.3 against 33.3 ps). Path energy from report_power is a median 3.2 % below ngspice and at worst 7.4 % (264.7 against 285.9 fJ), where designs/csp.v gives 3 % above. Five paths qualify for the bounce bound. The other five hold a load cell of the start net at 40.2 ps, within 1 % of the grid slew of 40 ps. The ten runs took 21,722 transient iterations. The design is not a signoff bench.
+
+The review of the change (design review rows W-7 to W-13) ran 14 designs of its own, and two adders among them miss the path delay bound on falling starts (worst ratio 1.577). The cause is in OpenSTA's slew propagation across the ``when`` states of a pin pair, as row W-12 gives, and it stays open.
+
 Cost
 ----
 
@@ -682,4 +787,4 @@ CI must end within 20 minutes on 8 cores and within 50 minutes on 2 cores, and i
 Open
 ----
 
-The 2 nH package reruns, the macro model and the report are not built, so no bounce figure exists yet. They stand in signoff/pending, together with the characterisation budget, the 'tool:' row of signoff's energy item at ss, the later release, and the listed misses: the settling rule on the creeping net3 of sg13g2_mux2_1 at tt, the settled transitions of the slow-ramp points, the sg13g2_xor2_1 output that moves ahead of its DC level, and the first path stage alone at OpenSTA's lumped load. The repair took off the list the two edges left out of the PWL libraries, the about words of the locked rows, the rising slope of the sg13g2_buf_8 case, the lost ramp end of a creeping run and the 23 points of the review at ff.
+The 2 nH package reruns, the macro model and the report are not built, so no bounce figure exists yet. On a user's design the path delays can miss 10 % of ngspice where OpenSTA takes a stage's output slew from the slowest ``when`` state of its pin pair (design review row W-12), and signoff judges the bound on designs/csp.v alone. They stand in signoff/pending, together with the characterisation budget, the 'tool:' row of signoff's energy item at ss, the later release, and the listed misses: the settling rule on the creeping net3 of sg13g2_mux2_1 at tt, the settled transitions of the slow-ramp points, the sg13g2_xor2_1 output that moves ahead of its DC level, and the first path stage alone at OpenSTA's lumped load. The repair took off the list the two edges left out of the PWL libraries, the about words of the locked rows, the rising slope of the sg13g2_buf_8 case, the lost ramp end of a creeping run and the 23 points of the review at ff.
