@@ -357,7 +357,7 @@ The path study was tried as a new user would, on three small combinational desig
      - After the worst path to each endpoint, the next worst paths to any endpoint through other pins are taken by slack, as ``report_checks -group_path_count 10 -endpoint_path_count 10 -unique_paths_to_endpoint`` orders them, with a pin sequence that OpenSTA lists under several timing groups kept once. A design with fewer than ten distinct paths gives what it has and says how many. The step prints how many paths each endpoint gave.
      - tests/test_time.py: four endpoints give ten paths in either order of listing, three distinct paths give three, a repeated pin sequence is kept once, and the query grows until each endpoint has ten or has given all, with a case just past its limit. tests/built/test_user_design.py: tests/cases/cmp8.v gives ten distinct paths from four outputs, and tests/cases/p4.v gives its three.
    * - W-3
-     - Eleven outputs, flattened by hand, 90 cells: the time step times all ten paths and then fails with "at tt no path runs through sg13g2_buf_8", a rule that holds for designs/csp.v alone.
+     - Eleven outputs in one flat module, 90 cells: the time step times all ten paths and then fails with "at tt no path runs through sg13g2_buf_8", a rule that holds for designs/csp.v alone.
      - high
      - The time step prints which study cells the paths hold. The rule is a test of designs/csp.v.
      - tests/built/test_study.py: every study cell lies on one of the ten paths of designs/csp.v at tt, ss and ff. tests/test_time.py: the printed list names the cells on the paths and on none.

@@ -19,19 +19,23 @@ START = "inv"        # the port that drives one XOR of every bit
 # tests/cases/cmp8.v holds two levels of modules above its gates, four outputs and a start port that drives an
 # XOR in every bit. It runs as a user's design would, into folders of its own, and is not a signoff bench.
 
-@pytest.fixture(scope="module")
-def study(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("cmp8")
+def run_study(folder, design, top, sdc=CASES / "cmp8.sdc"):
+    """Map, time and rerun a design at tt into a folder of its own, and return its paths and records."""
     common = ["--corners", "tt", "--lib", str(BUILD / "lib")]
-    assert mapping.main(["--design", str(CASES / "cmp8.v"), "--top", TOP, *common, "--out", str(folder / "map")]) == 0
-    assert timing.main([*common, "--arcs", str(BUILD / "arcs"), "--netlist", str(folder / "map" / "tt" / f"{TOP}.v"),
-                        "--sdc", str(CASES / "cmp8.sdc"), "--top", TOP, "--out", str(folder / "time")]) == 0
+    assert mapping.main(["--design", str(design), "--top", top, *common, "--out", str(folder / "map")]) == 0
+    assert timing.main([*common, "--arcs", str(BUILD / "arcs"), "--netlist", str(folder / "map" / "tt" / f"{top}.v"),
+                        "--sdc", str(sdc), "--top", top, "--out", str(folder / "time")]) == 0
     assert rerun.main(["--corners", "tt", "--time", str(folder / "time"), "--lib", str(BUILD / "lib"),
                        "--pwl", str(BUILD / "pwl"), "--arcs", str(BUILD / "arcs"), "--cache", str(BUILD / "cache" / "paths"),
                        "--out", str(folder / "rerun"), "--jobs", str(os.cpu_count() or 1)]) == 0
-    paths = json.loads((folder / "time" / "tt" / "paths.json").read_text())
-    records = json.loads((folder / "rerun" / "tt" / "ideal.json").read_text())
-    return folder, paths, records
+    return (json.loads((folder / "time" / "tt" / "paths.json").read_text()),
+            json.loads((folder / "rerun" / "tt" / "ideal.json").read_text()))
+
+
+@pytest.fixture(scope="module")
+def study(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cmp8")
+    return (folder, *run_study(folder, CASES / "cmp8.v", TOP))
 
 
 def test_the_case_has_a_hierarchy_few_outputs_and_a_wide_start_port():
@@ -139,14 +143,20 @@ def test_an_unreadable_sdc_is_refused(tmp_path, capsys):
     assert re.match(r"time: design p4: OpenSTA can't read the SDC nokit\.sdc: .*; correct that line of the SDC$", lines[0])
 
 
-def test_a_cell_that_the_library_lacks_is_refused(tmp_path, capsys):
-    design = tmp_path / "nokit.v"
-    design.write_text("// One cell that no library holds.\nmodule nokit (input a, output y);\n"
-                      "  sg13g2_nokit_1 u (.A(a), .Y(y));\nendmodule\n")
-    code = mapping.main(["--design", str(design), "--top", "nokit", "--corners", "tt", "--lib", str(BUILD / "lib"),
+def map_of(tmp_path, capsys, top, text):
+    """The lines that a refused map step printed, after it failed."""
+    design = tmp_path / f"{top}.v"
+    design.write_text(text)
+    code = mapping.main(["--design", str(design), "--top", top, "--corners", "tt", "--lib", str(BUILD / "lib"),
                          "--out", str(tmp_path / "map")])
     lines = capsys.readouterr().err.strip().splitlines()
     assert code == 1 and len(lines) == 1
+    return design, lines
+
+
+def test_a_cell_that_the_library_lacks_is_refused(tmp_path, capsys):
+    design, lines = map_of(tmp_path, capsys, "nokit", "// One cell that no library holds.\nmodule nokit (input a, "
+                           "output y);\n  sg13g2_nokit_1 u (.A(a), .Y(y));\nendmodule\n")
     assert lines[0].startswith(f"map: design nokit ({design}): Yosys stops on a cell that neither the design nor the "
                                f"library holds")
     assert "sg13g2_nokit_1" in lines[0] and lines[0].endswith("or describe that logic for Yosys to map")
@@ -198,19 +208,6 @@ def test_load_cells_on_two_path_nets_switch_on_both(reconverging, capsys):
 
 # NAMES, CONSTANTS AND REGISTERS
 
-def run_study(folder, design, top, sdc=CASES / "cmp8.sdc"):
-    """Map, time and rerun a design at tt into a folder of its own, and return its paths and records."""
-    common = ["--corners", "tt", "--lib", str(BUILD / "lib")]
-    assert mapping.main(["--design", str(design), "--top", top, *common, "--out", str(folder / "map")]) == 0
-    assert timing.main([*common, "--arcs", str(BUILD / "arcs"), "--netlist", str(folder / "map" / "tt" / f"{top}.v"),
-                        "--sdc", str(sdc), "--top", top, "--out", str(folder / "time")]) == 0
-    assert rerun.main(["--corners", "tt", "--time", str(folder / "time"), "--lib", str(BUILD / "lib"),
-                       "--pwl", str(BUILD / "pwl"), "--arcs", str(BUILD / "arcs"), "--cache", str(BUILD / "cache" / "paths"),
-                       "--out", str(folder / "rerun"), "--jobs", "2"]) == 0
-    return (json.loads((folder / "time" / "tt" / "paths.json").read_text()),
-            json.loads((folder / "rerun" / "tt" / "ideal.json").read_text()))
-
-
 def test_names_that_a_generate_loop_gave_run_through(tmp_path):
     paths, records = run_study(tmp_path, CASES / "generate.v", "generate_top")
     assert len(paths) == 8
@@ -243,13 +240,9 @@ def test_a_constant_of_the_sdc_holds_its_level(tmp_path):
 
 
 def test_a_register_is_refused_at_the_map_step(tmp_path, capsys):
-    design = tmp_path / "register.v"
-    design.write_text("// A register between two inverters.\nmodule register (input clk, input a, output y);\n"
-                      "    reg q;\n    always @(posedge clk) q <= ~a;\n    assign y = ~q;\nendmodule\n")
-    code = mapping.main(["--design", str(design), "--top", "register", "--corners", "tt", "--lib", str(BUILD / "lib"),
-                         "--out", str(tmp_path / "map")])
-    lines = capsys.readouterr().err.strip().splitlines()
-    assert code == 1 and len(lines) == 1
+    design, lines = map_of(tmp_path, capsys, "register", "// A register between two inverters.\nmodule register "
+                           "(input clk, input a, output y);\n    reg q;\n    always @(posedge clk) q <= ~a;\n"
+                           "    assign y = ~q;\nendmodule\n")
     assert lines[0].startswith(f"map: design register ({design}): the mapped design keeps cells that no library cell "
                                f"took (1: ")
     assert lines[0].endswith("the study takes combinational designs, so give it one without registers or latches")
