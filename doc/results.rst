@@ -3,6 +3,7 @@ Results
 
 The library holds all eight cells at tt, ss and ff, in Liberty and as a PWL library of Ipower waveforms, and the path study maps and times its design at each corner. Every figure below names the run that made it. The runs are ``.ci/run`` on a clean clone with an empty HOME, on 2026-12-20 and 21, with the shared folder beside the clone, so signoff compared the lock, unless the list says otherwise:
 
+- run W: commit 6f439ae (the path study on a user's design, final) on all 8 cores, alone on the machine
 - run U: commit aee3a2b (the path study on a user's design, after its review) on all 8 cores, while the working tree beside it ran the study of designs/csp.v and the reviewer's designs
 - run V: ``pytest -s tests/built/test_user_design.py`` on the build of run U, whose path decks of tests/cases/cmp8.v it took from the cache
 - run T: commit f4a5692 (the path study on a user's design, before its review) on all 8 cores, while the reviewer ran its designs on two of them
@@ -20,7 +21,7 @@ The library holds all eight cells at tt, ss and ff, in Liberty and as a PWL libr
 - run K: commit bbe84b4 (the deck rewrite, the ideal reruns and the path delay row) on all 8 cores
 - run L: commit c3f0ed9 held to 2 cores with ``taskset -c 0,1``. Between K and L only the sum of the path energy changed, and the refactors of commit a561520, so K's path energies are not quoted
 
-Runs N, O, P, R, T and U ended with ``SIGNOFF OPEN``, as runs H to L did: everything passed except one energy item of signoff arcs at ss, which stands open as a 'tool:' row (below). The lock check passed, against the lock that now holds the path_delay row. Runs P and R built the same library, and the tables below come from run P unless they say otherwise. Figures of runs H to L that the repair changed are replaced here, and those that it did not change keep their runs.
+Runs N, O, P, R, T, U and W ended with ``SIGNOFF OPEN``, as runs H to L did: everything passed except one energy item of signoff arcs at ss, which stands open as a 'tool:' row (below). The lock check passed, against the lock that now holds the path_delay row. Runs P and R built the same library, and the tables below come from run P unless they say otherwise. Figures of runs H to L that the repair changed are replaced here, and those that it did not change keep their runs.
 
 Signoff per corner
 ------------------
@@ -703,29 +704,41 @@ The repair added 0.175, 0.148 and 0.231 M to the counts of commit b38fee7 (8.708
    * - item
      - run P (8 cores)
      - run R (2 cores)
+     - run W (8 cores)
+   * - characterise step CPU, tt, ss, ff, at the same counts
+     - 883.6, 690.8, 601.4 s
+     - 585.7, 588.3, 647.5 s
+     - 1057.8, 840.4, 1280.9 s
    * - compress step CPU, three corners
      - 64.0 s
      - 49.1 s
+     - 114.6 s
    * - unseen-point bench CPU (ngspice and its own process), tt, ss, ff; about 2,480 direct runs and 1.7 to 1.8 M transient iterations a corner
      - 177.1, 174.3, 187.7 s
      - 157.6, 167.2, 184.1 s
+     - 330.5, 337.5, 328.6 s
    * - map and time steps, three corners (budget one CPU-minute)
      - 2.6 s and 8.7 s
      - 1.7 s and 7.2 s
+     - 3.2 s and 13.0 s
    * - signoff faults
      - 193 s
      - 292 s
+     - 391 s
    * - pytest
      - 74.4 s (886 tests)
      - 83.3 s (886 tests)
+     - 112.0 s (935 tests)
    * - tests/built
      - 47.2 s (94 tests)
      - 35.1 s (94 tests)
+     - 100.8 s (113 tests)
    * - whole ``.ci/run``
      - 911 s
      - 1875 s
+     - 1542 s
 
-Run O took 924 s and run N 847 s on 8 cores. The CPU time of the characterise step moved by up to 27 % between runs O and P at one corner for the same count of iterations. The reviews with ``--every-cell`` cost 5.8 to 7.5 M transient iterations a corner in run M (413 to 479 ngspice CPU-s), which is why CI does not run them.
+Run W ran the same counts of transient iterations as run P at every corner, alone on the machine, and took 1.2 to 2.1 times its CPU for them, so the machine ran slower that day, and every step's CPU rose with it. Of its own work the change adds the OpenSTA sessions of the path choice to the time step (4 s at three corners) and 19 tests to tests/built, which time six small designs at tt, map four of them and rerun five. Runs T (1478 s) and U (1502 s) shared the machine with the review and with the runs of the working tree. No run on 2 cores was made for this change. Run O took 924 s and run N 847 s on 8 cores. The CPU time of the characterise step moved by up to 27 % between runs O and P at one corner for the same count of iterations. The reviews with ``--every-cell`` cost 5.8 to 7.5 M transient iterations a corner in run M (413 to 479 ngspice CPU-s), which is why CI does not run them.
 
 The ten ideal runs of a corner are held to 50,000 transient iterations, about 2 CPU-minutes at the 1.5 to 2.5 ms an iteration that runs K and L took. They took the counts below in both runs, and the same again in the signoff bench and in runs N, P and R, whose path decks did not change.
 
