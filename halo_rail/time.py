@@ -469,7 +469,7 @@ class Timer:
         held, through, switching, instances = [], [], [], []
         for stage in found:
             described, tables = self.cell(stage["cell"])
-            state = sensitise(stage, described, tables, constants or {})
+            state = sensitise(stage, described, tables, constants)
             stage.update(when=state["when"], side={pin: int(level) for pin, level in state["side"].items()},
                          sense=state["sense"])
             held += held_pins(stage, state)

@@ -1,3 +1,5 @@
+import contextlib
+import io
 import json
 import os
 import re
@@ -30,6 +32,12 @@ def run_study(folder, design, top, sdc=CASES / "cmp8.sdc"):
                        "--out", str(folder / "rerun"), "--jobs", str(os.cpu_count() or 1)]) == 0
     return (json.loads((folder / "time" / "tt" / "paths.json").read_text()),
             json.loads((folder / "rerun" / "tt" / "ideal.json").read_text()))
+
+
+def decks_of(folder):
+    """The rewritten decks of a study's time folder, without running them."""
+    return rerun.Study(folder / "time" / "tt" / "paths.json", BUILD / "lib" / "tt" / "halo_rail_tt.lib",
+                       kit.stdcell_path("spice", "sg13g2_stdcell.spice"), "* models")
 
 
 @pytest.fixture(scope="module")
@@ -74,8 +82,7 @@ def test_four_endpoints_give_ten_paths(study):
 
 def test_load_cells_of_the_start_net_that_the_deck_lacks_are_added(study):
     folder, paths, _ = study
-    study_decks = rerun.Study(folder / "time" / "tt" / "paths.json", BUILD / "lib" / "tt" / "halo_rail_tt.lib",
-                              kit.stdcell_path("spice", "sg13g2_stdcell.spice"), "* models")
+    study_decks = decks_of(folder)
     checked = 0
     for path in paths:
         if path["start"] != START:
@@ -169,17 +176,25 @@ def test_a_cell_that_the_library_lacks_is_refused(tmp_path, capsys):
 
 @pytest.fixture(scope="module")
 def reconverging(tmp_path_factory):
+    """The folder of the time step and rerun of the design, and what each printed."""
     folder = tmp_path_factory.mktemp("reconvergent")
-    arguments = ["--corners", "tt", "--lib", str(BUILD / "lib"), "--arcs", str(BUILD / "arcs"),
-                 "--netlist", str(CASES / "reconvergent.v"), "--sdc", str(CASES / "reconvergent.sdc"),
-                 "--top", "reconvergent", "--out", str(folder / "time")]
-    return folder, arguments
+    printed = {}
+    with contextlib.redirect_stdout(io.StringIO()) as out:
+        assert timing.main(["--corners", "tt", "--lib", str(BUILD / "lib"), "--arcs", str(BUILD / "arcs"),
+                            "--netlist", str(CASES / "reconvergent.v"), "--sdc", str(CASES / "reconvergent.sdc"),
+                            "--top", "reconvergent", "--out", str(folder / "time")]) == 0
+    printed["time"] = out.getvalue()
+    with contextlib.redirect_stdout(io.StringIO()) as out:
+        assert rerun.main(["--corners", "tt", "--time", str(folder / "time"), "--lib", str(BUILD / "lib"),
+                           "--pwl", str(BUILD / "pwl"), "--arcs", str(BUILD / "arcs"),
+                           "--cache", str(BUILD / "cache" / "paths"), "--out", str(folder / "rerun"), "--jobs", "2"]) == 0
+    printed["rerun"] = out.getvalue()
+    return folder, printed
 
 
-def test_paths_whose_side_input_lies_on_their_own_net_are_left_out(reconverging, capsys):
-    folder, arguments = reconverging
-    assert timing.main(arguments) == 0
-    out = capsys.readouterr().out
+def test_paths_whose_side_input_lies_on_their_own_net_are_left_out(reconverging):
+    folder, printed = reconverging
+    out = printed["time"]
     assert "left out, the path to z from a" in out and "(u3/A on n1)" in out
     assert "left out, the path to w from a" in out and "(u5/A on a)" in out
     assert "the design has 3 distinct paths that case analysis can hold, fewer than 10" in out
@@ -188,20 +203,14 @@ def test_paths_whose_side_input_lies_on_their_own_net_are_left_out(reconverging,
         ("y", ["u1", "u2", "u4"]), ("z", ["u1", "u3"]), ("w", ["u5"])]
 
 
-def test_load_cells_on_two_path_nets_switch_on_both(reconverging, capsys):
-    folder, arguments = reconverging
-    assert timing.main(arguments) == 0
-    assert rerun.main(["--corners", "tt", "--time", str(folder / "time"), "--lib", str(BUILD / "lib"),
-                       "--pwl", str(BUILD / "pwl"), "--arcs", str(BUILD / "arcs"), "--cache", str(BUILD / "cache" / "paths"),
-                       "--out", str(folder / "rerun"), "--jobs", "2"]) == 0
-    out = capsys.readouterr().out
-    study_decks = rerun.Study(folder / "time" / "tt" / "paths.json", BUILD / "lib" / "tt" / "halo_rail_tt.lib",
-                              kit.stdcell_path("spice", "sg13g2_stdcell.spice"), "* models")
-    circuit = study_decks.circuits["path0"]
+def test_load_cells_on_two_path_nets_switch_on_both(reconverging):
+    folder, printed = reconverging
+    circuit = decks_of(folder).circuits["path0"]
     assert circuit.inputs["u3"] == {"A": circuit.nets["u1/Y"], "B": circuit.nets["u2/Y"]}
     assert circuit.inputs["u5"] == {"A": circuit.start, "B": circuit.nets["u1/Y"]}
     assert circuit.held["u3"] == {} and circuit.held["u5"] == {}
-    assert "path0 does not qualify: u3 (sg13g2_nand2_1) pin A, start rise: its inputs A, B all lie on path nets" in out
+    assert ("path0 does not qualify: u3 (sg13g2_nand2_1) pin A, start rise: its inputs A, B all lie on path nets"
+            in printed["rerun"])
     records = json.loads((folder / "rerun" / "tt" / "ideal.json").read_text())
     assert rerun.worst([entry for record in records for entry in record["edges"].values()])["ratio"] <= 1.0
 
@@ -214,8 +223,7 @@ def test_names_that_a_generate_loop_gave_run_through(tmp_path):
     assert {stage["instance"] for path in paths for stage in path["stages"]} == {
         f"m.slice[{index}].u.u_{kind}" for index in range(4) for kind in ("nand", "inv")}
     assert rerun.worst([entry for record in records for entry in record["edges"].values()])["ratio"] <= 1.0
-    study_decks = rerun.Study(tmp_path / "time" / "tt" / "paths.json", BUILD / "lib" / "tt" / "halo_rail_tt.lib",
-                              kit.stdcell_path("spice", "sg13g2_stdcell.spice"), "* models")
+    study_decks = decks_of(tmp_path)
     deck = study_decks.jobs()[0].deck
     cells = deck.split("* CELLS")[1].split("* PORT LOADS")[0]
     assert "Xm_slice_0__u_u_nand " in cells and "[" not in cells and "\\" not in cells
