@@ -2,6 +2,9 @@ PYTHON_SYSTEM ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CORNERS ?= tt ss ff
+# The package variant of the path study runs at tt alone unless the corners are named, because three corners
+# do not fit CI's time.
+PACKAGE_CORNERS ?= $(if $(filter file,$(origin CORNERS)),tt,$(CORNERS))
 CELLS ?= sg13g2_nand3_1 sg13g2_a21oi_2 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_nor4_2 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1
 CHARACTERISE ?= $(CELLS)
 JOBS ?= $(shell nproc)
@@ -51,13 +54,14 @@ pwl: $(VENV)/done
 
 # PATH STUDY
 # Yosys maps the design with every corner's library, the tt netlist is timed at every corner, and the ten
-# worst paths of each corner are rerun in ngspice at ideal supplies.
+# worst paths of each corner are rerun in ngspice at ideal supplies, and at PACKAGE_CORNERS behind 2 nH.
 study: $(VENV)/done
 	$(PYTHON) -m halo_rail.map --design $(DESIGN) --top $(TOP) --lib $(BUILD)/lib --corners $(CORNERS) --out $(BUILD)/map
 	$(PYTHON) -m halo_rail.time --corners $(CORNERS) --lib $(BUILD)/lib --arcs $(BUILD)/arcs \
 	  --netlist $(BUILD)/map/tt/$(TOP).v --sdc $(SDC) --top $(TOP) --out $(BUILD)/time
 	$(PYTHON) -m halo_rail.rerun --corners $(CORNERS) --time $(BUILD)/time --lib $(BUILD)/lib --pwl $(BUILD)/pwl \
-	  --arcs $(BUILD)/arcs --cache $(BUILD)/cache/paths --out $(BUILD)/rerun --jobs $(JOBS)
+	  --arcs $(BUILD)/arcs --cache $(BUILD)/cache/paths --out $(BUILD)/rerun --jobs $(JOBS) \
+	  --package-corners $(filter $(PACKAGE_CORNERS),$(CORNERS))
 
 # CHECKS
 pytest: $(VENV)/done

@@ -1,15 +1,16 @@
 * halo-rail {{ title }}
 {{ models }}
 .temp {{ temp }}
-* Pivot threshold raised from 1e-3 to 1e-2. Held inputs can leave nodes floating (N3 to N4 of sg13g2_xor2_1 with
-* both inputs low), and with the default KLU fails every stepping method on the operating point.
-.option klu method=gear reltol=1e-4 pivrel=1e-2
+* Pivot threshold raised from 1e-3 to 1e-1. Held inputs can leave nodes floating (N3 to N4 of sg13g2_xor2_1 with
+* both inputs low), and with the default KLU fails every stepping method on the operating point; with 1e-2 the
+* package decks of some paths still report a singular matrix during gmin stepping. The plain Newton pass is
+* skipped for gmin stepping (noopiter), because it fails on the same nodes.
+.option klu method=gear reltol=1e-4 pivrel=1e-1 noopiter
 
 * SUPPLIES
-{% if variant == "ideal" %}
-VDD vdd_i 0 {{ vdd }}
-VSS vss_i 0 0
-{% endif %}
+{% for line in supplies %}
+{{ line }}
+{% endfor %}
 
 * START PIN
 * The ramp returns to the local ground, as a driver on the same supply would.
@@ -31,7 +32,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {{ step }} {{ stop }} 0 {{ max_step }}
-wrdata {{ file }}{% for net in probes %} v({{ net }}){% endfor %} i(VDD) i(VSS)
+wrdata {{ file }}{% for net in probes %} v({{ net }}){% endfor %} v(vdd_i) v(vss_i) i(VDD) i(VSS)
 rusage traniter
 quit
 .endc

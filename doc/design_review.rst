@@ -239,8 +239,8 @@ Before mapping, timing and the ideal reruns were built, one reviewer worked a co
    * - P-2
      - write_path_spice returns held inputs and the start ramp to node 0, so at 2 nH the transistor run carries gate currents around the package that no macro source carries (24.3 against 18.0 mV peak in the reviewer's probe).
      - high
-     - The deck rewrite ties held inputs of path and load cells to vdd_i or vss_i and returns the start ramp to vss_i. Built for the ideal variant. The package variant is not built (``study:step:rerun``).
-     - tests/test_rewrite.py: in a rewritten deck no source returns to node 0 except the ideal supplies, the ramp returns to vss_i, and held pins of path and load cells sit on vdd_i or vss_i. The probe as a test case at 2 nH waits for the package variant (``study:step:rerun``).
+     - The deck rewrite ties held inputs of path and load cells to vdd_i or vss_i and returns the start ramp to vss_i. Built for the ideal and package variants, which differ in their supply lines alone.
+     - tests/test_rewrite.py: in a rewritten deck no source returns to node 0 except the ideal supplies, the ramp returns to vss_i, held pins of path and load cells sit on vdd_i or vss_i, and the package deck adds one inductor on each rail and changes nothing else. tests/built/test_paths.py: the probe at 2 nH, sg13g2_inv_1 into one sg13g2_nand2_1 with B high and two with B low, written both ways (run Z). With the held pins and the ramp on the local rails the peak ground bounce is −14.65 mV on the rising start and +11.17 mV on the falling one, and on node 0 −16.23 and +17.86 mV, so node 0 moves it by 1.58 and 6.69 mV. Only on the local rails does the supply droop equal the ground bounce, as it must where every current returns through the package, and every package run of designs/csp.v at tt holds this within 0.1 mV.
    * - P-3
      - The default ABC script runs scorr, which prints "ABC: Warning: The network is combinational" on every combinational design, so a strict scan fails every mapping. ABC also stops on a library of one cell.
      - medium
@@ -411,3 +411,59 @@ The path study was tried as a new user would, on three small combinational desig
      - low
      - None. OpenSTA times the two ports as two endpoints with their own output delays and loads, and the rerun of each is a correct run of that port.
      - None.
+
+Review of the package reruns
+----------------------------
+
+One reviewer was given the change that builds the package variant, the package-network bench and the µH fault, with its build, and broke what it could with 18 mutants and its own ngspice runs at tt, ss and ff on two cores. Rows B-1 to B-6 are its findings. It found the ideal decks unchanged (the same iterations, time points and waveforms within 1 nV at every corner), the signs of bounce, droop and VSS current right, the rails quiet at the ends of each half cycle, and the bench failing on a swapped sign, a missing or misplaced inductor and 2.5 nH. Rows B-7 and B-8 came up while the change was built. Its figures come from its own runs unless a test is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - B-1
+     - No test fixed the window of the RMS figures. A mutant that took the RMS over the whole half cycle passed every test, because the synthetic test computed its expected RMS from the recorded window, and on the synthetic path the two windows give 6.675 and 8.097 mV. The macro comparison depends on that window.
+     - medium
+     - The test of a package run asserts the recorded window against the rule and computes the expected RMS from the rule.
+     - tests/test_rerun.py: the synthetic package run records the window of the rule, with the whole bounce pulse inside it, and its RMS against the closed form of a Gaussian.
+   * - B-2
+     - The check that a pin starts near its rail was untested. A mutant without it passed, and a pin that starts at 0.5 V and rises to 1.2 V was accepted with a crossing.
+     - low
+     - A test of that pin, against node 0 and against moved local rails.
+     - tests/test_rerun.py: the pin fails in both cases with the start gap printed.
+   * - B-3
+     - The RMS squared the samples and then applied the trapezoid rule, which is high against the waveform straight between samples (0.0354 against 0.0289 for a ramp) and moves with the time step (up to +0.24 % on the bounce of the tt runs). A window end between samples was untested.
+     - low
+     - The square of the straight-line waveform is integrated exactly on each segment.
+     - tests/test_rerun.py: a window that ends halfway up a ramp gives 50 mV / √3, and one that starts there its closed form.
+   * - B-4
+     - ``python -m halo_rail.rerun --corners ss`` failed, because the package corners defaulted to tt whether or not tt ran.
+     - low
+     - The package variant defaults to tt where tt is among the corners, and to none elsewhere.
+     - tests/test_rerun.py: the default at three corners, at ss and ff alone, with corners named and with none.
+   * - B-5
+     - A package run that failed left the previous build's ideal.json in place, because ideal.json was written after the package run. Removing the stale package.json was untested.
+     - low
+     - ideal.json is written before the package run starts.
+     - tests/built/test_user_design.py: tests/cases/cmp8.v runs its package variant at tt, and a rerun without it removes package.json and writes ideal.json.
+   * - B-6
+     - Where a time is written twice at the edge of a window, the RMS and the peak took the segment outside the window (0.0354 against 0.05 V on a step). None of the 215 path runs that the reviewer read holds a repeated time, so no figure moved.
+     - low
+     - Each window edge is interpolated on the segment inside the window.
+     - tests/test_rerun.py: a step at the edge of two windows, for the RMS and the peak.
+   * - B-7
+     - With KLU's pivot threshold at 1e-2, the package deck of the path to py at ss reported a singular matrix at the inductor branch in Newton's plain pass, and a package deck of tests/cases/cmp8.v at tt another during gmin stepping. Both reached their operating point afterwards, but the runner fails a run on the message.
+     - medium
+     - The path deck takes a pivot threshold of 1e-1 and starts at gmin stepping (``noopiter``). The runner stays strict. Against 1e-2 the ideal decks of designs/csp.v give the same iterations and waveforms within 1 nV at tt, ss and ff, and the package decks the same iterations within 10 µV.
+     - Every package and ideal run of CI (run X). tests/test_rewrite.py: the five-xor2 chain reaches its operating point with the threshold and fails without it.
+   * - B-8
+     - The end of each run lay about 10⁻²⁴ s before the end of its second half cycle on a deck of tests/cases/cmp8.v, because the rewrite kept its stop time unrounded while the deck writes six digits, so the RMS and peak figures refused the window.
+     - low
+     - The stop time is kept as the deck writes it.
+     - tests/test_rewrite.py: the stop time of a rewritten circuit equals the one in its ``tran`` line.
+

@@ -623,9 +623,9 @@ The deck that write_path_spice writes cannot be run as it stands, so ``halo_rail
 - A load pin is joined to the net of its path pin even where write_path_spice ties it low, which it does to the second pin of a load cell that sits on two path nets.
 - The start pin is driven by a straight ramp whose 20 to 80 % time is the SDC's input transition, rising at 0.1 ns and falling half a cycle later. Half a cycle is twice the longer held arrival of the path, plus 0.5 ns and the ramp, rounded up to 0.1 ns, so that both edges settle before the next one.
 
-A pin that the deck ties but the held path does not hold, a held pin that the deck wires to a net, an input on a net that nothing drives, a load cell whose output reaches another cell, and a port load on no net of the deck each fail the step with the pin named. The same rewrite will give the package and macro variants.
+A pin that the deck ties but the held path does not hold, a held pin that the deck wires to a net, an input on a net that nothing drives, a load cell whose output reaches another cell, and a port load on no net of the deck each fail the step with the pin named. The same rewrite gives the package variant, and will give the macro variant.
 
-The path deck sets KLU's pivot threshold to 1e-2 (the default is 1e-3). Held inputs can leave a node floating between two off devices, such as the node between N3 and N4 of sg13g2_xor2_1 with both inputs low, and on such decks (the paths from b in tests/cases/cmp8.v) gmin stepping, and on some source stepping too, failed with the default. The runner fails a run on either message. With the higher threshold every path deck of the tests and of the review below reaches its operating point by gmin stepping, and the ten tt decks of designs/csp.v give the same waveforms within 10⁻¹⁰ V and the same transient iterations.
+The path deck sets KLU's pivot threshold to 1e-1 (the default is 1e-3) and goes straight to gmin stepping for the operating point (``noopiter``). Held inputs can leave a node floating between two off devices, such as the node between N3 and N4 of sg13g2_xor2_1 with both inputs low. On such decks (the paths from b in tests/cases/cmp8.v) gmin stepping, and on some source stepping too, failed with the default threshold. With 1e-2, the package decks of one path of designs/csp.v at ss and of one path of tests/cases/cmp8.v at tt reported a singular matrix, the first in Newton's plain pass and the second during gmin stepping. The runner fails a run on any of these messages. With 1e-1 every path deck of the tests reaches its operating point by gmin stepping. Against 1e-2, the ideal decks of designs/csp.v at tt, ss and ff give the same transient iterations and waveforms within 1 nV, and the package decks the same iterations and waveforms within 10 µV.
 
 The ``tran`` step is limited to 5 ps. On the path to gt at tt, a limit of 2 ps moved the delay from the start to any path pin by 0.93 ps at most and the cycle energy by 0.03 %, and 10 ps moved the crossings by up to 3.5 ps, while 5 ps took 43 % of the transient iterations of 2 ps (2,779 against 6,398).
 
@@ -653,6 +653,37 @@ The step prints every path and edge whose delay misses 10 % of ngspice, or none.
 
 The path delay bench (``python -m halo_rail.bench_paths``) runs the same decks with the header and netlist that signoff gives it and prints ``delay_ratio``, the worst error over 10 % of the ngspice delay across the ten paths and both edges. The signoff row path_delay holds it at 1 at tt, ss and ff (C-4). Each path and edge is printed with its error, and a miss by name.
 
+Package reruns
+~~~~~~~~~~~~~~
+
+The package variant of a path deck differs from the ideal one in its supplies alone. VDD and VSS are ideal sources on the package pins vdd_p and vss_p, and each reaches its local rail through one inductor of 2 nH, the 44-pin QFP of section 3 of the substrate-noise methodology report. Every cell, held pin, ramp and port load stays on vdd_i and vss_i, so every current of the deck returns through the two inductors, and the supply droop equals the ground bounce. ``halo_rail.package`` writes the supply lines of every path deck and of the package-network bench, so that a wrong unit reaches both. The rerun step runs the package variant at tt, and at every corner that ``make study CORNERS=...`` names (``PACKAGE_CORNERS`` sets them apart).
+
+At 2 nH the rails of a path move by 30 to 120 mV, so the edge check of a package run reads every path pin against its local rails. A pin must start within 10 % of VDD of v(vss_i) or v(vdd_i) and end as near the other, and cross the middle of the two rails once. The step then writes build/rerun/CORNER/package.json with the same records as the ideal run and, for every path and each edge of the cycle, these figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - figure
+     - definition
+   * - peak ground bounce
+     - the largest excursion of v(vss_i) from 0 V in either direction over the half cycle of the edge, with its sign and time (the half cycle is recorded with it)
+   * - RMS ground bounce
+     - the RMS of v(vss_i) over the edge's window (below)
+   * - supply droop
+     - peak and RMS of VDD − v(vdd_i), in the same way
+   * - VSS current
+     - peak and RMS of the current through VSS, also in the ideal run, where it is the 0 nH figure
+
+The RMS integrates the square of the waveform taken straight between samples, and the window is fixed by the held arrivals, so the macro run will be judged over the same span. It begins at the start of the edge's ramp and ends at the ramp's 50 % point plus OpenSTA's held arrival at the end pin less that at the start, plus 0.5 ns. On the ten paths of designs/csp.v at tt (run X), the ground bounce over the last 100 ps of the window stays under 1.8 % of its peak and after the window under 1 %. The window always lies inside the half cycle, which is twice the longer held arrival plus 0.5 ns and the ramp.
+
+The ten ideal and ten package runs of a corner are held to 60,000 transient iterations. They took 38,004 at tt, 50,089 at ss and 32,901 at ff (the package runs 19,224, 25,393 and 17,086), and the budget is the ss count with a fifth added, because ss takes the most.
+
+Package network
+~~~~~~~~~~~~~~~
+
+The package-network bench (``python -m halo_rail.bench_package``) draws a triangular current between vdd_i and vss_i through the written network, rising from 0 to 2 mA in 100 ps and falling back in as long. On each ramp the ground bounce v(vss_i) and the supply droop VDD − v(vdd_i) must equal L·dI/dt, which is +40 mV and −40 mV with L = 2 nH. The bench takes every sample over the middle 60 % of each ramp, where the slope does not turn, and prints ``network_ratio``, the worst error over 1 % of the hand value. A figure of the opposite sign is named as a reversed current, and a deck whose network lacks an inductor on either rail fails before ngspice runs. The signoff row package_network holds the figure at 1 at tt. In run X it gave 0.0000.
+
 Qualifying rule
 ~~~~~~~~~~~~~~~
 
@@ -665,5 +696,4 @@ Not built yet
 
 The library holds all eight cells at tt, ss and ff, and signoff judges them there. The other parts stand in signoff/pending:
 
-- the 2 nH package reruns, the macro model and the report (``study:step:rerun`` with the package-network row, ``study:step:macro``, ``study:step:report``)
-- the planted fault with the package inductance in µH (``study:fault:package_microhenry``)
+- the macro-model reruns, the macro model and the report (``study:step:rerun``, ``study:step:macro``, ``study:step:report``)

@@ -13,7 +13,8 @@ from halo_rail import characterise, compress, grid, kit, measure, rewrite, spice
 
 RELATIVE = 0.10           # of the ngspice path delay
 LEVEL_SHARE = 0.1         # of vdd, how near a rail a path pin must start and end each half of the cycle
-ITERATION_BUDGET = 50000  # ngspice transient iterations of the ten ideal runs of one corner
+RING = 0.5e-9             # s, past the held arrival at the end, over which the rails ring down
+ITERATION_BUDGET = 60000  # ngspice transient iterations of the ten ideal and ten package runs of one corner
 
 
 RECORD = ("name", "start", "end", "stages", "edges", "loads", "load_pins", "still", "ports", "period", "power")
@@ -61,9 +62,9 @@ def read_paths(path):
 # DECKS
 
 class Study:
-    """Every path of one corner, rewritten for one variant."""
+    """Every path of one corner, rewritten once and written as a deck of each variant."""
 
-    def __init__(self, paths_file, lib, netlist, models, variant="ideal"):
+    def __init__(self, paths_file, lib, netlist, models):
         text = Path(lib).read_text()
         self.header = kit.read_header(text)
         self.vdd = self.header["nom_voltage"]
@@ -71,7 +72,6 @@ class Study:
         self.cells = kit.read_netlists(kit.CELLS, netlist)
         self.alpha = kit.alpha(self.cells["sg13g2_inv_1"])
         self.models = models
-        self.variant = variant
         self.paths = read_paths(paths_file)
         self.circuits = {}
         for path in self.paths:
@@ -82,23 +82,24 @@ class Study:
                 raise RerunError(f"{path['name']}: can't read the written deck: {error}") from None
             self.circuits[path["name"]] = rewrite.rewrite(written, path, self.cells, self.header, self.vdd, self.alpha)
 
-    def jobs(self):
+    def jobs(self, variant="ideal"):
         jobs = []
         for path in self.paths:
             circuit = self.circuits[path["name"]]
-            name = f"{path['name']}_{self.variant}"
-            deck = rewrite.deck(circuit, self.variant, self.models, self.temp, f"{name}.txt")
+            name = f"{path['name']}_{variant}"
+            deck = rewrite.deck(circuit, variant, self.models, self.temp, f"{name}.txt")
             jobs.append(spice.Job(name, deck, [f"{name}.txt"], tag=path, account=path["name"]))
         return jobs
 
-    def run(self, runner):
+    def run(self, runner, variant="ideal"):
         records = []
-        for job in runner.run(self.jobs()):
+        for job in runner.run(self.jobs(variant)):
             path = job.tag
             try:
-                record = measure_path(path, self.circuits[path["name"]], job.results[f"{job.name}.txt"])
+                record = measure_path(path, self.circuits[path["name"]], job.results[f"{job.name}.txt"],
+                                      package=variant == "package")
             except (RerunError, measure.MeasureError) as error:
-                raise RerunError(f"{path['name']}: {error}") from None
+                raise RerunError(f"{path['name']}, {variant} run: {error}") from None
             record.update(iterations=job.iterations, cpu_s=job.cpu, cached=job.cached)
             records.append(record)
         return records
@@ -121,36 +122,55 @@ def pin_edges(path, edge):
     return found
 
 
-def pin_crossing(time, value, vdd, rising, window, pin):
-    """The one 50 % crossing of a path pin within a half cycle, which must begin and end at the rails."""
+def pin_crossing(time, value, vdd, rising, window, pin, rails=None):
+    """The one crossing of a path pin through the middle of its rails within a half cycle, which must begin within
+    10 % of VDD of one rail and end as near the other. rails are the local ground and supply of a package run;
+    without them they are 0 and VDD."""
     begin, end = window
     inside = (time >= begin) & (time <= end)
     if np.count_nonzero(inside) < 2:
         raise RerunError(f"{pin}: the run holds no samples between {begin:g} and {end:g} s")
     value = np.asarray(value, float)
-    first, last = np.interp(begin, time, value), np.interp(end, time, value)
-    low, high = LEVEL_SHARE * vdd, (1 - LEVEL_SHARE) * vdd
+    if rails is None:
+        ground, supply = np.zeros_like(value), np.full_like(value, vdd)
+    else:
+        ground, supply = (np.asarray(rail, float) for rail in rails)
+    above_ground, below_supply = value - ground, supply - value
+    if rising:
+        gaps = np.interp(begin, time, above_ground), np.interp(end, time, below_supply)
+    else:
+        gaps = np.interp(begin, time, below_supply), np.interp(end, time, above_ground)
     sense = "rise" if rising else "fall"
-    if (rising and (first > low or last < high)) or (not rising and (first < high or last > low)):
-        raise RerunError(f"{pin} does not make its {sense} edge: it goes from {first:.3f} V to {last:.3f} V")
-    above = value[inside] >= vdd / 2
+    if max(gaps) > LEVEL_SHARE * vdd:
+        first, last = np.interp(begin, time, value), np.interp(end, time, value)
+        local = "" if rails is None else " against its local rails"
+        raise RerunError(f"{pin} does not make its {sense} edge: it goes from {first:.3f} V to {last:.3f} V, "
+                         f"starting {gaps[0]:.3f} V and ending {gaps[1]:.3f} V from its rails{local}")
+    middle = value - (ground + supply) / 2
+    above = middle[inside] >= 0
     flips = np.count_nonzero(above[1:] != above[:-1])
     if flips != 1:
-        raise RerunError(f"{pin} crosses {vdd / 2:g} V {flips} times on its {sense} edge")
-    return measure.crossing(time, value, vdd / 2, rising, begin)
+        halfway = f"{vdd / 2:g} V" if rails is None else "the middle of its local rails"
+        raise RerunError(f"{pin} crosses {halfway} {flips} times on its {sense} edge")
+    return measure.crossing(time, middle, 0.0, rising, begin)
 
 
-def measure_path(path, circuit, data):
-    for column in ["time", "i(vdd)"] + [f"v({net.lower()})" for _, net in circuit.probes]:
+def measure_path(path, circuit, data, package=False):
+    """Delays, supply figures, energy and time origins of one run. The edge check of a package run reads each pin
+    against the local rails, which move by tens of millivolts at 2 nH."""
+    probed = [f"v({net.lower()})" for _, net in circuit.probes]
+    for column in ["time", "i(vdd)", "i(vss)", "v(vdd_i)", "v(vss_i)"] + probed:
         if column not in data:
             raise RerunError(f"the run left no {column}")
     time = data["time"]
     nets = dict(circuit.probes)
+    rails = (data["v(vss_i)"], data["v(vdd_i)"]) if package else None
     record = {"name": path["name"], "start": path["start"], "end": path["end"], "edges": {}}
     for edge, window in windows(circuit).items():
         times = {}
         for pin, pin_edge in pin_edges(path, edge):
-            times[pin] = pin_crossing(time, data[f"v({nets[pin].lower()})"], circuit.vdd, pin_edge == "rise", window, pin)
+            times[pin] = pin_crossing(time, data[f"v({nets[pin].lower()})"], circuit.vdd, pin_edge == "rise", window,
+                                      pin, rails)
         held = path["edges"][edge]
         ngspice = (times[f"{path['stages'][-1]['instance']}/{path['stages'][-1]['output']}"] - times[path["start"]]) * 1e12
         stages = []
@@ -161,10 +181,78 @@ def measure_path(path, circuit, data):
                            "ngspice_ps": (times[end] - times[begin]) * 1e12, "dcalc_ps": stage["dcalc"][edge] * 1e3})
         record["edges"][edge] = {"sta_ps": held["arrival"] * 1e3, "ngspice_ps": ngspice,
                                  "ratio": ratio(held["arrival"] * 1e3, ngspice),
-                                 "pins": dict(times), "stages": stages}
+                                 "pins": dict(times), "stages": stages,
+                                 "supply": supply_figures(path, circuit, data, edge, package)}
     record["energy"] = cycle_energy(path, circuit, time, data["i(vdd)"])
     record["origins"] = origins(path, circuit)
     return record
+
+
+# SUPPLY FIGURES
+
+def _edge_value(time, value, at, side):
+    """The waveform at a window edge, from the segment inside the window where a time is written twice: the
+    segment after it at the start (side right) and before it at the end (side left)."""
+    after = int(np.searchsorted(time, at, side=side))
+    before = after - 1
+    share = (at - time[before]) / (time[after] - time[before])
+    return float(value[before] + share * (value[after] - value[before]))
+
+
+def clipped(time, value, window):
+    """Times and values of a waveform from the start to the end of a window, both ends interpolated."""
+    begin, end = window
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.size < 2 or time.size != value.size:
+        raise RerunError("the waveform is empty or garbled")
+    if not time[0] <= begin < end <= time[-1]:
+        raise RerunError(f"the run from {time[0]:g} to {time[-1]:g} s does not hold the window {begin:g} to {end:g} s")
+    inner = (time > begin) & (time < end)
+    points = np.concatenate(([begin], time[inner], [end]))
+    values = np.concatenate(([_edge_value(time, value, begin, "right")], value[inner],
+                             [_edge_value(time, value, end, "left")]))
+    return points, values
+
+
+def excursion(time, value, window):
+    """Largest excursion from zero within a window, with its sign, and its time."""
+    points, values = clipped(time, value, window)
+    index = int(np.argmax(np.abs(values)))
+    return float(values[index]), float(points[index])
+
+
+def rms(time, value, window):
+    """Root mean square of the waveform, straight between samples, over a window."""
+    points, values = clipped(time, value, window)
+    left, right = values[:-1], values[1:]
+    square = np.sum(np.diff(points) * (left * left + left * right + right * right) / 3)
+    return float(np.sqrt(square / (window[1] - window[0])))
+
+
+def rms_window(path, circuit, edge):
+    """From the start of the edge's ramp to its 50 % point plus the held path delay and RING."""
+    if edge == "rise":
+        begin, middle = circuit.ramp[1][0], circuit.rise_at
+    else:
+        begin, middle = circuit.ramp[3][0], circuit.fall_at
+    return begin, middle + path["edges"][edge]["arrival"] * 1e-9 + RING
+
+
+def supply_figures(path, circuit, data, edge, package):
+    """Peak (signed, over the half cycle) and RMS (over the fixed window) of the VSS current, and in a package run
+    of the ground bounce v(vss_i) and the supply droop VDD - v(vdd_i)."""
+    time = data["time"]
+    half = windows(circuit)[edge]
+    window = rms_window(path, circuit, edge)
+    waves = {"vss_current": data["i(vss)"]}
+    if package:
+        waves["bounce"] = data["v(vss_i)"]
+        waves["droop"] = circuit.vdd - np.asarray(data["v(vdd_i)"], float)
+    found = {"half_s": list(half), "window_s": list(window)}
+    for name, wave in waves.items():
+        peak, at = excursion(time, wave, half)
+        found[name] = {"peak": peak, "at_s": at, "rms": rms(time, wave, window)}
+    return found
 
 
 def cycle_energy(path, circuit, time, supply):
@@ -328,10 +416,39 @@ def report(corner, records, qualified):
             print(f"  {name} does not qualify: {reason}")
 
 
+def report_package(corner, ideal, package):
+    """Every path and edge at 2 nH, with the VSS current of the same edge at 0 nH."""
+    at_zero = {record["name"]: record for record in ideal}
+    for record in package:
+        for edge, entry in record["edges"].items():
+            supply, zero = entry["supply"], at_zero[record["name"]]["edges"][edge]["supply"]["vss_current"]
+            print(f"  {record['name']} {record['start']} to {record['end']}, start {edge}: ground bounce "
+                  f"{supply['bounce']['peak'] * 1e3:+.1f} mV peak, {supply['bounce']['rms'] * 1e3:.2f} mV RMS; "
+                  f"supply droop {supply['droop']['peak'] * 1e3:+.1f} mV peak, {supply['droop']['rms'] * 1e3:.2f} mV "
+                  f"RMS; VSS current at 0 nH {zero['peak'] * 1e3:+.3f} mA peak, {zero['rms'] * 1e3:.3f} mA RMS")
+    top = max(((abs(entry["supply"]["bounce"]["peak"]), record["name"], edge) for record in package
+               for edge, entry in record["edges"].items()))
+    print(f"  largest ground bounce at {corner}: {top[0] * 1e3:.1f} mV ({top[1]} start {top[2]})")
+
+
+def package_corners(corners, named=None):
+    """Corners that run the package variant: those named, else tt where it is among the corners."""
+    if named is None:
+        return [corner for corner in corners if corner == "tt"]
+    unknown = [corner for corner in named if corner not in corners]
+    if unknown:
+        raise RerunError(f"the package corners {' '.join(unknown)} are not among --corners")
+    return list(named)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m halo_rail.rerun",
-                                     description="Rerun the ten worst paths of the time step in ngspice.")
+                                     description="Rerun the ten worst paths of the time step in ngspice, at ideal "
+                                                 "supplies and behind the 2 nH package.")
     parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    parser.add_argument("--package-corners", nargs="*",
+                        help="corners among --corners that also run the package variant (default: tt, where it is "
+                             "among them)")
     parser.add_argument("--time", default="build/time", help="folder of the time step")
     parser.add_argument("--lib", default="build/lib")
     parser.add_argument("--pwl", default="build/pwl")
@@ -342,6 +459,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     netlist = kit.stdcell_path("spice", "sg13g2_stdcell.spice")
     try:
+        args.package_corners = package_corners(args.corners, args.package_corners)
         described = {cell: arcs_step.load(args.arcs, cell) for cell in kit.CELLS}
         for corner in args.corners:
             folder = Path(args.out) / corner
@@ -356,11 +474,19 @@ def main(argv=None):
                 record["qualifies"] = qualified[record["name"]]
             print(f"rerun {corner}: {len(records)} paths at ideal supplies")
             report(corner, records, qualified)
-            counted = sum(record["iterations"] for record in records)
-            print(f"  ngspice: {runner.runs} runs, {runner.hits} from the cache, CPU {runner.cpu:.1f} s; "
-                  f"{counted} transient iterations counted by the runs that made them, against a budget of "
-                  f"{ITERATION_BUDGET}")
             (folder / "ideal.json").write_text(json.dumps(records, indent=1) + "\n")
+            (folder / "package.json").unlink(missing_ok=True)
+            package = []
+            if corner in args.package_corners:
+                package = study.run(runner, "package")
+                print(f"rerun {corner}: {len(package)} paths behind {rewrite.VARIANTS['package']:g} nH per supply pin")
+                report_package(corner, records, package)
+            counted = sum(record["iterations"] for record in records + package)
+            print(f"  ngspice: {runner.runs} runs, {runner.hits} from the cache, CPU {runner.cpu:.1f} s; "
+                  f"{counted} transient iterations of the ideal{' and package' if package else ''} runs counted by "
+                  f"the runs that made them, against a budget of {ITERATION_BUDGET}")
+            if package:
+                (folder / "package.json").write_text(json.dumps(package, indent=1) + "\n")
     except (RerunError, rewrite.RewriteError, spice.SpiceError, kit.KitError, arcs_step.ArcError,
             compress.CompressError, measure.MeasureError, OSError) as error:
         print(f"rerun: {error}", file=sys.stderr)

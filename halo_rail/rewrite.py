@@ -2,7 +2,7 @@ import math
 import re
 from dataclasses import dataclass, field, replace
 
-from halo_rail import characterise, spice
+from halo_rail import characterise, package, spice
 from halo_rail.tools import root
 
 RAILS = {"VDD": "vdd_i", "VSS": "vss_i"}
@@ -12,7 +12,7 @@ SETTLE = 0.5e-9           # s, added to twice the longest held arrival in each h
 ROUND = 0.1e-9            # s, half cycle rounded up to this
 MAX_STEP = 5e-12          # s, tran step limit
 TIE_TOLERANCE = 1e-3      # V, a supply tie of the written deck against the corner's supply
-VARIANTS = ("ideal",)
+VARIANTS = {"ideal": 0.0, "package": package.INDUCTANCE}   # nH per supply pin
 
 
 class RewriteError(Exception):
@@ -290,8 +290,9 @@ def rewrite(written, path, cells, header, vdd, alpha):
     half = math.ceil((2 * longest + SETTLE + max(rise_ramp, fall_ramp)) / ROUND - 1e-9) * ROUND
     fall_start = START + half
     ramp = [(0.0, 0.0), (START, 0.0), (START + rise_ramp, vdd), (fall_start, vdd), (fall_start + fall_ramp, 0.0)]
+    stop = float(f"{START + 2 * half:.6e}")     # as the deck writes it, so that the run ends there exactly
     return Circuit(written.title, nets[written.start], instances, port_loads, probes, ramp,
-                   START + rise_ramp / 2, fall_start + fall_ramp / 2, START + 2 * half, vdd, nets, inputs, levels)
+                   START + rise_ramp / 2, fall_start + fall_ramp / 2, stop, vdd, nets, inputs, levels)
 
 
 def check_drivers(path, written, nets, instances, cells):
@@ -321,8 +322,8 @@ def deck(circuit, variant, models, temp, file):
     if doubled:
         raise RewriteError(f"two instances take the name X{doubled[0]} in the deck")
     ramp = " ".join(f"{time:.6e} {volts:g}" for time, volts in circuit.ramp)
-    return spice.render("path.sp.j2", title=f"{circuit.title}, {variant}", models=models, temp=temp, vdd=circuit.vdd,
-                        variant=variant, start=circuit.start, ramp=ramp, instances=instances,
-                        loads=circuit.loads, step=f"{MAX_STEP / 2:.3e}", stop=f"{circuit.stop:.6e}",
+    return spice.render("path.sp.j2", title=f"{circuit.title}, {variant}", models=models, temp=temp,
+                        supplies=package.supplies(circuit.vdd, VARIANTS[variant]), start=circuit.start, ramp=ramp,
+                        instances=instances, loads=circuit.loads, step=f"{MAX_STEP / 2:.3e}", stop=f"{circuit.stop:.6e}",
                         max_step=f"{MAX_STEP:.3e}", file=file,
                         probes=list(dict.fromkeys(net for _, net in circuit.probes)))

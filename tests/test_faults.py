@@ -56,3 +56,12 @@ def test_nor4_length_doubles_exactly_one_length(tmp_path):
     assert name == "sg13g2_nor4_2" and before.kind == "pmos"
     assert after.l == pytest.approx(2 * before.l)
     assert (after.w, after.gate, after.drain, after.source) == (before.w, before.gate, before.drain, before.source)
+
+
+def test_package_microhenry_writes_each_inductor_a_thousand_times_larger(tmp_path):
+    copy = patched_copy(tmp_path, "package_microhenry.patch")
+    script = "from halo_rail import package; print(package.inductors('\\n'.join(package.supplies(1.2, 2.0))))"
+    env = dict(os.environ, PYTHONPATH=str(copy))
+    run = subprocess.run([sys.executable, "-c", script], cwd=copy, env=env, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == "{'vdd': 2e-06, 'vss': 2e-06}"

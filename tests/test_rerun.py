@@ -151,6 +151,47 @@ def test_pin_that_glitches_fails():
         rerun.pin_crossing(TIME, [0.0, 0.0, 1.0, 0.1, 1.2, 1.2], VDD, True, WINDOW, "u2/Y")
 
 
+# PIN CROSSINGS AGAINST THE LOCAL RAILS OF A PACKAGE RUN
+
+BOUNCE = np.array([0.0, -0.02, -0.07, -0.07, -0.07, -0.07])     # V, v(vss_i)
+DROOP = VDD + BOUNCE                                              # V, v(vdd_i)
+
+
+@pytest.mark.parametrize("rails", [None, (BOUNCE, DROOP)])
+def test_pin_that_starts_away_from_its_rail_fails(rails):
+    with pytest.raises(RerunError, match="u2/Y does not make its rise edge: it goes from 0.500 V to 1.200 V, starting"):
+        rerun.pin_crossing(TIME, [0.5, 0.5, 0.6, 0.9, 1.2, 1.2], VDD, True, WINDOW, "u2/Y", rails)
+
+
+def test_pin_that_falls_to_a_bounced_ground_passes():
+    # -70 mV is 5.8 % of VDD below node 0, where the edge check against node 0 would still pass; the pin that
+    # follows its ground there and the rail 70 mV down must cross at the middle of the moved rails
+    value = [1.2, 1.18, 0.6 - 0.07, -0.07, -0.07, -0.07]
+    assert rerun.pin_crossing(TIME, value, VDD, False, WINDOW, "u1/Y", (BOUNCE, DROOP)) == pytest.approx(2e-10)
+
+
+def test_pin_that_falls_to_node_0_under_a_ground_far_below_fails():
+    ground = np.array([0.0, -0.1, -0.2, -0.2, -0.2, -0.2])
+    value = [1.2, 1.1, 0.5, 0.0, 0.0, 0.0]
+    with pytest.raises(RerunError, match="u1/Y does not make its fall edge.*against its local rails"):
+        rerun.pin_crossing(TIME, value, VDD, False, WINDOW, "u1/Y", (ground, VDD + ground))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_pin_that_stops_a_fifth_short_of_its_local_rail_fails(rising):
+    short = 0.2 * VDD
+    value = ([-0.07, -0.07, 0.3, 0.9, VDD - 0.07 - short, VDD - 0.07 - short] if rising
+             else [1.2, 1.18, 0.6, 0.2, -0.07 + short, -0.07 + short])
+    with pytest.raises(RerunError, match=f"u2/Y does not make its {'rise' if rising else 'fall'} edge"):
+        rerun.pin_crossing(TIME, value, VDD, rising, WINDOW, "u2/Y", (BOUNCE, DROOP))
+
+
+def test_pin_that_glitches_across_the_middle_of_its_local_rails_fails():
+    value = [-0.07, -0.07, 0.6, 0.45, 1.13, 1.13]
+    with pytest.raises(RerunError, match="u2/Y crosses the middle of its local rails 3 times"):
+        rerun.pin_crossing(TIME, value, VDD, True, WINDOW, "u2/Y", (BOUNCE, DROOP))
+
+
 def test_window_with_one_sample_fails():
     with pytest.raises(RerunError, match="u2/Y: the run holds no samples"):
         rerun.pin_crossing(TIME, [0.0, 0.0, 0.3, 0.9, 1.2, 1.2], VDD, True, (1.5e-10, 2.5e-10), "u2/Y")
@@ -181,7 +222,8 @@ def synthetic_run(circuit, delays):
     first = VDD - edge(time, circuit.rise_at + delays["u1"][0], True) + edge(time, circuit.fall_at + delays["u1"][1], True)
     last = edge(time, circuit.rise_at + delays["u2"][0], True) - edge(time, circuit.fall_at + delays["u2"][1], True)
     supply = -(1e-6 + 1e-3 * np.exp(-((time - 0.3e-9) / 10e-12) ** 2) + 1e-3 * np.exp(-((time - 1.2e-9) / 10e-12) ** 2))
-    return {"time": time, "v(n_a)": start, "v(n_y_7_)": first, "v(n_gt)": last, "i(vdd)": supply, "i(vss)": -supply}
+    return {"time": time, "v(n_a)": start, "v(n_y_7_)": first, "v(n_gt)": last, "i(vdd)": supply, "i(vss)": -supply,
+            "v(vdd_i)": np.full_like(time, VDD), "v(vss_i)": np.zeros_like(time)}
 
 
 def test_measure_path_on_synthetic_waveforms(cells, header):
@@ -197,7 +239,7 @@ def test_measure_path_on_synthetic_waveforms(cells, header):
     assert rise["stages"][1]["input_edge"] == "fall"
 
 
-@pytest.mark.parametrize("column", ["v(n_gt)", "v(n_a)", "i(vdd)", "time"])
+@pytest.mark.parametrize("column", ["v(n_gt)", "v(n_a)", "i(vdd)", "i(vss)", "v(vss_i)", "time"])
 def test_measure_path_without_a_column_fails(cells, header, column):
     circuit = circuit_of(cells, header)
     data = synthetic_run(circuit, {"u1": (30e-12, 40e-12), "u2": (77e-12, 90e-12)})
@@ -466,3 +508,161 @@ def test_report_leaves_the_records_alone(capsys):
     kept = copy.deepcopy(records)
     rerun.report("tt", records, {"path0": []})
     assert records == kept
+
+
+# SUPPLY FIGURES
+
+WAVE_TIME = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]) * 1e-10
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_excursion_keeps_the_sign_of_the_larger_side(sign):
+    # 30 mV one way at 0.2 ns, 50 mV the other way at 0.4 ns
+    value = sign * np.array([0.0, 0.01, 0.03, -0.02, -0.05, 0.01, 0.0])
+    assert rerun.excursion(WAVE_TIME, value, (0.0, 6e-10)) == (pytest.approx(-sign * 0.05), pytest.approx(4e-10))
+
+
+def test_excursion_looks_inside_its_window_only():
+    value = np.array([0.0, 0.01, 0.03, -0.02, -0.05, 0.01, 0.0])
+    assert rerun.excursion(WAVE_TIME, value, (0.0, 3e-10)) == (pytest.approx(0.03), pytest.approx(2e-10))
+
+
+def test_excursion_between_two_samples_takes_the_interpolated_ends():
+    value = np.array([0.0, 0.01, 0.03, -0.02, -0.05, 0.01, 0.0])
+    assert rerun.excursion(WAVE_TIME, value, (1.2e-10, 1.8e-10)) == (pytest.approx(0.026), pytest.approx(1.8e-10))
+
+
+@pytest.mark.parametrize("window", [(1e-10, 7e-10), (-1e-10, 2e-10)])
+def test_excursion_of_a_window_past_the_run_fails(window):
+    with pytest.raises(RerunError, match="does not hold the window"):
+        rerun.excursion(WAVE_TIME, np.zeros(7), window)
+
+
+def test_excursion_of_a_garbled_waveform_fails():
+    with pytest.raises(RerunError, match="empty or garbled"):
+        rerun.excursion(WAVE_TIME, np.zeros(6), (1e-10, 2e-10))
+
+
+def test_rms_of_a_triangle_by_hand():
+    # a triangle of height h over the whole window has an RMS of h / sqrt(3)
+    time = np.array([0.0, 1.0, 2.0]) * 1e-10
+    fine = np.linspace(0.0, 2e-10, 2001)
+    triangle = np.interp(fine, time, [0.0, 0.06, 0.0])
+    assert rerun.rms(fine, triangle, (0.0, 2e-10)) == pytest.approx(0.06 / np.sqrt(3), rel=1e-5)
+
+
+def test_rms_of_a_window_that_ends_halfway_up_a_ramp():
+    # the waveform is straight between samples, so a ramp from 0 to 50 mV has an RMS of 50 mV / sqrt(3)
+    assert rerun.rms([0.0, 1e-10, 2e-10], [0.0, 0.1, 0.1], (0.0, 0.5e-10)) == pytest.approx(0.05 / np.sqrt(3))
+    assert rerun.rms([0.0, 1e-10, 2e-10], [0.0, 0.1, 0.1], (0.5e-10, 2e-10)) == \
+        pytest.approx(np.sqrt((0.5 * (0.05 ** 2 + 0.05 * 0.1 + 0.1 ** 2) / 3 + 0.1 ** 2) / 1.5))
+
+
+def test_window_edges_on_a_time_written_twice_take_the_inside_segment():
+    time = np.array([0.0, 1.0, 3.0, 3.0, 6.0]) * 1e-10
+    value = np.array([0.05, 0.05, 0.05, 0.0, 0.0])
+    assert rerun.rms(time, value, (1e-10, 3e-10)) == pytest.approx(0.05)
+    assert rerun.rms(time, value, (3e-10, 6e-10)) == pytest.approx(0.0)
+    assert rerun.excursion(time, value, (3e-10, 6e-10))[0] == pytest.approx(0.0)
+    assert rerun.excursion(time, value, (0.0, 3e-10)) == (pytest.approx(0.05), pytest.approx(0.0))
+
+
+def test_rms_of_a_square_wave_over_part_of_it():
+    # -50 mV from 0.1 to 0.3 ns and +50 mV after, each step written as two samples at one time
+    time = np.array([0.0, 1.0, 1.0, 3.0, 3.0, 6.0]) * 1e-10
+    value = np.array([0.0, 0.0, -0.05, -0.05, 0.05, 0.05])
+    assert rerun.rms(time, value, (2e-10, 4e-10)) == pytest.approx(0.05)
+    assert rerun.rms(time, value, (0.0, 2e-10)) == pytest.approx(0.05 / np.sqrt(2))
+
+
+def test_rms_of_a_window_past_the_run_fails():
+    with pytest.raises(RerunError, match="does not hold the window"):
+        rerun.rms(WAVE_TIME, np.zeros(7), (1e-10, 7e-10))
+
+
+def test_rms_window_ends_past_the_held_arrival_of_each_edge(cells, header):
+    circuit = circuit_of(cells, header)
+    path = held_path()
+    for edge, ramp_start, middle in (("rise", 1e-10, circuit.rise_at), ("fall", circuit.ramp[3][0], circuit.fall_at)):
+        begin, end = rerun.rms_window(path, circuit, edge)
+        assert begin == pytest.approx(ramp_start)
+        assert end == pytest.approx(middle + path["edges"][edge]["arrival"] * 1e-9 + rerun.RING)
+        assert end <= rerun.windows(circuit)[edge][1]
+
+
+def package_run(circuit):
+    """The synthetic run with its rails moved: ground bounce of +40 mV at 0.3 ns and -60 mV at 1.2 ns."""
+    data = synthetic_run(circuit, {"u1": (30e-12, 40e-12), "u2": (77e-12, 90e-12)})
+    time = data["time"]
+    bounce = 0.04 * np.exp(-((time - 0.3e-9) / 20e-12) ** 2) - 0.06 * np.exp(-((time - 1.2e-9) / 20e-12) ** 2)
+    for column in ("v(n_a)", "v(n_y_7_)", "v(n_gt)"):
+        data[column] = data[column] + bounce
+    data["v(vss_i)"] = bounce
+    data["v(vdd_i)"] = VDD + 0.5 * bounce
+    return data
+
+
+def test_measure_path_of_a_package_run_records_bounce_and_droop(cells, header):
+    circuit = circuit_of(cells, header)
+    record = rerun.measure_path(held_path(), circuit, package_run(circuit), package=True)
+    rise, fall = (record["edges"][edge]["supply"] for edge in ("rise", "fall"))
+    for edge, supply in (("rise", rise), ("fall", fall)):
+        assert supply["window_s"] == pytest.approx(list(rerun.rms_window(held_path(), circuit, edge)))
+    assert rise["bounce"]["peak"] == pytest.approx(0.04, rel=1e-3) and rise["bounce"]["at_s"] == pytest.approx(0.3e-9, abs=2e-12)
+    assert fall["bounce"]["peak"] == pytest.approx(-0.06, rel=1e-3) and fall["bounce"]["at_s"] == pytest.approx(1.2e-9, abs=2e-12)
+    assert rise["droop"]["peak"] == pytest.approx(-0.02, rel=1e-3) and fall["droop"]["peak"] == pytest.approx(0.03, rel=1e-3)
+    # a gaussian of height h and width w has a square integral of h^2 w sqrt(pi / 2)
+    begin, end = rerun.rms_window(held_path(), circuit, "rise")
+    width = end - begin
+    assert begin < 0.3e-9 - 5 * 20e-12 and end > 0.3e-9 + 5 * 20e-12
+    assert rise["bounce"]["rms"] == pytest.approx(np.sqrt(0.04 ** 2 * 20e-12 * np.sqrt(np.pi / 2) / width), rel=1e-3)
+    assert rise["vss_current"]["peak"] == pytest.approx(1e-3 + 1e-6, rel=1e-3)
+
+
+def test_measure_path_of_an_ideal_run_records_the_vss_current_only(cells, header):
+    circuit = circuit_of(cells, header)
+    record = rerun.measure_path(held_path(), circuit, synthetic_run(circuit, {"u1": (30e-12, 40e-12), "u2": (77e-12, 90e-12)}))
+    for edge in ("rise", "fall"):
+        supply = record["edges"][edge]["supply"]
+        assert sorted(supply) == ["half_s", "vss_current", "window_s"]
+        assert supply["half_s"] == pytest.approx(list(rerun.windows(circuit)[edge]))
+        assert supply["vss_current"]["peak"] == pytest.approx(1e-3 + 1e-6, rel=1e-3)
+
+
+def test_the_same_package_run_read_against_node_0_fails(cells, header):
+    circuit = circuit_of(cells, header)
+    data = package_run(circuit)
+    shift = np.where(data["time"] > 1.1e-9, -0.15, 0.0)
+    for column in ("v(n_a)", "v(n_y_7_)", "v(n_gt)", "v(vss_i)", "v(vdd_i)"):
+        data[column] = data[column] + shift
+    assert rerun.measure_path(held_path(), circuit, data, package=True)
+    with pytest.raises(RerunError, match="does not make its (fall|rise) edge"):
+        rerun.measure_path(held_path(), circuit, data)
+
+
+def package_records(peaks):
+    return [{"name": name, "start": "a", "end": "gt",
+             "edges": {edge: {"supply": {"bounce": {"peak": peak, "rms": 0.01}, "droop": {"peak": peak, "rms": 0.01},
+                                         "vss_current": {"peak": 1e-3, "rms": 2e-4}}}
+                       for edge, peak in zip(("rise", "fall"), pair)}} for name, pair in peaks.items()]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_package_names_the_largest_bounce_in_either_order(order, capsys):
+    peaks = dict(list({"path0": (-0.03, 0.02), "path1": (0.01, -0.05)}.items())[::order])
+    rerun.report_package("tt", package_records(peaks), package_records(peaks))
+    printed = capsys.readouterr().out
+    assert "largest ground bounce at tt: 50.0 mV (path1 start fall)" in printed
+    assert "path0 a to gt, start rise: ground bounce -30.0 mV peak, 10.00 mV RMS" in printed
+    assert "VSS current at 0 nH +1.000 mA peak, 0.200 mA RMS" in printed
+
+
+@pytest.mark.parametrize("corners, named, expected", [(["tt", "ss", "ff"], None, ["tt"]), (["ss", "ff"], None, []),
+                                                     (["ss", "ff"], ["ff"], ["ff"]), (["tt"], [], [])])
+def test_package_corners_default_to_tt_where_it_runs(corners, named, expected):
+    assert rerun.package_corners(corners, named) == expected
+
+
+def test_package_corner_outside_the_corners_fails(capsys):
+    assert rerun.main(["--corners", "ss", "--package-corners", "tt"]) == 1
+    assert "the package corners tt are not among --corners" in capsys.readouterr().err

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from halo_rail import kit, rewrite, spice
+from halo_rail import kit, package, rewrite, spice
 from halo_rail.rewrite import RewriteError
 
 CASES = Path(__file__).parent / "cases"
@@ -250,7 +250,28 @@ def test_every_net_takes_the_prefix_and_loses_its_brackets(cells, header):
     for words in elements(deck, "X"):
         assert all(net.startswith("n_") or net in ("vdd_i", "vss_i") for net in words[1:-1]), words
     probes = next(line for line in deck.splitlines() if line.startswith("wrdata"))
-    assert probes.split()[2:] == ["v(n_a)", "v(n_y_7_)", "v(n_gt)", "i(VDD)", "i(VSS)"]
+    assert probes.split()[2:] == ["v(n_a)", "v(n_y_7_)", "v(n_gt)", "v(vdd_i)", "v(vss_i)", "i(VDD)", "i(VSS)"]
+
+
+def test_stop_time_is_the_one_that_the_deck_writes(cells, header):
+    circuit = rewritten(cells, header)
+    written = next(line for line in rendered(circuit).splitlines() if line.startswith("tran ")).split()[2]
+    assert float(written) == circuit.stop
+
+
+def test_package_deck_differs_from_the_ideal_one_by_its_inductors_alone(cells, header):
+    circuit = rewritten(cells, header)
+    ideal = rendered(circuit).splitlines()
+    package_deck = rewrite.deck(circuit, "package", ".include models.spice", 25, "path0_ideal.txt")
+    assert package.inductors(package_deck) == {"vdd": pytest.approx(2e-9), "vss": pytest.approx(2e-9)}
+    lines = package_deck.splitlines()
+    assert lines[0] == ideal[0].replace(", ideal", ", package")
+    added = [line for line in lines[1:] if line not in ideal]
+    dropped = [line for line in ideal[1:] if line not in lines]
+    assert added == ["VDD vdd_p 0 1.2", "LVDD vdd_p vdd_i 2n", "VSS vss_p 0 0", "LVSS vss_i vss_p 2n"]
+    assert dropped == ["VDD vdd_i 0 1.2", "VSS vss_i 0 0"]
+    assert [line for line in lines[1:] if not line.startswith(("VDD", "VSS", "LVDD", "LVSS"))] == \
+        [line for line in ideal[1:] if not line.startswith(("VDD", "VSS"))]
 
 
 def test_unknown_variant_fails(cells, header):
@@ -431,6 +452,6 @@ def test_a_chain_of_xor2_with_floating_nodes_reaches_its_operating_point(tmp_pat
 def test_the_same_chain_without_the_pivot_threshold_fails(tmp_path):
     netlist = kit.stdcell_path("spice", "sg13g2_stdcell.spice")
     deck = rewrite.deck(xor_chain(), "ideal", spice.models("tt", netlist), 25, "chain.txt")
-    assert deck.count(" pivrel=1e-2") == 1
+    assert deck.count(" pivrel=1e-1") == 1
     with pytest.raises(spice.SpiceError, match="gmin stepping failed"):
-        spice.Runner(tmp_path / "run", 1).run([spice.Job("chain", deck.replace(" pivrel=1e-2", ""), ["chain.txt"])])
+        spice.Runner(tmp_path / "run", 1).run([spice.Job("chain", deck.replace(" pivrel=1e-1", ""), ["chain.txt"])])

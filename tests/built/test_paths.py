@@ -3,11 +3,12 @@ import json
 import os
 from pathlib import Path
 
+import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
 from halo_rail import arcs as arcs_step
-from halo_rail import bench_unseen, grid, kit, measure, rerun, rewrite, spice
+from halo_rail import bench_unseen, characterise, grid, kit, measure, rerun, rewrite, spice
 from halo_rail.table import bilinear, linear, read_tables
 
 BUILD = Path(os.environ.get("HALO_RAIL_BUILD", Path(__file__).resolve().parents[2] / "build"))
@@ -18,6 +19,9 @@ PORT_LOAD = 0.0123   # pF, its port load
 INPUT_DELAY = 0.3    # ns, its input delay
 SECOND = (0.05, 2.0)  # stage delay against a second run: 5 % or 2 ps
 ENERGY = 0.10        # path energy against the hand sum
+INDUCTANCE = 2e-9    # H per supply pin, for L*dI/dt
+VDD = 1.2            # V at tt
+SAME_RAILS = 1e-4    # V, supply droop against ground bounce where every current returns through the package
 
 
 def paths(corner):
@@ -26,8 +30,8 @@ def paths(corner):
     return json.loads(path.read_text())
 
 
-def records(corner):
-    path = BUILD / "rerun" / corner / "ideal.json"
+def records(corner, variant="ideal"):
+    path = BUILD / "rerun" / corner / f"{variant}.json"
     assert path.exists(), f"{path} is missing: run make study first"
     return {record["name"]: record for record in json.loads(path.read_text())}
 
@@ -263,8 +267,108 @@ def test_cycle_energy_of_the_worst_path_against_a_hand_sum():
 # BUDGET
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_ideal_runs_hold_their_iteration_budget(corner):
-    found = records(corner)
-    total = sum(record["iterations"] for record in found.values())
-    print(f"{corner}: {total} transient iterations in {len(found)} ideal runs, budget {rerun.ITERATION_BUDGET}")
+def test_ideal_and_package_runs_hold_their_iteration_budget(corner):
+    # make study runs the package variant at tt alone unless the corners are named
+    found = list(records(corner).values())
+    package = BUILD / "rerun" / corner / "package.json"
+    assert package.exists() or corner != "tt", f"{package} is missing: run make study first"
+    extra = json.loads(package.read_text()) if package.exists() else []
+    total = sum(record["iterations"] for record in found + extra)
+    print(f"{corner}: {total} transient iterations in {len(found)} ideal and {len(extra)} package runs, budget "
+          f"{rerun.ITERATION_BUDGET}")
     assert 0 < total <= rerun.ITERATION_BUDGET
+
+
+# PACKAGE RUNS
+
+def test_every_path_and_edge_at_tt_has_its_package_figures():
+    ideal, package = records("tt", "ideal"), records("tt", "package")
+    assert sorted(package) == sorted(ideal) and len(package) == 10
+    for name, record in package.items():
+        for edge, entry in record["edges"].items():
+            supply, zero = entry["supply"], ideal[name]["edges"][edge]["supply"]
+            assert supply["window_s"] == zero["window_s"]
+            print(f"{name} {record['end']} start {edge}: bounce {supply['bounce']['peak'] * 1e3:+.1f} mV peak, "
+                  f"{supply['bounce']['rms'] * 1e3:.2f} mV RMS; VSS current at 0 nH {zero['vss_current']['peak'] * 1e3:+.3f} "
+                  f"mA peak, {zero['vss_current']['rms'] * 1e3:.3f} mA RMS; path delay {entry['ngspice_ps']:.1f} ps "
+                  f"against {ideal[name]['edges'][edge]['ngspice_ps']:.1f} ps at ideal supplies")
+            assert 0 < abs(supply["bounce"]["peak"]) < 0.1 * VDD
+            assert 0 < supply["bounce"]["rms"] < abs(supply["bounce"]["peak"])
+            assert 0 < zero["vss_current"]["rms"] < abs(zero["vss_current"]["peak"])
+
+
+def test_supply_droop_equals_ground_bounce_because_every_current_returns_through_the_package():
+    for name, record in records("tt", "package").items():
+        for edge, entry in record["edges"].items():
+            bounce, droop = entry["supply"]["bounce"], entry["supply"]["droop"]
+            assert abs(bounce["peak"] - droop["peak"]) <= SAME_RAILS, (name, edge)
+            assert abs(bounce["rms"] - droop["rms"]) <= SAME_RAILS, (name, edge)
+
+
+def test_ground_bounce_of_the_y6_path_against_l_di_dt_of_its_own_current(tmp_path):
+    # a second source for the bounce figure: v(vss_i) from 2 nH times the slope of the run's own VSS current
+    built = study("tt")
+    path = next(path for path in built.paths if path["end"] == "y[6]")
+    job = next(job for job in built.jobs("package") if job.tag is path)
+    spice.Runner(tmp_path / "run", 1, cache=BUILD / "cache" / "paths").run([job])
+    data = job.results[f"{job.name}.txt"]
+    time, current, bounce = data["time"], data["i(vss)"], data["v(vss_i)"]
+    record = records("tt", "package")[path["name"]]
+    for edge, (begin, end) in rerun.windows(built.circuits[path["name"]]).items():
+        inside = (time > begin) & (time < end)
+        slope = np.gradient(current, time)
+        hand = INDUCTANCE * slope[inside]
+        peak = record["edges"][edge]["supply"]["bounce"]["peak"]
+        at = int(np.argmax(np.abs(hand)))
+        print(f"y[6] start {edge}: recorded peak {peak * 1e3:+.2f} mV, 2 nH x dI/dt of i(VSS) {hand[at] * 1e3:+.2f} mV")
+        assert hand[at] == pytest.approx(peak, rel=0.05)
+
+
+# DESIGN REVIEW ROW P-2 AT 2 NH
+# sg13g2_inv_1 driving one sg13g2_nand2_1 with B high and two with B low, whose outputs float, as the rewrite
+# writes it (held pins on vdd_i and vss_i, the ramp on vss_i) and as write_path_spice writes it (both on node 0).
+
+def probe_circuit(high, low):
+    vdd = VDD
+    header = kit.read_header((CASES / "header_tt.lib").read_text())
+    ramp = characterise.ramp_of(0.0437, header, True)
+    instances = [("u1", "sg13g2_inv_1", ["n_y", "n_a", "vdd_i", "vss_i"]),
+                 ("u2", "sg13g2_nand2_1", ["n_z", "n_y", high, "vdd_i", "vss_i"]),
+                 ("u3", "sg13g2_nand2_1", ["n_l3", "n_y", low, "vdd_i", "vss_i"]),
+                 ("u4", "sg13g2_nand2_1", ["n_l4", "n_y", low, "vdd_i", "vss_i"])]
+    points = [(0.0, 0.0), (1e-10, 0.0), (1e-10 + ramp, vdd), (1e-9, vdd), (1e-9 + ramp, 0.0)]
+    return rewrite.Circuit("P-2 probe", "n_a", instances, [], [("a", "n_a"), ("u1/Y", "n_y"), ("u2/Y", "n_z")], points,
+                           1e-10 + ramp / 2, 1e-9 + ramp / 2, 1.9e-9, vdd)
+
+
+def probe_decks():
+    netlist = kit.stdcell_path("spice", "sg13g2_stdcell.spice")
+    models = spice.models("tt", netlist)
+    local = rewrite.deck(probe_circuit("vdd_i", "vss_i"), "package", models, 25, "local.txt")
+    ground = rewrite.deck(probe_circuit("n_high", "n_low"), "package", models, 25, "ground.txt")
+    written = f"* START PIN\nVHIGH n_high 0 {VDD}\nVLOW n_low 0 0\n"
+    ground = ground.replace("* START PIN\n", written).replace("VIN n_a vss_i", "VIN n_a 0")
+    assert ground.count("VIN n_a 0") == 1 and ground.count("VHIGH") == 1
+    return local, ground
+
+
+def test_held_pins_and_ramp_on_node_0_against_the_rewritten_deck(tmp_path):
+    local, ground = probe_decks()
+    jobs = [spice.Job("local", local, ["local.txt"]), spice.Job("ground", ground, ["ground.txt"])]
+    spice.Runner(tmp_path / "run", 2).run(jobs)
+    circuit = probe_circuit("vdd_i", "vss_i")
+    found = {}
+    for job in jobs:
+        data = job.results[f"{job.name}.txt"]
+        for edge, window in rerun.windows(circuit).items():
+            found[job.name, edge] = {rail: rerun.excursion(data["time"], wave, window)[0] for rail, wave in
+                                     (("bounce", data["v(vss_i)"]), ("droop", VDD - data["v(vdd_i)"]))}
+    for edge in ("rise", "fall"):
+        rewritten, written = found["local", edge], found["ground", edge]
+        print(f"P-2 at 2 nH, start {edge}: peak ground bounce {rewritten['bounce'] * 1e3:+.2f} mV with held pins and "
+              f"ramp on the local rails, {written['bounce'] * 1e3:+.2f} mV on node 0, difference "
+              f"{(written['bounce'] - rewritten['bounce']) * 1e3:+.2f} mV; supply droop {rewritten['droop'] * 1e3:+.2f} "
+              f"and {written['droop'] * 1e3:+.2f} mV")
+        # on the local rails every current returns through the package, so droop and bounce are one waveform
+        assert abs(rewritten["bounce"] - rewritten["droop"]) <= SAME_RAILS
+        assert abs(written["bounce"] - written["droop"]) > SAME_RAILS

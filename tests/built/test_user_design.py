@@ -111,6 +111,17 @@ def test_path_delays_against_ngspice_within_ten_percent(study):
     assert worst["ratio"] <= 1.0
 
 
+def test_the_package_runs_at_tt_and_a_rerun_without_it_leaves_no_stale_file(study, capsys):
+    folder, paths, _ = study
+    package = folder / "rerun" / "tt" / "package.json"
+    assert len(json.loads(package.read_text())) == len(paths)
+    assert rerun.main(["--corners", "tt", "--package-corners", "--time", str(folder / "time"), "--lib", str(BUILD / "lib"),
+                       "--pwl", str(BUILD / "pwl"), "--arcs", str(BUILD / "arcs"), "--cache", str(BUILD / "cache" / "paths"),
+                       "--out", str(folder / "rerun"), "--jobs", str(os.cpu_count() or 1)]) == 0
+    assert "behind 2 nH" not in capsys.readouterr().out
+    assert not package.exists() and (folder / "rerun" / "tt" / "ideal.json").exists()
+
+
 # FEWER THAN TEN DISTINCT PATHS
 # tests/cases/p4.v has three: a to y, a to z and b to z.
 

@@ -10,10 +10,10 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | makes a virtual environment in `.venv`, characterises the cells at tt, ss and ff and writes `build/lib/CORNER/halo_rail_CORNER.lib` (and one file per cell beside it) and the PWL library of Ipower waveforms in `build/pwl/CORNER/`, then maps the design in `designs/` with Yosys, times its ten worst paths in OpenSTA (`build/map/`, `build/time/CORNER/paths.json`) and reruns each path in ngspice at ideal supplies (`build/rerun/CORNER/ideal.json`) |
+| `make` | makes a virtual environment in `.venv`, characterises the cells at tt, ss and ff and writes `build/lib/CORNER/halo_rail_CORNER.lib` (and one file per cell beside it) and the PWL library of Ipower waveforms in `build/pwl/CORNER/`, then maps the design in `designs/` with Yosys, times its ten worst paths in OpenSTA (`build/map/`, `build/time/CORNER/paths.json`) and reruns each path in ngspice at ideal supplies (`build/rerun/CORNER/ideal.json`) and, at tt, behind a 2 nH package inductance on each supply pin (`build/rerun/tt/package.json`) |
 | `make test` | runs pytest, builds the library and the path study, runs the tests in `tests/built` on them and runs `signoff run signoff/halo-rail.toml` once, whole |
 
-The characterise step prints, for each cell and corner, the ngspice transient iterations that its runs took, which is the count that the characterisation budget is held on. `make study` maps, times and reruns the design again on the libraries in `build/lib` (designs/csp.v unless DESIGN, TOP and SDC name another, as below); it always times the netlist mapped with the tt library, so tt must be among the corners. The rerun step prints, for each corner, OpenSTA's and ngspice's delay of every path on both edges, the median and worst error of the report_dcalc stage delays and of the report_power path energy, the paths that qualify for the bounce bound, and the ngspice transient iterations of the ten runs. `make pwl` rewrites the PWL library from the kept waveforms without ngspice. `python -m halo_rail.bench_unseen --every-cell` runs the unseen-point bench at the midpoint of every grid cell in place of its walk, as a review of the interpolation that CI does not run (about 2.5 minutes a corner on 8 cores). `make CORNERS=tt` builds one corner, `CHARACTERISE="CELL ..."` runs ngspice for some cells only and rewrites the library from the measurements of the others, and `JOBS=N` sets the number of ngspice workers (default: the core count).
+The characterise step prints, for each cell and corner, the ngspice transient iterations that its runs took, which is the count that the characterisation budget is held on. `make study` maps, times and reruns the design again on the libraries in `build/lib` (designs/csp.v unless DESIGN, TOP and SDC name another, as below); it always times the netlist mapped with the tt library, so tt must be among the corners. The rerun step prints, for each corner, OpenSTA's and ngspice's delay of every path on both edges, the median and worst error of the report_dcalc stage delays and of the report_power path energy, the paths that qualify for the bounce bound, and the ngspice transient iterations of its runs. Where the package variant runs, it also prints the peak and RMS ground bounce and supply droop of every path and edge at 2 nH, with the peak and RMS VSS current of the ideal run. The package variant runs at tt unless CORNERS is given, in which case it runs at those corners (`make study CORNERS="ss ff"`), and `PACKAGE_CORNERS` can name others. `make pwl` rewrites the PWL library from the kept waveforms without ngspice. `python -m halo_rail.bench_unseen --every-cell` runs the unseen-point bench at the midpoint of every grid cell in place of its walk, as a review of the interpolation that CI does not run (about 2.5 minutes a corner on 8 cores). `make CORNERS=tt` builds one corner, `CHARACTERISE="CELL ..."` runs ngspice for some cells only and rewrites the library from the measurements of the others, and `JOBS=N` sets the number of ngspice workers (default: the core count).
 
 ## A design of your own
 
@@ -30,7 +30,7 @@ The design may hold modules of its own, which Yosys flattens, and cells of the l
 
 The machine must provide ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`. The Python packages (numpy, Jinja2 and liberty-parser) come from PyPI into `.venv`. Every package that the plan names is served there, so none is replaced. SciPy and matplotlib are not installed yet, because no step imports them.
 
-`signoff` is the project's sign-off. It reads the Liberty files with OpenSTA and Yosys, simulates the cells again and compares the tables, and runs our own benches over the corners: the unseen-point bench (internal energy of the Liberty tables and Ipower of the PWL library against direct ngspice runs) and the path delay bench (OpenSTA's delay of the ten worst paths against ngspice runs of their rewritten decks). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+`signoff` is the project's sign-off. It reads the Liberty files with OpenSTA and Yosys, simulates the cells again and compares the tables, and runs our own benches over the corners: the unseen-point bench (internal energy of the Liberty tables and Ipower of the PWL library against direct ngspice runs) the path delay bench (OpenSTA's delay of the ten worst paths against ngspice runs of their rewritten decks) and the package-network bench (the ground bounce of a triangular current through the package network that the path decks use, against L·dI/dt). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 ## Layout
 
