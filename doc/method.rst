@@ -656,7 +656,7 @@ The path delay bench (``python -m halo_rail.bench_paths``) runs the same decks w
 Package reruns
 ~~~~~~~~~~~~~~
 
-The package variant of a path deck differs from the ideal one in its supplies alone. VDD and VSS are ideal sources on the package pins vdd_p and vss_p, and each reaches its local rail through one inductor of 2 nH, the 44-pin QFP of section 3 of the substrate-noise methodology report. Every cell, held pin, ramp and port load stays on vdd_i and vss_i, so every current of the deck returns through the two inductors, and the supply droop equals the ground bounce. ``halo_rail.package`` writes the supply lines of every path deck and of the package-network bench, so that a wrong unit reaches both. The rerun step runs the package variant at tt, and at every corner that ``make study CORNERS=...`` names (``PACKAGE_CORNERS`` sets them apart).
+The package variant of a path deck differs from the ideal one in its supplies alone. VDD and VSS are ideal sources on the package pins vdd_p and vss_p, and each reaches its local rail through one inductor of 2 nH, the value that section 2.2 of the report gives for a 44-pin QFP and with which its section 3 compares macro model and transistors. Every cell, held pin, ramp and port load stays on vdd_i and vss_i, so every current of the deck returns through the two inductors, and the supply droop equals the ground bounce. ``halo_rail.package`` writes the supply lines of every path deck and of the package-network bench, so that a wrong unit reaches both. The rerun step runs the package variant at tt, and at every corner that ``make study CORNERS=...`` names (``PACKAGE_CORNERS`` sets them apart).
 
 At 2 nH the rails of a path move by 30 to 120 mV, so the edge check of a package run reads every path pin against its local rails. A pin must start within 10 % of VDD of v(vss_i) or v(vdd_i) and end as near the other, and cross the middle of the two rails once. The step then writes build/rerun/CORNER/package.json with the same records as the ideal run and, for every path and each edge of the cycle, these figures:
 
@@ -677,7 +677,7 @@ At 2 nH the rails of a path move by 30 to 120 mV, so the edge check of a package
 
 The RMS integrates the square of the waveform taken straight between samples, and the window is fixed by the held arrivals, so the macro run will be judged over the same span. It begins at the start of the edge's ramp and ends at the ramp's 50 % point plus OpenSTA's held arrival at the end pin less that at the start, plus 0.5 ns. On the ten paths of designs/csp.v at tt (run X), the ground bounce over the last 100 ps of the window stays under 1.8 % of its peak and after the window under 1 %. The window always lies inside the half cycle, which is twice the longer held arrival plus 0.5 ns and the ramp.
 
-The ten ideal and ten package runs of a corner are held to 60,000 transient iterations. They took 38,004 at tt, 50,089 at ss and 32,901 at ff (the package runs 19,224, 25,393 and 17,086), and the budget is the ss count with a fifth added, because ss takes the most.
+The ten ideal and ten package runs of a corner are held to 60,000 transient iterations. They took 38,004 at tt in run X and 50,089 at ss and 32,901 at ff in run Z (the package runs 19,224, 25,393 and 17,086), and the budget is the ss count with a fifth added, because ss takes the most.
 
 Package network
 ~~~~~~~~~~~~~~~

@@ -3,6 +3,9 @@ Results
 
 The library holds all eight cells at tt, ss and ff, in Liberty and as a PWL library of Ipower waveforms, and the path study maps and times its design at each corner. Every figure below names the run that made it. The runs are ``.ci/run`` on a clean clone with an empty HOME, on 2026-12-20 and 21, with the shared folder beside the clone, so signoff compared the lock, unless the list says otherwise:
 
+- run X: commit 394baaf (the 2 nH package reruns, the package-network row and the µH fault) on all 8 cores, alone on the machine
+- run Y: commit 394baaf held to 2 cores with ``taskset -c 0,1``, so the build ran 2 ngspice workers, while run Z ran on the other six
+- run Z: ``make study CORNERS="tt ss ff"`` and ``pytest -s`` of the package tests of tests/built/test_paths.py on the build of run X, on six cores beside run Y
 - run W: commit 6f439ae (the path study on a user's design, final) on all 8 cores, alone on the machine
 - run U: commit aee3a2b (the path study on a user's design, after its review) on all 8 cores, while the working tree beside it ran the study of designs/csp.v and the reviewer's designs
 - run V: ``pytest -s tests/built/test_user_design.py`` on the build of run U, whose path decks of tests/cases/cmp8.v it took from the cache
@@ -21,7 +24,7 @@ The library holds all eight cells at tt, ss and ff, in Liberty and as a PWL libr
 - run K: commit bbe84b4 (the deck rewrite, the ideal reruns and the path delay row) on all 8 cores
 - run L: commit c3f0ed9 held to 2 cores with ``taskset -c 0,1``. Between K and L only the sum of the path energy changed, and the refactors of commit a561520, so K's path energies are not quoted
 
-Runs N, O, P, R, T, U and W ended with ``SIGNOFF OPEN``, as runs H to L did: everything passed except one energy item of signoff arcs at ss, which stands open as a 'tool:' row (below). The lock check passed, against the lock that now holds the path_delay row. Runs P and R built the same library, and the tables below come from run P unless they say otherwise. Figures of runs H to L that the repair changed are replaced here, and those that it did not change keep their runs.
+Runs N, O, P, R, T, U, W, X and Y ended with ``SIGNOFF OPEN``, as runs H to L did: everything passed except one energy item of signoff arcs at ss, which stands open as a 'tool:' row (below). The lock check passed, against the lock that now holds the path_delay row. Runs P and R built the same library, and the tables below come from run P unless they say otherwise. Figures of runs H to L that the repair changed are replaced here, and those that it did not change keep their runs.
 
 Signoff per corner
 ------------------
@@ -549,6 +552,169 @@ At tt three paths do not qualify for the bounce bound, because sg13g2_nor4_2 A r
 
 The grid cells that the 48 stage points of each corner use added 30 unseen points at tt, 35 at ss and 27 at ff to the energy and Ipower rows, where the walk did not visit them. Each held, and the worst figures of both rows stayed as in run H.
 
+Package reruns
+--------------
+
+In run X the ten paths of designs/csp.v ran again at tt with 2 nH between each supply source and its local rail. Every path pin made its edge against its local rails. The VSS current figures come from the ideal runs of the same build, where the rails do not move. The peak is the largest excursion over the half cycle of the edge, and the RMS is taken over the window of the method notes.
+
+.. list-table:: Supply figures at tt, run X
+   :header-rows: 1
+   :widths: 10 10 16 16 16 16 16
+
+   * - end
+     - start edge
+     - peak ground bounce, 2 nH (mV)
+     - RMS ground bounce, 2 nH (mV)
+     - peak VSS current, 0 nH (mA)
+     - RMS VSS current, 0 nH (mA)
+     - transient iterations, package run
+   * - gt
+     - rise
+     - -62.8
+     - 16.46
+     - +1.251
+     - 0.312
+     - 2,839
+   * -
+     - fall
+     - -74.3
+     - 17.59
+     - +1.488
+     - 0.305
+     -
+   * - eq
+     - rise
+     - -62.9
+     - 17.12
+     - +1.251
+     - 0.322
+     - 2,586
+   * -
+     - fall
+     - -74.5
+     - 18.17
+     - +1.488
+     - 0.312
+     -
+   * - py
+     - rise
+     - -63.6
+     - 17.03
+     - +1.288
+     - 0.318
+     - 2,246
+   * -
+     - fall
+     - -78.4
+     - 19.86
+     - +1.528
+     - 0.334
+     -
+   * - zero
+     - rise
+     - -63.2
+     - 17.66
+     - +1.288
+     - 0.329
+     - 2,287
+   * -
+     - fall
+     - -79.4
+     - 19.83
+     - +1.528
+     - 0.338
+     -
+   * - pz
+     - rise
+     - -63.7
+     - 16.93
+     - +1.287
+     - 0.322
+     - 2,171
+   * -
+     - fall
+     - -80.2
+     - 20.15
+     - +1.528
+     - 0.334
+     -
+   * - y[6]
+     - rise
+     - -64.6
+     - 20.14
+     - +1.288
+     - 0.377
+     - 1,486
+   * -
+     - fall
+     - -81.5
+     - 23.88
+     - +1.528
+     - 0.403
+     -
+   * - y[5]
+     - rise
+     - -64.5
+     - 20.08
+     - +1.288
+     - 0.379
+     - 1,401
+   * -
+     - fall
+     - -81.7
+     - 23.88
+     - +1.528
+     - 0.405
+     -
+   * - y[2]
+     - rise
+     - -64.6
+     - 20.04
+     - +1.288
+     - 0.381
+     - 1,403
+   * -
+     - fall
+     - -82.5
+     - 23.95
+     - +1.528
+     - 0.405
+     -
+   * - y[7]
+     - rise
+     - -64.6
+     - 20.04
+     - +1.288
+     - 0.381
+     - 1,403
+   * -
+     - fall
+     - -82.5
+     - 23.95
+     - +1.528
+     - 0.405
+     -
+   * - y[0]
+     - rise
+     - -64.4
+     - 19.99
+     - +1.287
+     - 0.381
+     - 1,402
+   * -
+     - fall
+     - -82.5
+     - 24.01
+     - +1.528
+     - 0.405
+     -
+
+The largest excursion of the ground bounce is negative on every path and edge, where the current through the package falls after its peak, and the falling start gives the larger one on every path. The worst is 82.5 mV (6.9 % of VDD) on the falling start to y[0], and y[2] and y[7] round to the same. The supply droop equals the ground bounce within 10 nV on every path and edge, because every current of the deck returns through the two inductors. Against the slope of each run's own VSS current, 2 nH × dI/dt gives −63.63 and −80.09 mV on the path to y[6] where the run records −64.57 and −81.45 mV (run Z). The path delays behind the package are 0.3 to 3.9 % shorter than at ideal supplies. Where v(vss_i) swings below 0 V, v(vdd_i) rises by as much, so the local supply then exceeds VDD by twice the bounce. Which swing speeds which stage was not traced.
+
+The ten package runs took 19,224 transient iterations and 75.2 CPU-s, beside 18,780 and 73.5 CPU-s for the ideal runs of the same corner, so the two variants took 38,004 of the budget of 60,000. In run Z, ``make study CORNERS="tt ss ff"`` on the build of run X ran the package variant at ss and ff as well. At ss the ten package runs took 25,393 transient iterations (88.4 CPU-s on 6 workers beside run Y), with peaks of −32.6 to −44.2 mV and RMS of 7.50 to 11.59 mV, and at ff 17,086 (58.6 CPU-s), with peaks of −107.8 to −121.7 mV and RMS of 31.94 to 43.18 mV. With the ideal runs, ss takes the most, 50,089, and the budget is that count with a fifth added.
+
+The package-network row gave 0.0000 in run X: every sample over the middle of both ramps of the triangle lies on +40 and −40 mV to the digits printed, in 858 transient iterations. With the inductance written in µH, the fault build gave 99,900, so signoff counted the fault caught.
+
 A user's design
 ---------------
 
@@ -705,42 +871,68 @@ The repair added 0.175, 0.148 and 0.231 M to the counts of commit b38fee7 (8.708
      - run P (8 cores)
      - run R (2 cores)
      - run W (8 cores)
+     - run X (8 cores)
+     - run Y (2 cores)
    * - characterise step CPU, tt, ss, ff, at the same counts
      - 883.6, 690.8, 601.4 s
      - 585.7, 588.3, 647.5 s
      - 1057.8, 840.4, 1280.9 s
+     - 1108.2, 893.5, 1249.8 s
+     - 1052.7, 914.4, 1239.2 s
    * - compress step CPU, three corners
      - 64.0 s
      - 49.1 s
      - 114.6 s
+     - 109.5 s
+     - 104.5 s
    * - unseen-point bench CPU (ngspice and its own process), tt, ss, ff; about 2,480 direct runs and 1.7 to 1.8 M transient iterations a corner
      - 177.1, 174.3, 187.7 s
      - 157.6, 167.2, 184.1 s
      - 330.5, 337.5, 328.6 s
+     - 311.1, 304.7, 309.4 s
+     - 256.5, 260.4, 244.9 s
    * - map and time steps, three corners (budget one CPU-minute)
      - 2.6 s and 8.7 s
      - 1.7 s and 7.2 s
      - 3.2 s and 13.0 s
+     - 3.2 s and 12.4 s
+     - 2.9 s and 11.8 s
+   * - ideal and package runs at tt, rerun step ngspice CPU at 38,004 transient iterations
+     -
+     -
+     -
+     - 148.7 s
+     - 137.0 s
    * - signoff faults
      - 193 s
      - 292 s
      - 391 s
+     - 343 s
+     - 504 s
    * - pytest
      - 74.4 s (886 tests)
      - 83.3 s (886 tests)
      - 112.0 s (935 tests)
+     - 121.8 s (995 tests)
+     - 124.0 s (995 tests)
    * - tests/built
      - 47.2 s (94 tests)
      - 35.1 s (94 tests)
      - 100.8 s (113 tests)
+     - 120.3 s (118 tests)
+     - 109.3 s (118 tests)
    * - whole ``.ci/run``
      - 911 s
      - 1875 s
      - 1542 s
+     - 1538 s
+     - 3235 s
+
+Runs X and Y ran the same counts of transient iterations as run P at every corner. Of its own work the change adds the ten package runs at tt (19,224 transient iterations, 75.2 CPU-s in run X), the package-network bench (858 iterations, 0.02 CPU-s) with its fault, 60 unit tests and 5 tests in tests/built. Run Y took 3235 s on 2 cores, 1.7 times run R, while its characterise step took 1.55 to 1.91 times run R's CPU for the same counts. On 8 cores the same step took 1.25 to 2.08 times run P's CPU in run X.
 
 Run W ran the same counts of transient iterations as run P at every corner, alone on the machine, and took 1.2 to 2.1 times its CPU for them, so the machine ran slower that day, and every step's CPU rose with it. Of its own work the change adds the OpenSTA sessions of the path choice to the time step (4 s at three corners) and 19 tests to tests/built, which time six small designs at tt, map four of them and rerun five. Runs T (1478 s) and U (1502 s) shared the machine with the review and with the runs of the working tree. No run on 2 cores was made for this change. Run O took 924 s and run N 847 s on 8 cores. The CPU time of the characterise step moved by up to 27 % between runs O and P at one corner for the same count of iterations. The reviews with ``--every-cell`` cost 5.8 to 7.5 M transient iterations a corner in run M (413 to 479 ngspice CPU-s), which is why CI does not run them.
 
-The ten ideal runs of a corner are held to 50,000 transient iterations, about 2 CPU-minutes at the 1.5 to 2.5 ms an iteration that runs K and L took. They took the counts below in both runs, and the same again in the signoff bench and in runs N, P and R, whose path decks did not change.
+The ten ideal runs of a corner, with the ten package runs where they run, are held to 60,000 transient iterations (method notes, Package reruns). The ideal runs took the counts below in runs K and L, and the same again in the signoff bench and in runs N, P, R and X. The decks of run X write the rail voltages as well, take a pivot threshold of 1e-1 and start at gmin stepping, and kept the counts of every corner.
 
 .. list-table::
    :header-rows: 1
@@ -795,9 +987,9 @@ The ten ideal runs of a corner are held to 50,000 transient iterations, about 2 
      - 882 s
      - 1986 s
 
-CI must end within 20 minutes on 8 cores and within 50 minutes on 2 cores, and it did in every run. Run H shared the machine with a review that ran up to four ngspice processes beside it, and its times are low only against run I, which ran alone. Run R shared the machine with the review of run Q, which was held to the other six cores.
+CI must end within 60 minutes, and it did in every run. The plan budgets 15 minutes on 8 cores and 50 on 2. Runs O and P took just over 15 minutes (924 and 911 s), runs T to X about 25 minutes (1478 to 1542 s) and run Y 54 minutes on 2 cores, so the budget of CI time stands open (``study:budget:ci_time``). Run H shared the machine with a review that ran up to four ngspice processes beside it, and its times are low only against run I, which ran alone. Run R shared the machine with the review of run Q, which was held to the other six cores.
 
 Open
 ----
 
-The 2 nH package reruns, the macro model and the report are not built, so no bounce figure exists yet. On a user's design the path delays can miss 10 % of ngspice where OpenSTA takes a stage's output slew from the slowest ``when`` state of its pin pair (design review row W-12), and signoff judges the bound on designs/csp.v alone. They stand in signoff/pending, together with the characterisation budget, the 'tool:' row of signoff's energy item at ss, the later release, and the listed misses: the settling rule on the creeping net3 of sg13g2_mux2_1 at tt, the settled transitions of the slow-ramp points, the sg13g2_xor2_1 output that moves ahead of its DC level, and the first path stage alone at OpenSTA's lumped load. The repair took off the list the two edges left out of the PWL libraries, the about words of the locked rows, the rising slope of the sg13g2_buf_8 case, the lost ramp end of a creeping run and the 23 points of the review at ff.
+The 2 nH package reruns are built at tt and give the transistor-level bounce, but the macro model and the report are not, so no macro-model figure exists yet. The plan's budget of CI time is not met on this machine (``study:budget:ci_time``). On a user's design the path delays can miss 10 % of ngspice where OpenSTA takes a stage's output slew from the slowest ``when`` state of its pin pair (design review row W-12), and signoff judges the bound on designs/csp.v alone. They stand in signoff/pending, together with the characterisation budget, the 'tool:' row of signoff's energy item at ss, the later release, and the listed misses: the settling rule on the creeping net3 of sg13g2_mux2_1 at tt, the settled transitions of the slow-ramp points, the sg13g2_xor2_1 output that moves ahead of its DC level, and the first path stage alone at OpenSTA's lumped load. The repair took off the list the two edges left out of the PWL libraries, the about words of the locked rows, the rising slope of the sg13g2_buf_8 case, the lost ramp end of a creeping run and the 23 points of the review at ff.

@@ -1,6 +1,6 @@
 from halo_rail import kit
 
-INDUCTANCE = 2.0          # nH per supply pin, the 44-pin QFP of the report's section 3
+INDUCTANCE = 2.0          # nH per supply pin, the 44-pin QFP of the substrate-noise report, section 2.2
 RAILS = {"vdd": ("vdd_p", "vdd_i"), "vss": ("vss_i", "vss_p")}
 
 
