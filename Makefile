@@ -35,6 +35,7 @@ characterise: $(VENV)/done
 	  $(PYTHON) -m halo_rail.arcs --corner $$corner --kit $(BUILD)/kit --out $(BUILD)/arcs; \
 	  $(PYTHON) -m halo_rail.characterise --corner $$corner --cells $(CHARACTERISE) --jobs $(JOBS) --kit $(BUILD)/kit --arcs $(BUILD)/arcs --out $(BUILD); \
 	  $(COMPRESS) --corner $$corner --cells $(CHARACTERISE); \
+	  $(PYTHON) -m halo_rail.rail --corner $$corner --cells $(CHARACTERISE) --kit $(BUILD)/kit --out $(BUILD)/rail --jobs $(JOBS); \
 	done
 
 # Rewrites the Liberty files from the measurements in build/char, without ngspice.

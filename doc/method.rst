@@ -684,6 +684,19 @@ Package network
 
 The package-network bench (``python -m halo_rail.bench_package``) draws a triangular current between vdd_i and vss_i through the written network, rising from 0 to 2 mA in 100 ps and falling back in as long. On each ramp the ground bounce v(vss_i) and the supply droop VDD − v(vdd_i) must equal L·dI/dt, which is +40 mV and −40 mV with L = 2 nH. The bench takes every sample over the middle 60 % of each ramp, where the slope does not turn, and prints ``network_ratio``, the worst error over 1 % of the hand value. A figure of the opposite sign is named as a reversed current, and a deck whose network lacks an inductor on either rail fails before ngspice runs. The signoff row package_network holds the figure at 1 at tt. In run X it gave 0.0000.
 
+Rail element
+~~~~~~~~~~~~
+
+At ideal supplies a cell's current holds the fast charge of its own capacitance, which in the real circuit comes from the local rails, so each macro instance will carry an element between vdd_i and vss_i, the Ccir of the report's Figure 1. ``python -m halo_rail.rail``, run by ``make lib`` at every corner, fits it for every cell and static input vector from small-signal AC runs of the cell alone (decks/rail.sp.j2), 20 points a decade from 0.1 to 100 GHz. Each input sits on its own source at the level of the vector, the output is unloaded, and each vector takes these runs:
+
+- The rails: VDD and the inputs held high move together against VSS and the low inputs, as a pin moves with the rail of the gate that holds it. The admittance is the current drawn from VDD and the high inputs, and the step fails where the current returned through VSS and the low inputs differs from it by more than 10⁻⁶ of it.
+- The output: a current into the output, whose impedance at 0.1 GHz gives the resistance of the device that holds it.
+- Each input: that input alone, and the current that returns through VDD with the other high inputs and through VSS with the low ones, as a capacitance toward each rail (the mean of Im(Y)/ω over the band, with its spread).
+
+The element is one series R and C fitted over 1 to 10 GHz, where the path decks ring, by Levenberg-Marquardt on the error relative to |Y|. Where one branch misses the admittance by more than 2 % of it anywhere in the band, a second series branch is added in parallel, and where two miss, the step fails with the vector named. In run AA one branch missed by up to 36.0 % at tt (sg13g2_nor4_2 with every input low), 44.9 % at ss and 23.6 % at ff, so 22, 29 and 18 of the 52 vectors take two branches. The capacitances of the branches must add up to Im(Y)/ω at 0.1 GHz within 5 %, as series branches do, because over the band a series R and C with a large C passes for a conductance between the rails (20 kΩ beside 5 fF fits two branches within the bound). They add up within 1 % on every vector. The step writes build/rail/CORNER/CELL.json and prints every vector with its branches, its error and the one-branch error, the holding resistance and the pin capacitances.
+
+On sg13g2_mux2_1 with every input low at ss, two branches give 1.94 %, close to the bound, and three gave 0.06 % in a trial outside the step, so a third branch is where the fit would grow. The holding resistance of sg13g2_inv_1 with A high is 967.0 Ω in the AC run against 974.9 Ω from a 10 mV source in DC, and the capacitance of its A pin with A low is 2.221 and 0.525 fF toward VDD and VSS against 2.231 and 0.524 fF from the charge of a 10 mV step (tests/test_rail.py). No part of the element is fitted at a load, and none has a load axis.
+
 Qualifying rule
 ~~~~~~~~~~~~~~~
 
@@ -696,4 +709,4 @@ Not built yet
 
 The library holds all eight cells at tt, ss and ff, and signoff judges them there. The other parts stand in signoff/pending:
 
-- the macro-model reruns, the macro model and the report (``study:step:rerun``, ``study:step:macro``, ``study:step:report``)
+- the macro-model reruns, the macro model apart from its rail element, and the report (``study:step:rerun``, ``study:step:macro``, ``study:step:report``)
