@@ -467,3 +467,42 @@ One reviewer was given the change that builds the package variant, the package-n
      - The stop time is kept as the deck writes it.
      - tests/test_rewrite.py: the stop time of a rewritten circuit equals the one in its ``tran`` line.
 
+Review of the package, rail element and macro parts
+---------------------------------------------------
+
+Before the package and macro steps were built, one reviewer was given the specification, the plan and the built tree of commit b38fee7. It worked the y[6] path deck at tt with 2 nH per rail, replayed its exact ideal-supply current as the best case for the macro model, and ran AC and transient decks of single cells. Rows M-1 to M-5 are its findings, and the figures are its own. Of its two smaller cases, the µH fault, whose path runs end half a cycle away from their rails against node 0, is met by a fault build that runs the package-network bench alone and by the edge check of package runs against the local rails. The other, the pin charge of the input-pin correction taken from the receivers' held states rather than from Liberty, comes with the macro deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - M-1
+     - The rails move 5.4 to 6.8 % of VDD and the transistors draw less, while ideal-supply sources keep their current. The exact current of y[6] with one series R and C from the deck's own admittance missed the rising edge by 5.1 to 20.9 mV.
+     - high
+     - Each macro source is scaled by ((V(vdd_i) − V(vss_i))/VDD)^k, with k for each cell and edge from a run at 0.94·VDD. Not built (``study:step:macro``).
+     - None yet. The y[6] replay and the check of k against a run at 0.97·VDD come with the supply term.
+   * - M-2
+     - Elements fitted with the inputs held from node 0 and summed for y[6] gave R 28 % low against the deck, because a pin held high follows VDD and the S pins sit behind the sg13g2_buf_8 output device.
+     - high
+     - The rail step fits each element with every input on a source that moves with the rail of its level, and gives the holding resistance of the output and each input's capacitance toward each rail. Built (``python -m halo_rail.rail``). Placing the pins' part behind the driver's holding resistance in the macro deck is not built (``study:step:macro``).
+     - tests/test_rail.py: a known series R and C and a capacitor alone fitted back within 1 %, a high input counted with VDD in the rail admittance, the holding resistance of sg13g2_inv_1 against a DC run and its pin capacitances against the charge of a 10 mV step. tests/built/test_rail.py: every vector of every cell at every corner within the fit bound. The AC check of every path deck against its macro network comes with the macro deck.
+   * - M-3
+     - The slope row's 2 nH runs on the settled windows took 61,743 transient iterations for one creeping point (77.9 µs), and 1,041 of 2,506 tt unseen points have windows over 1 µs.
+     - high
+     - Both runs of the slope row end 2 ns after the output edge, and the row is held to a count of transient iterations. Not built (``study:step:macro``).
+     - None yet.
+   * - M-4
+     - A cell alone at 2 nH rings near 36 GHz against its few femtofarads, far from the 4.5 GHz of the paths, and an element fitted to either frequency misses the slopes by 12 to 60 %.
+     - high
+     - The slope row and the element's time-domain check run through a reference network, 2 nH per supply with a fixed series R and C from the smallest gated path deck. The rail step fits between 1 and 10 GHz. The reference network is not built (``study:step:macro``).
+     - None yet.
+   * - M-5
+     - Splitting the start ramp's load by α onto vdd_i in the macro deck counts the VDD share of the first cell's gate charge twice (the rising peak of y[6] moved from +43.9 to +52.1 mV).
+     - medium
+     - The ramp drives no capacitance in the macro deck. Not built (``study:step:macro``).
+     - None yet.

@@ -3,6 +3,7 @@ Results
 
 The library holds all eight cells at tt, ss and ff, in Liberty and as a PWL library of Ipower waveforms, and the path study maps and times its design at each corner. Every figure below names the run that made it. The runs are ``.ci/run`` on a clean clone with an empty HOME, on 2026-12-20 and 21, with the shared folder beside the clone, so signoff compared the lock, unless the list says otherwise:
 
+- run AA: commit 3ead906 (the rail step) on all 8 cores, alone on the machine
 - run X: commit 394baaf (the 2 nH package reruns, the package-network row and the µH fault) on all 8 cores, alone on the machine
 - run Y: commit 394baaf held to 2 cores with ``taskset -c 0,1``, so the build ran 2 ngspice workers, while run Z ran on the other six
 - run Z: ``make study CORNERS="tt ss ff"`` and ``pytest -s`` of the package tests of tests/built/test_paths.py on the build of run X, on six cores beside run Y
@@ -24,7 +25,7 @@ The library holds all eight cells at tt, ss and ff, in Liberty and as a PWL libr
 - run K: commit bbe84b4 (the deck rewrite, the ideal reruns and the path delay row) on all 8 cores
 - run L: commit c3f0ed9 held to 2 cores with ``taskset -c 0,1``. Between K and L only the sum of the path energy changed, and the refactors of commit a561520, so K's path energies are not quoted
 
-Runs N, O, P, R, T, U, W, X and Y ended with ``SIGNOFF OPEN``, as runs H to L did: everything passed except one energy item of signoff arcs at ss, which stands open as a 'tool:' row (below). The lock check passed, against the lock that now holds the path_delay row. Runs P and R built the same library, and the tables below come from run P unless they say otherwise. Figures of runs H to L that the repair changed are replaced here, and those that it did not change keep their runs.
+Runs N, O, P, R, T, U, W, X, Y and AA ended with ``SIGNOFF OPEN``, as runs H to L did: everything passed except one energy item of signoff arcs at ss, which stands open as a 'tool:' row (below). The lock check passed, against the lock that now holds the path_delay row. Runs P and R built the same library, and the tables below come from run P unless they say otherwise. Figures of runs H to L that the repair changed are replaced here, and those that it did not change keep their runs.
 
 Signoff per corner
 ------------------
@@ -715,6 +716,53 @@ The ten package runs took 19,224 transient iterations and 75.2 CPU-s, beside 18,
 
 The package-network row gave 0.0000 in run X: every sample over the middle of both ramps of the triangle lies on +40 and −40 mV to the digits printed, in 858 transient iterations. With the inductance written in µH, the fault build gave 99,900, so signoff counted the fault caught.
 
+Rail element
+------------
+
+In run AA the rail step fitted the element between the rails of all 52 input vectors of the eight cells at each corner. Every fit holds the bound of 2 % of the admittance from 1 to 10 GHz, one branch where it can and two where one misses. The branch capacitances add up to the capacitance at 0.1 GHz within 1 % on every vector.
+
+.. list-table:: Rail element at each corner in run AA: vectors with two branches, worst error of the fit (worst of one branch)
+   :header-rows: 1
+
+   * - cell
+     - tt
+     - ss
+     - ff
+   * - sg13g2_nand3_1
+     - 1 of 8, 1.80 % (9.5 %)
+     - 3 of 8, 1.81 % (19.6 %)
+     - 1 of 8, 0.97 % (5.9 %)
+   * - sg13g2_a21oi_2
+     - 3 of 8, 1.48 % (7.0 %)
+     - 5 of 8, 0.84 % (12.5 %)
+     - 2 of 8, 1.31 % (3.4 %)
+   * - sg13g2_xor2_1
+     - 3 of 4, 1.08 % (15.2 %)
+     - 4 of 4, 0.24 % (20.7 %)
+     - 3 of 4, 0.67 % (9.4 %)
+   * - sg13g2_mux2_1
+     - 8 of 8, 0.91 % (23.5 %)
+     - 8 of 8, 1.94 % (26.5 %)
+     - 8 of 8, 0.32 % (17.9 %)
+   * - sg13g2_nor4_2
+     - 4 of 16, 0.38 % (36.0 %)
+     - 4 of 16, 0.79 % (44.9 %)
+     - 2 of 16, 1.96 % (23.6 %)
+   * - sg13g2_buf_8
+     - 2 of 2, 0.00 % (9.2 %)
+     - 2 of 2, 0.01 % (15.9 %)
+     - 2 of 2, 0.00 % (4.8 %)
+   * - sg13g2_inv_1
+     - 0 of 2, 0.78 % (0.8 %)
+     - 0 of 2, 1.74 % (1.7 %)
+     - 0 of 2, 0.34 % (0.3 %)
+   * - sg13g2_nand2_1
+     - 1 of 4, 1.08 % (2.3 %)
+     - 3 of 4, 1.19 % (5.7 %)
+     - 0 of 4, 1.35 % (1.4 %)
+
+The holding resistance of the output runs from 121 Ω (sg13g2_buf_8 with A low) to 3.43 kΩ (sg13g2_xor2_1 with A high and B low) at tt, from 187 Ω to 5.00 kΩ at ss and from 95 Ω to 2.28 kΩ at ff. The step took 260 AC runs a corner, with ngspice CPU of 51.2, 47.5 and 37.1 s and process CPU of 5.8, 5.6 and 4.7 s at tt, ss and ff on 8 workers. AC runs take no transient iterations, so the step is counted in runs.
+
 A user's design
 ---------------
 
@@ -873,62 +921,79 @@ The repair added 0.175, 0.148 and 0.231 M to the counts of commit b38fee7 (8.708
      - run W (8 cores)
      - run X (8 cores)
      - run Y (2 cores)
+     - run AA (8 cores)
    * - characterise step CPU, tt, ss, ff, at the same counts
      - 883.6, 690.8, 601.4 s
      - 585.7, 588.3, 647.5 s
      - 1057.8, 840.4, 1280.9 s
      - 1108.2, 893.5, 1249.8 s
      - 1052.7, 914.4, 1239.2 s
+     - 978.2, 740.2, 851.2 s
    * - compress step CPU, three corners
      - 64.0 s
      - 49.1 s
      - 114.6 s
      - 109.5 s
      - 104.5 s
+     - 78.6 s
    * - unseen-point bench CPU (ngspice and its own process), tt, ss, ff; about 2,480 direct runs and 1.7 to 1.8 M transient iterations a corner
      - 177.1, 174.3, 187.7 s
      - 157.6, 167.2, 184.1 s
      - 330.5, 337.5, 328.6 s
      - 311.1, 304.7, 309.4 s
      - 256.5, 260.4, 244.9 s
+     - 189.5, 186.2, 193.9 s
    * - map and time steps, three corners (budget one CPU-minute)
      - 2.6 s and 8.7 s
      - 1.7 s and 7.2 s
      - 3.2 s and 13.0 s
      - 3.2 s and 12.4 s
      - 2.9 s and 11.8 s
+     - 2.6 s and 8.6 s
    * - ideal and package runs at tt, rerun step ngspice CPU at 38,004 transient iterations
      -
      -
      -
      - 148.7 s
      - 137.0 s
+     - 81.3 s
+   * - rail step, ngspice and process CPU, tt, ss, ff (260 AC runs a corner)
+     -
+     -
+     -
+     -
+     -
+     - 57.0, 53.1, 41.8 s
    * - signoff faults
      - 193 s
      - 292 s
      - 391 s
      - 343 s
      - 504 s
+     - 258 s
    * - pytest
      - 74.4 s (886 tests)
      - 83.3 s (886 tests)
      - 112.0 s (935 tests)
      - 121.8 s (995 tests)
      - 124.0 s (995 tests)
+     - 112.3 s (1023 tests)
    * - tests/built
      - 47.2 s (94 tests)
      - 35.1 s (94 tests)
      - 100.8 s (113 tests)
      - 120.3 s (118 tests)
      - 109.3 s (118 tests)
+     - 70.3 s (142 tests)
    * - whole ``.ci/run``
      - 911 s
      - 1875 s
      - 1542 s
      - 1538 s
      - 3235 s
+     - 1155 s
 
-Runs X and Y ran the same counts of transient iterations as run P at every corner. Of its own work the change adds the ten package runs at tt (19,224 transient iterations, 75.2 CPU-s in run X), the package-network bench (858 iterations, 0.02 CPU-s) with its fault, 60 unit tests and 5 tests in tests/built. Run Y took 3235 s on 2 cores, 1.7 times run R, while its characterise step took 1.55 to 1.91 times run R's CPU for the same counts. On 8 cores the same step took 1.25 to 2.08 times run P's CPU in run X.
+Run AA adds the rail step, 260 AC runs a corner (about 50 s of ngspice CPU), and 28 unit tests and 24 tests in tests/built. It ran the same counts as run P and took 1155 s on 8 cores, because the machine ran faster again that hour: its characterise step took 0.88, 0.83 and 0.68 times the CPU of run X for the same counts. Runs X and Y ran the same counts of transient iterations as run P at every corner. Of its own work the change adds the ten package runs at tt (19,224 transient iterations, 75.2 CPU-s in run X), the package-network bench (858 iterations, 0.02 CPU-s) with its fault, 60 unit tests and 5 tests in tests/built. Run Y took 3235 s on 2 cores, 1.7 times run R, while its characterise step took 1.55 to 1.91 times run R's CPU for the same counts. On 8 cores the same step took 1.25 to 2.08 times run P's CPU in run X.
 
 Run W ran the same counts of transient iterations as run P at every corner, alone on the machine, and took 1.2 to 2.1 times its CPU for them, so the machine ran slower that day, and every step's CPU rose with it. Of its own work the change adds the OpenSTA sessions of the path choice to the time step (4 s at three corners) and 19 tests to tests/built, which time six small designs at tt, map four of them and rerun five. Runs T (1478 s) and U (1502 s) shared the machine with the review and with the runs of the working tree. No run on 2 cores was made for this change. Run O took 924 s and run N 847 s on 8 cores. The CPU time of the characterise step moved by up to 27 % between runs O and P at one corner for the same count of iterations. The reviews with ``--every-cell`` cost 5.8 to 7.5 M transient iterations a corner in run M (413 to 479 ngspice CPU-s), which is why CI does not run them.
 
@@ -987,9 +1052,9 @@ The ten ideal runs of a corner, with the ten package runs where they run, are he
      - 882 s
      - 1986 s
 
-CI must end within 60 minutes, and it did in every run. The plan budgets 15 minutes on 8 cores and 50 on 2. Runs O and P took just over 15 minutes (924 and 911 s), runs T to X about 25 minutes (1478 to 1542 s) and run Y 54 minutes on 2 cores, so the budget of CI time stands open (``study:budget:ci_time``). Run H shared the machine with a review that ran up to four ngspice processes beside it, and its times are low only against run I, which ran alone. Run R shared the machine with the review of run Q, which was held to the other six cores.
+CI must end within 60 minutes, and it did in every run. The plan budgets 15 minutes on 8 cores and 50 on 2. Runs O and P took just over 15 minutes (924 and 911 s), runs T to X about 25 minutes (1478 to 1542 s), run AA 19 minutes and run Y 54 minutes on 2 cores, so the budget of CI time stands open (``study:budget:ci_time``). Run H shared the machine with a review that ran up to four ngspice processes beside it, and its times are low only against run I, which ran alone. Run R shared the machine with the review of run Q, which was held to the other six cores.
 
 Open
 ----
 
-The 2 nH package reruns are built at tt and give the transistor-level bounce, but the macro model and the report are not, so no macro-model figure exists yet. The plan's budget of CI time is not met on this machine (``study:budget:ci_time``). On a user's design the path delays can miss 10 % of ngspice where OpenSTA takes a stage's output slew from the slowest ``when`` state of its pin pair (design review row W-12), and signoff judges the bound on designs/csp.v alone. They stand in signoff/pending, together with the characterisation budget, the 'tool:' row of signoff's energy item at ss, the later release, and the listed misses: the settling rule on the creeping net3 of sg13g2_mux2_1 at tt, the settled transitions of the slow-ramp points, the sg13g2_xor2_1 output that moves ahead of its DC level, and the first path stage alone at OpenSTA's lumped load. The repair took off the list the two edges left out of the PWL libraries, the about words of the locked rows, the rising slope of the sg13g2_buf_8 case, the lost ramp end of a creeping run and the 23 points of the review at ff.
+The 2 nH package reruns are built at tt and give the transistor-level bounce, and the rail step fits the element between the rails of every cell, but the rest of the macro model and the report are not built, so no macro-model figure exists yet. The plan's budget of CI time is not met on this machine (``study:budget:ci_time``). On a user's design the path delays can miss 10 % of ngspice where OpenSTA takes a stage's output slew from the slowest ``when`` state of its pin pair (design review row W-12), and signoff judges the bound on designs/csp.v alone. They stand in signoff/pending, together with the characterisation budget, the 'tool:' row of signoff's energy item at ss, the later release, and the listed misses: the settling rule on the creeping net3 of sg13g2_mux2_1 at tt, the settled transitions of the slow-ramp points, the sg13g2_xor2_1 output that moves ahead of its DC level, and the first path stage alone at OpenSTA's lumped load. The repair took off the list the two edges left out of the PWL libraries, the about words of the locked rows, the rising slope of the sg13g2_buf_8 case, the lost ramp end of a creeping run and the 23 points of the review at ff.

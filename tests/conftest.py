@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from halo_rail import kit
+from halo_rail import kit, spice
 
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -41,6 +41,21 @@ def budgeted():
     """A budget that is not held passes only while its row stands in signoff/pending."""
     rows = listed_misses(PENDING.read_text(), BUDGET)
     return lambda name, ok, message: judge_miss(name, ok, message, rows, BUDGET)
+
+
+@pytest.fixture
+def garbled_output(monkeypatch):
+    """Makes spice.read_wrdata add a line of the given text to every file before it reads it."""
+    def plant(line):
+        read = spice.read_wrdata
+
+        def garbled(path):
+            with open(path, "a") as handle:
+                handle.write(line)
+            return read(path)
+
+        monkeypatch.setattr(spice, "read_wrdata", garbled)
+    return plant
 
 
 # WRITTEN PATH CASE

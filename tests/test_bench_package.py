@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from halo_rail import bench_package, spice
+from halo_rail import bench_package
 from halo_rail.bench_package import BenchError
 
 VDD = 1.2
@@ -88,15 +88,8 @@ def test_bench_with_the_inductor_line_missing_fails(tmp_path, monkeypatch, capsy
     assert "holds 0 inductors between vss_i and vss_p" in capsys.readouterr().err
 
 
-def test_bench_with_an_unparsed_output_line_fails(tmp_path, monkeypatch, capsys):
-    read = spice.read_wrdata
-
-    def garbled(path):
-        with open(path, "a") as handle:
-            handle.write("4.1e-10 1.2 0.0\n")
-        return read(path)
-
-    monkeypatch.setattr(spice, "read_wrdata", garbled)
+def test_bench_with_an_unparsed_output_line_fails(tmp_path, garbled_output, capsys):
+    garbled_output("4.1e-10 1.2 0.0\n")
     assert bench_package.main(["--out", str(tmp_path)]) == 1
     assert "values under 5 names" in capsys.readouterr().err
 

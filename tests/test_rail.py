@@ -207,27 +207,29 @@ def test_inverter_fits_one_branch_per_vector_and_writes_its_file(inverter):
         assert 0.5e-15 < record["pins"]["A"]["vdd"]["c"] + record["pins"]["A"]["vss"]["c"] < 10e-15
 
 
-def test_hold_resistance_against_a_dc_run(inverter, tmp_path):
-    # second source: with A high, a 10 mV source on the output draws 10 mV over the NMOS on resistance
-    _, found = inverter
+def inverter_deck(title, sources, control):
+    """sg13g2_inv_1 at tt on ideal rails, with its input and output nodes driven by the sources given."""
     netlist = kit.stdcell_path("spice", "sg13g2_stdcell.spice")
-    deck = f"""* hold resistance
+    return f"""* {title}
 {spice.models("tt", netlist)}
 .temp 25
 VDD vdd_i 0 1.2
 VSS vss_i 0 0
-VINA n_A 0 1.2
-VOUT n_Y 0 0.01
+{sources}
 X1 n_Y n_A vdd_i vss_i sg13g2_inv_1
 .control
-op
-let r = -0.01 / i(VOUT)
-echo "r = $&r"
+{control}
 quit
 .endc
 .end
 """
-    (job,) = spice.Runner(tmp_path / "run", 1).run([spice.Job("hold", deck, [])])
+
+
+def test_hold_resistance_against_a_dc_run(inverter, tmp_path):
+    # second source: with A high, a 10 mV source on the output draws 10 mV over the NMOS on resistance
+    _, found = inverter
+    deck = inverter_deck("hold resistance", "VINA n_A 0 1.2\nVOUT n_Y 0 0.01", 'op\nlet r = -0.01 / i(VOUT)\necho "r = $&r"')
+    spice.Runner(tmp_path / "run", 1).run([spice.Job("hold", deck, [])])
     log = (tmp_path / "run" / "w00" / "hold.out").read_text()
     direct = float(log.split("r = ")[1].split()[0])
     print(f"sg13g2_inv_1 A=1: output held by {found['sg13g2_inv_1']['1']['hold_r']:.1f} ohm in the AC run, "
@@ -235,16 +237,9 @@ quit
     assert found["sg13g2_inv_1"]["1"]["hold_r"] == pytest.approx(direct, rel=0.02)
 
 
-def test_garbled_ac_line_fails_the_step(tmp_path, monkeypatch, capsys):
+def test_garbled_ac_line_fails_the_step(tmp_path, garbled_output, capsys):
     kit.prepare("tt", ["sg13g2_inv_1"], tmp_path / "kit")
-    read = spice.read_wrdata
-
-    def garbled(path):
-        with open(path, "a") as handle:
-            handle.write("1e11 0.1\n")
-        return read(path)
-
-    monkeypatch.setattr(spice, "read_wrdata", garbled)
+    garbled_output("1e11 0.1\n")
     assert rail.main(["--corner", "tt", "--cells", "sg13g2_inv_1", "--kit", str(tmp_path / "kit"),
                       "--out", str(tmp_path / "rail"), "--jobs", "1"]) == 1
     assert "holds 2 values under" in capsys.readouterr().err
@@ -253,24 +248,9 @@ def test_garbled_ac_line_fails_the_step(tmp_path, monkeypatch, capsys):
 def test_pin_capacitance_against_the_charge_of_a_small_step(inverter, tmp_path):
     # second source: a 10 mV step on A with A low, and the charge that returns through each rail
     _, found = inverter
-    netlist = kit.stdcell_path("spice", "sg13g2_stdcell.spice")
-    deck = f"""* pin charge
-{spice.models("tt", netlist)}
-.temp 25
-VDD vdd_i 0 1.2
-VSS vss_i 0 0
-VINA n_A 0 PWL(0 0 100p 0 110p 0.01)
-X1 n_Y n_A vdd_i vss_i sg13g2_inv_1
-.control
-set wr_singlescale
-set wr_vecnames
-tran 0.1p 600p 0 1p
-wrdata step.txt i(VDD) i(VSS)
-rusage traniter
-quit
-.endc
-.end
-"""
+    deck = inverter_deck("pin charge", "VINA n_A 0 PWL(0 0 100p 0 110p 0.01)",
+                         "set wr_singlescale\nset wr_vecnames\ntran 0.1p 600p 0 1p\nwrdata step.txt i(VDD) i(VSS)\n"
+                         "rusage traniter")
     (job,) = spice.Runner(tmp_path / "run", 1).run([spice.Job("step", deck, ["step.txt"])])
     data = job.results["step.txt"]
     time = data["time"]
