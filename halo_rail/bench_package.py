@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from halo_rail import package, rewrite, spice
+from halo_rail import package, spice
 
 INDUCTANCE = 2e-9          # H per supply pin, the hand value
 PEAK = 2e-3                # A, top of the triangle
@@ -28,7 +28,7 @@ def ramps():
 
 def deck(vdd, inductance=None):
     """The written package network with the triangle drawn between its local rails."""
-    supplies = package.supplies(vdd, rewrite.VARIANTS["package"] if inductance is None else inductance)
+    supplies = package.supplies(vdd, package.INDUCTANCE if inductance is None else inductance)
     corners = [(0.0, 0.0), (START, 0.0), (START + RAMP, PEAK), (START + 2 * RAMP, 0.0)]
     return spice.render("package.sp.j2", supplies=supplies,
                         triangle=" ".join(f"{time:.6e} {current:.6e}" for time, current in corners),

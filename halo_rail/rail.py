@@ -242,12 +242,10 @@ class Rail:
             data = job.results[job.files[0]]
             where = f"{name} {vector_name(vector)} at {self.corner}"
             entry = found.setdefault(name, {}).setdefault(vector_name(vector), {"vector": vector, "pins": {}})
-            frequency = column(data, "frequency")
             try:
+                frequency = column(data, "frequency")
                 if drive == "rails":
-                    entry["frequency"] = frequency
-                    entry["admittance"] = rail_admittance(data, cell, vector)
-                    entry.update(fit_rails(frequency, entry["admittance"], where))
+                    entry.update(fit_rails(frequency, rail_admittance(data, cell, vector), where))
                 elif drive == "output":
                     entry["hold_r"] = hold_resistance(data, f"n_{cell['outputs'][0]}")
                 else:
@@ -262,11 +260,8 @@ class Rail:
     def write(self, found):
         self.out.mkdir(parents=True, exist_ok=True)
         for name, entries in found.items():
-            records = []
-            for key, entry in entries.items():
-                records.append({key: value for key, value in entry.items() if key not in ("frequency", "admittance")})
             text = json.dumps({"cell": name, "corner": self.corner, "vdd": self.vdd, "band_hz": list(BAND),
-                               "fit_bound": FIT_BOUND, "vectors": records}, indent=1)
+                               "fit_bound": FIT_BOUND, "vectors": list(entries.values())}, indent=1)
             (self.out / f"{name}.json").write_text(text + "\n")
 
 
