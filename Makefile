@@ -36,6 +36,8 @@ characterise: $(VENV)/done
 	  $(PYTHON) -m halo_rail.characterise --corner $$corner --cells $(CHARACTERISE) --jobs $(JOBS) --kit $(BUILD)/kit --arcs $(BUILD)/arcs --out $(BUILD); \
 	  $(COMPRESS) --corner $$corner --cells $(CHARACTERISE); \
 	  $(PYTHON) -m halo_rail.rail --corner $$corner --cells $(CHARACTERISE) --kit $(BUILD)/kit --out $(BUILD)/rail --jobs $(JOBS); \
+	  $(PYTHON) -m halo_rail.supply --corner $$corner --cells $(CHARACTERISE) --kit $(BUILD)/kit --arcs $(BUILD)/arcs \
+	    --char $(BUILD)/char --wave $(BUILD)/wave --out $(BUILD)/supply --jobs $(JOBS); \
 	done
 
 # Rewrites the Liberty files from the measurements in build/char, without ngspice.
@@ -63,6 +65,8 @@ study: $(VENV)/done
 	$(PYTHON) -m halo_rail.rerun --corners $(CORNERS) --time $(BUILD)/time --lib $(BUILD)/lib --pwl $(BUILD)/pwl \
 	  --arcs $(BUILD)/arcs --cache $(BUILD)/cache/paths --out $(BUILD)/rerun --jobs $(JOBS) \
 	  --package-corners $(filter $(PACKAGE_CORNERS),$(CORNERS))
+	$(if $(filter tt,$(CORNERS)),$(PYTHON) -m halo_rail.reference --corner tt --time $(BUILD)/time --lib $(BUILD)/lib \
+	  --rerun $(BUILD)/rerun --run $(BUILD)/reference_run --jobs $(JOBS))
 
 # CHECKS
 pytest: $(VENV)/done

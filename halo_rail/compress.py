@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from halo_rail import table
+
 GENERATOR = "python -m halo_rail.compress"
 BOUNDS = {"current_of_peak": 0.01, "charge": 0.005, "voltage_of_vdd": 0.005}
 UNITS = {"time": "s", "current": "A", "voltage": "V", "slew": "ns", "load": "pF", "charge": "C"}
@@ -159,7 +161,7 @@ def read_record(path):
                 raise CompressError(f"{path}: {key} is of kind {edge['kind']}, neither arcs nor hidden")
             if not isinstance(edge["state"], dict) or not isinstance(edge["rising"], bool):
                 raise CompressError(f"{path}: {key} lacks its state or its direction")
-            for name in ("delay", "transition", "charge") if edge["kind"] == "arcs" else ("charge",):
+            for name in ("delay", "transition", "charge", "input_charge") if edge["kind"] == "arcs" else ("charge", "input_charge"):
                 if np.shape(edge[name]) != (len(slews), len(edge["loads"])):
                     raise CompressError(f"{path}: {key} {name} table is not {len(slews)} by {len(edge['loads'])}")
     except (KeyError, TypeError, ValueError) as error:
@@ -228,6 +230,9 @@ def compress_cell(char_dir, wave_dir, corner, cell, left_out=None):
                 rows[-1].append(point)
                 exact.append(needed)
         entry["charge"] = [[float(np.trapezoid(point["i"], point["t"])) for point in row] for row in rows]
+        # what the switching pin draws over its swing in this state, which the input-pin correction of a
+        # receiver takes in place of its Liberty capacitance, the largest over the arc states
+        entry["input_charge"] = edge["input_charge"]
         entry["points"] = rows
         library["edges"][key] = entry
         waves[key] = points
@@ -309,21 +314,40 @@ def load(path):
     return library
 
 
+def pin_charge(library, key, slew, load):
+    """Charge that the switching pin of an edge draws over its swing at a slew (ns) and load (pF), bilinear in the
+    table (linear in slew for a hidden edge) and extended from its end intervals as Liberty's lookup is."""
+    if key not in library["edges"]:
+        raise CompressError(f"{library.get('cell')} holds no edge {key}")
+    edge = library["edges"][key]
+    if "input_charge" not in edge:
+        raise CompressError(f"{library.get('cell')} {key} holds no pin charge")
+    try:
+        # a hidden edge is run at one load, which its still output does not feel
+        if len(edge["loads"]) == 1:
+            if any(len(row) != 1 for row in edge["input_charge"]):
+                raise table.TableError(f"values are not {len(edge['slews'])} by 1")
+            return table.linear(edge["slews"], [row[0] for row in edge["input_charge"]], slew)
+        return table.bilinear(edge["slews"], edge["loads"], edge["input_charge"], slew, load)
+    except table.TableError as error:
+        raise CompressError(f"{library.get('cell')} {key} pin charge: {error}") from None
+
+
 # STEP
 
 LEFT_OUT = "study:pwl:"
 
 
-def left_out_rows(text):
-    """Edges that stand on the pending list as study:pwl:CORNER/CELL/EDGE, with their reasons."""
+def left_out_rows(text, prefix=LEFT_OUT):
+    """Edges that stand on the pending list as PREFIX CORNER/CELL/EDGE, with their reasons."""
     rows = {}
     for line in text.splitlines():
         words = line.split(None, 1)
-        if not words or not words[0].startswith(LEFT_OUT):
+        if not words or not words[0].startswith(prefix):
             continue
-        parts = words[0][len(LEFT_OUT):].split("/")
+        parts = words[0][len(prefix):].split("/")
         if len(parts) != 3 or not all(parts):
-            raise CompressError(f"pending row {words[0]} is not {LEFT_OUT}CORNER/CELL/EDGE")
+            raise CompressError(f"pending row {words[0]} is not {prefix}CORNER/CELL/EDGE")
         if len(words) < 2:
             raise CompressError(f"pending row {words[0]} gives no reason")
         rows.setdefault((parts[0], parts[1]), {})[parts[2]] = words[1].strip()

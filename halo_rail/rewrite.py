@@ -313,14 +313,20 @@ def check_drivers(path, written, nets, instances, cells):
 
 # DECK
 
-def deck(circuit, variant, models, temp, file):
-    if variant not in VARIANTS:
-        raise RewriteError(f"no deck variant {variant!r}")
+def deck_instances(circuit):
+    """The instances with names that ngspice takes, none of them twice."""
     instances = [(re.sub(r"[^A-Za-z0-9_]", "_", name), cell, nets) for name, cell, nets in circuit.instances]
     names = [name for name, _, _ in instances]
     doubled = sorted({name for name in names if names.count(name) > 1})
     if doubled:
         raise RewriteError(f"two instances take the name X{doubled[0]} in the deck")
+    return instances
+
+
+def deck(circuit, variant, models, temp, file):
+    if variant not in VARIANTS:
+        raise RewriteError(f"no deck variant {variant!r}")
+    instances = deck_instances(circuit)
     ramp = " ".join(f"{time:.6e} {volts:g}" for time, volts in circuit.ramp)
     return spice.render("path.sp.j2", title=f"{circuit.title}, {variant}", models=models, temp=temp,
                         supplies=package.supplies(circuit.vdd, VARIANTS[variant]), start=circuit.start, ramp=ramp,

@@ -167,7 +167,8 @@ def make_inputs(root, edges=None):
     for key, (kind, loads) in edges.items():
         shape = (len(SLEWS), len(loads))
         entry = {"kind": kind, "state": {"pin": "A", "key": key.rsplit(".", 1)[0]}, "rising": key.endswith("rise"),
-                 "loads": loads, "charge": np.full(shape, 1e-14).tolist(), "energy": np.full(shape, 1e-15).tolist()}
+                 "loads": loads, "charge": np.full(shape, 1e-14).tolist(), "energy": np.full(shape, 1e-15).tolist(),
+                 "input_charge": (np.arange(1, shape[0] * shape[1] + 1).reshape(shape) * 1e-15).tolist()}
         if kind == "arcs":
             entry["delay"] = [[20e-12, 40e-12], [30e-12, 50e-12]]
             entry["transition"] = [[25e-12, 60e-12], [35e-12, 70e-12]]
@@ -409,3 +410,65 @@ def test_library_with_looser_bounds(written):
     written.write_text(json.dumps(library))
     with pytest.raises(CompressError, match="states the bounds"):
         compress.load(written)
+
+
+# PIN CHARGE
+
+def test_library_carries_the_pin_charge_of_every_edge(tmp_path):
+    make_inputs(tmp_path)
+    assert run_step(tmp_path) == 0
+    library = compress.load(tmp_path / "pwl" / "tt" / f"{CELL}.json")
+    assert np.allclose(library["edges"][ARC]["input_charge"], [[1e-15, 2e-15], [3e-15, 4e-15]], rtol=1e-12, atol=0)
+    assert np.allclose(library["edges"][HIDDEN]["input_charge"], [[1e-15], [2e-15]], rtol=1e-12, atol=0)
+
+
+def test_record_without_a_pin_charge_table_fails(tmp_path, capsys):
+    make_inputs(tmp_path)
+    path = tmp_path / "char" / "tt" / f"{CELL}.json"
+    record = json.loads(path.read_text())
+    del record["edges"][HIDDEN]["input_charge"]
+    path.write_text(json.dumps(record))
+    assert run_step(tmp_path) == 1
+    assert "input_charge" in capsys.readouterr().err
+
+
+def charge_library():
+    # corners 1, 2, 4 and 8 fC, so that every weight shows
+    return {"cell": CELL, "edges": {ARC: {"slews": [0.01, 0.1, 1.0], "loads": [0.0, 0.01, 0.1],
+                                          "input_charge": [[1e-15, 1.5e-15, 2e-15], [2e-15, 3e-15, 4e-15],
+                                                           [4e-15, 6e-15, 8e-15]]}}}
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    (0.1, 0.01, 3e-15),                                    # on the grid
+    (0.55, 0.055, (3 + 4 + 6 + 8) / 4 * 1e-15),            # middle of the last interval in both axes
+    (0.325, 0.01, 3.75e-15),                               # off the grid in slew only
+    (0.1, 0.0325, 3.25e-15),                               # off the grid in load only
+    (0.0325, 0.0025, (0.75 * 0.75 * 1 + 0.25 * 0.75 * 2 + 0.75 * 0.25 * 1.5 + 0.25 * 0.25 * 3) * 1e-15),
+])
+def test_pin_charge_bilinear_off_the_grid_in_both_axes(slew, load, expected):
+    assert compress.pin_charge(charge_library(), ARC, slew, load) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("slew, expected", [(0.1, 2e-15), (0.55, 3e-15), (0.0325, 1.25e-15)])
+def test_pin_charge_of_a_hidden_edge_is_linear_in_slew_at_any_load(slew, expected):
+    library = {"cell": CELL, "edges": {HIDDEN: {"slews": [0.01, 0.1, 1.0], "loads": [0.005],
+                                                "input_charge": [[1e-15], [2e-15], [4e-15]]}}}
+    for load in (0.0, 0.005, 0.3):
+        assert compress.pin_charge(library, HIDDEN, slew, load) == pytest.approx(expected, rel=1e-12)
+
+
+def test_pin_charge_of_a_missing_edge_or_table_fails():
+    library = charge_library()
+    with pytest.raises(CompressError, match="holds no edge"):
+        compress.pin_charge(library, HIDDEN, 0.1, 0.0)
+    del library["edges"][ARC]["input_charge"]
+    with pytest.raises(CompressError, match="holds no pin charge"):
+        compress.pin_charge(library, ARC, 0.1, 0.0)
+
+
+def test_pin_charge_of_a_garbled_table_fails():
+    library = charge_library()
+    library["edges"][ARC]["input_charge"] = [[1e-15, 2e-15]]
+    with pytest.raises(CompressError, match="pin charge"):
+        compress.pin_charge(library, ARC, 0.1, 0.0)

@@ -76,3 +76,23 @@ def test_inv_1_into_one_inv_1_input_lies_inside_the_ff_slew_axis():
         print(f"sg13g2_inv_1 at ff into one input ({load * 1e3:.2f} fF): {kind} at least {fastest * 1e3:.1f} ps, "
               f"at the {slews[at_load.index(fastest)] * 1e3:g} ps input")
         assert slews[0] < fastest < slews[-1]
+
+
+# PIN CHARGE IN HELD STATES
+
+def test_liberty_pin_capacitance_is_the_largest_pin_charge_of_the_arc_states(library):
+    from halo_rail import characterise, compress, kit
+
+    for name in kit.CELLS:
+        written = compress.load(BUILD / "pwl" / CORNER / f"{name}.json")
+        for group in cell(library, name).get_groups("pin"):
+            if str(group["direction"]).strip('"') != "input":
+                continue
+            pin = str(group.args[0]).strip('"')
+            charges = {key: compress.pin_charge(written, key, *characterise.REFERENCE) / written["vdd"]
+                       for key, edge in written["edges"].items() if edge["state"]["pin"] == pin}
+            largest = max(abs(value) for key, value in charges.items() if written["edges"][key]["kind"] == "arcs")
+            assert float(group["capacitance"]) * 1e-12 == pytest.approx(largest, rel=1e-3), f"{name} {pin}"
+            least = min(charges.items(), key=lambda item: abs(item[1]))
+            print(f"{name} {pin}: {float(group['capacitance']) * 1e3:.3f} fF in Liberty, {abs(least[1]) * 1e15:.3f} fF "
+                  f"over the swing in {least[0]}, the least of {len(charges)} edges")
