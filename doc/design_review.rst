@@ -44,8 +44,8 @@ Where a part is not built yet, the row names its open key in signoff/pending. A 
    * - DR-6
      - The bounce bound failed on the plan's own probe. The AC-fitted series R and C gave 3.8 mV against 11.5 mV at transistor level, 1.5 times the 5 mV allowance, and no part of that allowance was assigned to any source of error.
      - high
-     - The 5 mV allowance is split as 2 mV for the rail element, 2 mV for interpolation and PWL, and 1 mV of margin. The rail element is checked in the time domain against each cell's own transistor response at 2 nH, on both probes, before the path study is gated. The AC fit stays the first candidate because a second probe with all four stages switching put it within 0.3 mV and 1.0 mV of 32.6 mV and 55.1 mV. Not built (``study:step:macro``, ``study:step:rerun``).
-     - Both probes rerun as test cases, with their figures in the results document. Not written yet (``study:step:macro``, ``study:step:rerun``).
+     - The 5 mV allowance is split as 2 mV for the rail element, 2 mV for interpolation and PWL, and 1 mV of margin, restated by M-1 as 3 mV for the element with the supply term, 1.5 mV for interpolation and PWL and 0.5 mV of margin. The rail element is checked in the time domain against each cell's own transistor response through the reference network of M-4 (built), and on both probes. The AC fit stays the first candidate because a second probe with all four stages switching put it within 0.3 mV and 1.0 mV of 32.6 mV and 55.1 mV. The path study is not gated yet (``study:step:rerun``).
+     - tests/built/test_element.py: every cell at tt within 3 mV or 10 % on each lobe. tests/built/test_replay.py: both probes replayed with bare sources, with the elements and with the supply term, their figures in the results document.
    * - DR-7
      - The worst bounce over a whole cycle hides the α swap. On sg13g2_buf_8 at 150 fF the swap moves charge between the rising and falling edges, while the worst dI/dt of the cycle moves by only 6 %.
      - medium
@@ -109,12 +109,12 @@ The plan changed after the first two cells landed (five unseen points per arc ed
    * - R-1
      - Load cells have floating outputs and so zero load, a grid load. With the rail element fitted at grid loads and its fit points counted in the qualifying rule, every load cell sat on a fit point and no path of the design qualified.
      - high
-     - The rail element is fitted on the cell alone with no load axis. The port-load part of an instance enters as its own split capacitance behind the resistance of the device that holds the output, and the qualifying rule covers the waveforms only. The qualifying rule is built, and load cells are placed at zero load and the slew of their net. The rail element is not built (``study:step:macro``).
-     - tests/test_rerun.py: a load cell at zero load and an off-grid slew qualifies, on a hidden edge and on an arc edge. tests/built/test_paths.py: no load cell of the ten paths keeps its path from qualifying at any corner.
+     - The rail element is fitted on the cell alone with no load axis. The port-load part of an instance enters as its own split capacitance behind the resistance of the device that holds the output, and the qualifying rule covers the waveforms only. The qualifying rule is built, and load cells are placed at zero load and the slew of their net. The rail element is built without a load axis, and the single-cell macro deck places a port load's part behind the holding resistance (``halo_rail.macro``).
+     - tests/built/test_element.py: every cell at 0, 15 and 150 fF of port load against its transistor deck. tests/test_rerun.py: a load cell at zero load and an off-grid slew qualifies, on a hidden edge and on an arc edge. tests/built/test_paths.py: no load cell of the ten paths keeps its path from qualifying at any corner.
    * - R-2
      - Looking the element up at the full instance load counts modelled input pins twice. sg13g2_buf_8 into 150 fF of gate inputs holds 90 fF across the rails in its own element while each receiver's element holds its input capacitance again.
      - high
-     - Only the port-load part enters the driver's element, and modelled pins are carried once, in the receivers' elements. Not built (``study:step:macro``).
+     - Only the port-load part enters the driver's element, and modelled pins are carried once, in the receivers' elements. The pin charge of every edge in its held state is in the PWL library. The path macro deck is not built (``study:step:macro``).
      - sg13g2_inv_1 into four sg13g2_inv_1, with the charge of each edge within 5 % and the peak bounce at 2 nH within the bound. Not written yet (``study:step:macro``).
    * - R-3
      - A window doubled at most three times cannot settle the D edge of sg13g2_nor4_2 at ss, whose creep falls about as 1/t, so each doubling adds about 0.36 fC against a 0.01 fC limit until near 100 ns.
@@ -124,7 +124,7 @@ The plan changed after the first two cells landed (five unseen points per arc ed
    * - R-4
      - A slope floor of 0.5 mA/ns a cell does not hold the 2 mV interpolation share when several alike load cells on one net carry the same error, and at the 10 % bound that share is 4 %, not 5 %.
      - medium
-     - The slope row is bounded at 4 % or 2 mV / (2 nH × N), with N the most instances on one net of a gated path. Not built (``study:step:compress``, ``study:step:macro``).
+     - The slope row is bounded at 4 % or 2 mV / (2 nH × N), with N the most instances on one net of a gated path. Not built (``study:step:slope``).
      - The slope row, with N computed from the design and printed. Not written yet.
    * - R-5
      - With 570 unseen points a corner, benches at three corners and fault builds that rerun them, CI reaches 63 to 66 min on 2 cores.
@@ -484,25 +484,25 @@ Before the package and macro steps were built, one reviewer was given the specif
    * - M-1
      - The rails move 5.4 to 6.8 % of VDD and the transistors draw less, while ideal-supply sources keep their current. The exact current of y[6] with one series R and C from the deck's own admittance missed the rising edge by 5.1 to 20.9 mV.
      - high
-     - Each macro source is scaled by ((V(vdd_i) − V(vss_i))/VDD)^k, with k for each cell and edge from a run at 0.94·VDD. Not built (``study:step:macro``).
-     - None yet. The y[6] replay and the check of k against a run at 0.97·VDD come with the supply term.
+     - Each macro source is scaled by ((V(vdd_i) − V(vss_i))/VDD)^k, with k for each cell and edge from a run at 0.94·VDD. The supply step is built (``python -m halo_rail.supply``, every corner) and the single-cell macro deck uses it. The path macro deck is not built (``study:step:macro``).
+     - tests/test_supply.py: a hand waveform scaled by a known exponent fitted back, a lowered run that fails or leaves a garbled line fails the step. tests/built/test_supply.py: k of every edge at tt against a direct run at 0.97·VDD, with one listed miss. tests/built/test_element.py: every cell behind the reference network with and without the supply term. tests/built/test_replay.py: the y[6] replay per edge, unscaled and scaled.
    * - M-2
      - Elements fitted with the inputs held from node 0 and summed for y[6] gave R 28 % low against the deck, because a pin held high follows VDD and the S pins sit behind the sg13g2_buf_8 output device.
      - high
-     - The rail step fits each element with every input on a source that moves with the rail of its level, and gives the holding resistance of the output and each input's capacitance toward each rail. Built (``python -m halo_rail.rail``). Placing the pins' part behind the driver's holding resistance in the macro deck is not built (``study:step:macro``).
+     - The rail step fits each element with every input on a source that moves with the rail of its level, and gives the holding resistance of the output and each input's capacitance toward each rail. Built (``python -m halo_rail.rail``). The single-cell macro deck places a port load's part behind the holding resistance. Placing the pins' part there in the path macro deck is not built (``study:step:macro``).
      - tests/test_rail.py: a known series R and C and a capacitor alone fitted back within 1 %, a high input counted with VDD in the rail admittance, the holding resistance of sg13g2_inv_1 against a DC run and its pin capacitances against the charge of a 10 mV step. tests/built/test_rail.py: every vector of every cell at every corner within the fit bound. The AC check of every path deck against its macro network comes with the macro deck.
    * - M-3
      - The slope row's 2 nH runs on the settled windows took 61,743 transient iterations for one creeping point (77.9 µs), and 1,041 of 2,506 tt unseen points have windows over 1 µs.
      - high
-     - Both runs of the slope row end 2 ns after the output edge, and the row is held to a count of transient iterations. Not built (``study:step:macro``).
+     - Both runs of the slope row end 2 ns after the output edge, and the row is held to a count of transient iterations. Not built (``study:step:slope``).
      - None yet.
    * - M-4
      - A cell alone at 2 nH rings near 36 GHz against its few femtofarads, far from the 4.5 GHz of the paths, and an element fitted to either frequency misses the slopes by 12 to 60 %.
      - high
-     - The slope row and the element's time-domain check run through a reference network, 2 nH per supply with a fixed series R and C from the smallest gated path deck. The rail step fits between 1 and 10 GHz. The reference network is not built (``study:step:macro``).
-     - None yet.
+     - The slope row and the element's time-domain check run through a reference network, 2 nH per supply with a fixed series R and C from the smallest gated path deck. The rail step fits between 1 and 10 GHz. The reference network is built (``python -m halo_rail.reference``, run by ``make study`` at tt) and the element's time-domain check runs through it. The slope row is not built (``study:step:slope``).
+     - tests/test_reference.py: a known series R and C across the rails fitted back within 1 %, the pick of the smallest qualifying path. tests/built/test_element.py prints the network it runs through. tests/built/test_replay.py: sg13g2_mux2_1 S alone on 2 nH with its element, a listed case.
    * - M-5
      - Splitting the start ramp's load by α onto vdd_i in the macro deck counts the VDD share of the first cell's gate charge twice (the rising peak of y[6] moved from +43.9 to +52.1 mV).
      - medium
-     - The ramp drives no capacitance in the macro deck. Not built (``study:step:macro``).
-     - None yet.
+     - The ramp drives no capacitance in the macro deck. The single-cell macro deck has no ramp at all. The path macro deck is not built (``study:step:macro``).
+     - None yet. The one-cell macro deck of sg13g2_buf_8 at 43.7 ps against its transistor run at 0 nH comes with the path macro deck.

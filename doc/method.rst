@@ -697,6 +697,32 @@ The element is one series R and C fitted over 1 to 10 GHz, where the path decks 
 
 On sg13g2_mux2_1 with every input low at ss, two branches give 1.94 %, close to the bound, and three gave 0.06 % in a trial outside the step, so a third branch is where the fit would grow. The holding resistance of sg13g2_inv_1 with A high is 967.0 Ω in the AC run against 974.9 Ω from a 10 mV source in DC, and the capacitance of its A pin with A low is 2.221 and 0.525 fF toward VDD and VSS against 2.231 and 0.524 fF from the charge of a 10 mV step (tests/test_rail.py). No part of the element is fitted at a load, and none has a load axis.
 
+Supply term
+~~~~~~~~~~~
+
+Behind 2 nH the local supply of a path moves by twice the bounce, and the transistors draw less as it falls, while a waveform taken at ideal supplies keeps its current. Each macro source is therefore scaled by its local supply, I(t)·((V(vdd_i) − V(vss_i))/VDD)^k, as an ngspice B source. ``python -m halo_rail.supply``, run by ``make lib`` after the rail step at every corner, reruns every arc and hidden edge of each cell at the middle point of its grid (the middle slew and, for an arc, the middle load) with VDD and every input level lowered to 0.94·VDD. It runs the characterisation's own edge decks through its settling loop, with a leakage run of every vector at the lowered supply as the baseline. k is ln(peak at 0.94·VDD / peak at VDD) / ln 0.94, with the peak taken as the largest current drawn from VDD and the VDD waveform taken from the sweep's kept waves of the same point. The step writes build/supply/CORNER/CELL.json and prints every edge.
+
+An edge whose peak at VDD is under 0.1 µA keeps its source unscaled (k is written as none, with the reason). Those are rising hidden edges of sg13g2_nand3_1, sg13g2_nand2_1, sg13g2_a21oi_2, sg13g2_mux2_1 and sg13g2_nor4_2 whose currents are of leakage size (under 32 nA at every corner, some of them never positive), their ratio is noise (k came out between −11.8 and 25.8 on them at tt in a trial without the floor), and no exponent moves their bounce by a microvolt. An edge whose peak at the lowered supply is not positive fails the step, and so does a lowered run that fails, leaves a garbled line or asks for a rerun past the last one. The step is held to 136,000 transient iterations a corner, leakage runs included.
+
+tests/built/test_supply.py reruns every edge of every cell at tt at 0.97·VDD and compares the peak that k predicts there with the direct run. The figure is the miss as a share of the change that the direct run shows, and it must stay within 40 %, so that k doubled (a miss of nearly the whole change) or halved (about half of it) or of the wrong sign is caught. An edge that misses stands on the pending list as ``study:supply:CORNER/CELL/EDGE`` with its figure, and the step leaves its exponent out (the source stays unscaled) while the row stands. The exponent is fitted at one grid point and applied at every slew and load.
+
+Pin charge in held states
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The input-pin correction of a driver in the macro deck takes the charge that each receiver's pin draws over its swing in the state that the deck holds, not its Liberty capacitance, which is the largest charge over the arc states of the pin. The PWL library therefore carries the pin charge of every arc and hidden edge over its slew and load grid, as the sweep measured it (``input_charge``), and ``compress.pin_charge`` interpolates it as Liberty does, bilinear in the grid and linear in slew for a hidden edge. At the reference point of the Liberty capacitance (0.1 ns, 5 fF) the largest pin charge of the arc states equals the capacitance that Liberty holds for every input pin (tests/built/test_library.py). The sixteen sg13g2_mux2_1 S pins that the first stage of every path drives sit in states that draw 5.40 fF at tt, against 6.11 fF in Liberty.
+
+Reference network
+~~~~~~~~~~~~~~~~~
+
+A cell alone on 2 nH rings against its few femtofarads, near 36 GHz for sg13g2_mux2_1 S with a floating output, far above the band near 4.5 GHz where the path decks ring, and an element judged there would be tuned to the wrong ring. Cell-level checks behind the package therefore run through a reference network: 2 nH per supply pin and one series R and C across the local rails, fitted over 1 to 10 GHz to the admittance between the rails of the smallest path that qualifies for the bounce bound at tt (fewest cell instances, the first by name among equals). ``python -m halo_rail.reference``, run by ``make study`` at tt, runs that path's deck as an AC deck at ideal supplies (decks/reference.sp.j2) with the start pin held low, the state before the rising start edge, and held high beside it for the record, and writes build/rerun/tt/reference.json. The one branch is a fixed stand-in for the rails of a path, not a model of them, and its fit error over the band is printed beside it.
+
+Element check in the time domain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``halo_rail.macro`` writes, for one cell, edge and grid point, a transistor deck and a macro deck behind the reference network. In the transistor deck the side inputs tie to the local rails and the switching input is driven from vss_i by a B source that follows the rails, so its charge returns through them as a driver's would, and the load is split by α between the rails. The macro deck holds the waveform of the PWL library at that point as a B source from vdd_i to vss_i scaled by the supply term, the rail element, and, for a load, the branch of the load's part that faces the other rail in series with the holding resistance (α·C_L with the output low, (1 − α)·C_L with it high). The element and the port branch are those of the input vector after the edge, because the lobes of the bounce fall while the rails ring after the output edge, when the cell holds its new state.
+
+tests/built/test_element.py runs every cell at tt on the first arc of its library, both input edges, at the middle slew and at 0, 15 and 150 fF. The high and low lobes of v(vss_i) are judged each on its own against the transistor deck's, within 3 mV or 10 % of the transistor lobe, which is the share of the 5 mV bounce allowance that the plan gives to the rail element with the supply term. A ringing bounce can have two lobes of nearly equal size, so the sign of the single largest sample turns on a small difference (sg13g2_buf_8 A rising into 15 fF: +32.77 and −34.48 mV), and the lobes are compared one by one. The test also runs the bare source, the element without the supply term, and the element of the vector before the edge, and prints them beside it.
+
 Qualifying rule
 ~~~~~~~~~~~~~~~
 
@@ -709,4 +735,4 @@ Not built yet
 
 The library holds all eight cells at tt, ss and ff, and signoff judges them there. The other parts stand in signoff/pending:
 
-- the macro-model reruns, the macro model apart from its rail element, and the report (``study:step:rerun``, ``study:step:macro``, ``study:step:report``)
+- the macro-model reruns, the macro deck of a path with its input-pin correction, and the report (``study:step:rerun``, ``study:step:macro``, ``study:step:report``)

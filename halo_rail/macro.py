@@ -20,6 +20,7 @@ MAX_STEP = 2e-12          # s, tran step limit
 TAIL = 0.01               # of the peak supply current, the last sample that sets the end of the run
 RING = 0.5e-9             # s, past that sample, over which the rails ring down
 PAIRS = 4                 # time and value pairs on one line of a written PWL
+LEAST_SUPPLY = 0.01       # of VDD, the floor of the local supply in the supply term
 
 # Switches of the macro deck for each variant of the check: rail element, supply term, port-load branch, and the
 # input vector after the edge or before it. The model takes the element and port branch of the vector after the
@@ -191,9 +192,14 @@ def window(case, header):
 
 # DECKS
 
-def supply_expression(vdd, k):
-    """The source current scaled by the local supply to the power k."""
-    return f"v(ipower) * pow(max((v(vdd_i) - v(vss_i)) / {vdd:g}, 0), {k:.6g})"
+def supply_expression(vdd, k, node="ipower"):
+    """The source current on its own node scaled by the local supply to the power k. The supply is held to at
+    least LEAST_SUPPLY rather than 0, because for k under 1 the derivative of the power is infinite at 0, and with
+    the floor at 0 ngspice stopped the operating point of a probe ('out of range for pwr', sg13g2_a21oi_2 A1
+    falling with A2 = B1 = 0, k 0.98)."""
+    if not math.isfinite(k) or k < 0:
+        raise MacroError(f"a supply exponent of {k}")
+    return f"v({node}) * pow(max((v(vdd_i) - v(vss_i)) / {vdd:g}, {LEAST_SUPPLY:g}), {k:.6g})"
 
 
 def transistor_deck(case, bench, file):

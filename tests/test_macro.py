@@ -42,9 +42,9 @@ def lines(deck, first):
 # DECK TEXT
 
 def test_supply_term_scales_the_source_by_the_local_supply(bench):
-    assert macro.supply_expression(1.2, 1.7) == "v(ipower) * pow(max((v(vdd_i) - v(vss_i)) / 1.2, 0), 1.7)"
+    assert macro.supply_expression(1.2, 1.7) == "v(ipower) * pow(max((v(vdd_i) - v(vss_i)) / 1.2, 0.01), 1.7)"
     deck = macro.case_macro_deck(nand_case(True), bench, RAILS, 1.7, "m.txt")
-    assert lines(deck, "BIPOWER") == ["BIPOWER vdd_i vss_i I=v(ipower) * pow(max((v(vdd_i) - v(vss_i)) / 1.2, 0), 1.7)"]
+    assert lines(deck, "BIPOWER") == ["BIPOWER vdd_i vss_i I=v(ipower) * pow(max((v(vdd_i) - v(vss_i)) / 1.2, 0.01), 1.7)"]
     off = macro.case_macro_deck(nand_case(True), bench, RAILS, 1.7, "m.txt", supply_on=False)
     assert lines(off, "BIPOWER")[0].endswith(", 0)")
 
@@ -204,3 +204,9 @@ def test_bare_source_behind_the_inductors_gives_l_di_dt(tmp_path, header):
     _, middle = macro.timing(0.1, header, True)
     assert middle + 200e-12 <= at <= middle + 300e-12
     assert job.iterations > 0
+
+
+@pytest.mark.parametrize("k", [-0.5, math.nan, math.inf])
+def test_supply_exponent_that_is_negative_or_not_finite_raises(k):
+    with pytest.raises(macro.MacroError, match="supply exponent"):
+        macro.supply_expression(1.2, k)

@@ -10,10 +10,10 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | makes a virtual environment in `.venv`, characterises the cells at tt, ss and ff and writes `build/lib/CORNER/halo_rail_CORNER.lib` (and one file per cell beside it) the PWL library of Ipower waveforms in `build/pwl/CORNER/` and the element between the rails of each cell and input vector, fitted from AC runs, in `build/rail/CORNER/`, then maps the design in `designs/` with Yosys, times its ten worst paths in OpenSTA (`build/map/`, `build/time/CORNER/paths.json`) and reruns each path in ngspice at ideal supplies (`build/rerun/CORNER/ideal.json`) and, at tt, behind a 2 nH package inductance on each supply pin (`build/rerun/tt/package.json`) |
+| `make` | makes a virtual environment in `.venv`, characterises the cells at tt, ss and ff and writes `build/lib/CORNER/halo_rail_CORNER.lib` (and one file per cell beside it) the PWL library of Ipower waveforms in `build/pwl/CORNER/` the element between the rails of each cell and input vector, fitted from AC runs, in `build/rail/CORNER/`, and the exponent of the supply term of each edge, from runs at 0.94·VDD, in `build/supply/CORNER/`, then maps the design in `designs/` with Yosys, times its ten worst paths in OpenSTA (`build/map/`, `build/time/CORNER/paths.json`) and reruns each path in ngspice at ideal supplies (`build/rerun/CORNER/ideal.json`) and, at tt, behind a 2 nH package inductance on each supply pin (`build/rerun/tt/package.json`), with the reference network of the cell-level checks behind the package (`build/rerun/tt/reference.json`) |
 | `make test` | runs pytest, builds the library and the path study, runs the tests in `tests/built` on them and runs `signoff run signoff/halo-rail.toml` once, whole |
 
-The characterise step prints, for each cell and corner, the ngspice transient iterations that its runs took, which is the count that the characterisation budget is held on. `make study` maps, times and reruns the design again on the libraries in `build/lib` (designs/csp.v unless DESIGN, TOP and SDC name another, as below); it always times the netlist mapped with the tt library, so tt must be among the corners. The rerun step prints, for each corner, OpenSTA's and ngspice's delay of every path on both edges, the median and worst error of the report_dcalc stage delays and of the report_power path energy, the paths that qualify for the bounce bound, and the ngspice transient iterations of its runs. Where the package variant runs, it also prints the peak and RMS ground bounce and supply droop of every path and edge at 2 nH, with the peak and RMS VSS current of the ideal run. The package variant runs at tt unless CORNERS is given, in which case it runs at those corners (`make study CORNERS="ss ff"`), and `PACKAGE_CORNERS` can name others. `make pwl` rewrites the PWL library from the kept waveforms without ngspice. `python -m halo_rail.bench_unseen --every-cell` runs the unseen-point bench at the midpoint of every grid cell in place of its walk, as a review of the interpolation that CI does not run (about 2.5 minutes a corner on 8 cores). `make CORNERS=tt` builds one corner, `CHARACTERISE="CELL ..."` runs ngspice for some cells only and rewrites the library from the measurements of the others, and `JOBS=N` sets the number of ngspice workers (default: the core count).
+The characterise step prints, for each cell and corner, the ngspice transient iterations that its runs took, which is the count that the characterisation budget is held on. `make study` maps, times and reruns the design again on the libraries in `build/lib` (designs/csp.v unless DESIGN, TOP and SDC name another, as below); it always times the netlist mapped with the tt library, so tt must be among the corners. The rerun step prints, for each corner, OpenSTA's and ngspice's delay of every path on both edges, the median and worst error of the report_dcalc stage delays and of the report_power path energy, the paths that qualify for the bounce bound, and the ngspice transient iterations of its runs. Where the package variant runs, it also prints the peak and RMS ground bounce and supply droop of every path and edge at 2 nH, with the peak and RMS VSS current of the ideal run. The package variant runs at tt unless CORNERS is given, in which case it runs at those corners (`make study CORNERS="ss ff"`), and `PACKAGE_CORNERS` can name others. `make pwl` rewrites the PWL library from the kept waveforms without ngspice. `python -m halo_rail.macro` runs each cell's macro deck (its library waveform with the rail element and the supply term) against its transistor deck behind the reference network and prints the bounce of both, as tests/built/test_element.py does. `python -m halo_rail.bench_unseen --every-cell` runs the unseen-point bench at the midpoint of every grid cell in place of its walk, as a review of the interpolation that CI does not run (about 2.5 minutes a corner on 8 cores). `make CORNERS=tt` builds one corner, `CHARACTERISE="CELL ..."` runs ngspice for some cells only and rewrites the library from the measurements of the others, and `JOBS=N` sets the number of ngspice workers (default: the core count).
 
 ## A design of your own
 
