@@ -723,6 +723,17 @@ Element check in the time domain
 
 tests/built/test_element.py runs every cell at tt on the first arc of its library, both input edges, at the middle slew and at 0, 15 and 150 fF. The high and low lobes of v(vss_i) are judged each on its own against the transistor deck's, within 3 mV or 10 % of the transistor lobe, which is the share of the 5 mV bounce allowance that the plan gives to the rail element with the supply term. A ringing bounce can have two lobes of nearly equal size, so the sign of the single largest sample turns on a small difference (sg13g2_buf_8 A rising into 15 fF: +32.77 and −34.48 mV), and the lobes are compared one by one. The test also runs the bare source, the element without the supply term, and the element of the vector before the edge, and prints them beside it.
 
+Replay cases
+~~~~~~~~~~~~
+
+The replay cases show the element and the supply term on small circuits with the cells' own currents, the best case for the macro model. ``python -m halo_rail.replay`` runs each circuit once at ideal supplies with a 0 V meter on every instance's VDD pin and on the VDD side of every port load, whose current is booked to its driver, and once behind 2 nH per supply pin. The metered currents are then put back behind 2 nH as B sources from vdd_i to vss_i, bare, with each instance's rail element and port branch (the vector after its edge, or its static vector where it does not switch), and with the supply term as well (k of each instance's own edge). Each variant's high and low lobes of v(vss_i) are judged against the transistor run as in the element check.
+
+- Probe 1 and probe 2 of the plan (tests/cases/replay_probes.toml) at tt and 0.1 ns, each edge in its own run.
+- sg13g2_mux2_1 S with A0=A1=0 and a floating output, alone on 2 nH with no reference network, where the slopes of the current through LVDD between 20 and 80 % of its peak are also judged against 4 %.
+- The y[6] path (path5 at tt), each half of the cycle with the elements of the end of that half and judged within its own window. Its metered transistor run behind 2 nH must give the package run's peaks.
+
+The gate current of pins held high is not metered, so it is not replayed. tests/built/test_replay.py runs every case, and a case that misses stands on the pending list as ``study:miss:replay_*`` with its figures.
+
 Qualifying rule
 ~~~~~~~~~~~~~~~
 

@@ -108,7 +108,8 @@ class Supply:
         self.corner, self.cells, self.share = corner, cells, share
         self.records = {cell: read_record(char_dir, corner, cell) for cell in cells}
         self.wave_dir = Path(wave_dir)
-        self.left_out = {cell: edges for (named, cell), edges in (left_out or {}).items() if named == corner}
+        self.left_out = {cell: edges for (named, cell), edges in (left_out or {}).items()
+                         if named == corner and cell in cells}
         for cell, record in self.records.items():
             if abs(record["vdd"] - self.nominal) > 1e-9:
                 raise SupplyError(f"{cell} was characterised at {record['vdd']:g} V, and the kit's {corner} is at "

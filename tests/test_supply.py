@@ -145,6 +145,12 @@ def test_edge_on_the_pending_list_is_left_out_with_its_measured_exponent(prepare
     assert edges["A.any.rise"]["k"] > 0 and "k_measured" not in edges["A.any.rise"]
 
 
+def test_pending_row_of_a_cell_that_the_step_does_not_run_is_kept_for_its_own_run(prepared, tmp_path):
+    pending = "study:supply:tt/sg13g2_nand3_1/B.A1.C0.rise  missed its check\n"
+    assert supply.main(arguments(prepared, tmp_path / "out", pending)) == 0
+    assert all(entry["k"] is not None for entry in supply.load(tmp_path / "out" / "tt" / f"{INV}.json")["edges"].values())
+
+
 @pytest.mark.parametrize("pending, message", [
     ("study:supply:tt/sg13g2_inv_1/A.none.rise  no such edge\n", "did not run"),
     ("study:supply:tt/sg13g2_inv_1  no edge named\n", "is not study:supply:CORNER/CELL/EDGE"),
