@@ -3,6 +3,9 @@ Results
 
 The library holds all eight cells at tt, ss and ff, in Liberty and as a PWL library of Ipower waveforms, and the path study maps and times its design at each corner. Every figure below names the run that made it. The runs are ``.ci/run`` on a clean clone with an empty HOME, on 2026-12-20 and 21, with the shared folder beside the clone, so signoff compared the lock, unless the list says otherwise:
 
+- run AD: commit d9b2950 (the supply term, the reference network, the element check and the replay cases) on all 8 cores, alone on the machine
+- run AB: commit cba53f9 (the same without the replay cases) on all 8 cores, while the replay cases were written beside it with up to 4 ngspice workers. It built and tested everything, and signoff ended ``SIGNOFF FAIL`` because the fault builds of alpha_swap and nor4_length, which characterise one cell, stopped in the supply step: it refused the pending row of sg13g2_nand3_1 as naming an edge that it had not run. Commit d9b2950 keeps such a row for the run of its own cell
+- run AC: ``pytest -s`` of tests/built/test_supply.py, test_element.py, test_replay.py and test_library.py, and ``python -m halo_rail.macro``, with the code of commit d9b2950 on the build of run AB, 8 workers, alone on the machine
 - run AA: commit 3ead906 (the rail step) on all 8 cores, alone on the machine
 - run X: commit 394baaf (the 2 nH package reruns, the package-network row and the µH fault) on all 8 cores, alone on the machine
 - run Y: commit 394baaf held to 2 cores with ``taskset -c 0,1``, so the build ran 2 ngspice workers, while run Z ran on the other six
@@ -25,7 +28,7 @@ The library holds all eight cells at tt, ss and ff, in Liberty and as a PWL libr
 - run K: commit bbe84b4 (the deck rewrite, the ideal reruns and the path delay row) on all 8 cores
 - run L: commit c3f0ed9 held to 2 cores with ``taskset -c 0,1``. Between K and L only the sum of the path energy changed, and the refactors of commit a561520, so K's path energies are not quoted
 
-Runs N, O, P, R, T, U, W, X, Y and AA ended with ``SIGNOFF OPEN``, as runs H to L did: everything passed except one energy item of signoff arcs at ss, which stands open as a 'tool:' row (below). The lock check passed, against the lock that now holds the path_delay row. Runs P and R built the same library, and the tables below come from run P unless they say otherwise. Figures of runs H to L that the repair changed are replaced here, and those that it did not change keep their runs.
+Runs N, O, P, R, T, U, W, X, Y, AA and AD ended with ``SIGNOFF OPEN``, as runs H to L did: everything passed except one energy item of signoff arcs at ss, which stands open as a 'tool:' row (below). The lock check passed, against the lock that now holds the path_delay row. Runs P and R built the same library, and the tables below come from run P unless they say otherwise. Figures of runs H to L that the repair changed are replaced here, and those that it did not change keep their runs.
 
 Signoff per corner
 ------------------
@@ -763,6 +766,214 @@ In run AA the rail step fitted the element between the rails of all 52 input vec
 
 The holding resistance of the output runs from 121 Ω (sg13g2_buf_8 with A low) to 3.43 kΩ (sg13g2_xor2_1 with A high and B low) at tt, from 187 Ω to 5.00 kΩ at ss and from 95 Ω to 2.28 kΩ at ff. The step took 260 AC runs a corner, with ngspice CPU of 51.2, 47.5 and 37.1 s and process CPU of 5.8, 5.6 and 4.7 s at tt, ss and ff on 8 workers. AC runs take no transient iterations, so the step is counted in runs.
 
+Run AB repeated the fits of run AA on every vector at every corner, with the same worst errors and branch counts, in 260 AC runs a corner and 64.2, 69.0 and 67.8 s of ngspice CPU at tt, ss and ff.
+
+Supply term
+-----------
+
+In run AB the supply step reran every arc and hidden edge of the eight cells at its middle grid point at 0.94·VDD. At tt 136 edges took an exponent and 20 stayed unscaled: 19 whose peak at VDD lies under 0.1 µA, and sg13g2_nand3_1 B rising with A=1 and C=0, whose exponent is left out while its row stands (below). At ss 138 took one and 18 stayed unscaled, at ff 137 and 19.
+
+.. list-table:: Exponent k of the supply term in run AB: arcs with a rising output, arcs with a falling output, hidden edges (with the count left unscaled)
+   :header-rows: 1
+
+   * - cell
+     - tt
+     - ss
+     - ff
+   * - sg13g2_nand3_1
+     - 2.61 to 2.64; 3.28 to 3.35; 0.98 to 1.38 (9)
+     - 2.73 to 2.81; 3.29 to 3.53; 0.96 to 6.35 (7)
+     - 2.41 to 2.43; 2.91 to 2.95; -0.41 to 1.29 (8)
+   * - sg13g2_a21oi_2
+     - 2.44 to 2.79; 2.74 to 3.18; 0.60 to 1.00 (3)
+     - 1.56 to 2.94; 3.02 to 3.45; 0.14 to 1.05 (3)
+     - 2.33 to 2.59; 2.35 to 2.83; 0.69 to 1.29 (3)
+   * - sg13g2_xor2_1
+     - 1.18 to 2.35; 2.90 to 3.22
+     - 1.14 to 3.16; 3.17 to 3.43
+     - 2.17 to 2.70; 2.63 to 2.88
+   * - sg13g2_mux2_1
+     - 2.88 to 3.16; 2.93 to 2.95; 0.97 to 2.11 (2)
+     - 2.04 to 3.22; 2.16 to 3.20; 0.98 to 2.12 (2)
+     - 2.62 to 2.68; 2.67 to 2.70; 0.93 to 1.97 (2)
+   * - sg13g2_nor4_2
+     - 1.58 to 2.96; 2.81 to 2.84; 0.50 to 1.89 (4)
+     - 1.60 to 3.01; 2.98 to 3.04; 0.58 to 1.84 (4)
+     - 1.66 to 2.75; 2.41 to 2.45; 0.51 to 3.02 (4)
+   * - sg13g2_buf_8
+     - 3.01; 2.96
+     - 3.22; 3.17
+     - 2.66; 2.64
+   * - sg13g2_inv_1
+     - 2.53; 2.79
+     - 2.72; 3.04
+     - 2.40; 2.55
+   * - sg13g2_nand2_1
+     - 2.61 to 2.62; 3.21; 0.98 to 0.99 (2)
+     - 2.73 to 2.76; 3.44 to 3.45; 0.97 to 0.98 (2)
+     - 2.41; 2.86 to 2.87; 0.99 to 1.00 (2)
+
+Most arcs take 2.4 to 3.5. A few arcs with a rising output take less (sg13g2_xor2_1 A rising with B=0 at tt, 1.18, and sg13g2_nor4_2 B falling with A=C=D=0, 1.58). Hidden edges take 0.5 to 2.1 at tt, most of them near 1. The outliers are hidden edges of a few tenths of a µA (sg13g2_nand3_1 B rising with A=C=0 at ss, 6.35, and B rising with A=1, C=0 at ff, −0.41).
+
+The step took 16 runs a corner (a leakage run and an edge deck of each cell): 111,053 transient iterations at tt, 110,632 at ss and 113,612 at ff, against the budget of 136,000, with ngspice CPU of 17.0, 17.0 and 17.2 s and process CPU of 3.3, 4.0 and 4.2 s on 8 workers.
+
+In run AC the check at 0.97·VDD reran all 156 edges at tt (111,388 transient iterations, 17.4 s of ngspice CPU). Of the 137 edges with an exponent, the peak that k predicts misses the direct run by 1.03 % at most (sg13g2_mux2_1 S falling with A0=0, A1=1, and sg13g2_nor4_2 B falling with the others low). As a share of the change that the direct run shows, one edge misses past 40 %: sg13g2_nand3_1 B rising with A=1 and C=0, a hidden edge of 0.19 µA, whose k is 0.694 at 0.94·VDD and 0.468 at 0.97·VDD, 47.9 % of the change. It stands as ``study:supply:tt/sg13g2_nand3_1/B.A1.C0.rise``. The next are 26.9 % (sg13g2_nor4_2 B falling, A=C=D=0) and 24.7 % (sg13g2_a21oi_2 A1 rising, A2=0, B1=1). Every edge left unscaled at tt stays under 0.1 µA at 0.97·VDD too.
+
+Pin charge in held states
+-------------------------
+
+At 0.1 ns and 5 fF the largest pin charge over the arc states gives the Liberty capacitance of every input pin at tt in run AC. The least over all states of a pin is much lower on the cells with stacks:
+
+.. list-table:: Pin capacitance in Liberty and the least charge over the swing of any state, divided by VDD, at tt in run AC
+   :header-rows: 1
+
+   * - pin
+     - Liberty
+     - least state
+   * - sg13g2_nand3_1 A, B, C
+     - 3.745, 3.684, 3.674 fF
+     - 2.366, 2.244, 2.782 fF
+   * - sg13g2_a21oi_2 A1, A2, B1
+     - 6.582, 6.344, 6.718 fF
+     - 4.258, 5.061, 3.979 fF
+   * - sg13g2_xor2_1 A, B
+     - 5.898, 5.345 fF
+     - 5.786, 4.908 fF
+   * - sg13g2_mux2_1 A0, A1, S
+     - 3.521, 3.521, 6.109 fF
+     - 2.024, 2.024, 5.398 fF
+   * - sg13g2_nor4_2 A, B, C, D
+     - 6.570, 6.579, 6.595, 6.716 fF
+     - 5.027, 3.671, 3.662, 3.883 fF
+   * - sg13g2_buf_8 A
+     - 9.687 fF
+     - 9.687 fF
+   * - sg13g2_inv_1 A
+     - 3.748 fF
+     - 3.746 fF
+   * - sg13g2_nand2_1 A, B
+     - 3.747, 3.687 fF
+     - 2.368, 2.782 fF
+
+The S pins of the sixteen sg13g2_mux2_1 of the first stage sit in the states that draw 5.40 fF, against 6.11 fF in Liberty.
+
+Reference network
+-----------------
+
+In run AB the smallest qualifying path at tt was path6 (y[5], 21 instances, tied with path7 to path9 and the first of them by name). Its AC run with the start pin low gave 52.2 Ω and 222.8 fF, which one series branch fits within 21.4 % of the admittance from 1 to 10 GHz, because the path's capacitance falls from 248 fF at 0.1 GHz to 180 fF at 10 GHz in the same AC run. With the start pin high it gave 54.3 Ω and 212.7 fF (22.1 %). The reference network is that branch across the rails with 2 nH on each supply pin, whose loop of 4 nH and 222.8 fF rings near 5.3 GHz. The plan's figure was about 55 Ω and 220 fF, the series equivalent of the y[6] deck at one frequency near 4.5 GHz, where the same kind of AC run gives 55.3 Ω and 224.6 fF at 4.47 GHz.
+
+Element check in the time domain
+--------------------------------
+
+In run AC every cell at tt ran its first arc, both edges, at the middle slew (0.1 ns, 0.06 ns for sg13g2_buf_8) and at 0, 15 and 150 fF, transistor deck against macro deck behind the reference network. Every one of the 48 cases holds within 3 mV or 10 % on both lobes. The table gives the worst ratio of each cell over its six cases for the model and for the variants beside it.
+
+.. list-table:: Worst lobe ratio of each cell over its six cases in run AC (bound 1)
+   :header-rows: 1
+
+   * - cell
+     - element and supply term
+     - bare source
+     - element alone
+     - element before the edge, with supply term
+   * - sg13g2_nand3_1
+     - 0.437
+     - 0.455
+     - 0.450
+     - 0.424
+   * - sg13g2_a21oi_2
+     - 0.437
+     - 0.319
+     - 0.304
+     - 0.356
+   * - sg13g2_xor2_1
+     - 0.149
+     - 0.113
+     - 0.143
+     - 0.223
+   * - sg13g2_mux2_1
+     - 0.164
+     - 0.082
+     - 0.124
+     - 0.198
+   * - sg13g2_nor4_2
+     - 0.629
+     - 0.101
+     - 0.272
+     - 0.481
+   * - sg13g2_buf_8
+     - 0.873
+     - 2.621
+     - 2.092
+     - 1.151
+   * - sg13g2_inv_1
+     - 0.373
+     - 0.056
+     - 0.262
+     - 0.303
+   * - sg13g2_nand2_1
+     - 0.233
+     - 0.234
+     - 0.232
+     - 0.231
+
+Only sg13g2_buf_8 moves the rails far enough for the element and the supply term to matter. Its bare source misses by up to 2.62 (A falling into 150 fF, −65.76 against −54.98 mV), the element alone by up to 2.09, and with the supply term it holds at 0.87 (A rising into 150 fF, lobes +30.89 and −31.48 mV against +33.84 and −32.38 mV). On the small cells the bounce stays within a few millivolts and every variant holds, but at 150 fF the element with its port branch and the supply term together take the low lobe in by up to 1.9 mV (sg13g2_nor4_2 A rising, −5.66 against −7.55 mV, 0.63), where the bare source is nearer. With the element of the vector before the edge, sg13g2_buf_8 A rising into 150 fF misses at 1.15, which is why the model takes the vector after it. The check took 240 runs, 402,557 transient iterations and 28.4 s of ngspice CPU on 8 workers (``python -m halo_rail.macro`` on the build of run AB).
+
+Replay cases
+------------
+
+In run AC each case replayed the cells' own currents from their metered ideal-supply run behind 2 nH per supply pin. The table gives the lobes of v(vss_i) in mV and the lobe ratio against 3 mV or 10 %.
+
+.. list-table:: Replay cases at tt in run AC
+   :header-rows: 1
+
+   * - case
+     - transistor
+     - bare sources
+     - elements
+     - elements and supply term
+   * - probe 1, rising start
+     - +2.58, −4.34
+     - 62.3
+     - 0.207
+     - +1.96, −3.73 (0.207)
+   * - probe 1, falling start
+     - +2.89, −6.19
+     - 62.7
+     - 0.710
+     - +3.84, −8.01 (0.607)
+   * - probe 2, rising start
+     - +31.92, −19.41
+     - 58.2
+     - 2.038
+     - +26.27, −18.78 (1.771)
+   * - probe 2, falling start
+     - +55.02, −43.55
+     - 33.8
+     - 3.650
+     - +41.60, −52.44 (2.439)
+   * - sg13g2_mux2_1 S rising, alone
+     - +5.82, −7.98
+     - 93.0
+     - 0.583
+     - +3.98, −8.11 (0.614)
+   * - sg13g2_mux2_1 S falling, alone
+     - +4.48, −12.33
+     - 93.3
+     - 0.337
+     - +3.53, −11.89 (0.318)
+   * - y[6], rising half
+     - +43.94, −64.57
+     - 45.1
+     - 3.843
+     - +44.22, −72.99 (1.304)
+   * - y[6], falling half
+     - +46.72, −81.45
+     - 32.2
+     - 4.485
+     - +55.69, −90.75 (1.921)
+
+Probe 1 holds on both edges. The bare sources have nothing across the rails, so every step of the sampled current reaches the inductors as L·dI/dt (140 to 290 mV). Probe 2 and y[6] miss, and stand as listed misses. On both, the elements alone ring back deeper than the transistors (probe 2 falling, −59.45 against −43.55 mV), and the supply term takes most of that off but also takes the high lobe of probe 2 down by 5.8 and 13.7 mV. In a run of the probe 2 decks outside the step, the element ratio went from 2.04 and 3.65 to 3.13 and 5.50 without the port branch and to 0.83 and 3.35 with the whole 150 fF in it, so the branch of a large port load carries much of the error. The cause on y[6] is not traced. The sg13g2_mux2_1 case alone on 2 nH holds on its lobes, but the slopes of the current through LVDD miss 4 % on the rising side by 6.2 and 6.4 %. The metered y[6] run behind 2 nH gave the package run's peaks to the digit (−64.572 and −81.451 mV). The cases took 38 runs, 426,412 transient iterations and 37.7 s of ngspice CPU on 8 workers. The three replays of a probe edge take about 56,000 of them, because every sample of the metered run becomes a breakpoint of its source.
+
 A user's design
 ---------------
 
@@ -922,6 +1133,7 @@ The repair added 0.175, 0.148 and 0.231 M to the counts of commit b38fee7 (8.708
      - run X (8 cores)
      - run Y (2 cores)
      - run AA (8 cores)
+     - run AD (8 cores)
    * - characterise step CPU, tt, ss, ff, at the same counts
      - 883.6, 690.8, 601.4 s
      - 585.7, 588.3, 647.5 s
@@ -929,6 +1141,7 @@ The repair added 0.175, 0.148 and 0.231 M to the counts of commit b38fee7 (8.708
      - 1108.2, 893.5, 1249.8 s
      - 1052.7, 914.4, 1239.2 s
      - 978.2, 740.2, 851.2 s
+     - 1160.0, 1073.3, 1307.1 s
    * - compress step CPU, three corners
      - 64.0 s
      - 49.1 s
@@ -936,6 +1149,7 @@ The repair added 0.175, 0.148 and 0.231 M to the counts of commit b38fee7 (8.708
      - 109.5 s
      - 104.5 s
      - 78.6 s
+     - 119.2 s
    * - unseen-point bench CPU (ngspice and its own process), tt, ss, ff; about 2,480 direct runs and 1.7 to 1.8 M transient iterations a corner
      - 177.1, 174.3, 187.7 s
      - 157.6, 167.2, 184.1 s
@@ -943,6 +1157,7 @@ The repair added 0.175, 0.148 and 0.231 M to the counts of commit b38fee7 (8.708
      - 311.1, 304.7, 309.4 s
      - 256.5, 260.4, 244.9 s
      - 189.5, 186.2, 193.9 s
+     - 348.1, 359.4, 349.2 s
    * - map and time steps, three corners (budget one CPU-minute)
      - 2.6 s and 8.7 s
      - 1.7 s and 7.2 s
@@ -950,6 +1165,7 @@ The repair added 0.175, 0.148 and 0.231 M to the counts of commit b38fee7 (8.708
      - 3.2 s and 12.4 s
      - 2.9 s and 11.8 s
      - 2.6 s and 8.6 s
+     - 3.5 s and 13.9 s
    * - ideal and package runs at tt, rerun step ngspice CPU at 38,004 transient iterations
      -
      -
@@ -957,6 +1173,7 @@ The repair added 0.175, 0.148 and 0.231 M to the counts of commit b38fee7 (8.708
      - 148.7 s
      - 137.0 s
      - 81.3 s
+     - 131.2 s
    * - rail step, ngspice and process CPU, tt, ss, ff (260 AC runs a corner)
      -
      -
@@ -964,6 +1181,15 @@ The repair added 0.175, 0.148 and 0.231 M to the counts of commit b38fee7 (8.708
      -
      -
      - 57.0, 53.1, 41.8 s
+     - 81.7, 79.7, 72.4 s
+   * - supply step, ngspice and process CPU, tt, ss, ff (16 runs and about 111,000 transient iterations a corner)
+     -
+     -
+     -
+     -
+     -
+     -
+     - 17.9 and 4.1, 17.7 and 3.9, 16.8 and 3.6 s
    * - signoff faults
      - 193 s
      - 292 s
@@ -971,6 +1197,7 @@ The repair added 0.175, 0.148 and 0.231 M to the counts of commit b38fee7 (8.708
      - 343 s
      - 504 s
      - 258 s
+     - 501 s
    * - pytest
      - 74.4 s (886 tests)
      - 83.3 s (886 tests)
@@ -978,6 +1205,7 @@ The repair added 0.175, 0.148 and 0.231 M to the counts of commit b38fee7 (8.708
      - 121.8 s (995 tests)
      - 124.0 s (995 tests)
      - 112.3 s (1023 tests)
+     - 132.3 s (1198 tests)
    * - tests/built
      - 47.2 s (94 tests)
      - 35.1 s (94 tests)
@@ -985,6 +1213,7 @@ The repair added 0.175, 0.148 and 0.231 M to the counts of commit b38fee7 (8.708
      - 120.3 s (118 tests)
      - 109.3 s (118 tests)
      - 70.3 s (142 tests)
+     - 149.5 s (207 tests)
    * - whole ``.ci/run``
      - 911 s
      - 1875 s
@@ -992,6 +1221,9 @@ The repair added 0.175, 0.148 and 0.231 M to the counts of commit b38fee7 (8.708
      - 1538 s
      - 3235 s
      - 1155 s
+     - 1897 s
+
+Run AD adds the supply step at every corner (16 runs, about 111,000 transient iterations and 21 CPU-s a corner), the reference network (2 AC runs), 175 unit tests and 65 tests in tests/built, among them the check of k at 0.97·VDD (111,388 transient iterations), the element check (240 runs, 402,557 transient iterations) and the replay cases (38 runs, 426,412 transient iterations). The fault builds that characterise one cell now run its rail and supply steps too. It ran the same counts of the characterise step as run AA and took 1.19, 1.45 and 1.54 times its CPU for them, so most of the rise to 1897 s is the machine's. The unit tests took 132.3 s in run AD, past the plan's two minutes, and 117.5 s alone on the machine on the same code.
 
 Run AA adds the rail step, 260 AC runs a corner (about 50 s of ngspice CPU), and 28 unit tests and 24 tests in tests/built. It ran the same counts as run P and took 1155 s on 8 cores, because the machine ran faster again that hour: its characterise step took 0.88, 0.83 and 0.68 times the CPU of run X for the same counts. Runs X and Y ran the same counts of transient iterations as run P at every corner. Of its own work the change adds the ten package runs at tt (19,224 transient iterations, 75.2 CPU-s in run X), the package-network bench (858 iterations, 0.02 CPU-s) with its fault, 60 unit tests and 5 tests in tests/built. Run Y took 3235 s on 2 cores, 1.7 times run R, while its characterise step took 1.55 to 1.91 times run R's CPU for the same counts. On 8 cores the same step took 1.25 to 2.08 times run P's CPU in run X.
 
