@@ -457,8 +457,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/rerun")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
-    netlist = kit.stdcell_path("spice", "sg13g2_stdcell.spice")
     try:
+        netlist = kit.stdcell_path("spice", "sg13g2_stdcell.spice")
         args.package_corners = package_corners(args.corners, args.package_corners)
         described = {cell: arcs_step.load(args.arcs, cell) for cell in kit.CELLS}
         for corner in args.corners:

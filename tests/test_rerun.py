@@ -666,3 +666,11 @@ def test_package_corners_default_to_tt_where_it_runs(corners, named, expected):
 def test_package_corner_outside_the_corners_fails(capsys):
     assert rerun.main(["--corners", "ss", "--package-corners", "tt"]) == 1
     assert "the package corners tt are not among --corners" in capsys.readouterr().err
+
+
+def test_missing_kit_netlist_fails_with_a_message(monkeypatch, capsys):
+    def missing(*parts):
+        raise rerun.kit.KitError("kit file nokit/sg13g2_stdcell.spice is missing")
+    monkeypatch.setattr(rerun.kit, "stdcell_path", missing)
+    assert rerun.main(["--corners", "tt"]) == 1
+    assert "rerun: kit file nokit/sg13g2_stdcell.spice is missing" in capsys.readouterr().err
