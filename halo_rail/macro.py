@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from halo_rail import characterise, compress, kit, rail, reference, spice, supply
+from halo_rail import characterise, compress, kit, rail, reference, rerun, spice, supply
 
 # The bounce bound of the specification is 10 % or 5 mV, and the plan's error budget gives 3 mV of the 5 mV to the
 # rail element with the supply term.
@@ -280,11 +280,16 @@ def peak(data, column="v(vss_i)"):
     return float(value[index]), float(time[index])
 
 
-def lobes(data, column="v(vss_i)"):
-    """Highest and lowest sample over the run. Each lobe is judged on its own, because a ringing bounce can have
-    two lobes of nearly equal size, and then the sign of the peak turns on a small difference (sg13g2_buf_8 A
-    rising into 15 fF at tt: +32.77 and -34.48 mV)."""
-    _, value = waveform(data, column)
+def lobes(data, column="v(vss_i)", window=None):
+    """Highest and lowest sample over the run, or within a window (begin, end) in seconds. Each lobe is judged on
+    its own, because a ringing bounce can have two lobes of nearly equal size, and then the sign of the peak turns
+    on a small difference (sg13g2_buf_8 A rising into 15 fF at tt: +32.77 and -34.48 mV)."""
+    time, value = waveform(data, column)
+    if window is not None:
+        try:
+            _, value = rerun.clipped(time, value, window)
+        except rerun.RerunError as error:
+            raise MacroError(str(error)) from None
     return float(value.max()), float(value.min())
 
 
@@ -372,11 +377,7 @@ class Check:
     def exponent(self, case):
         if self.k is not None:
             return self.k
-        edges = self.exponents[case.cell]["edges"]
-        if case.key not in edges:
-            raise MacroError(f"the supply record of {case.cell} has no exponent for {case.key}")
-        # an edge that the supply record leaves unscaled, with its reason, keeps its source unscaled
-        return 0.0 if edges[case.key]["k"] is None else edges[case.key]["k"]
+        return supply.exponent_of(self.exponents[case.cell], case.key)
 
     def jobs(self, variants):
         jobs = []

@@ -164,10 +164,10 @@ def deck_net(label):
 
 def exponent(record, cell, key):
     """k of one edge, 0 where the supply record leaves the edge unscaled."""
-    if key not in record["edges"]:
-        raise ReplayError(f"the supply record of {cell} has no exponent for {key}")
-    found = record["edges"][key]["k"]
-    return 0.0 if found is None else float(found)
+    try:
+        return supply.exponent_of(dict(record, cell=cell), key)
+    except supply.SupplyError as error:
+        raise ReplayError(str(error)) from None
 
 
 def setting(cell, inputs, described, rails, exponents, levels, pin=None, rising=None):
@@ -390,17 +390,10 @@ def instance_currents(bench, data):
 
 def lobes(time, value, window=None):
     """Highest and lowest sample, over the run or within a window."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if time.ndim != 1 or time.size < 2 or time.shape != value.shape:
-        raise ReplayError(f"a waveform of {time.size} times and {value.size} values")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) < 0):
-        raise ReplayError("a waveform with values that are not finite or times that go back")
-    if window is not None:
-        try:
-            time, value = rerun.clipped(time, value, window)
-        except rerun.RerunError as error:
-            raise ReplayError(str(error)) from None
-    return float(value.max()), float(value.min())
+    try:
+        return macro.lobes({"time": time, "value": value}, "value", window)
+    except macro.MacroError as error:
+        raise ReplayError(str(error)) from None
 
 
 def slopes(time, current):

@@ -218,6 +218,14 @@ def load(path):
     return record
 
 
+def exponent_of(record, key):
+    """k of one edge of a loaded record, 0 where the record leaves the edge unscaled with its reason."""
+    if key not in record["edges"]:
+        raise SupplyError(f"the supply record of {record.get('cell')} has no exponent for {key}")
+    found = record["edges"][key]["k"]
+    return 0.0 if found is None else float(found)
+
+
 def report(corner, results, share):
     for cell, edges in results.items():
         for key, entry in edges.items():

@@ -210,3 +210,11 @@ def test_bare_source_behind_the_inductors_gives_l_di_dt(tmp_path, header):
 def test_supply_exponent_that_is_negative_or_not_finite_raises(k):
     with pytest.raises(macro.MacroError, match="supply exponent"):
         macro.supply_expression(1.2, k)
+
+
+def test_lobes_within_a_window_and_a_window_past_the_run():
+    data = {"time": [0.0, 1.0, 2.0, 3.0, 4.0], "v(vss_i)": [0.0, -0.08, 0.0, 0.02, -0.01]}
+    assert macro.lobes(data) == (0.02, -0.08)
+    assert macro.lobes(data, window=(2.0, 4.0)) == pytest.approx((0.02, -0.01), abs=1e-15)
+    with pytest.raises(macro.MacroError):
+        macro.lobes(data, window=(2.0, 5.0))

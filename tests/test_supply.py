@@ -251,3 +251,11 @@ def test_load_refuses_a_garbled_or_short_file(tmp_path, text):
 def test_load_of_a_missing_file_fails(tmp_path):
     with pytest.raises(SupplyError, match="can't read"):
         supply.load(tmp_path / "none.json")
+
+
+def test_exponent_of_an_edge_is_zero_where_the_record_leaves_it_unscaled():
+    record = {"cell": INV, "edges": {"A.any.rise": {"k": 2.5}, "A.any.fall": {"k": None, "unscaled": "left out"}}}
+    assert supply.exponent_of(record, "A.any.rise") == 2.5
+    assert supply.exponent_of(record, "A.any.fall") == 0.0
+    with pytest.raises(SupplyError, match="sg13g2_inv_1 has no exponent for A.none.rise"):
+        supply.exponent_of(record, "A.none.rise")
