@@ -506,3 +506,23 @@ Before the package and macro steps were built, one reviewer was given the specif
      - medium
      - The ramp drives no capacitance in the macro deck. The single-cell macro deck has no ramp at all. The path macro deck is not built (``study:step:macro``).
      - None yet. The one-cell macro deck of sg13g2_buf_8 at 43.7 ps against its transistor run at 0 nH comes with the path macro deck.
+
+Transition of a coupled output edge
+-----------------------------------
+
+The row below was found on the built tables, after the reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - E-1
+     - Coupling took sg13g2_xor2_1 X through 80 % before its edge (B falling, A=0, 5 ps, no load), so fall_transition spanned the dip too.
+     - high
+     - Edges run from the last far-threshold crossing before the final near one.
+     - tests/test_measure.py, tests/built/test_coupled_edge.py

@@ -211,9 +211,9 @@ Measurements
    * - quantity
      - definition
    * - delay
-     - input to output at the header's 50 % thresholds
+     - input to output at the header's 50 % thresholds, the output's crossing taken on its own edge (below)
    * - transition
-     - output between the header's 20 and 80 % thresholds, divided by slew_derate_from_library
+     - output between the header's 20 and 80 % thresholds on its own edge, divided by slew_derate_from_library
    * - Ipower(t)
      - current delivered by the VDD source, less the DC current of the input vector in force (the old vector before the input's 50 % crossing, the new one after it), with t = 0 at that crossing
    * - supply charge Q
@@ -232,6 +232,8 @@ Measurements
      - least load at which any arc reaches default_max_transition at any slew, linear between grid loads of the cell's own transition table
 
 The leakage deck also checks that each output sits within 10 % of the rail that the switch-level evaluation gives.
+
+The output's own edge ends at its last crossing of the slew threshold nearer the rail that it switches to. It starts at the last crossing of the other slew threshold before that end, and its 50 % crossing is also the last one before the end. Coupling from the input can take the output through a threshold and back before the edge begins. On sg13g2_xor2_1 B falling with A=0, N3 (gate B, drain X) pulls X through the 80 % level into no load at 5 ps at tt and at 5 and 7 ps at ss, and X then rises above VDD before it falls.
 
 At the largest loads the internal energy is a small difference of two large charges, and the trapezoid over the run's samples leaves an error in the load current's share of Q that the hand value Cn·VDD or Cp·VDD does not share. sg13g2_buf_8 A falling at 5 ps into 9.6 pF at tt gave 49.78 fJ with the hand value and 41.73 fJ at a sixteenth of the step, and 72.07 against 53.64 fJ at ff into 19.2 pF, 3.9 and 6.9 times the 2 fJ or 5 % bound. With the metered charge the same cases give 40.94 against 41.03 fJ and 51.94 against 52.03 fJ (tests/test_characterise.py). The unseen-point bench did not show the error, because its direct runs took the same step. The metered charge of sg13g2_inv_1 at its largest load lies within 0.5 % of Cn·VDD and Cp·VDD at every corner.
 

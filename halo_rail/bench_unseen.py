@@ -240,6 +240,7 @@ class Bench:
                          "source": "path" if (cell, key, point["i"]) in self.from_paths else "walk"}
                 if "delay" in measured:
                     place["delay_ps"] = measured["delay"] * 1e12
+                    place["transition_ps"] = measured["transition"] * 1e12
                 rows.append(dict(place, table_fj=table * 1e15, ngspice_fj=measured["energy"] * 1e15,
                                  ratio=ratio(table, measured["energy"])))
                 edge = library_edge(self.libraries, cell, key)

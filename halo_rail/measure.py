@@ -14,33 +14,53 @@ class MeasureError(Exception):
     pass
 
 
-def crossing(time, value, level, rising, after=None):
-    """First time that value crosses level in the given direction, linearly interpolated."""
+def crossings(time, value, level, rising):
+    """Sample index after each crossing of level in the given direction, and its linearly interpolated time."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.size < 2 or time.size != value.size:
         raise MeasureError("waveform is empty or garbled")
-    start = 0 if after is None else int(np.searchsorted(time, after))
     above = value >= level
-    for index in range(max(start, 1), time.size):
-        if rising and not above[index - 1] and above[index]:
-            break
-        if not rising and above[index - 1] and not above[index]:
-            break
-    else:
-        sense = "rise" if rising else "fall"
-        raise MeasureError(f"no {sense} through {level:.4g} V")
+    index = np.flatnonzero(above[1:] != above[:-1]) + 1
+    index = index[above[index] == rising]
     t0, t1, v0, v1 = time[index - 1], time[index], value[index - 1], value[index]
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return index, t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def edge_times(time, value, vdd, rising, thresholds, after=None):
-    """Times at the delay threshold and at the lower and upper slew thresholds, all in percent of vdd."""
+def no_crossing(level, rising):
+    sense = "rise" if rising else "fall"
+    return MeasureError(f"no {sense} through {level:.4g} V")
+
+
+def crossing(time, value, level, rising, after=None):
+    """First time that value crosses level in the given direction, linearly interpolated."""
+    index, found = crossings(time, value, level, rising)
+    if after is not None:
+        found = found[index >= np.searchsorted(np.asarray(time, float), after)]
+    if found.size == 0:
+        raise no_crossing(level, rising)
+    return float(found[0])
+
+
+def last_crossing(time, value, level, rising, before=None):
+    """Last crossing of level in the given direction, at or before the given time."""
+    _, found = crossings(time, value, level, rising)
+    if before is not None:
+        found = found[found <= before]
+    if found.size == 0:
+        raise no_crossing(level, rising)
+    return float(found[-1])
+
+
+def edge_times(time, value, vdd, rising, thresholds):
+    """Delay threshold, start and end times of the output's own edge, with thresholds in percent of vdd. The edge
+    ends at the final crossing of the slew threshold nearer the rail that it goes to, and its other crossings are
+    the last ones before that, because coupling from the input can take the output through the far threshold and
+    back before the edge begins."""
     middle, lower, upper = (vdd * pct / 100 for pct in thresholds)
-    if rising:
-        first = crossing(time, value, lower, True, after)
-        return crossing(time, value, middle, True, after), first, crossing(time, value, upper, True, first)
-    first = crossing(time, value, upper, False, after)
-    return crossing(time, value, middle, False, after), first, crossing(time, value, lower, False, first)
+    near, far = (upper, lower) if rising else (lower, upper)
+    end = last_crossing(time, value, near, rising)
+    start = last_crossing(time, value, far, rising, end)
+    return last_crossing(time, value, middle, rising, end), start, end
 
 
 def delay_and_transition(time, vin, vout, vdd, in_rising, out_rising, header):

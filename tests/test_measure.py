@@ -41,6 +41,21 @@ def test_crossing_after_a_given_time():
     assert measure.crossing(time, value, 0.6, True, after=2.0) == pytest.approx(3.5)
 
 
+def test_last_crossing_at_or_before_a_given_time():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    value = [0.0, 1.2, 0.0, 1.2, 1.2]
+    assert measure.last_crossing(time, value, 0.6, True) == pytest.approx(2.5)
+    assert measure.last_crossing(time, value, 0.6, True, before=2.0) == pytest.approx(0.5)
+    assert measure.last_crossing(time, value, 0.6, False) == pytest.approx(1.5)
+    with pytest.raises(MeasureError, match="no rise"):
+        measure.last_crossing(time, value, 0.6, True, before=0.4)
+
+
+def test_last_crossing_of_columns_of_different_length():
+    with pytest.raises(MeasureError, match="garbled"):
+        measure.last_crossing([0.0, 1.0, 2.0], [0.0, 1.2], 0.6, True)
+
+
 def test_crossing_never_reached():
     with pytest.raises(MeasureError):
         measure.crossing(TIME, ramp(0.1e-9, 0.5e-9, True) * 0.5 / VDD, 0.6, True)
@@ -94,6 +109,31 @@ def test_output_that_stops_short_of_the_upper_threshold():
     vout = 0.75 * ramp(0.3e-9, 0.2e-9, True)
     with pytest.raises(MeasureError):
         measure.delay_and_transition(TIME, vin, vout, VDD, True, True, HEADER)
+
+
+def coupled(rising, depth, edge=True):
+    """An output that the input first pushes towards its new rail by depth (share of VDD), then past its old rail
+    by 3 %, from 0.1 to 0.3 ns, before its own edge from 0.4 to 0.6 ns (20 to 80 % in 0.12 ns)."""
+    push = np.interp(TIME, [0.1e-9, 0.15e-9, 0.2e-9, 0.25e-9, 0.3e-9], [0.0, depth, -0.03, -0.03, 0.0])
+    start = ramp(0.4e-9, 0.2e-9, rising) if edge else np.full(TIME.size, 0.0 if rising else VDD)
+    return start + (VDD if rising else -VDD) * push
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("depth", [0.19, 0.21, 0.49, 0.51, 0.79, 0.81])
+def test_edge_of_an_output_that_coupling_first_takes_past_a_threshold(rising, depth):
+    vin = ramp(0.1e-9, 0.1e-9, rising)
+    t_in, delay, transition = measure.delay_and_transition(TIME, vin, coupled(rising, depth), VDD, rising, rising, HEADER)
+    assert t_in == pytest.approx(0.15e-9)
+    assert delay == pytest.approx(0.35e-9)
+    assert transition == pytest.approx(0.12e-9)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_output_that_coupling_takes_past_every_threshold_but_that_makes_no_edge(rising):
+    vin = ramp(0.1e-9, 0.1e-9, rising)
+    with pytest.raises(MeasureError, match="not at the rail it switched to"):
+        measure.delay_and_transition(TIME, vin, coupled(rising, 0.9, edge=False), VDD, rising, rising, HEADER)
 
 
 @pytest.mark.parametrize("rising, final, fails", [(True, 0.89, True), (True, 0.91, False), (False, 0.11, True), (False, 0.09, False)])
