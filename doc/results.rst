@@ -3,6 +3,7 @@ Results
 
 The library holds all eight cells at tt, ss and ff, in Liberty and as a PWL library of Ipower waveforms, and the path study maps and times its design at each corner. Every figure below names the run that made it. The runs are ``.ci/run`` on a clean clone with an empty HOME, on 2026-12-20 and 21, with the shared folder beside the clone, so signoff compared the lock, unless the list says otherwise:
 
+- run AF: ``make``, ``pytest -s tests/built`` and ``signoff run signoff/halo-rail.toml`` on the working tree that became commit 9977d54 (the transition and delay of an output's own edge), before its docstring of edge_times and two unit tests of last_crossing were written, with 8 workers. It gave every signoff figure of run P but the counts of delay and slew items at tt and ss and of ngspice processes of the unseen-point bench at ss, and the characterisation counts of run P at every corner
 - run AD: commit d9b2950 (the supply term, the reference network, the element check and the replay cases) on all 8 cores, alone on the machine
 - run AB: commit cba53f9 (the same without the replay cases) on all 8 cores, while the replay cases were written beside it with up to 4 ngspice workers. It built and tested everything, and signoff ended ``SIGNOFF FAIL`` because the fault builds of alpha_swap and nor4_length, which characterise one cell, stopped in the supply step: it refused the pending row of sg13g2_nand3_1 as naming an edge that it had not run. Commit d9b2950 keeps such a row for the run of its own cell
 - run AC: ``pytest -s`` of tests/built/test_supply.py, test_element.py, test_replay.py and test_library.py, and ``python -m halo_rail.macro``, with the code of commit d9b2950 on the build of run AB, 8 workers, alone on the machine
@@ -28,7 +29,7 @@ The library holds all eight cells at tt, ss and ff, in Liberty and as a PWL libr
 - run K: commit bbe84b4 (the deck rewrite, the ideal reruns and the path delay row) on all 8 cores
 - run L: commit c3f0ed9 held to 2 cores with ``taskset -c 0,1``. Between K and L only the sum of the path energy changed, and the refactors of commit a561520, so K's path energies are not quoted
 
-Runs N, O, P, R, T, U, W, X, Y, AA and AD ended with ``SIGNOFF OPEN``, as runs H to L did: everything passed except one energy item of signoff arcs at ss, which stands open as a 'tool:' row (below). The lock check passed, against the lock that now holds the path_delay row. Runs P and R built the same library, and the tables below come from run P unless they say otherwise. Figures of runs H to L that the repair changed are replaced here, and those that it did not change keep their runs.
+Runs N, O, P, R, T, U, W, X, Y, AA, AD and AF ended with ``SIGNOFF OPEN``, as runs H to L did: everything passed except one energy item of signoff arcs at ss, which stands open as a 'tool:' row (below). The lock check passed, against the lock that now holds the path_delay row. Runs P and R built the same library, and the tables below come from run P unless they say otherwise. Figures of runs H to L that the repair changed are replaced here, and those that it did not change keep their runs.
 
 Signoff per corner
 ------------------
@@ -42,8 +43,8 @@ Signoff per corner
      - ss
      - ff
    * - delay and slew items of signoff arcs (5 % or 2 ps)
-     - 286 of 286
-     - 286 of 286
+     - 280 of 280
+     - 280 of 280
      - 280 of 280
    * - worst delay or slew item with one ngspice value, and its share of the bound
      - sg13g2_nand2_1 A to Y rising delay (B=1) between grid points (950 ps, 25 fF): 343.5 against 354.5 ps (0.62)
@@ -75,14 +76,14 @@ Signoff per corner
      - 0.159, sg13g2_nor4_2 B rising (A=C=D=0) at 44.7 ps and 49.5 fF
    * - direct runs of the unseen-point bench (energy and Ipower rows), and ngspice processes
      - 2,478 in 177
-     - 2,480 in 176
+     - 2,480 in 175
      - 2,474 in 176
    * - path delay, worst ratio (1)
      - 0.830
      - 0.848
      - 0.663
 
-Every row above comes from run P. The bench compared every arc edge at its walk, which visits every slew and load interval (17 points on most edges), every hidden edge at every slew interval, and the grid cells of the path stages (32, 34 and 28 cells off the walk). No edge is left out of a PWL library. Worst delay or slew items are taken over the items where ngspice gave one value; where signoff ran several side states it gives a range, and the table must lie at the slowest one. The 38 peak cases of the draws and reviews hold (below).
+Every row above comes from run P, except the counts of delay and slew items and of ngspice processes, which come from run AF. The bench compared every arc edge at its walk, which visits every slew and load interval (17 points on most edges), every hidden edge at every slew interval, and the grid cells of the path stages (32, 34 and 28 cells off the walk). No edge is left out of a PWL library. Worst delay or slew items are taken over the items where ngspice gave one value; where signoff ran several side states it gives a range, and the table must lie at the slowest one. The 38 peak cases of the draws and reviews hold (below).
 
 The open item is ``sg13g2_a21oi_2/ss/energy/B1``. Signoff starts each hidden edge from the operating point of its old vector, and gives 0.85 fJ for B1 rising plus falling with A1=A2=1, against a table of 0.005 fJ. The cycle test, which stands in for it, in run F gives −0.005 fJ at a 10 ns period and 0.413 fJ at 1 µs (method notes, Opposite edge first).
 
@@ -258,6 +259,9 @@ Characterisation
    * - settled transitions of eight slow-ramp points against 16 times the breakpoints
      - 0.12 to 0.28 of the arcs bound, at most 58.25 against 57.46 ps (sg13g2_xor2_1 A rising, B=0, ff, 2.0 ns, 2 fF); listed misses, every point by name in signoff/pending
      - F
+   * - sg13g2_xor2_1 B falling (A=0), fall_transition against a direct run at 5 ps into no load and at 6 ps and 1 fF
+     - 18.75 against 18.76 ps and 21.91 against 21.98 ps at tt, 29.97 against 30.01 ps and 35.05 against 35.15 ps at ss, at most 0.05 of the bound
+     - AF
    * - sg13g2_xor2_1 B falling (A=0), output movement before B reaches its DC level
      - 2.32 % of the supply at ss (0.1 ns, 0 fF) and 2.19 % at ff (0.05 ns), against 2 %; listed miss
      - F
