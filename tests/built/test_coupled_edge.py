@@ -14,7 +14,8 @@ BOUND = (0.05, 2.0)                          # share, ps
 
 
 # XOR2 B FALLING WITH A LOW
-# N3 couples the falling B onto X, which dips towards the 80 % level before it recovers and makes its own edge.
+# N3 couples the falling B onto X, which dips through the 80 % level at 5 ps into no load (tt, and 5 and 7 ps at
+# ss) and recovers before it makes its own edge.
 
 @pytest.fixture(scope="module", params=["tt", "ss"])
 def measured(request, tmp_path_factory):
